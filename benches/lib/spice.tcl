@@ -1,0 +1,153 @@
+# Deck writing, parallel ngspice runs and measure parsing for the command benches.
+# A bench runs inside signoff's run folder ($SIGNOFF_DIR) and reads the corner's header and the
+# cells' netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable jobs 2
+    if {[info exists ::env(ADPLL_JOBS)]} { set jobs $::env(ADPLL_JOBS) }
+    # measurement code: python3 -m adpll.NAME
+    set ::env(PYTHONPATH) [file join $root model]
+}
+
+proc spice::need {name} {
+    if {![info exists ::env($name)]} { error "$name is not set: run this bench through signoff" }
+    return $::env($name)
+}
+
+proc spice::dir {} { return [spice::need SIGNOFF_DIR] }
+proc spice::vdd {} { return [spice::need SIGNOFF_VDD] }
+proc spice::corner {} { return [spice::need SIGNOFF_CORNER] }
+
+proc spice::slurp {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spice::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# The corner's header. With a seed, a copy with the kit's mismatch switched on and that seed,
+# written beside the run; the nominal header is returned as it is.
+proc spice::header {{seed ""}} {
+    set header [spice::need SIGNOFF_HEADER]
+    if {$seed eq ""} { return $header }
+    set text [spice::slurp $header]
+    set count [regsub -all -line {^\.param MC_MM_SWITCH=0\s*$} $text {.param MC_MM_SWITCH=1} text]
+    if {$count != 1} { error "the header has $count mismatch switches, expected exactly one" }
+    if {![regsub -line {^\.option seed=\d+} $text ".option seed=$seed" text]} {
+        error "the header has no .option seed line"
+    }
+    set path [file join [spice::dir] header_mm$seed.spice]
+    spice::spit $path $text
+    return $path
+}
+
+# Write NAME.sp in the run folder: title, models, cells, the levels above, then BODY.
+proc spice::deck {name body args} {
+    variable root
+    set seed ""
+    set includes {}
+    foreach {key value} $args {
+        switch -- $key {
+            -seed { set seed $value }
+            -include { set includes $value }
+            default { error "spice::deck: unknown option $key" }
+        }
+    }
+    set lines [list "* $name" ".include [spice::header $seed]" ".include [spice::need SIGNOFF_NETLIST]"]
+    foreach path $includes { lappend lines ".include [file join $root $path]" }
+    lappend lines $body ".end"
+    set path [file join [spice::dir] $name.sp]
+    spice::spit $path [join $lines \n]\n
+    return $path
+}
+
+# Run every deck, at most $jobs at once. Returns a dict deck -> log text. Any ngspice error,
+# non-zero exit or missing log stops the bench.
+proc spice::run {decks} {
+    variable jobs
+    variable pending
+    variable running 0
+    set pending $decks
+    set logs [dict create]
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $pending] > 0} {
+            set deck [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set log [file rootname $deck].log
+            set pipe [open [list |ngspice -b $deck > $log 2>@1] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list spice::finished $pipe $deck]
+            incr running
+        }
+        vwait spice::running
+    }
+    foreach deck $decks {
+        set log [file rootname $deck].log
+        set text [spice::slurp $log]
+        spice::check $text $log
+        dict set logs $deck $text
+    }
+    return $logs
+}
+
+proc spice::finished {pipe deck} {
+    variable running
+    variable failed
+    read $pipe
+    if {![eof $pipe]} { return }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} {
+        set failed($deck) $message
+    }
+    incr running -1
+}
+
+proc spice::check {text log} {
+    variable failed
+    set deck [file rootname $log].sp
+    if {[info exists failed($deck)]} {
+        error "ngspice failed on $deck: $failed($deck) (see $log)"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find a valid modelname} $line]} {
+            error "ngspice: [string trim $line] (see $log)"
+        }
+        if {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^\s*(\w+)\s*=\s*failed} $line]} {
+            error "a measure failed: [string trim $line] (see $log)"
+        }
+    }
+}
+
+# Every 'name = number' line of a log, as a dict of lists (one value a line, in order).
+proc spice::values {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> name value]} {
+            if {[string is double -strict $value]} { dict lappend found [string tolower $name] $value }
+        }
+    }
+    return $found
+}
+
+# One named value of a log; it must be there exactly once.
+proc spice::value {text name} {
+    set found [spice::values $text]
+    set key [string tolower $name]
+    if {![dict exists $found $key]} { error "no value $name in the log" }
+    set list [dict get $found $key]
+    if {[llength $list] != 1} { error "$name printed [llength $list] times" }
+    return [lindex $list 0]
+}
+
+# Print a figure as signoff reads it.
+proc spice::figure {name value} {
+    if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,1 @@
+"""Phase-domain model and measurements of the fabric clock ADPLL."""
