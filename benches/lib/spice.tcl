@@ -81,7 +81,8 @@ proc spice::run {decks} {
             set deck [lindex $pending 0]
             set pending [lrange $pending 1 end]
             set log [file rootname $deck].log
-            set pipe [open [list |ngspice -b $deck > $log 2>@1] r]
+            # ngspice writes its own log: Tcl can't read a pipe whose output goes to a file
+            set pipe [open [list |ngspice -b -o $log $deck 2>@1] r]
             fconfigure $pipe -blocking 0
             fileevent $pipe readable [list spice::finished $pipe $deck]
             incr running
@@ -90,6 +91,7 @@ proc spice::run {decks} {
     }
     foreach deck $decks {
         set log [file rootname $deck].log
+        if {![file exists $log]} { error "ngspice left no log for $deck" }
         set text [spice::slurp $log]
         spice::check $text $log
         dict set logs $deck $text

@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from adpll import tuning
+from adpll.waves import MeasureError
+
+
+# helpers
+
+def linear_table(bands, base=0.6e-9, band_step=60e-12, fine_range=120e-12, codes=(0, 255), reverse=False):
+    """Period linear in band and code; reverse numbers the bands the other way round."""
+    table = {}
+    for band in range(bands):
+        place = bands - 1 - band if reverse else band
+        for code in codes:
+            period = base + place * band_step + code / 255 * fine_range
+            table[(band, code)] = 1 / period
+    return table
+
+
+def ranges_table(ranges):
+    """{band: (low GHz, high GHz)}: code 255 at the low end, code 0 at the high end."""
+    table = {}
+    for band, (low, high) in ranges.items():
+        table[(band, 0)] = high * 1e9
+        table[(band, 255)] = low * 1e9
+    return table
+
+
+def write_wave(path, t, columns):
+    data = []
+    for column in columns:
+        data += [t, column]
+    np.savetxt(path, np.column_stack(data))
+
+
+# ONE CODE POINT
+
+def test_measure_known_period_and_current(tmp_path):
+    t = np.linspace(0, 20e-9, 20001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * t / 1.25e-9)
+    current = -1e-3 - 0.5e-3 * np.cos(2 * np.pi * t / 1.25e-9)
+    path = tmp_path / "point.dat"
+    write_wave(path, t, [v, current])
+    period, idd = tuning.measure(str(path), 0.9)
+    assert period == pytest.approx(1.25e-9, rel=1e-4)
+    assert idd == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_measure_too_few_edges_fails(tmp_path):
+    t = np.linspace(0, 10e-9, 10001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * t / 1.25e-9)
+    path = tmp_path / "short.dat"
+    write_wave(path, t, [v, -1e-3 + 0 * t])
+    with pytest.raises(MeasureError):
+        tuning.measure(str(path), 0.9)
+
+
+def test_measure_missing_or_one_signal_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        tuning.measure(str(tmp_path / "none.dat"), 0.9)
+    t = np.linspace(0, 20e-9, 2001)
+    path = tmp_path / "one.dat"
+    write_wave(path, t, [0.9 + 0.9 * np.sin(2 * np.pi * t / 1e-9)])
+    with pytest.raises(MeasureError):
+        tuning.measure(str(path), 0.9)
+
+
+# TABLE READING
+
+def test_table_round_trip(tmp_path):
+    table = linear_table(4)
+    path = tmp_path / "tuning.csv"
+    tuning.write_table(str(path), table)
+    back = tuning.read_table(str(path))
+    assert back.keys() == table.keys()
+    for key in table:
+        assert back[key] == pytest.approx(table[key], rel=1e-8)
+
+
+@pytest.mark.parametrize("text", [
+    "band,code,frequency_ghz\n0,0,1.2\n0,255,abc\n",
+    "band,code,frequency_ghz\n0,0,1.2\n0,255\n",
+    "band,code,frequency_ghz\n0,0,1.2\n0,256,1.0\n",
+    "band,code,frequency_ghz\n0,0,1.2\n0,0,1.1\n",
+    "band,code,frequency_ghz\n0,0,-1.2\n",
+    "band,code,frequency_ghz\n0,0,nan\n",
+    "band,code,frequency\n0,0,1.2\n",
+    "",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "bad.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        tuning.read_table(str(path))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        tuning.read_table(str(tmp_path / "none.csv"))
+
+
+def test_missing_band_or_end_code_fails():
+    table = ranges_table({0: (1.0, 1.2), 1: (0.9, 1.05), 2: (0.8, 0.95)})
+    del table[(1, 0)]
+    del table[(1, 255)]
+    with pytest.raises(MeasureError):
+        tuning.band_ranges(table)
+    table = ranges_table({0: (1.0, 1.2), 1: (0.9, 1.05)})
+    del table[(1, 255)]
+    with pytest.raises(MeasureError):
+        tuning.f_min(table)
+
+
+# RANGE AND OVERLAP
+
+def test_range_ends():
+    table = ranges_table({0: (1.0, 1.2), 1: (0.9, 1.05), 2: (0.55, 0.95)})
+    assert tuning.f_min(table) == pytest.approx(0.55e9)
+    assert tuning.f_max(table) == pytest.approx(1.2e9)
+
+
+def test_overlap_known_value_both_band_orders():
+    # bands 0/1 overlap by 0.05 of a 0.15 range; 1/2 by 0.10 of 0.15
+    ranges = {0: (1.00, 1.20), 1: (0.90, 1.05), 2: (0.80, 0.95)}
+    assert tuning.overlap_min_pct(ranges_table(ranges)) == pytest.approx(100 * 0.05 / 0.15)
+    reverse = {2 - band: value for band, value in ranges.items()}
+    assert tuning.overlap_min_pct(ranges_table(reverse)) == pytest.approx(100 * 0.05 / 0.15)
+
+
+def test_overlap_picks_worst_in_either_place():
+    # 20 % then 30 %, and 40 % then 25 %
+    worst_first = {0: (0.90, 1.00), 1: (0.82, 0.92), 2: (0.70, 0.85)}
+    worst_last = {0: (0.90, 1.00), 1: (0.76, 0.94), 2: (0.70, 0.78)}
+    assert tuning.overlap_min_pct(ranges_table(worst_first)) == pytest.approx(20)
+    assert tuning.overlap_min_pct(ranges_table(worst_last)) == pytest.approx(25)
+
+
+def test_gap_is_negative():
+    table = ranges_table({0: (0.90, 1.00), 1: (0.70, 0.85)})
+    assert tuning.overlap_min_pct(table) == pytest.approx(-100 * 0.05 / 0.10)
+
+
+def test_hand_over_outside_range_does_not_count():
+    # bands 0/1 hand over at 1.20..1.25 GHz, above the range: only 1/2 (50 %) counts
+    table = ranges_table({0: (1.20, 1.40), 1: (0.95, 1.25), 2: (0.80, 1.00)})
+    assert tuning.overlap_min_pct(table) == pytest.approx(100 * 0.05 / 0.20)
+    # a gap straddling 1.0 GHz counts
+    table = ranges_table({0: (1.01, 1.20), 1: (0.80, 0.99)})
+    assert tuning.overlap_min_pct(table) < 0
+
+
+def test_no_pair_in_range_fails():
+    table = ranges_table({0: (1.3, 1.5), 1: (1.2, 1.4)})
+    with pytest.raises(MeasureError):
+        tuning.overlap_min_pct(table)
+
+
+# FINE CODE
+
+def test_lsb_and_figures_of_a_linear_table():
+    # 0.6 ns + 60 ps a band + 120 ps over the fine code: band 6 runs 0.96 .. 1.08 ns
+    codes = list(range(0, 256, 16)) + [1, 15, 17, 255]
+    table = linear_table(12, codes=codes)
+    band = tuning.nearest_band(table)
+    assert band == 6
+    figures = tuning.figures(table)
+    assert figures["fine_range_ps"] == pytest.approx(120, rel=1e-6)
+    assert figures["band_step_ps"] == pytest.approx(60, rel=1e-6)
+    assert figures["kdco_ps_per_lsb"] == pytest.approx(120 / 255, rel=1e-6)
+    # 1.0 GHz sits at code 85: df/dcode = f^2 * dT/dcode
+    assert figures["fine_lsb_mhz"] == pytest.approx(1e9 ** 2 * 120e-12 / 255 / 1e6, rel=0.02)
+    assert figures["overlap_min_pct"] == pytest.approx(50, rel=0.05)
+    assert figures["fine_min_step_mhz"] > 0
+
+
+def test_figures_with_reversed_band_order():
+    codes = list(range(0, 256, 16)) + [255]
+    forward = tuning.figures(linear_table(12, codes=codes))
+    backward = tuning.figures(linear_table(12, codes=codes, reverse=True))
+    for name in ("f_min_ghz", "f_max_ghz", "overlap_min_pct", "fine_lsb_mhz", "band_step_ps", "fine_range_ps"):
+        assert backward[name] == pytest.approx(forward[name], rel=1e-9)
+    assert backward["band_1ghz"] == 11 - forward["band_1ghz"]
+
+
+def test_smallest_step_finds_a_reversal():
+    table = linear_table(2, codes=(0, 15, 16, 255))
+    assert tuning.smallest_step(table, 0) > 0
+    table[(0, 16)] = table[(0, 15)] * 1.0001
+    assert tuning.smallest_step(table, 0) < 0
+
+
+# PLOT
+
+def test_plot_is_a_small_png(tmp_path):
+    paths = []
+    for corner, scale in (("tt", 1.0), ("slow", 1.42)):
+        path = tmp_path / f"{corner}.csv"
+        tuning.write_table(str(path), linear_table(32, base=0.63e-9 * scale, codes=(0, 128, 255)))
+        paths.append(str(path))
+    out = tmp_path / "tuning.png"
+    tuning.plot(str(out), paths)
+    data = out.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    assert len(data) <= 120_000
