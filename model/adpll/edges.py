@@ -1,0 +1,211 @@
+"""Clock-domain checks on ngspice waveforms: divide ratio, latched counts, runts and edge times."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from adpll.waves import MeasureError, crossings, load
+
+
+def divide(t, clock, out, level, ratio, skip=1, least=2):
+    """Counts, duty and delay of a divider output against its input clock.
+
+    Returns a dict: counts (clock rises in each output period), ratio_ok, duty_min and duty_max
+    (shares of each output period spent high) and delay (mean time from the last clock fall
+    before each output rise to that rise). Fewer than least whole periods after skip is a wrong
+    ratio, not an error, because a stuck divider gives exactly that.
+    """
+    clock_rises = crossings(t, clock, level, "rise")
+    clock_falls = crossings(t, clock, level, "fall")
+    rises = crossings(t, out, level, "rise")[skip:]
+    falls = crossings(t, out, level, "fall")
+    if clock_rises.size < 2:
+        raise MeasureError("the clock does not toggle")
+    counts = [int(np.count_nonzero((clock_rises >= a) & (clock_rises < b)))
+              for a, b in zip(rises[:-1], rises[1:])]
+    result = {"counts": counts, "ratio_ok": int(len(counts) >= least and all(c == ratio for c in counts))}
+    if not result["ratio_ok"]:
+        return result
+    shares = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            result["ratio_ok"] = 0
+            return result
+        shares.append((inside[0] - start) / (stop - start))
+    delays = []
+    for edge in rises:
+        before = clock_falls[clock_falls < edge]
+        if before.size == 0:
+            raise MeasureError(f"no clock fall before the output rise at {edge:g}")
+        delays.append(edge - before[-1])
+    result.update(duty_min=min(shares), duty_max=max(shares), delay=float(np.mean(delays)))
+    return result
+
+
+def word(t, bits, level, at):
+    """Binary word of bits (least significant first) sampled at each time in at."""
+    value = np.zeros(len(at), dtype=int)
+    for weight, bit in enumerate(bits):
+        value += (np.interp(at, t, bit) >= level).astype(int) << weight
+    return value
+
+
+def latched_count(t, clock, ref, bits, level, sample=10e-9, width=None):
+    """Check a counter latched once a reference period.
+
+    For every reference rise but the first, the word read at rise + sample, minus the word of
+    the previous period, modulo 2**width, must equal the clock rises in the previous reference
+    period. Returns ok, the differences, the expected counts, and settle: the latest change of
+    any bit after a reference rise, over every reference period.
+    """
+    width = len(bits) if width is None else width
+    ref_rises = crossings(t, ref, level, "rise")
+    ref_rises = ref_rises[ref_rises + sample <= t[-1]]
+    if ref_rises.size < 3:
+        raise MeasureError(f"only {ref_rises.size} reference periods with a read point")
+    clock_rises = crossings(t, clock, level, "rise")
+    words = word(t, bits, level, ref_rises + sample)
+    differences = [int((b - a) % (1 << width)) for a, b in zip(words[:-1], words[1:])]
+    expected = [int(np.count_nonzero((clock_rises >= a) & (clock_rises < b)))
+                for a, b in zip(ref_rises[:-1], ref_rises[1:])]
+    if min(expected) == 0:
+        raise MeasureError("a reference period holds no clock rise")
+    ends = np.append(ref_rises[1:], t[-1])
+    settle = 0.0
+    changes = [crossings(t, bit, level, "both") for bit in bits]
+    for start, stop in zip(ref_rises[1:], ends[1:]):
+        for edges in changes:
+            inside = edges[(edges > start) & (edges < stop)]
+            if inside.size:
+                settle = max(settle, float(inside[-1] - start))
+    ok = int(differences == expected)
+    return {"ok": ok, "differences": differences, "expected": expected, "settle": settle}
+
+
+def runts(t, out, level, period, share=0.4, low=0.1, high=0.9):
+    """Pulses of out, high or low, shorter than share of period, and swings that miss a rail.
+
+    Returns runts (count of short pulses and partial swings), shortest (the shortest pulse as
+    a share of period) and gaps (low stretches longer than 1.5 periods). Only pulses bounded
+    by two crossings are judged, so the stretches cut by the run's ends are left out.
+    """
+    vdd = level * 2
+    edges = crossings(t, out, level, "both")
+    if edges.size < 4:
+        raise MeasureError("the output has fewer than four edges")
+    widths = np.diff(edges)
+    short = int(np.count_nonzero(widths < share * period))
+    starts_high = np.interp(edges[0] + widths[0] / 2, t, out) > level
+    # a whole pulse crosses its guard level exactly twice; a bump or a missed rail changes that
+    guards = [crossings(t, out, high * vdd, "both"), crossings(t, out, low * vdd, "both")]
+    partial = 0
+    for k, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        guard = guards[(k + (0 if starts_high else 1)) % 2]
+        if np.count_nonzero((guard > start) & (guard < stop)) != 2:
+            partial += 1
+    lows = widths[1::2] if starts_high else widths[0::2]
+    gaps = int(np.count_nonzero(lows > 1.5 * period))
+    return {"runts": short + partial, "shortest": float(widths.min() / period), "gaps": gaps}
+
+
+def transition(t, v, vdd, edge, low=0.2, high=0.8):
+    """Mean 20-80 % rise or fall time over every whole edge."""
+    a = crossings(t, v, low * vdd, edge)
+    b = crossings(t, v, high * vdd, edge)
+    start, stop = (a, b) if edge == "rise" else (b, a)
+    times = []
+    for s in start:
+        after = stop[stop > s]
+        if after.size:
+            times.append(after[0] - s)
+    if len(times) < 2:
+        raise MeasureError(f"fewer than two whole {edge} edges")
+    times = np.asarray(times)
+    if np.any(times > 0.5 * np.median(np.diff(start))):
+        raise MeasureError(f"a {edge} edge lasts longer than half a period")
+    return float(times.mean())
+
+
+def duty_share(t, v, level):
+    """Mean share of the period spent high, over the whole periods of a clean clock."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    shares = []
+    for a, b in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > a) & (falls < b)]
+        if inside.size != 1:
+            raise MeasureError("the stretch is not a clean clock")
+        shares.append((inside[0] - a) / (b - a))
+    if not shares:
+        raise MeasureError("the stretch holds no whole period")
+    return float(np.mean(shares))
+
+
+def _window(t, values, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no samples between {start:g} and {stop:g}")
+    return t[keep], [v[keep] for v in values]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m adpll.edges")
+    sub = parser.add_subparsers(dest="check", required=True)
+    one = sub.add_parser("divide", help="file: clock, divider output")
+    one.add_argument("--ratio", type=int, required=True)
+    two = sub.add_parser("count", help="file: clock, reference, bits least significant first")
+    two.add_argument("--sample", type=float, default=10e-9)
+    three = sub.add_parser("gate", help="file: clock in, gated clock out")
+    three.add_argument("--from", dest="start", type=float, default=0.0)
+    three.add_argument("--steady", type=float, nargs=2, required=True,
+                       help="start and stop of a stretch with the gate open, for edges and duty")
+    for each in (one, two, three):
+        each.add_argument("--vdd", type=float, required=True)
+        each.add_argument("file")
+    args = parser.parse_args(argv)
+    level = args.vdd / 2
+    try:
+        if args.check == "divide":
+            t, (clock, out) = load(args.file, 2)
+            result = divide(t, clock, out, level, args.ratio)
+            print("counts " + " ".join(str(c) for c in result["counts"]))
+            print(f"ratio_ok = {result['ratio_ok']}")
+            if result["ratio_ok"]:
+                print(f"duty_min_pct = {100 * result['duty_min']:.3f}")
+                print(f"duty_max_pct = {100 * result['duty_max']:.3f}")
+                print(f"clk_to_div_ps = {1e12 * result['delay']:.2f}")
+        elif args.check == "count":
+            t, signals = load(args.file)
+            if len(signals) < 3:
+                raise MeasureError(f"{args.file} holds {len(signals)} signals, expected clock, reference and bits")
+            result = latched_count(t, signals[0], signals[1], signals[2:], level, args.sample)
+            print("differences " + " ".join(str(c) for c in result["differences"]))
+            print("expected " + " ".join(str(c) for c in result["expected"]))
+            print(f"count_ok = {result['ok']}")
+            print(f"cnt_settle_ns = {1e9 * result['settle']:.4f}")
+        else:
+            t, (clock, out) = load(args.file, 2)
+            t, (clock, out) = _window(t, [clock, out], args.start, t[-1])
+            rises = crossings(t, clock, level, "rise")
+            if rises.size < 3:
+                raise MeasureError("the input clock has fewer than three rises")
+            period = float(np.median(np.diff(rises)))
+            result = runts(t, out, level, period)
+            print(f"runts = {result['runts']}")
+            print(f"shortest_pulse_pct = {100 * result['shortest']:.3f}")
+            print(f"gaps = {result['gaps']}")
+            ts, (steady_in, steady) = _window(t, [clock, out], *args.steady)
+            print(f"rise_ps = {1e12 * transition(ts, steady, args.vdd, 'rise'):.2f}")
+            print(f"fall_ps = {1e12 * transition(ts, steady, args.vdd, 'fall'):.2f}")
+            print(f"duty_pct = {100 * duty_share(ts, steady, level):.3f}")
+            print(f"duty_in_pct = {100 * duty_share(ts, steady_in, level):.3f}")
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
