@@ -1,0 +1,160 @@
+import numpy as np
+import pytest
+
+from adpll import fine
+from adpll.waves import MeasureError
+
+# 16 draws of a Gaussian with sigma 36 ps around +4 ps, rounded to 0.1 ps
+GAUSSIAN_PS = [12.3, -41.7, 55.0, -8.9, 27.4, -66.2, 3.1, 88.6,
+               -23.5, 40.8, -2.2, 19.7, -51.3, 66.9, -14.6, 31.2]
+
+
+def sweep_bits(levels, dt):
+    """Bits of arbiters with the given thresholds: 1 when DIVF came later than the threshold."""
+    return (np.asarray(dt)[:, None] > np.asarray(levels)[None, :]).astype(int)
+
+
+def test_lookup_is_midpoints_of_sorted_thresholds():
+    table = fine.lookup(GAUSSIAN_PS)
+    ordered = np.sort(GAUSSIAN_PS)
+    assert table.shape == (17,)
+    assert table[1:16] == pytest.approx(0.5 * (ordered[:-1] + ordered[1:]), abs=1e-9)
+    step = (ordered[-1] - ordered[0]) / 15
+    assert table[0] == pytest.approx(ordered[0] - step / 2)
+    assert table[16] == pytest.approx(ordered[-1] + step / 2)
+    assert np.all(np.diff(table) > 0)
+
+
+def test_lookup_from_counts_matches_thresholds():
+    rng = np.random.default_rng(7)
+    ordered = np.sort(GAUSSIAN_PS)
+    dt = rng.uniform(ordered[0], ordered[-1], 200000)
+    counts = np.searchsorted(ordered, dt)
+    histogram = np.bincount(counts, minlength=17)
+    table = fine.density_lookup(histogram, ordered[0], ordered[-1])
+    assert table[1:16] == pytest.approx(0.5 * (ordered[:-1] + ordered[1:]), abs=0.5)
+
+
+def test_span_and_step_in_both_orders():
+    values = [30.0, -90.0, 10.0] + [0.0] * 13
+    assert fine.span(values) == pytest.approx(120.0)
+    assert fine.span(values[::-1]) == pytest.approx(120.0)
+    assert fine.span([-v for v in values]) == pytest.approx(120.0)
+    assert fine.mean_step(values) == pytest.approx(8.0)
+    assert fine.centre(GAUSSIAN_PS) == pytest.approx(np.mean(GAUSSIAN_PS))
+
+
+def test_thresholds_from_a_sweep():
+    dt = np.linspace(-150, 150, 41)
+    found = fine.thresholds(dt, sweep_bits(GAUSSIAN_PS, dt))
+    assert found == pytest.approx(GAUSSIAN_PS, abs=3.75 + 1e-9)
+    assert fine.span(found) == pytest.approx(fine.span(GAUSSIAN_PS), abs=7.5)
+
+
+def test_swapped_inputs_fail():
+    dt = np.linspace(-150, 150, 41)
+    with pytest.raises(MeasureError):
+        fine.thresholds(dt, 1 - sweep_bits(GAUSSIAN_PS, dt))
+
+
+def test_threshold_outside_the_sweep_fails():
+    dt = np.linspace(-50, 50, 21)
+    with pytest.raises(MeasureError):
+        fine.thresholds(dt, sweep_bits(GAUSSIAN_PS, dt))
+
+
+def test_garbled_sweep_fails():
+    dt = np.linspace(-150, 150, 41)
+    bits = sweep_bits(GAUSSIAN_PS, dt)
+    with pytest.raises(MeasureError):
+        fine.thresholds(dt[:-1], bits)
+    with pytest.raises(MeasureError):
+        fine.thresholds(dt, bits[:, :15])
+    uneven = dt.copy()
+    uneven[20] += 6.0
+    with pytest.raises(MeasureError):
+        fine.thresholds(uneven, bits)
+    with pytest.raises(MeasureError):
+        fine.thresholds(dt, bits * 2)
+    with pytest.raises(MeasureError):
+        fine.lookup(GAUSSIAN_PS[:15])
+    with pytest.raises(MeasureError):
+        fine.lookup(GAUSSIAN_PS[:15] + [float("nan")])
+
+
+def test_choose_code_closest_to_one_and_a_half_steps():
+    tc = 80.0
+    spans = {0: 70.0, 1: 95.0, 2: 118.0, 3: 150.0, 4: 175.0}
+    assert fine.choose_code(spans, tc) == (2, True)
+    reordered = dict(reversed(list(spans.items())))
+    assert fine.choose_code(reordered, tc) == (2, True)
+    assert fine.choose_code({5: 100.0, 6: 130.0}, tc) == (6, True)
+    assert fine.choose_code({6: 130.0, 5: 100.0}, tc) == (6, True)
+    assert fine.choose_code({0: 160.0, 1: 200.0}, tc) == (0, False)
+    with pytest.raises(MeasureError):
+        fine.choose_code(spans, 0.0)
+
+
+def write_sweep(path, levels_ps, dt_ps, vdd=1.8, hold=True):
+    """A wrdata file of a sweep: REFF, DIVF, CLKR, ramps, TF and arbiter outputs."""
+    period, step = 20e-9, 20e-12
+    t = np.arange(0, len(dt_ps) * period + 4e-9, step)
+    count = len(dt_ps)
+
+    def pulse(starts, width):
+        v = np.zeros_like(t)
+        for s in starts:
+            v = np.maximum(v, np.clip((t - s) / step, 0, 1) * np.clip((s + width - t) / step, 0, 1))
+        return vdd * v
+
+    ref = [2e-9 + k * period for k in range(count)]
+    div = [r + d * 1e-12 for r, d in zip(ref, dt_ps)]
+    clock = [r + 3e-9 for r in ref]
+    columns = [pulse(ref, 10e-9), pulse(div, 8e-9), pulse(clock, 8e-9), pulse(ref, 10e-9), pulse(div, 8e-9)]
+    bits = sweep_bits(levels_ps, dt_ps)
+    won = []
+    tf = []
+    for i in range(16):
+        won.append(pulse([r + 0.6e-9 for r, b in zip(ref, bits[:, i]) if b], 8e-9))
+        level = np.zeros_like(t)
+        for k in range(count):
+            level[t >= clock[k]] = bits[k, i]
+        if not hold:
+            level[(t > ref[count // 2] + 8e-9) & (t < clock[count // 2 + 1])] = 0
+        tf.append(vdd * level)
+    signals = columns + tf + won
+    data = np.empty((t.size, 2 * len(signals)))
+    for j, v in enumerate(signals):
+        data[:, 2 * j] = t
+        data[:, 2 * j + 1] = v
+    np.savetxt(path, data, fmt="%.6e")
+
+
+def test_sweep_file_gives_thresholds_and_margin(tmp_path):
+    dt = list(np.linspace(-120, 120, 25))
+    path = tmp_path / "sweep.dat"
+    write_sweep(path, GAUSSIAN_PS, dt)
+    result = fine.sweep(str(path), 1.8, len(dt))
+    assert result["thresholds"] * 1e12 == pytest.approx(GAUSSIAN_PS, abs=5.1)
+    assert result["margin"] == pytest.approx(3e-9 - 0.6e-9, abs=0.05e-9)
+
+
+def test_sweep_file_with_lost_tf_fails(tmp_path):
+    dt = [float(d) for d in np.linspace(-120, 120, 25)]
+    path = tmp_path / "sweep.dat"
+    write_sweep(path, [-100.0] * 16, dt, hold=False)
+    with pytest.raises(MeasureError):
+        fine.sweep(str(path), 1.8, len(dt))
+
+
+def test_missing_or_short_sweep_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        fine.sweep(str(tmp_path / "absent.dat"), 1.8, 25)
+    path = tmp_path / "short.dat"
+    path.write_text("0 0 1e-9 1.8\n")
+    with pytest.raises(MeasureError):
+        fine.sweep(str(path), 1.8, 25)
+    dt = list(np.linspace(-120, 120, 25))
+    write_sweep(tmp_path / "sweep.dat", GAUSSIAN_PS, dt)
+    with pytest.raises(MeasureError):
+        fine.sweep(str(tmp_path / "sweep.dat"), 1.8, 24)
