@@ -37,7 +37,7 @@ set body [join [list \
     "let tc_ps = (tap_last - tap_first) / 8 * 1e12" \
     "print tc_ps" \
     ".endc"] \n]
-set logs [fine::run [list [spice::deck fine_tc $body {*}[fine::seed_option $seed]]]]
+set logs [spice::run [list [spice::deck fine_tc $body {*}[fine::seed_option $seed]]]]
 set tc [spice::value [lindex [dict values $logs] 0] tc_ps]
 if {!($tc > 0)} { error "coarse step $tc ps is not positive" }
 

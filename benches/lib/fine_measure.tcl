@@ -12,41 +12,6 @@ namespace eval fine {
     variable cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2}
 }
 
-# spice::run opens ngspice as a pipe to read while its stdout goes to the log, which Tcl refuses,
-# so the decks run here with ngspice writing its own log; checks are the library's.
-proc fine::run {decks} {
-    variable running 0
-    set pending $decks
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $spice::jobs && [llength $pending] > 0} {
-            set deck [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set pipe [open [list |ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list fine::finished $pipe $deck]
-            incr running
-        }
-        vwait fine::running
-    }
-    set logs [dict create]
-    foreach deck $decks {
-        set log [file rootname $deck].log
-        set text [spice::slurp $log]
-        spice::check $text $log
-        dict set logs $deck $text
-    }
-    return $logs
-}
-
-proc fine::finished {pipe deck} {
-    variable running
-    read $pipe
-    if {![eof $pipe]} { return }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} { set spice::failed($deck) $message }
-    incr running -1
-}
-
 # Kit inverters for the drivers, taken from the PDK's standard-cell netlist.
 proc fine::cells {} {
     variable cells
@@ -182,7 +147,7 @@ proc fine::sweeps {seed specs} {
         file delete $file
         lappend decks [spice::deck $name [fine::body $dts $codes $leads $file] {*}[fine::seed_option $seed]]
     }
-    fine::run $decks
+    spice::run $decks
     set result [dict create]
     foreach spec $specs {
         lassign $spec name code low high count
@@ -220,7 +185,7 @@ proc fine::ramps {seed} {
     }
     set file [file join [spice::dir] fine_ramps.dat]
     file delete $file
-    fine::run [list [spice::deck fine_ramps [fine::body $dts $codes $leads $file] {*}[fine::seed_option $seed]]]
+    spice::run [list [spice::deck fine_ramps [fine::body $dts $codes $leads $file] {*}[fine::seed_option $seed]]]
     set values [fine::measure ramps $file 8]
     set result [dict create]
     set clock {}
