@@ -54,33 +54,10 @@ set measured [dict create $first [dict get $sweeps fine_sweep$first]]
 # CALIBRATION CHOICE
 # Thresholds scale with the ramp time at the arbiters' trip point, so the first sweep and the
 # ramps predict every code's span; the chosen code is then swept on its own.
-proc nearest {codes code} {
-    set best [lindex $codes 0]
-    foreach key $codes {
-        if {abs($key - $code) < abs($best - $code)} { set best $key }
-    }
-    return $best
-}
-proc predicted {measured ramps} {
-    set spans {}
-    for {set code 0} {$code < 8} {incr code} {
-        set from [nearest [dict keys $measured] $code]
-        set span [fine::first [dict get $measured $from] span_ps]
-        lappend spans "$code=[expr {$span * [dict get $ramps $code] / [dict get $ramps $from]}]"
-    }
-    return $spans
-}
-proc choose {tc spans} {
-    if {[catch {exec python3 -m adpll.fine choose --tc $tc {*}$spans 2>@1} text]} {
-        error "slope code choice: $text"
-    }
-    return [spice::value $text slope_code]
-}
-
 for {set pass 0} {$pass < 2} {incr pass} {
-    set code [choose $tc [predicted $measured $ramps]]
+    set code [fine::choose $tc [fine::predicted $measured $ramps]]
     if {[dict exists $measured $code]} { break }
-    set nearest [nearest [dict keys $measured] $code]
+    set nearest [fine::nearest [dict keys $measured] $code]
     set values [dict get $measured $nearest]
     set scale [expr {[dict get $ramps $code] / [dict get $ramps $nearest]}]
     set low 1e9
@@ -96,7 +73,7 @@ for {set pass 0} {$pass < 2} {incr pass} {
 }
 set spans {}
 dict for {key values} $measured { lappend spans "$key=[fine::first $values span_ps]" }
-set code [choose $tc $spans]
+set code [fine::choose $tc $spans]
 set values [dict get $measured $code]
 
 # FIGURES

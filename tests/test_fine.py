@@ -158,3 +158,14 @@ def test_missing_or_short_sweep_file_fails(tmp_path):
     write_sweep(tmp_path / "sweep.dat", GAUSSIAN_PS, dt)
     with pytest.raises(MeasureError):
         fine.sweep(str(tmp_path / "sweep.dat"), 1.8, 24)
+
+
+def test_lookup_with_tied_thresholds_stays_in_order():
+    # two pairs of equal thresholds, as a swept measurement with a coarse step gives
+    values = [-40.0, -20.0, -20.0, -10.0, 0.0, 0.0, 5.0, 10.0, 15.0, 20.0, 25.0, 30.0, 35.0, 40.0, 45.0, 60.0]
+    table = fine.lookup(values)
+    assert np.all(np.diff(table) >= 0)
+    # count 2 lies between the tied thresholds -20 and -20, count 5 between 0 and 0
+    assert table[2] == pytest.approx(-20.0)
+    assert table[5] == pytest.approx(0.0)
+    assert table[0] < -40.0 and table[16] > 60.0

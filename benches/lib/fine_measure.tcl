@@ -196,3 +196,29 @@ proc fine::ramps {seed} {
     dict set result clkr_ns $clock
     return $result
 }
+
+# CALIBRATION CHOICE
+# Thresholds scale with the ramp time at the arbiters' trip point, so a measured sweep and the
+# ramps predict every code's span. measured: dict code -> sweep values; ramps: from fine::ramps.
+proc fine::nearest {codes code} {
+    set best [lindex $codes 0]
+    foreach key $codes {
+        if {abs($key - $code) < abs($best - $code)} { set best $key }
+    }
+    return $best
+}
+proc fine::predicted {measured ramps} {
+    set spans {}
+    for {set code 0} {$code < 8} {incr code} {
+        set from [fine::nearest [dict keys $measured] $code]
+        set span [fine::first [dict get $measured $from] span_ps]
+        lappend spans "$code=[expr {$span * [dict get $ramps $code] / [dict get $ramps $from]}]"
+    }
+    return $spans
+}
+proc fine::choose {tc spans} {
+    if {[catch {exec python3 -m adpll.fine choose --tc $tc {*}$spans 2>@1} text]} {
+        error "slope code choice: $text"
+    }
+    return [spice::value $text slope_code]
+}

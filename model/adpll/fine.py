@@ -77,8 +77,9 @@ def density_lookup(histogram, low, high):
     """17-entry look-up from a histogram of TF counts for an offset uniform over [low, high].
 
     Code c spans the offsets between the cumulative shares before and after it; its value is
-    the middle of that range. Counts that never occur (0 and 16 inside the span) are put half
-    a mean step beyond the ends.
+    the middle of that range. Counts that never occur below the first count seen, or above the
+    last (0 and 16 inside the span), are put half a mean step beyond the ends; one that never
+    occurs between two seen counts (thresholds that tie) stands where the tie is.
     """
     histogram = np.asarray(histogram, float)
     if histogram.shape != (ARBITERS + 1,) or np.any(histogram < 0) or histogram.sum() <= 0:
@@ -88,9 +89,9 @@ def density_lookup(histogram, low, high):
     edges = low + (high - low) * np.concatenate(([0.0], np.cumsum(histogram))) / histogram.sum()
     values = 0.5 * (edges[:-1] + edges[1:])
     half = 0.5 * (high - low) / (ARBITERS - 1)
-    for c in range(ARBITERS + 1):
-        if histogram[c] == 0:
-            values[c] = low - half if c <= ARBITERS // 2 else high + half
+    seen = np.flatnonzero(histogram > 0)
+    values[:seen[0]] = low - half
+    values[seen[-1] + 1:] = high + half
     return values
 
 

@@ -1,0 +1,58 @@
+"""Loop presets for loop_core: fixed-point words, and the oscillator fit they start from."""
+
+import math
+
+from .waves import MeasureError
+
+KP_SCALE = 2**16
+KI_SCALE = 2**20
+FRACTION = 16
+BETA = 1 / 32
+
+
+def gain_words(kp, beta=BETA):
+    """KP and KI words of loop_core (kp times 2^16, ki = beta * kp times 2^20)."""
+    kp_word = round(kp * KP_SCALE)
+    ki_word = round(beta * kp * KI_SCALE)
+    if not 0 < kp_word < 2**16 or not 0 < ki_word < 2**16:
+        raise MeasureError(f"kp = {kp:g} does not fit the 16-bit gain words")
+    return kp_word, ki_word
+
+
+def verilog(presets):
+    """Verilog literals of the words: weights packed bin 1 lowest, look-up count 0 lowest."""
+    weights = sum(word << (8 * index) for index, word in enumerate(presets["weights"]))
+    lookup = sum((word & 0xFF) << (8 * index) for index, word in enumerate(presets["lookup"]))
+    fine = round(presets["fine"] * FRACTION)
+    if not 0 <= fine < 4096:
+        raise MeasureError(f"fine code {presets['fine']} is outside 0..255")
+    kp_word, ki_word = gain_words(presets["kp"])
+    return {
+        "WEIGHTS": f"64'h{weights:016x}",
+        "LOOKUP": f"136'h{lookup:034x}",
+        "KP": f"16'd{kp_word}",
+        "KI": f"16'd{ki_word}",
+        "BAND": f"5'd{presets['band']}",
+        "FINE": f"12'd{fine}",
+        "INTEGRATOR": f"12'd{fine}",
+        "BIN": f"4'd{presets.get('bin', 5)}",
+        "CLK_EN": f"1'b{presets.get('clk_en', 1)}",
+    }
+
+
+def fit_line(codes, periods):
+    """Least-squares T = t0 + kt * F over the fine codes; returns (t0, kt, worst residual)."""
+    if len(codes) != len(periods) or len(codes) < 2:
+        raise MeasureError("two or more fine codes with their periods are needed")
+    count = len(codes)
+    mean_code = sum(codes) / count
+    mean_period = sum(periods) / count
+    spread = sum((code - mean_code) ** 2 for code in codes)
+    if spread == 0:
+        raise MeasureError("the fine codes must differ")
+    kt = sum((code - mean_code) * (period - mean_period) for code, period in zip(codes, periods)) / spread
+    t0 = mean_period - kt * mean_code
+    worst = max(abs(period - t0 - kt * code) for code, period in zip(codes, periods))
+    if not math.isfinite(kt) or kt <= 0:
+        raise MeasureError(f"the period must rise with the fine code (slope {kt:g} s per LSB)")
+    return t0, kt, worst

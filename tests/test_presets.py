@@ -1,0 +1,39 @@
+import pytest
+
+from adpll import presets
+from adpll.waves import MeasureError
+
+TC = 80e-12
+
+
+def test_gain_words():
+    # alpha 0.15, N 20, 1 ps per LSB, Tc 80 ps: kp = 0.15 * 1.25 ps / 20 ps
+    kp_word, ki_word = presets.gain_words(0.009375)
+    assert kp_word == 614
+    assert ki_word == round(0.009375 / 32 * 2**20)
+    with pytest.raises(MeasureError):
+        presets.gain_words(1.5)
+
+
+def test_fit_line_and_its_sign():
+    codes = [0, 64, 128, 192, 255]
+    periods = [1.0e-9 + 0.5e-12 * code for code in codes]
+    t0, kt, worst = presets.fit_line(codes, periods)
+    assert t0 == pytest.approx(1.0e-9)
+    assert kt == pytest.approx(0.5e-12)
+    assert worst < 1e-18
+    with pytest.raises(MeasureError):
+        presets.fit_line(codes, list(reversed(periods)))
+    with pytest.raises(MeasureError):
+        presets.fit_line([5], [1e-9])
+
+
+def test_verilog_literals():
+    words = presets.verilog({"weights": [64] * 8, "lookup": [-8] + [0] * 16, "kp": 0.009375,
+                             "band": 9, "fine": 128.5})
+    assert words["WEIGHTS"] == "64'h4040404040404040"
+    assert words["LOOKUP"].endswith("f8")
+    assert words["FINE"] == "12'd2056"
+    assert words["BAND"] == "5'd9"
+    with pytest.raises(MeasureError):
+        presets.verilog({"weights": [64] * 8, "lookup": [0] * 17, "kp": 0.01, "band": 1, "fine": 300})
