@@ -94,9 +94,9 @@ proc calibration {name trims slope dts {thresholds 1}} {
     set stop [expr {$first_edge + ([llength $dts] + 0.6) / $fref}]
     set body [loop::tdc_body $vvp $trims $slope [list swept [sweep_pwl $dts]] hold $first_edge $divide $phi0 $stop]
     set wave [file join $dir $name.dat]
-    set nodes [concat [loop::bits TAP 9] DIV div_ideal]
+    set nodes [concat [lmap tap [loop::bits TAP 9] {string cat xtdc. $tap}] DIV div_ideal]
     append body "\n.control\nrun\nwrdata $wave [join [lmap node $nodes {string cat v( $node )}] { }]\n.endc"
-    return [spice::deck $name ".include $loop::cells\n$body" -seed $::seed]
+    return [spice::deck $name ".include $loop::cells\n$body" -seed $::seed -include {analog/adpll_core.spice}]
 }
 
 proc measure_taps {name} {
@@ -165,7 +165,7 @@ set stop [expr {$first_edge + ($settling_cycles + 0.6) / $fref}]
 set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt] pulse $first_edge $divide $phi0 $stop]
 set wave [file join $dir settling.dat]
 append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(phd) v(div_ideal)\n.endc"
-spice::run [list [spice::deck settling ".include $loop::cells\n$body" -seed $seed]]
+spice::run [list [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
 set settled [python settling --log [file join $dir settling.logic] --wave $wave --tc $tc --divide $divide \
     --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset [expr {$base - 100e-12 + $middle}]]
 note "settling run done, [elapsed] min"
@@ -182,7 +182,7 @@ proc core_run {name en rstb stop} {
     set vvp [logic_build $name $words]
     set body [loop::core_body $vvp $trims $slope $divide $core_edge $en $rstb $stop]
     set wave [file join $dir $name.dat]
-    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(xcore.TAP0) v(CLK_OUT) i(vdd)\n.endc"
+    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(xtdc.TAP0) v(CLK_OUT) i(vdd)\n.endc"
     spice::run [list [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
     return $wave
 }

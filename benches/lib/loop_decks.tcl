@@ -190,6 +190,12 @@ proc loop::compile {wrapper vvp} {
 proc loop::ports_in {} { return {REF_CLK 1 RESETB 1 LOAD 1 TC 9 TF 16 CNT 6} }
 proc loop::ports_out {} { return {BAND 5 FT 15 FB 4 SEL 8 CLK_EN 1} }
 
+# The reference buffer and the TDC, first in every deck.
+proc loop::tdc_core {} {
+    return "xtdc REF_IN REF_CLK DIV [loop::bits TRIM 32] [loop::bits SEL 8] [loop::bits SLOPE 3]\
+        [loop::bits TC 9] [loop::bits TF 16] VDD VSS tdc_core"
+}
+
 # CODE WORDS AS TIES
 proc loop::trim_ties {trims} {
     set codes [dict create]
@@ -224,12 +230,8 @@ proc loop::supplies {} {
 # holding the DIV offset in DCO cycles); load is {pulse} (the tracking state once) or {hold}.
 proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop} {
     set lines [list [loop::supplies] [loop::reference $first_edge]]
-    lappend lines "xref REF_IN REF_CLK VDD VSS ref_buf"
-    lappend lines "Cw_ref_clk REF_CLK VSS 5f"
-    lappend lines "xcoarse REF_CLK DIV [loop::bits TRIM 32] [loop::bits TAP 9] [loop::bits TC 9] VDD VSS tdc_coarse"
-    lappend lines "xtapsel [loop::bits TAP 8] [loop::bits SEL 8] DIV REFF DIVF VDD VSS tap_sel"
-    lappend lines "xfine REFF DIVF TAP8 [loop::bits SLOPE 3] [loop::bits TF 16] VDD VSS tdc_fine"
-    lappend lines "Cw_reff REFF VSS 2f" "Cw_divf DIVF VSS 2f" "Cw_div DIV VSS 4f"
+    lappend lines [loop::tdc_core]
+    lappend lines "Cw_div DIV VSS 4f"
     switch -- [lindex $phase 0] {
         fitted { lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide] }
         swept { lappend lines "* SWEPT DIV OFFSET" "vphase phd VSS pwl([lindex $phase 1])" }
@@ -258,16 +260,15 @@ proc loop::load_pulse {first_edge} {
         "xbuf_LOAD s_LOAD VSS VSS VDDL VDDL LOAD sky130_fd_sc_hd__buf_2"] \n]
 }
 
-# The whole core on transistors: adpll_core, the logic in Icarus, the divide ratio and trims
+# The whole PLL on transistors: tdc_core and clock_core, the logic in Icarus, the divide ratio and trims
 # on tie cells, and the 1 pF spine on CLK_OUT. The DCO starts at EN_AT (after the first REF
 # edge has loaded the codes) and the divider leaves reset at RSTB_AT; moving both moves every
 # DCO-domain edge by the same time.
 proc loop::core_body {vvp trims slope divide first_edge en_at rstb_at stop} {
     set lines [list [loop::supplies] [loop::reference $first_edge]]
-    set ports [concat REF_IN REF_CLK EN [loop::bits BAND 5] [loop::bits FT 15] [loop::bits FB 4] \
-        [loop::bits N 5] DIV_RSTB [loop::bits SEL 8] [loop::bits TRIM 32] [loop::bits SLOPE 3] CLK_EN \
-        [loop::bits TC 9] [loop::bits TF 16] [loop::bits CNT 6] CLK_OUT DIV VDD VSS]
-    lappend lines "xcore $ports adpll_core"
+    lappend lines [loop::tdc_core]
+    lappend lines "xclock REF_CLK EN [loop::bits BAND 5] [loop::bits FT 15] [loop::bits FB 4] [loop::bits N 5]\
+        DIV_RSTB CLK_EN [loop::bits CNT 6] CLK_OUT DIV VDD VSS clock_core"
     lappend lines "cspine CLK_OUT VSS 1p"
     lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word N 5 $divide]]]
     lappend lines [loop::step EN $en_at]
