@@ -75,3 +75,12 @@ went in. Entries are grouped by block, in the order they were met.
   and the registers stayed unknown. The bench now drives RESETB high, low, then high.
 - **The closed TDC deck ran 45 s per reference cycle.** The XSPICE bridges make ngspice drop
   trtol to 1. With `.option xtrtol=7` and KLU the same TC and TF words come at 12 s a cycle.
+- **The fine look-up sent tied thresholds to the ends of the span.** The swept calibration
+  gives thresholds on a grid, so some are equal; the look-up treated the count between two
+  equal thresholds as never seen and gave it the value beyond the span (about +/-1 Tc). The
+  settling run then read +/-1 Tc for DIV inside the bulk of the arbiters and limit-cycled by
+  about +/-0.3 Tc. A count between seen counts now stands where its tie is, and the presets
+  refuse a look-up that falls with the count.
+- **The whole-PLL subcircuit ran unpowered.** ngspice 45 loses the connection of every
+  subcircuit port past the hundredth, silently; the PLL's wiring level had 112, so VDD reached
+  no block. The wiring level is now two subcircuits, tdc_core (73 ports) and clock_core (43).
