@@ -15,13 +15,21 @@ set divide 20
 set alpha 0.15
 set step_tc 3.0
 set settling_cycles 66
-set sweep_cycles 24
+set sweep_cycles 28
 set wide_cycles 16
 set first_edge 2e-9
 set fref $loop::fref
 set vdd [spice::vdd]
 set dir [spice::dir]
 set started [clock milliseconds]
+
+# The settling and ten-cycle runs take over an hour of CPU a corner, so this cut runs them at
+# the typical corner alone; at slow and fast the bench stops here, and the rows that need
+# them stand in the pending list.
+if {[spice::corner] ne "tt"} {
+    puts stderr "the closed-loop runs are held to the typical corner in this cut; [spice::corner] is not run"
+    exit 1
+}
 
 proc python {args} {
     if {[catch {exec python3 -m adpll.loopbench {*}$args 2>@1} text]} { error "loopbench $args: $text" }
@@ -82,13 +90,12 @@ note "oscillator fit at band $band: T = $t0 s + $kt s per fine code (seed $seed,
 
 # CODE-DENSITY CALIBRATION IN THE LOOP'S OWN DECK
 # DIV steps through the window with SEL held on bin 5, as in the code-density run, so stage
-# delays, the middle of bin 5 and the arbiter thresholds come from this netlist and draw.
+# delays, the middle of bin 5 and the fine look-up come from this netlist and draw.
 # Offsets are counted from lock's first guess, DIV 4.5 stages of 80 ps after the reference.
 set phi0 [expr {fmod($fref * ($first_edge + 100e-12 + 4.5 * 80e-12), 1.0)}]
 
-# A run with SEL held on bin 5 and DIV stepped by dts (one offset a REF edge). Returns the
-# taps' JSON, and with a log check, the calibration's JSON and its figures.
-proc calibration {name trims slope dts {thresholds 1}} {
+# The deck of a run with SEL held on bin 5 and DIV stepped by dts (one offset a REF edge).
+proc calibration {name trims slope dts} {
     global first_edge fref divide phi0 dir hold_words vdd
     set vvp [logic_build $name $hold_words]
     set stop [expr {$first_edge + ([llength $dts] + 0.6) / $fref}]
@@ -127,7 +134,7 @@ set ramps [fine::ramps $seed]
 
 # The code-density sweep: a wide one at slope code 3 finds bin 5 and the span; the ramps then
 # predict the code whose span is nearest 1.5 Tc, and a narrow sweep at that code, about the
-# middle of bin 5, gives the thresholds that the presets use.
+# middle of bin 5, gives the look-up that the presets use.
 proc fine_sweep {name code dts} {
     global trims dir
     spice::run [list [calibration $name $trims $code $dts]]
@@ -140,20 +147,28 @@ lassign [fine_sweep fine_wide 3 $dts] wide_json wide_text
 set tc [expr {[spice::value $wide_text tc_ps] * 1e-12}]
 set span3 [expr {[spice::value $wide_text span_tc] * $tc * 1e12}]
 set slope [fine::choose [expr {$tc * 1e12}] [fine::predicted [dict create 3 [dict create span_ps $span3]] $ramps]]
-set predicted [expr {$span3 * [dict get $ramps $slope] / [dict get $ramps 3] / ($tc * 1e12)}]
-set reach [expr {max(0.8, 0.6 * $predicted + 0.25)}]
+set scale [expr {[dict get $ramps $slope] / [dict get $ramps 3]}]
 set middle_wide [expr {[spice::value $wide_text middle_ps] * 1e-12}]
-set dts [lmap dt [offsets [expr {-$reach}] $reach $sweep_cycles $tc] {expr {$dt + $middle_wide}}]
+set centre [expr {$middle_wide + 0.5 * ([spice::value $wide_text cover_low_tc] + [spice::value $wide_text cover_high_tc]) * $tc}]
+set half [expr {(0.5 * $scale * $span3 * 1e-12) + 0.4 * $tc}]
+set low [expr {min($centre - $half, $middle_wide - 0.8 * $tc)}]
+set high [expr {max($centre + $half, $middle_wide + 0.8 * $tc)}]
+set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
 lassign [fine_sweep fine_slope$slope $slope $dts] cal_json cal_text
 note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc, [elapsed] min"
 
 # PRESETS
-set words {}
-foreach line [split [python presets --calibration $cal_json --t0 $t0 --kt $kt --divide $divide --alpha $alpha --band $band] \n] {
-    if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
-    if {[regexp {^(fine_code|kp) = (\S+)$} $line -> key value]} { set preset($key) $value }
+proc presets {args} {
+    global cal_json t0 kt divide alpha band
+    set words {}
+    foreach line [split [python presets --calibration $cal_json --t0 $t0 --kt $kt --divide $divide --alpha $alpha --band $band {*}$args] \n] {
+        if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
+        if {[regexp {^(fine_code|kp) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
+    }
+    if {[dict size $words] != 9} { error "presets gave [dict size $words] words, expected 9" }
+    return $words
 }
-if {[dict size $words] != 9} { error "presets gave [dict size $words] words, expected 9" }
+set words [presets]
 note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha"
 
 # SETTLING RUN
@@ -171,14 +186,15 @@ set settled [python settling --log [file join $dir settling.logic] --wave $wave 
 note "settling run done, [elapsed] min"
 
 # TEN CYCLES ON TRANSISTORS
-# A short run places the first DIV edge, then the DCO's start is moved so that DIV comes
-# about one Tc after lock at a REF edge; the loop must pull it back.
+# A short run places the first DIV edge and measures the loaded oscillator's period; the fine
+# code is moved to N * Tref on that period, and the DCO's start is moved so that DIV comes
+# about one Tc after lock at a REF edge. The loop must pull it back.
 set late_tc 1.0
 set core_edge 4e-9
 set en_at 6e-9
 set rstb_at 9e-9
-proc core_run {name en rstb stop} {
-    global words trims slope divide core_edge dir seed
+proc core_run {name words en rstb stop} {
+    global trims slope divide core_edge dir seed
     set vvp [logic_build $name $words]
     set body [loop::core_body $vvp $trims $slope $divide $core_edge $en $rstb $stop]
     set wave [file join $dir $name.dat]
@@ -186,13 +202,20 @@ proc core_run {name en rstb stop} {
     spice::run [list [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
     return $wave
 }
-set wave [core_run core_place $en_at $rstb_at [expr {$rstb_at + 48e-9}]]
-set place [python place --wave $wave --vdd $vdd --reference-edge $core_edge \
-    --offset [expr {100e-12 + 4.5 * 80e-12 + $middle + $late_tc * $tc}]]
-set shift [expr {[spice::value $place shift_ns] * 1e-9}]
-set first_div [expr {[spice::value $place first_div_ns] * 1e-9 + $shift}]
-set stop [expr {$first_div + ($transistor_cycles + 1.5) / $fref}]
-set wave [core_run core [expr {$en_at + $shift}] [expr {$rstb_at + $shift}] $stop]
+set wave [core_run core_place $words $en_at $rstb_at [expr {$rstb_at + 50e-9}]]
+set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
+set place [python place --wave $wave --vdd $vdd]
+set period [expr {[spice::value $place div_period_ns] * 1e-9 / $divide}]
+set fit_code $preset(fine_code)
+set fine_code [expr {$fit_code - ($period - 1.0 / ($divide * $fref)) / $kt}]
+set core_words [presets --fine-code $fine_code]
+# the first DIV edge scales with the period from the DCO's start
+set first [expr {$en_at + ([spice::value $place first_div_ns] * 1e-9 - $en_at) / ($period * $divide * $fref)}]
+set wanted [expr {$core_edge + $base + $middle + $div_delay + $late_tc * $tc}]
+set shift [expr {$wanted + ceil(($first - $wanted) * $fref) / $fref - $first}]
+note "loaded oscillator period [format %.2f [expr {$period * 1e12}]] ps at fine code [format %.2f $fit_code]; ten-cycle run at [format %.2f $fine_code]"
+set stop [expr {$first + $shift + ($transistor_cycles + 1.5) / $fref}]
+set wave [core_run core $core_words [expr {$en_at + $shift}] [expr {$rstb_at + $shift}] $stop]
 set core [python transistors --log [file join $dir core.logic] --wave $wave --vdd $vdd --tc $tc \
     --divide $divide --cycles $transistor_cycles]
 note "ten-cycle run done, [elapsed] min"

@@ -145,39 +145,47 @@ def taps(wave, vdd, first_edge):
 
 
 def calibrate(log, dts):
-    """The in-loop code-density run: DIV stepped by dts (s, one a REF edge) with SEL held on bin 5.
+    """The in-loop code-density run: DIV stepped evenly by dts (s, one a REF edge), SEL on bin 5.
 
-    Returns the offset of the middle of bin 5 (between the flips of TC4 and TC5) and the 16
-    thresholds measured from that middle.
+    The middle of bin 5 lies between the flips of TC4 and TC5. The fine look-up comes from the
+    histogram of TF counts over the even sweep, as the code-density calibration takes it: each
+    count owns a share of the sweep equal to its share of the conversions, and reads as the
+    middle of that share. Positions are given from the middle of bin 5. span is the part of
+    the sweep where the count lies between 1 and 15.
     """
     records = read_log(log)
     dts = np.asarray(dts, float)
+    if dts.size < 8 or np.any(np.diff(dts) <= 0):
+        raise MeasureError("the sweep needs 8 or more rising offsets")
     if len(records) < dts.size + 1:
         raise MeasureError(f"{len(records)} log lines for {dts.size} measurements")
     measured = records[1:dts.size + 1]
     if any(record["sel"] != "00010000" for record in measured):
         raise MeasureError("SEL left bin 5 during the calibration run")
     tc_bits = np.array([[int(bit) for bit in reversed(record["tc"])] for record in measured])
-    tf_bits = np.array([[int(bit) for bit in reversed(record["tf"])] for record in measured])
+    counts = np.array([record["tf"].count("1") for record in measured])
     middle = 0.5 * (flip(dts, tc_bits[:, 4], falling=True) + flip(dts, tc_bits[:, 5], falling=True))
-    thresholds = fine.thresholds(dts, tf_bits) - middle
-    return {"middle": float(middle), "thresholds": thresholds.tolist()}
+    if counts[0] != 0 or counts[-1] != fine.ARBITERS:
+        raise MeasureError(f"the sweep must start with no arbiter set and end with all ({counts[0]}, {counts[-1]}): widen it")
+    step = (dts[-1] - dts[0]) / (dts.size - 1)
+    low, high = dts[0] - step / 2, dts[-1] + step / 2
+    histogram = np.bincount(counts, minlength=fine.ARBITERS + 1).astype(float)
+    edges = low + (high - low) * np.concatenate(([0.0], np.cumsum(histogram))) / histogram.sum()
+    lookup = fine.density_lookup(histogram, low, high) - middle
+    return {"middle": float(middle), "lookup": lookup.tolist(),
+            "cover_low": float(edges[1] - middle), "cover_high": float(edges[fine.ARBITERS] - middle)}
 
 
-def place(wave, vdd, reference_edge, offset):
-    """How much later the DCO must start so that a DIV edge lands offset after a REF source edge.
+def place(wave, vdd):
+    """The first DIV edge and DIV's period in a short run on transistors.
 
-    wave holds v(REF_CLK), v(DIV), v(TAP0), v(CLK_OUT) and i(vdd) of a short run; REF source
-    edges are at reference_edge + k / fref.
+    wave holds v(REF_CLK), v(DIV), v(TAP0), v(CLK_OUT) and i(vdd).
     """
     t, (ref, div, tap0, clock, current) = waves.load(wave, columns=5)
     edges = waves.crossings(t, div, vdd / 2, "rise")
     if edges.size < 2:
-        raise MeasureError(f"the divider gave {edges.size} rising edges in the placing run")
-    first = edges[0]
-    wanted = reference_edge + offset + np.arange(0, 200) / FREF
-    shift = float(wanted[wanted >= first][0] - first)
-    return {"shift_ns": shift * 1e9, "first_div_ns": first * 1e9, "div_period_ns": (edges[1] - edges[0]) * 1e9}
+        raise MeasureError(f"the divider gave {edges.size} rising edges in the placing run, 2 needed")
+    return {"first_div_ns": edges[0] * 1e9, "div_period_ns": (edges[1] - edges[0]) * 1e9}
 
 
 def transistors(log, wave, vdd, tc, divide, cycles):
@@ -228,16 +236,20 @@ def trims_for(low, high):
     return [int(trim) for trim in trims]
 
 
-def loop_presets(calibration, t0, kt, divide, alpha, band):
-    """Words for loop_core from the calibration and the oscillator fit T = t0 + kt * F."""
+def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
+    """Words for loop_core from the calibration and the oscillator fit T = t0 + kt * F.
+
+    fine_code, when given, replaces the code that the fit puts at N * Tref.
+    """
     tc = calibration["tc"]
-    fine_code = (1 / (divide * FREF) - t0) / kt
+    if fine_code is None:
+        fine_code = (1 / (divide * FREF) - t0) / kt
     if not 8 <= fine_code <= 247:
         raise MeasureError(f"N * Tref needs fine code {fine_code:.1f}, too near the band's ends")
     kp = zloop.kp_from_alpha(alpha, tc / tdc.NOMINAL_WEIGHT, divide, kt)
-    thresholds = np.asarray(calibration["thresholds"]) * tdc.NOMINAL_WEIGHT / tc
+    lookup = np.asarray(calibration["lookup"]) * tdc.NOMINAL_WEIGHT / tc
     words = {"weights": tdc.weights_from_delays(calibration["delays"]),
-             "lookup": [int(round(value)) for value in fine.lookup(thresholds)],
+             "lookup": [int(round(value)) for value in np.clip(lookup, -128, 127)],
              "kp": kp, "band": band, "fine": round(fine_code * presets.FRACTION) / presets.FRACTION}
     tdc.check_presets(words["weights"], words["lookup"])
     if any(later < earlier for earlier, later in zip(words["lookup"], words["lookup"][1:])):
@@ -274,14 +286,13 @@ def main(argv=None):
     pre.add_argument("--divide", type=int, required=True)
     pre.add_argument("--alpha", type=float, required=True)
     pre.add_argument("--band", type=int, required=True)
+    pre.add_argument("--fine-code", type=float)
     trim = commands.add_parser("trims")
     trim.add_argument("--low", required=True)
     trim.add_argument("--high", required=True)
     placing = commands.add_parser("place")
     placing.add_argument("--wave", required=True)
     placing.add_argument("--vdd", type=float, required=True)
-    placing.add_argument("--reference-edge", type=float, required=True)
-    placing.add_argument("--offset", type=float, required=True)
     core = commands.add_parser("transistors")
     core.add_argument("--log", required=True)
     core.add_argument("--wave", required=True)
@@ -309,13 +320,14 @@ def main(argv=None):
             with open(args.out, "w") as handle:
                 json.dump(result, handle)
             figures = {"tc_ps": result["tc"] * 1e12, "middle_ps": result["middle"] * 1e12,
-                       "span_tc": fine.span(result["thresholds"]) / result["tc"],
-                       "cover_low_tc": min(result["thresholds"]) / result["tc"],
-                       "cover_high_tc": max(result["thresholds"]) / result["tc"]}
+                       "div_delay_ps": result["div_delay"] * 1e12,
+                       "span_tc": (result["cover_high"] - result["cover_low"]) / result["tc"],
+                       "cover_low_tc": result["cover_low"] / result["tc"],
+                       "cover_high_tc": result["cover_high"] / result["tc"]}
         elif args.command == "presets":
             with open(args.calibration) as handle:
                 calibration = json.load(handle)
-            result = loop_presets(calibration, args.t0, args.kt, args.divide, args.alpha, args.band)
+            result = loop_presets(calibration, args.t0, args.kt, args.divide, args.alpha, args.band, args.fine_code)
             for name, value in result["verilog"].items():
                 print(f"word {name} {value}")
             figures = {"fine_code": result["fine_code"], "kp": result["kp"]}
@@ -324,7 +336,7 @@ def main(argv=None):
                 trims = trims_for(json.load(one)["delays"], json.load(other)["delays"])
             figures = {f"trim_{stage}": trim for stage, trim in enumerate(trims)}
         elif args.command == "place":
-            figures = place(args.wave, args.vdd, args.reference_edge, args.offset)
+            figures = place(args.wave, args.vdd)
         elif args.command == "transistors":
             figures = transistors(args.log, args.wave, args.vdd, args.tc, args.divide, args.cycles)
         elif args.command == "fit":
