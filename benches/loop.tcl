@@ -178,12 +178,11 @@ set phi0 [expr {fmod($fref * ($first_edge + 100e-12 + 4.5 * 80e-12 + $middle + $
 set vvp [logic_build settling $words]
 set stop [expr {$first_edge + ($settling_cycles + 0.6) / $fref}]
 set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt] pulse $first_edge $divide $phi0 $stop]
-set wave [file join $dir settling.dat]
-append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(phd) v(div_ideal)\n.endc"
-spice::run [list [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
-set settled [python settling --log [file join $dir settling.logic] --wave $wave --tc $tc --divide $divide \
-    --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset [expr {$base - 100e-12 + $middle}]]
-note "settling run done, [elapsed] min"
+set wave_settling [file join $dir settling.dat]
+append body "\n.control\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
+# The ten-cycle runs below need only the presets, so they run beside the settling run.
+set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+spice::start $settling_deck
 
 # TEN CYCLES ON TRANSISTORS
 # A short run places the first DIV edge and measures the loaded oscillator's period; the fine
@@ -219,6 +218,11 @@ set wave [core_run core $core_words [expr {$en_at + $shift}] [expr {$rstb_at + $
 set core [python transistors --log [file join $dir core.logic] --wave $wave --vdd $vdd --tc $tc \
     --divide $divide --cycles $transistor_cycles]
 note "ten-cycle run done, [elapsed] min"
+
+spice::finish $settling_deck
+set settled [python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
+    --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset [expr {$base - 100e-12 + $middle}]]
+note "settling run done, [elapsed] min"
 
 # FIGURES
 # settling run: fitted oscillator and divider; ten-cycle run: every block on transistors.

@@ -153,3 +153,34 @@ proc spice::figure {name value} {
     if {![string is double -strict $value]} { error "figure $name is not a number: $value" }
     puts [format "%s = %.6g" $name $value]
 }
+
+# One deck in the background, beside spice::run; spice::finish waits for it and checks its log.
+proc spice::start {deck} {
+    variable background
+    set log [file rootname $deck].log
+    set pipe [open [list |ngspice -b -o $log $deck 2>@1] r]
+    fconfigure $pipe -blocking 0
+    set background($deck) 1
+    fileevent $pipe readable [list spice::started_done $pipe $deck]
+}
+
+proc spice::started_done {pipe deck} {
+    variable background
+    variable failed
+    read $pipe
+    if {![eof $pipe]} { return }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message]} { set failed($deck) $message }
+    set background($deck) 0
+}
+
+proc spice::finish {deck} {
+    variable background
+    if {![info exists background($deck)]} { error "spice::finish: $deck was not started" }
+    while {$background($deck)} { vwait spice::background($deck) }
+    set log [file rootname $deck].log
+    if {![file exists $log]} { error "ngspice left no log for $deck" }
+    set text [spice::slurp $log]
+    spice::check $text $log
+    return $text
+}
