@@ -117,3 +117,58 @@ def test_calibration_too_narrow_fails(tmp_path):
     dts = np.linspace(-60e-12, 60e-12, 121)
     with pytest.raises(MeasureError):
         loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12)), dts)
+
+
+def pulses(t, rises, width, vdd=1.8, edge=20e-12):
+    """A waveform high for width after each rise, with linear edges of the given time."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        v = np.maximum(v, np.clip((t - rise) / edge + 0.5, 0, 1) * np.clip((rise + width - t) / edge + 0.5, 0, 1))
+    return v * vdd
+
+
+def settling_files(tmp_path, errors, extra_cycle=None):
+    first_edge, lock_offset, cycles = 2e-9, 0.8e-9, errors.size + 2
+    t = np.arange(0, first_edge + (cycles + 0.6) * 20e-9, 10e-12)
+    sources = first_edge + 100e-12 + np.arange(cycles) * 20e-9
+    ref = pulses(t, sources + 150e-12, 10e-9)
+    offsets = np.concatenate(([errors[0]], errors, [errors[-1]]))
+    ideal = pulses(t, sources + lock_offset + offsets, 10e-9)
+    phase = np.full_like(t, 0.3)
+    if extra_cycle is not None:
+        phase = np.where(t > sources[extra_cycle] + 1e-9, 1.3, 0.3)
+    wave = tmp_path / "settling.dat"
+    np.savetxt(wave, np.column_stack([t, ref, t, phase, t, ideal]))
+    lines = [log_line(0, load=1)] + [log_line(k, error=int(round(64 * e / TC))) for k, e in enumerate(errors, 1)]
+    lines = lines[:cycles]
+    log = write_log(tmp_path / "settling.log", lines)
+    return log, str(wave), first_edge, lock_offset
+
+
+def test_settling_of_a_model_loop_is_locked(tmp_path):
+    from adpll import zloop
+    errors = zloop.step_response(0.15, 3.0, 66) * TC
+    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
+    figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
+    assert figures["settled"] == 1
+    assert figures["step_tc"] == pytest.approx(3.0, abs=0.02)
+    assert figures["count_min"] == figures["count_max"] == 20
+    assert figures["model_error_pct"] < 1
+    assert 35 <= figures["settle_cycles"] <= 45
+
+
+def test_settling_with_a_slipped_cycle_is_not_locked(tmp_path):
+    from adpll import zloop
+    errors = zloop.step_response(0.15, 3.0, 66) * TC
+    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors, extra_cycle=60)
+    figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
+    assert figures["settled"] == 0
+    assert figures["count_max"] == 21
+
+
+def test_settling_of_a_loop_with_twice_the_gain_misses_the_model(tmp_path):
+    from adpll import zloop
+    errors = zloop.step_response(0.30, 3.0, 66) * TC
+    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
+    figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
+    assert figures["model_error_pct"] > 20

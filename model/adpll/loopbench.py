@@ -61,13 +61,13 @@ def agreement_pct(errors, alpha, beta=zloop.BETA):
     return float(np.max(np.abs(errors - model)) / abs(errors[0]) * 100)
 
 
-def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset):
-    """Figures of the settling run. wave holds v(REF_CLK), v(phd) and DIV's ideal edge.
+def settling_series(log, wave, divide, vdd, first_edge, lock_offset):
+    """Per-cycle phase errors (s), DCO counts and TDC readings (64ths of Tc) after the load.
 
     The phase error of each cycle is DIV's ideal edge against the REF source's 50 % point
-    (first_edge + 100 ps + k / fref), less lock_offset, the calibrated middle of bin 5; it is
-    judged with the DCO count of each cycle, from the phase, for lock. The TDC's own readings,
-    from the logic's log, are reported beside it.
+    (first_edge + 100 ps + k / fref), less lock_offset, the calibrated middle of bin 5. The
+    count of each cycle comes from the oscillator's phase at REF_CLK's edges. wave holds
+    v(REF_CLK), v(phd) and DIV's ideal edge.
     """
     records = read_log(log)
     loaded = max(index for index, record in enumerate(records) if record["load"])
@@ -83,7 +83,13 @@ def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset):
     start = loaded + 1
     if errors.size - start < lockcheck.HOLD_CYCLES + 2:
         raise MeasureError(f"{errors.size - start} cycles after the load; lock needs {lockcheck.HOLD_CYCLES + 2}")
-    errors, counts = errors[start:-1], counts[start:]
+    return errors[start:-1], counts[start:], readings
+
+
+def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset):
+    """Figures of the settling run: lock judged on the phase errors and counts, the TDC's own
+    readings beside them, and the gap to the z-domain model's step response."""
+    errors, counts, readings = settling_series(log, wave, divide, vdd, first_edge, lock_offset)
     verdict = lockcheck.judge(errors, counts, divide, tc)
     hold = readings[-lockcheck.HOLD_CYCLES:] / tdc.NOMINAL_WEIGHT
     return {
@@ -97,6 +103,30 @@ def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset):
         "tdc_worst_tc": float(np.max(np.abs(hold))),
         "model_error_pct": agreement_pct(errors / tc, alpha),
     }
+
+
+def plot(out, log, wave, tc, divide, alpha, vdd, first_edge, lock_offset, title):
+    """The settling run's phase error per cycle beside the model's step response, as a PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    errors, counts, readings = settling_series(log, wave, divide, vdd, first_edge, lock_offset)
+    cycles = np.arange(errors.size)
+    model = zloop.step_response(alpha, errors[0] / tc, errors.size)
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=90)
+    axes.plot(cycles, errors / tc, "o-", markersize=3, label="DIV edge (schematic, fitted DCO)")
+    axes.plot(cycles[:readings.size], readings[:errors.size] / tdc.NOMINAL_WEIGHT, ".", color="grey",
+              label="TDC reading")
+    axes.plot(cycles, model, "--", label=f"z-domain model, alpha {alpha}")
+    axes.axhspan(-lockcheck.WINDOW_TC, lockcheck.WINDOW_TC, color="0.9")
+    axes.set_xlabel("reference cycle after the load")
+    axes.set_ylabel("phase error (Tc)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
 
 
 def stage_delays(t, taps, vdd):
@@ -269,6 +299,17 @@ def main(argv=None):
     settle.add_argument("--vdd", type=float, required=True)
     settle.add_argument("--first-edge", type=float, required=True)
     settle.add_argument("--lock-offset", type=float, required=True)
+    drawing = commands.add_parser("plot")
+    drawing.add_argument("out")
+    drawing.add_argument("--log", required=True)
+    drawing.add_argument("--wave", required=True)
+    drawing.add_argument("--tc", type=float, required=True)
+    drawing.add_argument("--divide", type=int, required=True)
+    drawing.add_argument("--alpha", type=float, required=True)
+    drawing.add_argument("--vdd", type=float, required=True)
+    drawing.add_argument("--first-edge", type=float, required=True)
+    drawing.add_argument("--lock-offset", type=float, required=True)
+    drawing.add_argument("--title", required=True)
     tap = commands.add_parser("taps")
     tap.add_argument("--wave", required=True)
     tap.add_argument("--vdd", type=float, required=True)
@@ -307,6 +348,10 @@ def main(argv=None):
         if args.command == "settling":
             figures = settling(args.log, args.wave, args.tc, args.divide, args.alpha, args.vdd,
                                args.first_edge, args.lock_offset)
+        elif args.command == "plot":
+            plot(args.out, args.log, args.wave, args.tc, args.divide, args.alpha, args.vdd,
+                 args.first_edge, args.lock_offset, args.title)
+            figures = {}
         elif args.command == "taps":
             result = taps(args.wave, args.vdd, args.first_edge)
             with open(args.out, "w") as handle:
