@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all loop test pytest signoff rtl bench-% plots dco-plot clean
+.PHONY: all loop test pytest signoff rtl bench-% plots dco-plot lock-plot clean
 
 # MAIN JOB: the locked loop at the typical corner
 all: rtl loop
@@ -33,7 +33,7 @@ bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 # PLOTS (committed PNGs; generated here)
-plots: dco-plot
+plots: dco-plot lock-plot
 
 dco-plot:
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt,slow,fast
@@ -41,6 +41,11 @@ dco-plot:
 	  build/signoff/adpll.sim.dco/spec/dco/tt/tuning.csv \
 	  build/signoff/adpll.sim.dco/spec/dco/slow/tuning.csv \
 	  build/signoff/adpll.sim.dco/spec/dco/fast/tuning.csv
+
+lock-plot:
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m adpll.loopbench plot docs/plots/lock_tt.png --run build/signoff/adpll.sim.loop/spec/loop/tt \
+	  --title "Settling run at tt, seed 11: schematic TDC and logic, fitted DCO and divider (make lock-plot)"
 
 clean:
 	rm -rf build

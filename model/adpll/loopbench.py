@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import pathlib
 import re
 import sys
 
@@ -299,16 +300,9 @@ def main(argv=None):
     settle.add_argument("--vdd", type=float, required=True)
     settle.add_argument("--first-edge", type=float, required=True)
     settle.add_argument("--lock-offset", type=float, required=True)
-    drawing = commands.add_parser("plot")
+    drawing = commands.add_parser("plot", help="the lock transient of a loop bench run at tt")
     drawing.add_argument("out")
-    drawing.add_argument("--log", required=True)
-    drawing.add_argument("--wave", required=True)
-    drawing.add_argument("--tc", type=float, required=True)
-    drawing.add_argument("--divide", type=int, required=True)
-    drawing.add_argument("--alpha", type=float, required=True)
-    drawing.add_argument("--vdd", type=float, required=True)
-    drawing.add_argument("--first-edge", type=float, required=True)
-    drawing.add_argument("--lock-offset", type=float, required=True)
+    drawing.add_argument("--run", required=True, help="the loop bench's run folder")
     drawing.add_argument("--title", required=True)
     tap = commands.add_parser("taps")
     tap.add_argument("--wave", required=True)
@@ -349,8 +343,14 @@ def main(argv=None):
             figures = settling(args.log, args.wave, args.tc, args.divide, args.alpha, args.vdd,
                                args.first_edge, args.lock_offset)
         elif args.command == "plot":
-            plot(args.out, args.log, args.wave, args.tc, args.divide, args.alpha, args.vdd,
-                 args.first_edge, args.lock_offset, args.title)
+            # the settling run's constants as benches/loop.tcl sets them at tt
+            run = pathlib.Path(args.run)
+            calibrations = sorted(run.glob("fine_slope?.json"))
+            if len(calibrations) != 1:
+                raise MeasureError(f"{run} holds {len(calibrations)} calibrations of the fine stage, expected 1")
+            calibration = json.loads(calibrations[0].read_text())
+            plot(args.out, run / "settling.logic", run / "settling.dat", calibration["tc"], 20, 0.15, 1.8,
+                 2e-9, 4.5 * 80e-12 + calibration["middle"], args.title)
             figures = {}
         elif args.command == "taps":
             result = taps(args.wave, args.vdd, args.first_edge)
