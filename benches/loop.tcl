@@ -243,4 +243,4 @@ foreach name {settled settle_cycles step_tc final_error_ps count_min count_max t
 foreach name {count_ok sign_ok power_analog_mw first_error_tc last_error_tc clk_out_ghz} {
     spice::figure $name [lindex [dict get $core_values $name] 0]
 }
-spice::figure cpu_minutes [elapsed]
+spice::figure wall_minutes [elapsed]
