@@ -43,6 +43,13 @@ went in. Entries are grouped by block, in the order they were met.
 - **`meas ... deriv ... when` fails in ngspice 45.** The slope is taken with `let` and read with
   `find ... when`.
 
+## Coarse TDC
+
+- **A falling DIV edge in the middle of a bin is misread in some draws.** The coarse_tdc bench
+  checks that a falling edge reads as the right pattern; in three of the first five mismatch
+  draws at tt, TC2 read 0 where DIV was still high (TC0..8 = 1 1 0 0 0 0 0 0 0 for
+  1 1 1 0 0 0 0 0 0). Not fixed; the coarse DNL row stays pending.
+
 ## Fine TDC
 
 - **Arbiter offset larger than estimated.** The hand estimate from the kit's threshold mismatch
