@@ -45,6 +45,18 @@ went in. Entries are grouped by block, in the order they were met.
 
 ## Coarse TDC
 
+- **Trim capacitors switched through their own channel left too much load** (94 to 157 ps a
+  stage at mid code). Gate capacitors are now switched through transmission gates, so the off
+  load is only the switch's diffusion.
+- **The last stage ran 12 ps fast,** because node 8 had no next stage. A dummy stage loads it.
+- **The START splitter skewed the two lines,** the one-inverter side leading by 5 ps. An
+  always-on gate on the short side brings it within 0.5 ps.
+- **8 to 10 ps between the lines' rising and falling edges** with a p/n ratio of 2.2; it is
+  now 2.8.
+- **The half stage did not track Tc over the corners** as a plain MOS capacitor on a small
+  inverter (+5.6 / -4.4 ps). It is built from the trim's gate-and-capacitor units.
+- **Tap times wrong by up to 6 ps with 100 ps steps.** The coarse bench keeps the maximum
+  step at 20 ps.
 - **A falling DIV edge in the middle of a bin is misread in some draws.** The coarse_tdc bench
   checks that a falling edge reads as the right pattern; in three of the first five mismatch
   draws at tt, TC2 read 0 where DIV was still high (TC0..8 = 1 1 0 0 0 0 0 0 0 for
