@@ -34,6 +34,25 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 RESULTS_TABLE
 
+## How the loop works
+
+REF_CLK starts a measurement on its rising edge. Its edge runs down the coarse line, and nine
+sense-amplifier flip-flops on taps 0 to 8 sample DIV; only rising patterns are codes. Lock sits
+in the middle of bin 5, with DIV 4.5 coarse steps (Tc, 80 ps at tt) after REF. The tap selector
+picks the tap at the start of the bin that the previous code predicted and adds half a stage,
+so the 16 arbiters of the fine stage measure a residue about the middle of that bin. The logic
+reads TC, TF and CNT and moves SEL on REF's falling edge, and changes the DCO codes on the
+rising edge, one reference cycle of latency. The error is e = (s - 5) Tc + r, with s the bin
+that SEL held during the measurement and r the fine residue from a 17-entry look-up; DIV late
+gives e > 0, which lowers the DCO's fine load. The loop filter is proportional-integral with
+its integrator in fine-code units, and a first-order sigma-delta dithers the 4 fractional bits
+into the fine LSB.
+
+The fine stage works only through mismatch. The loop bench therefore switches the kit's
+mismatch on at one named seed (11), and runs the code-density calibration in the same netlist
+as the loop: DIV steps evenly through the window with SEL held on bin 5, the stage delays set
+the trims and bin weights, and the histogram of fine counts gives the look-up.
+
 ## Using it
 
 Two commands do all the set-up and work on a fresh machine with the tools of the image

@@ -56,7 +56,7 @@ went in. Entries are grouped by block, in the order they were met.
 - **The half stage did not track Tc over the corners** as a plain MOS capacitor on a small
   inverter (+5.6 / -4.4 ps). It is built from the trim's gate-and-capacitor units.
 - **Tap times wrong by up to 6 ps with 100 ps steps.** The coarse bench keeps the maximum
-  step at 20 ps.
+  step at 10 ps.
 - **A falling DIV edge in the middle of a bin is misread in some draws.** The coarse_tdc bench
   checks that a falling edge reads as the right pattern; in three of the first five mismatch
   draws at tt, TC2 read 0 where DIV was still high (TC0..8 = 1 1 0 0 0 0 0 0 0 for
