@@ -31,11 +31,12 @@ reviewers. We checked each against the design as built and kept the ones that he
      - A few percent of mismatch between the REFF and DIVF slope buffers shifts all 16
        thresholds together; the span and mean-step rows are differences and cannot see it.
      - high
-     - Held: the fine-TDC bench shows every draw centred about +23 ps (0.3 Tc) from REFF
-       and DIVF arriving together, so the lowest threshold reaches only -0.23 to -0.38 Tc.
-       The loop bench measures the thresholds from the middle of bin 5 in its own deck,
-       so the look-up follows the shift. A calibrated REFF-to-DIVF delay trim is the fix;
-       not built yet.
+     - Held: in the fine-TDC bench's mismatch run, samples 1 and 2 at every corner are
+       centred about +23 ps (0.3 Tc) from REFF and DIVF arriving together, and their lowest
+       threshold reaches only -0.23 to -0.43 Tc; the other six samples reach -0.68 to
+       -0.89 Tc. The loop bench measures its look-up from the middle of bin 5 in its own
+       deck, so the decode follows a shift. A calibrated REFF-to-DIVF delay trim is the
+       fix; not built yet.
      - Project rows ``fine_cover_low`` and ``fine_cover_high`` (every corner, 8 samples),
        pending until the trim is in.
    * - R3
