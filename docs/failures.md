@@ -58,9 +58,10 @@ went in. Entries are grouped by block, in the order they were met.
 - **Tap times wrong by up to 6 ps with 100 ps steps.** The coarse bench keeps the maximum
   step at 10 ps.
 - **A falling DIV edge in the middle of a bin is misread in some draws.** The coarse_tdc bench
-  checks that a falling edge reads as the right pattern; in three of the first five mismatch
-  draws at tt, TC2 read 0 where DIV was still high (TC0..8 = 1 1 0 0 0 0 0 0 0 for
-  1 1 1 0 0 0 0 0 0). Not fixed; the coarse DNL row stays pending.
+  checks that a falling edge reads as the right pattern; in 5 of 8 mismatch draws at tt and
+  all 8 at slow, TC2 read 0 where DIV was still high (TC0..8 = 1 1 0 0 0 0 0 0 0 for
+  1 1 1 0 0 0 0 0 0). The sampling point of a falling edge sits 20 to 50 ps later than a
+  rising edge's, near mid-bin. Not fixed; the coarse DNL row stays pending.
 
 ## Fine TDC
 
