@@ -15,6 +15,7 @@ set divide 20
 set alpha 0.15
 set step_tc 3.0
 set settling_cycles 66
+set transistor_cycles 10
 set sweep_cycles 28
 set wide_cycles 16
 set first_edge 2e-9
