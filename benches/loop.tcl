@@ -14,7 +14,7 @@ set seed 11
 set divide 20
 set alpha 0.15
 set step_tc 3.0
-set settling_cycles 66
+set settling_cycles 76
 set transistor_cycles 10
 set sweep_cycles 28
 set wide_cycles 16

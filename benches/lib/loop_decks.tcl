@@ -104,8 +104,9 @@ proc loop::step {node at} {
 
 # The settling run's oscillator: the fine code read from the logic's buffered FT and FB, the
 # period fitted to the oscillator bench (T = t0 + kt * F), and the phase against N * fref
-# integrated as DCO cycles on phd.
-proc loop::fitted_phase {t0 kt n} {
+# integrated as DCO cycles on phd from START on, once the tracking state is loaded, so that
+# the logic's reset code does not move the phase before the step.
+proc loop::fitted_phase {t0 kt n start} {
     variable fref
     set vdd [spice::vdd]
     set terms {}
@@ -113,7 +114,7 @@ proc loop::fitted_phase {t0 kt n} {
     foreach node [loop::bits FB 4] weight {1 2 4 8} { lappend terms "$weight*v($node)" }
     set lines [list "* FITTED OSCILLATOR (SETTLING RUN ONLY)"]
     lappend lines "bfine fine_code VSS v = ([join $terms +])/$vdd"
-    lappend lines "bphase VSS phd i = 1e-9*(1/($t0+$kt*v(fine_code)) - $n*$fref)"
+    lappend lines "bphase VSS phd i = (time > $start ? 1e-9*(1/($t0+$kt*v(fine_code)) - $n*$fref) : 0)"
     lappend lines "cphase phd VSS 1n" ".ic v(phd)=0"
     return [join $lines \n]
 }
@@ -233,7 +234,7 @@ proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop} {
     lappend lines [loop::tdc_core]
     lappend lines "Cw_div DIV VSS 4f"
     switch -- [lindex $phase 0] {
-        fitted { lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide] }
+        fitted { lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1e-9}]] }
         swept { lappend lines "* SWEPT DIV OFFSET" "vphase phd VSS pwl([lindex $phase 1])" }
         default { error "phase is fitted or swept, not [lindex $phase 0]" }
     }
