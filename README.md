@@ -32,7 +32,32 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-RESULTS_TABLE
+Each figure is the worst over the runs named, from `signoff run signoff/adpll.toml` (the
+CI run of this revision) unless the row says otherwise. Schematic means the hand-written
+netlists with junction areas and estimated wire loads; no block is drawn yet, so nothing is
+from an extracted layout. Rows marked pending are listed in signoff/pending with their reason.
+
+| row | limit | figure | source | run |
+|---|---|---|---|---|
+| range_low | f_min at most 0.6 GHz | 0.534 GHz (fast) | schematic | `dco` bench, tt, slow, fast |
+| range_high | f_max at least 1.0 GHz | 1.156 GHz (slow) | schematic | `dco` bench, tt, slow, fast |
+| band_overlap | at least 30 % | 38.4 % (slow) | schematic | `dco` bench, tt, slow, fast |
+| fine_step | at most 15 ps | 11.64 ps (slow, sample 5) | schematic | `fine_tdc` bench, 8 samples at each corner |
+| fine_span | at least 1.2 Tc | 1.35 Tc (fast, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
+| coarse_dnl | at most 0.2 Tc | pending: 0.021 Tc worst of the 11 draws that pass; the bench stops in 13 of 24 draws on a falling-edge misread | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| coarse_dnl_raw | reported | 0.052 Tc worst of the draws that pass | model on schematic stage delays | `coarse_tdc` bench |
+| bandwidth | 1 to 4 MHz | pending: model bench not built (z-domain model: 1.93 MHz at alpha 0.15) | model | - |
+| phase_margin | at least 50 deg | pending: model bench not built (z-domain model: 65.5 deg at alpha 0.15) | model | - |
+| jitter | at most 15 ps rms | pending: model bench not built | model | - |
+| relock | at most 4 us | pending: standby and relock not built | model | - |
+| lock_tt | locked | LOCK_TT | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
+| lock | locked at every corner | pending: the closed-loop runs are held to tt in this cut | - | - |
+| agreement | at most 20 % | AGREEMENT at tt; pending for slow and fast | model against the settling run | `loop` bench, tt |
+| power | at most 20 mW | pending: POWER mW from the transistors of the ten-cycle run, without the logic | schematic | `loop` bench, tt |
+| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | pending: not built | - | - |
+| route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built | - | - |
+| fine_cover_low (project) | at most -0.5 Tc | pending: -0.23 Tc (fast, sample 1) | schematic | `fine_tdc` bench |
+| fine_cover_high (project) | at least 0.5 Tc | 0.566 Tc (fast, sample 4) | schematic | `fine_tdc` bench |
 
 ## How the loop works
 
@@ -52,6 +77,18 @@ The fine stage works only through mismatch. The loop bench therefore switches th
 mismatch on at one named seed (11), and runs the code-density calibration in the same netlist
 as the loop: DIV steps evenly through the window with SEL held on bin 5, the stage delays set
 the trims and bin weights, and the histogram of fine counts gives the look-up.
+
+## Plots
+
+Both are generated, by the make targets named, and committed with their generator.
+
+- [docs/plots/dco_tuning.png](docs/plots/dco_tuning.png): the DCO's tuning curves over every
+  band and fine code at tt, slow and fast, from the schematic (`make dco-plot`, the `dco` bench).
+- [docs/plots/lock_tt.png](docs/plots/lock_tt.png): the settling run's phase error per
+  reference cycle after a step of about 3 Tc, beside the TDC's own readings and the z-domain
+  model's step response (`make lock-plot`, the `loop` bench at tt, seed 11). The TDC, the
+  reference buffer and the logic are the schematic; the DCO and divider are fitted to the DCO
+  bench.
 
 ## Using it
 
@@ -82,7 +119,22 @@ then runs `make test`. `make bench-NAME CORNER=slow` runs one block bench at one
 
 ## Run cost
 
-RUN_COST
+Measured in the CI run of this revision on 8 cores (`signoff run -j 8`), as the wall time of
+each bench run; a run uses one ngspice process unless the table says otherwise.
+
+| bench | runs | wall minutes a run | sum of run minutes |
+|---|---|---|---|
+| dco | 3 corners, 2 ngspice processes each | 2.5 to 3.9 | 9 |
+| fine_tdc | 24 (8 samples at 3 corners) | 3.9 to 11.8 | 191 |
+| coarse_tdc | 24 (8 samples at 3 corners) | 3.3 to 4.1 | 87 |
+| loop | 1 at tt, up to 3 ngspice processes (the settling run beside the ten-cycle runs) | LOOP_MINUTES | LOOP_MINUTES |
+| loop at slow and fast | stops at once: the closed-loop runs are held to tt | 0 | 0 |
+| div (the planted fault's own test) | 2 at tt, 2 processes | about 3 | 6 |
+
+The loop bench starts only once a worker is free of the fine and coarse samples, about 30
+minutes into the run, so the whole `signoff run` takes about LOOP_TOTAL minutes against the
+aim of 30 and the bound of 120. The closed-loop runs at slow and fast would add two more
+loop benches in parallel; they wait for a cheaper settling run.
 
 ## References
 
