@@ -13,7 +13,8 @@ SystemVerilog for sky130_fd_sc_hd, and the phase-domain model is Python (NumPy, 
 
 The sign-off tool `signoff` is needed to run the project's checks; it is part of the machine
 image, not of this repository. Only its last line `SIGNOFF PASS` means signed off. Today the
-run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is listed in
+run ends `SIGNOFF OPEN`: the loop locks in its settling run at the typical corner, but the
+ten-cycle run on transistors does not yet start inside the TDC's window, and every row, cell and fault not yet met or built is listed in
 [signoff/pending](signoff/pending) with its reason.
 
 ```
@@ -32,8 +33,10 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-Each figure is the worst over the runs named, from `signoff run signoff/adpll.toml` (the
-CI run of this revision) unless the row says otherwise. Schematic means the hand-written
+Each figure is the worst over the runs named. The dco, fine_tdc and coarse_tdc figures come
+from a whole `signoff run signoff/adpll.toml` on a clean clone; the loop figures come from
+`signoff sim signoff/adpll.toml loop --corner tt` after the loop bench's last change (the
+whole run before it stopped in the loop bench on an unset variable). Schematic means the hand-written
 netlists with junction areas and estimated wire loads; no block is drawn yet, so nothing is
 from an extracted layout. Rows marked pending are listed in signoff/pending with their reason.
 
@@ -50,10 +53,10 @@ from an extracted layout. Rows marked pending are listed in signoff/pending with
 | phase_margin | at least 50 deg | pending: model bench not built (z-domain model: 65.5 deg at alpha 0.15) | model | - |
 | jitter | at most 15 ps rms | pending: model bench not built | model | - |
 | relock | at most 4 us | pending: standby and relock not built | model | - |
-| lock_tt | locked | LOCK_TT | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
+| lock_tt | locked | pending: the settling run locks (settled in 48 cycles from a 2.91 Tc step, the last 20 cycles within 12.7 ps where 0.25 Tc is 20.5 ps, every count 20); the ten-cycle run counts 20 every cycle and moves the fine code the right way, but starts with DIV early of the window and stays saturated, so `loop.locked` is 0 | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
 | lock | locked at every corner | pending: the closed-loop runs are held to tt in this cut | - | - |
-| agreement | at most 20 % | AGREEMENT at tt; pending for slow and fast | model against the settling run | `loop` bench, tt |
-| power | at most 20 mW | pending: POWER mW from the transistors of the ten-cycle run, without the logic | schematic | `loop` bench, tt |
+| agreement | at most 20 % | 6.9 % at tt; pending for slow and fast | model against the settling run | `loop` bench, tt |
+| power | at most 20 mW | pending: the ten-cycle run prints the transistors' share as `power_analog_mw`; the logic's share from the flow is not built | schematic | `loop` bench, tt |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | pending: not built | - | - |
 | route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built | - | - |
 | fine_cover_low (project) | at most -0.5 Tc | pending: -0.23 Tc (fast, sample 1) | schematic | `fine_tdc` bench |
@@ -127,12 +130,12 @@ each bench run; a run uses one ngspice process unless the table says otherwise.
 | dco | 3 corners, 2 ngspice processes each | 2.5 to 3.9 | 9 |
 | fine_tdc | 24 (8 samples at 3 corners) | 3.9 to 11.8 | 191 |
 | coarse_tdc | 24 (8 samples at 3 corners) | 3.3 to 4.1 | 87 |
-| loop | 1 at tt, up to 3 ngspice processes (the settling run beside the ten-cycle runs) | LOOP_MINUTES | LOOP_MINUTES |
+| loop | 1 at tt, up to 3 ngspice processes (the settling run beside the ten-cycle runs) | about 50 | about 50 |
 | loop at slow and fast | stops at once: the closed-loop runs are held to tt | 0 | 0 |
 | div (the planted fault's own test) | 2 at tt, 2 processes | about 3 | 6 |
 
 The loop bench starts only once a worker is free of the fine and coarse samples, about 30
-minutes into the run, so the whole `signoff run` takes about LOOP_TOTAL minutes against the
+minutes into the run, so the whole `signoff run` takes about 100 minutes against the
 aim of 30 and the bound of 120. The closed-loop runs at slow and fast would add two more
 loop benches in parallel; they wait for a cheaper settling run.
 

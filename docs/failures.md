@@ -104,3 +104,9 @@ went in. Entries are grouped by block, in the order they were met.
 - **The whole-PLL subcircuit ran unpowered.** ngspice 45 loses the connection of every
   subcircuit port past the hundredth, silently; the PLL's wiring level had 112, so VDD reached
   no block. The wiring level is now two subcircuits, tdc_core (73 ports) and clock_core (43).
+- **The ten-cycle run started with DIV early of the window.** The short placing run gives
+  the first DIV edge and the loaded DCO's period; the bench then moves the fine code to
+  N * Tref and the DCO's start so that DIV lands one Tc after lock. DIV came more than 0.6 ns
+  earlier than placed, so every reading saturated early. The count was 20 in every cycle and
+  the code moved the right way, but the error could not shrink within ten cycles. Not found
+  yet; lock_tt stays pending.
