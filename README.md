@@ -56,7 +56,7 @@ from an extracted layout. Rows marked pending are listed in signoff/pending with
 | lock_tt | locked | pending: the settling run locks (settled in 48 cycles from a 2.91 Tc step, the last 20 cycles within 12.7 ps where 0.25 Tc is 20.5 ps, every count 20); the ten-cycle run counts 20 every cycle and moves the fine code the right way, but starts with DIV early of the window and stays saturated, so `loop.locked` is 0 | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
 | lock | locked at every corner | pending: the closed-loop runs are held to tt in this cut | - | - |
 | agreement | at most 20 % | 6.9 % at tt; pending for slow and fast | model against the settling run | `loop` bench, tt |
-| power | at most 20 mW | pending: the ten-cycle run prints the transistors' share as `power_analog_mw`; the logic's share from the flow is not built | schematic | `loop` bench, tt |
+| power | at most 20 mW | pending: 7.78 mW from the transistors of the ten-cycle run at 0.996 GHz into 1 pF (`power_analog_mw`); the logic's share from the flow is not built | schematic | `loop` bench, tt |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | pending: not built | - | - |
 | route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built | - | - |
 | fine_cover_low (project) | at most -0.5 Tc | pending: -0.23 Tc (fast, sample 1) | schematic | `fine_tdc` bench |
@@ -130,7 +130,7 @@ each bench run; a run uses one ngspice process unless the table says otherwise.
 | dco | 3 corners, 2 ngspice processes each | 2.5 to 3.9 | 9 |
 | fine_tdc | 24 (8 samples at 3 corners) | 3.9 to 11.8 | 191 |
 | coarse_tdc | 24 (8 samples at 3 corners) | 3.3 to 4.1 | 87 |
-| loop | 1 at tt, up to 3 ngspice processes (the settling run beside the ten-cycle runs) | about 50 | about 50 |
+| loop | 1 at tt, up to 3 ngspice processes (the settling run beside the ten-cycle runs) | 44 | 44 |
 | loop at slow and fast | stops at once: the closed-loop runs are held to tt | 0 | 0 |
 | div (the planted fault's own test) | 2 at tt, 2 processes | about 3 | 6 |
 
