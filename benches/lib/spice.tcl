@@ -80,35 +80,39 @@ proc spice::run {decks} {
         while {$running < $jobs && [llength $pending] > 0} {
             set deck [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            set log [file rootname $deck].log
-            # ngspice writes its own log: Tcl can't read a pipe whose output goes to a file
-            set pipe [open [list |ngspice -b -o $log $deck 2>@1] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list spice::finished $pipe $deck]
+            spice::launch $deck {incr spice::running -1}
             incr running
         }
         vwait spice::running
     }
-    foreach deck $decks {
-        set log [file rootname $deck].log
-        if {![file exists $log]} { error "ngspice left no log for $deck" }
-        set text [spice::slurp $log]
-        spice::check $text $log
-        dict set logs $deck $text
-    }
+    foreach deck $decks { dict set logs $deck [spice::log $deck] }
     return $logs
 }
 
-proc spice::finished {pipe deck} {
-    variable running
+# Start ngspice on a deck; DONE runs once it has exited. ngspice writes its own log, because
+# Tcl can't read a pipe whose output goes to a file.
+proc spice::launch {deck done} {
+    set pipe [open [list |ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list spice::exited $pipe $deck $done]
+}
+
+proc spice::exited {pipe deck done} {
     variable failed
     read $pipe
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} {
-        set failed($deck) $message
-    }
-    incr running -1
+    if {[catch {close $pipe} message]} { set failed($deck) $message }
+    uplevel #0 $done
+}
+
+# The checked log text of a deck that has run.
+proc spice::log {deck} {
+    set log [file rootname $deck].log
+    if {![file exists $log]} { error "ngspice left no log for $deck" }
+    set text [spice::slurp $log]
+    spice::check $text $log
+    return $text
 }
 
 proc spice::check {text log} {
@@ -157,30 +161,13 @@ proc spice::figure {name value} {
 # One deck in the background, beside spice::run; spice::finish waits for it and checks its log.
 proc spice::start {deck} {
     variable background
-    set log [file rootname $deck].log
-    set pipe [open [list |ngspice -b -o $log $deck 2>@1] r]
-    fconfigure $pipe -blocking 0
     set background($deck) 1
-    fileevent $pipe readable [list spice::started_done $pipe $deck]
-}
-
-proc spice::started_done {pipe deck} {
-    variable background
-    variable failed
-    read $pipe
-    if {![eof $pipe]} { return }
-    fconfigure $pipe -blocking 1
-    if {[catch {close $pipe} message]} { set failed($deck) $message }
-    set background($deck) 0
+    spice::launch $deck [list set spice::background($deck) 0]
 }
 
 proc spice::finish {deck} {
     variable background
     if {![info exists background($deck)]} { error "spice::finish: $deck was not started" }
     while {$background($deck)} { vwait spice::background($deck) }
-    set log [file rootname $deck].log
-    if {![file exists $log]} { error "ngspice left no log for $deck" }
-    set text [spice::slurp $log]
-    spice::check $text $log
-    return $text
+    return [spice::log $deck]
 }
