@@ -89,20 +89,26 @@ proc spice::run {decks} {
     return $logs
 }
 
-# Start ngspice on a deck; DONE runs once it has exited. ngspice writes its own log, because
-# Tcl can't read a pipe whose output goes to a file.
+# Start ngspice on a deck; DONE runs once it has exited. Its output is read from the pipe and
+# written to the log at exit: with -o the pipe reads EOF at once and the close then blocks the
+# event loop until ngspice ends, which ran parallel decks one after another.
 proc spice::launch {deck done} {
-    set pipe [open [list |ngspice -b -o [file rootname $deck].log $deck 2>@1] r]
-    fconfigure $pipe -blocking 0
+    variable output
+    set output($deck) ""
+    set pipe [open [list |ngspice -b $deck 2>@1] r]
+    fconfigure $pipe -blocking 0 -translation binary
     fileevent $pipe readable [list spice::exited $pipe $deck $done]
 }
 
 proc spice::exited {pipe deck done} {
     variable failed
-    read $pipe
+    variable output
+    append output($deck) [read $pipe]
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} { set failed($deck) $message }
+    spice::spit [file rootname $deck].log $output($deck)
+    unset output($deck)
     uplevel #0 $done
 }
 
