@@ -90,7 +90,12 @@ went in. Entries are grouped by block, in the order they were met.
 ## Loop bench
 
 - **Shared deck runner could not read its pipe.** `open |ngspice ... > log` is refused by Tcl
-  when the output is redirected. ngspice now writes its own log with `-o`.
+  when the output is redirected. ngspice then wrote its own log with `-o`.
+- **Parallel decks ran one after another.** With `-o` the pipe reads EOF at once, and the
+  blocking `close` that follows waits in the event loop until that ngspice ends, so the next
+  deck could not be launched; the loop bench's ten-cycle run waited 12 minutes for the
+  settling run. The runner now reads ngspice's output from the pipe, whose EOF comes at exit,
+  and writes the log itself. Two 150 s decks now take 149 s side by side.
 - **Logic never left reset.** RESETB started low, so its asynchronous reset saw no falling edge
   and the registers stayed unknown. The bench now drives RESETB high, low, then high.
 - **The closed TDC deck ran 45 s per reference cycle.** The XSPICE bridges make ngspice drop
