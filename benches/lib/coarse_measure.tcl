@@ -1,14 +1,18 @@
-# Stage delays of the coarse TDC line, its sampled codes, and the tap selector's skew, at the
-# corner of $SIGNOFF_HEADER and an optional mismatch seed. Needs spice.tcl.
-
 if {![namespace exists spice]} { source [file join [file dirname [info script]] spice.tcl] }
 
 namespace eval coarse {
-    # one line measurement a cycle: START rises at 1 ns, falls at 4 ns, codes move at 5 ns
-    variable period 6e-9
-    variable first 1e-9
-    variable high 3e-9
+    # one line measurement a cycle: START rises at first + k * period and falls high later. At
+    # the slow corner the rising edge reaches TAP8 1.8 ns after START's source edge at the top
+    # trim, and the falling edge has left the line before the next rise; each cycle is checked
+    # to fit (coarse::fits).
+    variable period 4.5e-9
+    variable first 0.5e-9
+    variable high 2.5e-9
     variable step 10p
+    # the four sampled cases: DIV rising mid-bin 1, 5 and 8, and falling mid-bin 3, with the
+    # words TC0..8 they must give (a falling edge in the window reads as the falling word)
+    variable cases {{rise 1} {rise 5} {rise 8} {fall 3}}
+    variable expected {{0 1 1 1 1 1 1 1 1} {0 0 0 0 0 1 1 1 1} {0 0 0 0 0 0 0 0 1} {1 1 1 0 0 0 0 0 0}}
 }
 
 # The seed to pass to spice::deck. A sample run's header already has the kit's mismatch on
@@ -68,27 +72,33 @@ proc coarse::start_driver {count} {
     return "[coarse::driver start $steps START]\nCstart_logic START 0 20f"
 }
 
-# TRIM0..31 driven per cycle: words is a list of trim words (8 codes each), one a cycle.
-proc coarse::trim_drivers {words} {
+# The steps of TRIM bit n for a list of trim words (8 codes each), one word a cycle; a word
+# takes over 0.5 ns after START falls in the cycle before its own.
+proc coarse::trim_steps {words n} {
     variable period
     variable first
-    set lines {}
-    for {set stage 0} {$stage < 8} {incr stage} {
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set steps {}
-            set k 0
-            foreach word $words {
-                set code [lindex $word $stage]
-                if {![string is integer -strict $code] || $code < 0 || $code > 15} {
-                    error "trim word '$word' holds '$code', not a code from 0 to 15"
-                }
-                set time [expr {$k == 0 ? 0 : $first + ($k - 1) * $period + 4e-9}]
-                lappend steps [list $time [expr {($code >> $bit) & 1}]]
-                incr k
-            }
-            lappend lines [coarse::driver trim[expr {4 * $stage + $bit}] $steps TRIM[expr {4 * $stage + $bit}] inv_1 inv_1]
+    variable high
+    set stage [expr {$n / 4}]
+    set bit [expr {$n % 4}]
+    set steps {}
+    set k 0
+    foreach word $words {
+        set code [lindex $word $stage]
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "trim word '$word' holds '$code', not a code from 0 to 15"
         }
+        set time [expr {$k == 0 ? 0 : $first + ($k - 1) * $period + $high + 0.5e-9}]
+        lappend steps [list $time [expr {($code >> $bit) & 1}]]
+        incr k
     }
+    return $steps
+}
+
+# TRIM0..31 from ideal sources: the bits are static while the line is measured, so their
+# edges don't matter, and 64 kit inverters less make the deck cheaper.
+proc coarse::trim_drivers {words} {
+    set lines {}
+    for {set n 0} {$n < 32} {incr n} { lappend lines "Vtrim$n TRIM$n 0 [coarse::pwl [coarse::trim_steps $words $n]]" }
     return [join $lines \n]
 }
 
@@ -98,20 +108,122 @@ proc coarse::bits {name count} {
     return $list
 }
 
-# The line with its loads: each TC sees the 5 fF of a logic bridge, and each tap a kit inv_1
-# standing for a selector input (TAP0..7) or the fine stage's CLKR input (TAP8). With the
-# selector, its own inputs load TAP0..7 and REFF and DIVF drive a slope buffer's 10 fF each.
-proc coarse::line {{selector 0}} {
-    set lines [list "Xline START DIV [join [coarse::bits TRIM 32]] [join [coarse::bits TAP 9]] [join [coarse::bits TC 9]] vdd 0 tdc_coarse"]
-    for {set i 0} {$i < 9} {incr i} {
-        if {!$selector || $i == 8} { lappend lines "Xload$i TAP$i 0 0 vdd vdd load$i sky130_fd_sc_hd__inv_1" }
-        lappend lines "Cbridge$i TC$i 0 5f"
+# The lines of subcircuit name in the cells' netlist, continuations joined and comments cut:
+# a dict with ports (parameters, name=value, left out) and body (one element a line).
+proc coarse::subckt {name} {
+    set lines [split [spice::slurp [spice::need SIGNOFF_NETLIST]] \n]
+    set joined {}
+    foreach line $lines {
+        if {[regexp {^\+(.*)$} $line -> more] && [llength $joined] > 0} {
+            lset joined end "[lindex $joined end] $more"
+        } else {
+            lappend joined $line
+        }
     }
-    if {$selector} {
-        lappend lines "Xselector [join [coarse::bits TAP 8]] [join [coarse::bits SEL 8]] DIV REFF DIVF vdd 0 tap_sel" \
-            "Xreff_load REFF 0 0 vdd vdd reff_load sky130_fd_sc_hd__inv_4" \
-            "Xdivf_load DIVF 0 0 vdd vdd divf_load sky130_fd_sc_hd__inv_4"
+    set inside 0
+    set body {}
+    foreach line $joined {
+        regsub {\s[$;].*$} $line {} line
+        if {!$inside} {
+            if {[regexp -nocase "^\\s*\\.subckt\\s+$name\\s+(.*)\$" $line -> text]} {
+                set ports [lsearch -all -inline -not [regexp -all -inline {\S+} $text] *=*]
+                if {[llength $ports] == 0} { error "subcircuit $name has no ports" }
+                set inside 1
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends} $line]} { return [dict create ports $ports body $body] }
+        if {[regexp {^\s*[^*\s]} $line]} { lappend body [string trim $line] }
     }
+    if {$inside} { error "subcircuit $name has no .ends" }
+    error "the cells' netlist has no subcircuit $name"
+}
+
+proc coarse::ports {name} { return [dict get [coarse::subckt $name] ports] }
+
+# The elements of subcircuit name that connect to its port, as lines for the bench: the port
+# on net, VDD and VSS on the bench's supplies, every other node renamed with prefix. These are
+# the input devices the port presents, with their own outputs; X and C elements only.
+proc coarse::inputs {name port net prefix} {
+    set found [coarse::subckt $name]
+    set ports [string toupper [dict get $found ports]]
+    if {[lsearch -exact $ports [string toupper $port]] < 0} { error "$name has no $port port" }
+    set lines {}
+    foreach line [dict get $found body] {
+        set tokens [regexp -all -inline {\S+} $line]
+        set kind [string toupper [string index [lindex $tokens 0] 0]]
+        if {$kind eq "X"} {
+            set last [expr {[lsearch -glob $tokens *=*] < 0 ? [llength $tokens] - 1 : [lsearch -glob $tokens *=*] - 1}]
+            set nodes [lrange $tokens 1 [expr {$last - 1}]]
+            set tail [lrange $tokens $last end]
+        } elseif {$kind eq "C"} {
+            set nodes [lrange $tokens 1 2]
+            set tail [lrange $tokens 3 end]
+        } else {
+            error "$name: the bench reads only X and C elements, not '$line'"
+        }
+        if {[lsearch -exact [string toupper $nodes] [string toupper $port]] < 0} { continue }
+        set mapped {}
+        foreach node $nodes {
+            set key [string toupper $node]
+            if {$key eq [string toupper $port]} {
+                lappend mapped $net
+            } elseif {$key eq "VDD"} {
+                lappend mapped vdd
+            } elseif {$key eq "VSS"} {
+                lappend mapped 0
+            } else {
+                lappend mapped ${prefix}_[string tolower $node]
+            }
+        }
+        lappend lines "[lindex $tokens 0]_$prefix [join $mapped] [join $tail]"
+    }
+    if {[llength $lines] == 0} { error "nothing in $name connects to $port" }
+    return [join $lines \n]
+}
+
+# The tap selector as built, its ports taken by name from its .subckt line: TAP0..7, SEL0..7,
+# DIV, REFF and DIVF to the nets of those names (or as nets maps them), VDD and VSS, and
+# CTRIM* (the centring trim) held at 0. A port the bench does not know stops it.
+proc coarse::selector {{nets {}}} {
+    set list {}
+    foreach port [coarse::ports tap_sel] {
+        set key [string toupper $port]
+        if {[dict exists $nets $key]} {
+            lappend list [dict get $nets $key]
+        } elseif {[regexp {^(TAP[0-7]|SEL[0-7]|DIV|REFF|DIVF)$} $key]} {
+            lappend list $key
+        } elseif {$key eq "VDD"} {
+            lappend list vdd
+        } elseif {$key eq "VSS" || [regexp {^CTRIM\d+$} $key]} {
+            lappend list 0
+        } else {
+            error "tap_sel has a port $port that the bench does not drive"
+        }
+    }
+    return "Xselector [join $list] tap_sel"
+}
+
+# What TAP8 drives in the fine stage: the elements of its CLKR path that connect to TAP8.
+proc coarse::clkr {} { return [coarse::inputs clkr TAP8 TAP8 clkr] }
+
+# The line with its loads as built: TAP0..7 into the tap selector, TAP8 into the input of the
+# fine stage's CLKR path, DIV into the selector's replica input too, each TC into the 5 fF of a logic
+# bridge, and REFF and DIVF into a kit inv_4 each, for a slope buffer's input. SEL0..7 come
+# from the caller.
+proc coarse::line {} {
+    set lines [list "Xline START DIV [join [coarse::bits TRIM 32]] [join [coarse::bits TAP 9]] [join [coarse::bits TC 9]] vdd 0 tdc_coarse" \
+        [coarse::selector] [coarse::clkr] \
+        "Xreff_load REFF 0 0 vdd vdd reff_load sky130_fd_sc_hd__inv_4" \
+        "Xdivf_load DIVF 0 0 vdd vdd divf_load sky130_fd_sc_hd__inv_4"]
+    for {set i 0} {$i < 9} {incr i} { lappend lines "Cbridge$i TC$i 0 5f" }
+    return [join $lines \n]
+}
+
+# SEL0..7 held on one tap, as the logic holds SEL between measurements.
+proc coarse::sel_held {tap} {
+    set lines {}
+    for {set j 0} {$j < 8} {incr j} { lappend lines "Vsel$j SEL$j 0 [expr {$j == $tap ? [spice::vdd] : 0}]" }
     return [join $lines \n]
 }
 
@@ -119,12 +231,13 @@ proc coarse::line {{selector 0}} {
 proc coarse::sel_drivers {sel} {
     variable period
     variable first
+    variable high
     set lines {}
     for {set j 0} {$j < 8} {incr j} {
         set steps {}
         set k 0
         foreach tap $sel {
-            set time [expr {$k == 0 ? 0 : $first + ($k - 1) * $period + 3.5e-9}]
+            set time [expr {$k == 0 ? 0 : $first + ($k - 1) * $period + $high + 0.5e-9}]
             lappend steps [list $time [expr {$tap == $j}]]
             incr k
         }
@@ -134,14 +247,24 @@ proc coarse::sel_drivers {sel} {
 }
 
 proc coarse::deck_head {} {
-    return [join [list ".include [coarse::cells]" ".option method=trap reltol=1e-3" "Vvdd vdd 0 [spice::vdd]"] \n]
+    return [join [list ".include [coarse::cells]" ".option method=trap reltol=1e-3 klu" "Vvdd vdd 0 [spice::vdd]"] \n]
+}
+
+# Stops the bench unless a cycle's taps (seconds after its START source edge) all rise within
+# it, early enough for the samplers to decide before START falls.
+proc coarse::fits {taps what} {
+    variable high
+    foreach tap $taps {
+        if {!($tap > 0 && $tap < $high - 0.4e-9)} {
+            error "$what: a tap rose [expr {$tap * 1e9}] ns after START, outside the bench's cycle"
+        }
+    }
 }
 
 # Tap times of every cycle, in seconds after that cycle's START source edge, as a list (one a
 # cycle) of 9 times, and the DIV driver's delay from its source edge to DIV crossing VDD/2.
-# One deck: one cycle a trim word, then a DIV pulse alone to time the DIV driver. With
-# selector, the tap selector is in place (SEL at tap 0) so that loads match its own bench.
-proc coarse::tap_times {seed words {name coarse_taps} {selector 0}} {
+# One deck: one cycle a trim word, then a DIV edge alone to time the DIV driver; SEL on tap 0.
+proc coarse::tap_times {seed words {name coarse_taps}} {
     variable period
     variable first
     variable step
@@ -149,8 +272,7 @@ proc coarse::tap_times {seed words {name coarse_taps} {selector 0}} {
     set half [expr {[spice::vdd] / 2}]
     set div_edge [expr {$first + $count * $period}]
     set body [join [list [coarse::deck_head] [coarse::start_driver $count] [coarse::trim_drivers $words] \
-        [coarse::driver div [list {0 0} [list $div_edge 1]] DIV] [coarse::line $selector] \
-        [expr {$selector ? [coarse::sel_drivers [lrepeat $count 0]] : ""}] ".control" \
+        [coarse::driver div [list {0 0} [list $div_edge 1]] DIV] [coarse::line] [coarse::sel_held 0] ".control" \
         "tran $step [coarse::ns [expr {$div_edge + 1e-9}]]"] \n]
     for {set k 1} {$k <= $count} {incr k} {
         for {set i 0} {$i < 9} {incr i} { append body "\nmeas tran tap${i}_$k when v(TAP$i)=$half rise=$k" }
@@ -163,6 +285,7 @@ proc coarse::tap_times {seed words {name coarse_taps} {selector 0}} {
         set edge [expr {$first + ($k - 1) * $period}]
         set row {}
         for {set i 0} {$i < 9} {incr i} { lappend row [expr {[spice::value $log tap${i}_$k] - $edge}] }
+        coarse::fits $row "cycle $k of $name"
         lappend taps $row
     }
     return [dict create taps $taps div_delay [expr {[spice::value $log div_port] - $div_edge}]]
@@ -179,53 +302,148 @@ proc coarse::delays {taps} {
     return $list
 }
 
-# The eight stage delays (ps) at each trim word, for a rising START.
-proc coarse::stage_delays {seed words {name coarse_taps}} {
-    return [lmap row [dict get [coarse::tap_times $seed $words $name] taps] {coarse::delays $row}]
-}
-
-# Sampled words: for each {edge time} DIV crosses VDD/2 (edge rise or fall) at time after the
-# START source edge of its own cycle, with trim word word in every cycle. DIV rises 2 ns
-# before START for a falling case. TC is read twice: 2.5 ns after START (REF high) and 5.8 ns
-# after it (REF and DIV low); a word that changes between them is an error, as TC must hold
-# until the next REF rise. Returns a list of 9-bit words, TC0 first.
-proc coarse::words {seed word cases div_delay {name coarse_words}} {
+# The bench's one deck a sample, two transients in one ngspice run, so the models load once.
+# The first times the taps at trim 0 and at trim 15 on every stage (one cycle each), with a
+# DIV pulse between the two cycles to time the DIV driver on both edges. The second holds
+# trim 8 on every stage and samples the four cases, DIV placed mid-bin from the first run's
+# taps interpolated to trim 8; its own taps give the trim-8 row (the mean of its four
+# cycles) and judge where DIV landed.
+# Returns a dict: rows (tap times at trims 0, 8 and 15, seconds after START's source edge),
+# words (TC0..8 of each case, read with START high and again just before the next cycle; a
+# word that changes between them stops the bench), landed (where DIV crossed VDD/2 in each
+# case, in bins from mid-bin), split (the DIVP and DIVN crossing after DIV's, ps, each case),
+# spread (the trim-8 tap times' largest spread over the four cycles, ps).
+proc coarse::sample {seed {name coarse_sample}} {
     variable period
     variable first
+    variable high
     variable step
-    set count [llength $cases]
+    variable cases
     set vdd [spice::vdd]
-    set steps {{0 0}}
+    set half [expr {$vdd / 2}]
+    set mid_code 8
+    set top_code 15
+    # first run
+    set low_word [lrepeat 8 0]
+    set top_word [lrepeat 8 $top_code]
+    set div_edge [expr {$first + $period - 1.2e-9}]
+    set div_back [expr {$div_edge + 0.5e-9}]
+    set stop_a [expr {$first + $period + $high - 0.3e-9}]
+    set lines [list [coarse::deck_head] [coarse::start_driver [llength $cases]] [coarse::trim_drivers [list $low_word $top_word]] \
+        [coarse::driver div [list {0 0} [list $div_edge 1] [list $div_back 0]] DIV] [coarse::line] [coarse::sel_held 0] ".control" \
+        "tran $step [coarse::ns $stop_a]"]
+    for {set k 0} {$k < 2} {incr k} {
+        for {set i 0} {$i < 9} {incr i} { lappend lines "meas tran a${i}_$k when v(TAP$i)=$half rise=[expr {$k + 1}]" }
+    }
+    lappend lines "meas tran div_rise when v(DIV)=$half rise=1" "meas tran div_fall when v(DIV)=$half fall=1" \
+        "let delay_rise = div_rise - [coarse::ns $div_edge]" "let delay_fall = div_fall - [coarse::ns $div_back]"
+    set c0 [coarse::ns $first]
+    set c1 [coarse::ns [expr {$first + $period}]]
+    for {set i 0} {$i < 9} {incr i} {
+        lappend lines "let est$i = (a${i}_0 - $c0) + ((a${i}_1 - $c1) - (a${i}_0 - $c0)) * $mid_code / $top_code"
+    }
+    # DIV for the second run: a list of points, the placed edges as vectors
+    set points [list 0 0]
     set k 0
     foreach case $cases {
-        lassign $case edge time
+        lassign $case edge bin
         set cycle [expr {$first + $k * $period}]
-        set at [expr {$cycle + $time - $div_delay}]
+        set lower [expr {$bin - 1}]
+        lappend lines "let place$k = [coarse::ns $cycle] + (est$lower + est$bin) / 2 - delay_$edge" "let placed$k = place$k + 100p"
         if {$edge eq "rise"} {
-            lappend steps [list $at 1] [list [expr {$cycle + 2.7e-9}] 0]
+            lappend points "\$&place$k" 0 "\$&placed$k" $vdd [coarse::ns [expr {$cycle + $high - 0.3e-9}]] $vdd \
+                [coarse::ns [expr {$cycle + $high - 0.2e-9}]] 0
         } elseif {$edge eq "fall"} {
-            lappend steps [list [expr {$cycle - 2e-9}] 1] [list $at 0]
+            lappend points [coarse::ns [expr {$cycle - 1e-9}]] 0 [coarse::ns [expr {$cycle - 0.9e-9}]] $vdd \
+                "\$&place$k" $vdd "\$&placed$k" 0
         } else {
             error "a DIV edge is rise or fall, not $edge"
         }
         incr k
     }
-    set words [lrepeat $count $word]
-    set body [join [list [coarse::deck_head] [coarse::start_driver $count] [coarse::trim_drivers $words] \
-        [coarse::driver div $steps DIV] [coarse::line] ".control" \
-        "tran $step [coarse::ns [expr {$first + $count * $period}]]"] \n]
+    lappend lines "alter @vdiv\[pwl\] = \[ [join $points { }] \]"
+    for {set n 0} {$n < 32} {incr n} {
+        set level [expr {(($mid_code >> ($n % 4)) & 1) * $vdd}]
+        lappend lines "alter @vtrim$n\[pwl\] = \[ 0 $level 1n $level \]"
+    }
+    # second run
+    set count [llength $cases]
+    set stop_b [expr {$first + $count * $period}]
+    lappend lines "tran $step [coarse::ns $stop_b]"
+    set rises 0
+    set falls 0
     for {set k 0} {$k < $count} {incr k} {
         set cycle [expr {$first + $k * $period}]
         for {set i 0} {$i < 9} {incr i} {
-            append body "\nmeas tran held${i}_$k find v(TC$i) at=[coarse::ns [expr {$cycle + 2.5e-9}]]"
-            append body "\nmeas tran late${i}_$k find v(TC$i) at=[coarse::ns [expr {$cycle + 5.8e-9}]]"
+            lappend lines "meas tran b${i}_$k when v(TAP$i)=$half rise=[expr {$k + 1}]" \
+                "meas tran held${i}_$k find v(TC$i) at=[coarse::ns [expr {$cycle + $high - 0.1e-9}]]" \
+                "meas tran late${i}_$k find v(TC$i) at=[coarse::ns [expr {$cycle + $period - 0.1e-9}]]"
+        }
+        if {[lindex $cases $k 0] eq "rise"} {
+            incr rises
+            lappend lines "meas tran div_$k when v(DIV)=$half rise=$rises" \
+                "meas tran split_$k when v(xline.divp)=v(xline.divn) rise=$rises"
+            incr falls
+        } else {
+            incr rises
+            incr falls
+            lappend lines "meas tran div_$k when v(DIV)=$half fall=$falls" \
+                "meas tran split_$k when v(xline.divp)=v(xline.divn) fall=$falls"
         }
     }
-    append body "\n.endc"
-    set deck [spice::deck $name $body -seed [coarse::seed $seed]]
-    set log [dict get [spice::run [list $deck]] $deck]
-    set result {}
+    lappend lines ".endc"
+    set deck [spice::deck $name [join $lines \n] -seed [coarse::seed $seed]]
+    return [coarse::read_sample [dict get [spice::run [list $deck]] $deck]]
+}
+
+# The dict of coarse::sample from its deck's log text.
+proc coarse::read_sample {log} {
+    variable period
+    variable first
+    variable cases
+    set vdd [spice::vdd]
+    set count [llength $cases]
+    set rows {}
+    for {set k 0} {$k < 2} {incr k} {
+        set edge [expr {$first + $k * $period}]
+        set row [lmap i {0 1 2 3 4 5 6 7 8} {expr {[spice::value $log a${i}_$k] - $edge}}]
+        coarse::fits $row "trim [lindex {0 15} $k] cycle"
+        lappend rows $row
+    }
+    set cycles {}
     for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {$first + $k * $period}]
+        set row [lmap i {0 1 2 3 4 5 6 7 8} {expr {[spice::value $log b${i}_$k] - $edge}}]
+        coarse::fits $row "case $k"
+        lappend cycles $row
+    }
+    set mid {}
+    set spread 0.0
+    for {set i 0} {$i < 9} {incr i} {
+        set times [lmap row $cycles {lindex $row $i}]
+        set sum 0.0
+        foreach t $times { set sum [expr {$sum + $t}] }
+        lappend mid [expr {$sum / $count}]
+        set spread [expr {max($spread, ([tcl::mathfunc::max {*}$times] - [tcl::mathfunc::min {*}$times]) * 1e12)}]
+    }
+    set rows [list [lindex $rows 0] $mid [lindex $rows 1]]
+
+    set words {}
+    set landed {}
+    set split {}
+    for {set k 0} {$k < $count} {incr k} {
+        set edge [expr {$first + $k * $period}]
+        set taps [lindex $cycles $k]
+        set bin [lindex $cases $k 1]
+        set left [lindex $taps [expr {$bin - 1}]]
+        set right [lindex $taps $bin]
+        set div [expr {[spice::value $log div_$k] - $edge}]
+        set off [expr {($div - ($left + $right) / 2) / ($right - $left)}]
+        if {abs($off) > 0.25} {
+            error "case $k: DIV crossed [format %.2f $off] bins from the middle of bin $bin, too near a tap to judge the word"
+        }
+        lappend landed $off
+        lappend split [expr {([spice::value $log split_$k] - $edge - $div) * 1e12}]
         set bits {}
         for {set i 0} {$i < 9} {incr i} {
             set levels {}
@@ -242,9 +460,9 @@ proc coarse::words {seed word cases div_delay {name coarse_words}} {
             if {[lindex $levels 0] != [lindex $levels 1]} { error "TC$i did not hold in case $k" }
             lappend bits [lindex $levels 0]
         }
-        lappend result $bits
+        lappend words $bits
     }
-    return $result
+    return [dict create rows $rows words $words landed $landed split $split spread $spread]
 }
 
 # The selector against the line: cycle s selects tap s (SEL moves 0.5 ns after START falls,
@@ -255,20 +473,21 @@ proc coarse::words {seed word cases div_delay {name coarse_words}} {
 proc coarse::selector_skew {seed word {name selector_skew}} {
     variable period
     variable first
+    variable high
     variable step
     set half [expr {[spice::vdd] / 2}]
-    set timing [coarse::tap_times $seed [list $word] ${name}_taps 1]
+    set timing [coarse::tap_times $seed [list $word] ${name}_taps]
     set taps [lindex [dict get $timing taps] 0]
     set div_delay [dict get $timing div_delay]
     set div_steps {{0 0}}
     for {set s 0} {$s < 8} {incr s} {
         set cycle [expr {$first + $s * $period}]
         set mid [expr {([lindex $taps $s] + [lindex $taps [expr {$s + 1}]]) / 2}]
-        lappend div_steps [list [expr {$cycle + $mid - $div_delay}] 1] [list [expr {$cycle + 2.7e-9}] 0]
+        lappend div_steps [list [expr {$cycle + $mid - $div_delay}] 1] [list [expr {$cycle + $high - 0.2e-9}] 0]
     }
     set stop [expr {$first + 8 * $period}]
     set body [join [list [coarse::deck_head] [coarse::start_driver 8] [coarse::trim_drivers [lrepeat 8 $word]] \
-        [coarse::driver div $div_steps DIV] [coarse::sel_drivers {0 1 2 3 4 5 6 7}] [coarse::line 1] \
+        [coarse::driver div $div_steps DIV] [coarse::sel_drivers {0 1 2 3 4 5 6 7}] [coarse::line] \
         ".control" "tran $step [coarse::ns $stop]"] \n]
     for {set s 0} {$s < 8} {incr s} {
         set k [expr {$s + 1}]
@@ -288,7 +507,7 @@ proc coarse::selector_skew {seed word {name selector_skew}} {
         set div [spice::value $log div_$s]
         set reff [spice::value $log reff_$s]
         set divf [spice::value $log divf_$s]
-        if {$reff < $cycle || $reff > $cycle + $period / 2} { error "REFF's edge for SEL $s lies outside its cycle" }
+        if {$reff < $cycle || $reff > $cycle + $high} { error "REFF's edge for SEL $s lies outside its cycle" }
         set mid [expr {$cycle + ([lindex $taps $s] + [lindex $taps [expr {$s + 1}]]) / 2}]
         if {abs($div - $mid) > 5e-12} {
             error "DIV landed [expr {($div - $mid) * 1e12}] ps from mid-bin for SEL $s"
@@ -310,7 +529,7 @@ proc coarse::select_delay {seed {name select_delay}} {
         [coarse::driver sel0 {{0 1} {2e-9 0} {4e-9 1}} SEL0 inv_1 inv_2] \
         [coarse::driver sel1 {{0 0} {2e-9 1} {4e-9 0}} SEL1 inv_1 inv_2]]
     for {set j 2} {$j < 8} {incr j} { lappend lines "Rsel$j SEL$j 0 1k" }
-    lappend lines "Xselector TAPLOW TAP1 [lrepeat 6 TAPLOW] [join [coarse::bits SEL 8]] DIV REFF DIVF vdd 0 tap_sel" \
+    lappend lines [coarse::selector {TAP0 TAPLOW TAP2 TAPLOW TAP3 TAPLOW TAP4 TAPLOW TAP5 TAPLOW TAP6 TAPLOW TAP7 TAPLOW}] \
         "Xreff_load REFF 0 0 vdd vdd reff_load sky130_fd_sc_hd__inv_4" \
         "Xdivf_load DIVF 0 0 vdd vdd divf_load sky130_fd_sc_hd__inv_4" \
         ".control" "tran $step 6n" \

@@ -1,5 +1,3 @@
-"""Code-density calibration of the coarse TDC line, from its measured stage delays."""
-
 import argparse
 import sys
 
@@ -185,7 +183,8 @@ def report(line, tc_nominal, hits_per_bin, duty, tref=TREF_PS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m adpll.coarse", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m adpll.coarse",
+                                     description="Code-density calibration of the coarse TDC line, from its measured stage delays.")
     parser.add_argument("table", help="CSV: trim,stage1..stage8 (ps), one line a trim code, codes 0 to 15")
     parser.add_argument("--tc-nominal", type=float, default=80.0, help="Tc the slide step is set for (ps)")
     parser.add_argument("--hits", type=int, default=400, help="hits a bin a pass at the nominal Tc")
