@@ -66,7 +66,7 @@ Cw_TAP8 TAP8 VSS 3f $ wire estimate
 * so the two cross near VDD/2 on both edges and the samplers' input pair is on when they do
 XDV1N D1 DIV VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives DIVP's inverter and DIVN through the gate; DIV's load stays under the nine inputs it replaced
 XDV1P D1 DIV VDD VDD sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.5 times the n side: even rise and fall
-XDV2N DIVP D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ nine sampler inputs and wire, about 20 fF, in about 35 ps (tt)
+XDV2N DIVP D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ nine sampler inputs and wire, about 20 fF, with a 16 ps edge (20 to 80 %, tt)
 XDV2P DIVP D1 VDD VDD sky130_fd_pr__pfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 2.5 times the n side: even rise and fall
 XDVGN D1 VDD DIVN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized so DIVN meets DIVP at 0.83 and 0.86 V (rise, fall; tt)
 XDVGP D1 VSS DIVN VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ equal to the n side: the gate passes both edges alike
@@ -112,7 +112,7 @@ XI3P T3B T3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 
 * TRIM CAPACITORS
 * binary 1, 2, 4, 8 units on each line, so both edges move together
-* 2.9 ps a unit at tt: codes 0..15 span 58 to 102 ps around 81 ps at code 8
+* 2.9 ps a unit at tt: codes 0..15 span 58 to 102 ps around 80 ps at code 8
 XCA0 OUTA T0 T0B VDD VSS coarse_trim weight=1
 XCA1 OUTA T1 T1B VDD VSS coarse_trim weight=2
 XCA2 OUTA T2 T2B VDD VSS coarse_trim weight=4
@@ -141,10 +141,10 @@ XTP TAP N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 
 .subckt coarse_saff CLK INP INN Q VDD VSS
 * STRONGARM LATCH
-XTAIL TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ wider than each input: the pair, not the tail, sets the current
+XTAIL TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sets the evaluation current; a third of the tap's gate load, so no wider
 XINP X1 INP TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ 1 um: 13 mV offset sigma is under 1 ps against DIVP's slope
 XINN X2 INN TAIL VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29 $ as XINP
-XLN1 OUTN OUTP X1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair, under the input width: regenerates without loading X1 and X2
+XLN1 OUTN OUTP X1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch pair just under the input width
 XLN2 OUTP OUTN X2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XLN1
 XLP1 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ equal to the n latch pair
 XLP2 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as XLP1
