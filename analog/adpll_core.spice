@@ -4,7 +4,7 @@
 + SEL6 SEL7 SLOPE0 SLOPE1 SLOPE2 TC0 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TF0 TF1 TF2 TF3 TF4 TF5 TF6
 + TF7 TF8 TF9 TF10 TF11 TF12 TF13 TF14 TF15 VDD VSS
 * The PLL's wiring level is two subcircuits, because ngspice 45 loses the connection of
-* every port past the hundredth (the whole PLL has 112). tdc_core is listed first in every
+* every port past the hundredth (the whole PLL has 113). tdc_core is listed first in every
 * deck, so one mismatch seed draws its devices alike in each (ngspice draws in netlist order).
 
 * REFERENCE
@@ -24,13 +24,13 @@ Cw_reff REFF VSS 2f $ wire estimate, selector to slope buffer
 Cw_divf DIVF VSS 2f $ wire estimate, replica to slope buffer
 .ends
 
-.subckt clock_core REF_CLK EN BAND0 BAND1 BAND2 BAND3 BAND4 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8
-+ FT9 FT10 FT11 FT12 FT13 FT14 FB0 FB1 FB2 FB3 N0 N1 N2 N3 N4 DIV_RSTB CLK_EN CNT0 CNT1 CNT2 CNT3
-+ CNT4 CNT5 CLK_OUT DIV VDD VSS
+.subckt clock_core REF_CLK EN SPEED BAND0 BAND1 BAND2 BAND3 BAND4 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7
++ FT8 FT9 FT10 FT11 FT12 FT13 FT14 FB0 FB1 FB2 FB3 N0 N1 N2 N3 N4 DIV_RSTB CLK_EN CNT0 CNT1 CNT2
++ CNT3 CNT4 CNT5 CLK_OUT DIV VDD VSS
 
 * OSCILLATOR
-xdco EN BAND0 BAND1 BAND2 BAND3 BAND4 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12
-+ FT13 FT14 FB0 FB1 FB2 FB3 DCO VDD VSS dco
+xdco EN SPEED BAND0 BAND1 BAND2 BAND3 BAND4 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11
++ FT12 FT13 FT14 FB0 FB1 FB2 FB3 DCO VDD VSS dco
 Cw_dco DCO VSS 4f $ wire estimate, DCO output to divider, counter and output buffer
 
 * DIVIDER AND COUNTER

@@ -1,6 +1,7 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib dco_measure.tcl]
 
+# The tuning table: band word (32 SPEED + BAND), fine code and frequency.
 proc write_table {path table} {
     set lines [list band,code,frequency_ghz]
     foreach key [lsort -dictionary [dict keys $table]] {
@@ -19,9 +20,10 @@ set periods [dict create]
 set currents [dict create]
 
 # BAND ENDS
+# every band word, SPEED (its top bit) low and high, at both ends of the fine code
 set points {}
-for {set band 0} {$band < 32} {incr band} {
-    lappend points [list $band 0] [list $band 255]
+for {set word 0} {$word < 64} {incr word} {
+    lappend points [list $word 0] [list $word 255]
 }
 foreach point $points result [dco::measure $points -name dco_bands] {
     dict set periods $point [lindex $result 0]
@@ -30,11 +32,14 @@ foreach point $points result [dco::measure $points -name dco_bands] {
 write_table $csv $periods
 
 # FINE CURVE NEAR 1.0 GHZ
-# every thermometer step, and single steps across the FB wraps and at both ends
-set band [spice::value [python nearest $csv] band]
+# in the band nearest 1.0 GHz of each SPEED range that reaches it: every thermometer step, and
+# single steps across the FB wraps and at both ends
+set words [dict get [spice::values [python nearest $csv]] word]
 set points {}
-foreach code {1 2 15 16 17 32 48 64 80 96 112 127 128 129 144 160 176 192 208 224 240 254} {
-    lappend points [list $band $code]
+foreach word $words {
+    foreach code {1 2 15 16 17 32 48 64 80 96 112 127 128 129 144 160 176 192 208 224 240 254} {
+        lappend points [list $word $code]
+    }
 }
 foreach point $points result [dco::measure $points -name dco_fine] {
     dict set periods $point [lindex $result 0]
@@ -43,21 +48,35 @@ foreach point $points result [dco::measure $points -name dco_fine] {
 write_table $csv $periods
 
 # FIGURES
+# range and overlap over both SPEED ranges; sN_ figures for SPEED N; unprefixed fine figures
+# are the worst of the SPEED ranges that reach 1.0 GHz
 set text [python figures $csv]
-foreach name {f_min_ghz f_max_ghz overlap_min_pct fine_lsb_mhz fine_min_step_mhz band_step_ps
-              fine_range_ps kdco_ps_per_lsb band_1ghz} {
+dict for {name values} [spice::values $text] {
     spice::figure $name [spice::value $text $name]
 }
 
-# supply current at the fine point nearest 1.0 GHz
-set nearest ""
-dict for {point period} $periods {
-    if {[lindex $point 0] != $band} { continue }
-    set distance [expr {abs(1.0 / $period - 1e9)}]
-    if {$nearest eq "" || $distance < $best} {
-        set nearest $point
-        set best $distance
+# supply current at the fine point nearest 1.0 GHz in each SPEED range that reaches it
+foreach word $words {
+    set speed [expr {$word / 32}]
+    set nearest ""
+    dict for {point period} $periods {
+        if {[lindex $point 0] != $word} { continue }
+        set distance [expr {abs(1.0 / $period - 1e9)}]
+        if {$nearest eq "" || $distance < $best} {
+            set nearest $point
+            set best $distance
+        }
     }
+    spice::figure s${speed}_idd_ma [expr {1e3 * [dict get $currents $nearest]}]
+    spice::figure s${speed}_idd_f_ghz [expr {1e-9 / [dict get $periods $nearest]}]
 }
-spice::figure idd_ma [expr {1e3 * [dict get $currents $nearest]}]
-spice::figure idd_f_ghz [expr {1e-9 / [dict get $periods $nearest]}]
+
+# EN STOPS THE RING WITH SPEED HIGH
+# at the fastest point, SPEED high, BAND 0 and fine code 0: OUT must cross VDD/2 while EN is
+# high and never from 3 periods after EN falls
+set period [dict get $periods {32 0}]
+lassign [dco::standby {32 0} $period] crossings_on crossings_off idd_off
+if {$crossings_on < 10} { error "with EN high and SPEED high OUT crossed VDD/2 only $crossings_on times in 10 periods" }
+spice::figure standby_crossings_on $crossings_on
+spice::figure standby_crossings $crossings_off
+spice::figure standby_idd_ua [expr {1e6 * $idd_off}]

@@ -3,30 +3,35 @@ if {![namespace exists ::spice]} {
 }
 
 namespace eval dco {
-    # period guess at tt: base, band step and fine step (s), from the schematic's tuning table
-    variable guess {0.61e-9 0.061e-9 0.4e-12}
-    # corner factor on the guess, from the schematic's tuning tables
-    variable stretch {tt 1.0 slow 1.42 fast 0.74}
-    # transients run this much longer than the guess needs
-    variable margin 1.15
+    # rising OUT edges skipped at the start, and whole periods measured after them
     variable skip 2
     variable least 8
+    # time steps a period in the measured run
     variable steps 50
+    # the probe runs to this many rising edges with time steps of at most probe_step (s); its
+    # last period sizes the measured run's time step
+    variable probe_edges 3
+    variable probe_step 100e-12
+    # the longest any run may take (s): the slowest code at the slow corner runs about 4 ns a
+    # period, so a run that reaches this without its count of edges has a ring that stopped
+    variable ceiling 400e-9
 }
 
+# The code pins in the subcircuit's order.
 proc dco::pins {} {
-    set pins {EN}
+    set pins {EN SPEED}
     for {set bit 0} {$bit < 5} {incr bit} { lappend pins BAND$bit }
     for {set unit 0} {$unit < 15} {incr unit} { lappend pins FT$unit }
     for {set bit 0} {$bit < 4} {incr bit} { lappend pins FB$bit }
     return $pins
 }
 
-# Levels (1 or 0) of the code pins BAND0..4 FT0..14 FB0..3 for one point.
+# Levels (1 or 0) of the code pins SPEED BAND0..4 FT0..14 FB0..3 for one point. The band word
+# runs 0..63 with SPEED as its top bit: word = 32 * SPEED + BAND.
 proc dco::levels {band code} {
-    if {![string is integer -strict $band] || $band < 0 || $band > 31} { error "band $band is not 0..31" }
+    if {![string is integer -strict $band] || $band < 0 || $band > 63} { error "band word $band is not 0..63" }
     if {![string is integer -strict $code] || $code < 0 || $code > 255} { error "fine code $code is not 0..255" }
-    set levels {}
+    set levels [list [expr {($band >> 5) & 1}]]
     for {set bit 0} {$bit < 5} {incr bit} { lappend levels [expr {($band >> $bit) & 1}] }
     set units [expr {$code / 16}]
     for {set unit 0} {$unit < 15} {incr unit} { lappend levels [expr {$unit < $units}] }
@@ -34,37 +39,30 @@ proc dco::levels {band code} {
     return $levels
 }
 
-proc dco::guess {band code} {
-    variable guess
-    variable stretch
-    lassign $guess base band_step fine_step
-    set factor 1.5
-    if {[dict exists $stretch [spice::corner]]} { set factor [dict get $stretch [spice::corner]] }
-    return [expr {$factor * ($base + $band * $band_step + $code * $fine_step)}]
-}
-
-# Deck body. A kit inverter drives EN and BAND0..4 from a source through 1 kohm, as the
+# Deck body. A kit inverter drives EN, SPEED and BAND0..4 from a source through 1 kohm, as the
 # logic's output buffers will (so each of those sources is the inverse of its pin): the band
-# switch gates see the ring through their overlap. FT and FB load only the dco's own line
-# drivers, so a source through 1 kohm sets each of them; kit inverters there doubled the run time.
-# OUT drives 30 fF, the divider, counter and output buffer clock inputs: 3 fF of wire and one
-# inverter of kit devices as wide as 3 sc_hd inv_4 (27 fF by the Liberty pin figure of 9.0 fF
-# each), in one finger to keep the device count down.
+# switch and SPEED device gates see the ring through their overlap. FT and FB load only the
+# dco's own line drivers, so a source through 1 kohm sets each of them; kit inverters there
+# doubled the run time. OUT drives 30 fF, the divider, counter and output buffer clock inputs:
+# 3 fF of wire and one inverter of kit devices as wide as 3 sc_hd inv_4 (27 fF by the Liberty
+# pin figure of 9.0 fF each), in one finger to keep the device count down.
 proc dco::buffered {pin} {
-    return [regexp {^(EN|BAND\d)$} $pin]
+    return [regexp {^(EN|SPEED|BAND\d)$} $pin]
 }
 
-proc dco::body {points prefix} {
-    variable skip
-    variable least
-    variable steps
-    variable margin
+# The circuit: code drivers, the dco and its load, and the edge counter. EN rises at 125 ps,
+# and with off given falls again at off (s).
+proc dco::circuit {{off ""}} {
     set vdd [spice::vdd]
     set cells [file join [spice::need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set lines [list ".include $cells" "Vsupply vdd 0 $vdd" "Vdco vdd_dco 0 $vdd"]
 
     # code drivers
-    lappend lines "Ven_in en_in 0 pwl(0 $vdd 100p $vdd 150p 0)"
+    if {$off eq ""} {
+        lappend lines "Ven_in en_in 0 pwl(0 $vdd 100p $vdd 150p 0)"
+    } else {
+        lappend lines [format "Ven_in en_in 0 pwl(0 %s 100p %s 150p 0 %.6g 0 %.6g %s)" $vdd $vdd $off [expr {$off + 50e-12}] $vdd]
+    }
     foreach pin [lrange [dco::pins] 1 end] {
         set net [string tolower $pin]
         lappend lines "V${net}_in ${net}_in 0 [expr {[dco::buffered $pin] ? $vdd : 0}]"
@@ -84,21 +82,57 @@ proc dco::body {points prefix} {
     lappend lines "Xload_n load OUT 0 0 sky130_fd_pr__nfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18"
     lappend lines "Xload_p load OUT vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58"
     lappend lines "Cw_load load 0 1f"
-    lappend lines ".option method=trap reltol=1e-3"
 
-    # one transient a point
+    # edge counter: a copy of OUT charges 1 pF through 50 ohm (50 ps, so that coarse steps
+    # don't ring), and the rising part of that current charges 1 pF by one volt for each full
+    # rising swing of OUT
+    lappend lines "Ecopy copy 0 OUT 0 1" "Rcopy copy copy_r 50" "Ccopy copy_r sense 1p" "Vsense sense 0 0"
+    lappend lines "Bedges 0 edges i = max(i(Vsense), 0) * [expr {1.0 / $vdd}]"
+    lappend lines "Cedges edges 0 1p" "Redges edges 0 1e15"
+    lappend lines ".option method=trap reltol=1e-3"
+    return $lines
+}
+
+# The code levels of one point as alter lines.
+proc dco::alters {band code} {
+    set vdd [spice::vdd]
+    set lines {}
+    foreach pin [lrange [dco::pins] 1 end] level [dco::levels $band $code] {
+        set high [expr {$level != [dco::buffered $pin]}]
+        lappend lines "alter v[string tolower $pin]_in dc=[expr {$high ? $vdd : 0}]"
+    }
+    return $lines
+}
+
+# Each point runs twice to a count of rising OUT edges, never to a set time: a probe to
+# probe_edges with coarse steps gives a period, and the measured run then takes steps of that
+# period / steps up to skip + least + 2 edges. The edges are counted by the bench's own
+# integrator of OUT's rising slope (one volt a full rising swing), which loads no node of
+# the circuit.
+proc dco::body {points prefix} {
+    variable skip
+    variable least
+    variable steps
+    variable probe_edges
+    variable probe_step
+    variable ceiling
+    set half [expr {[spice::vdd] / 2.0}]
+    set lines [dco::circuit]
+
+    # two transients a point
+    set count [expr {$skip + $least + 2}]
     lappend lines ".control"
     set files {}
     foreach point $points {
-        lassign $point band code
-        foreach pin [lrange [dco::pins] 1 end] level [dco::levels $band $code] {
-            set high [expr {$level != [dco::buffered $pin]}]
-            lappend lines "alter v[string tolower $pin]_in dc=[expr {$high ? $vdd : 0}]"
-        }
-        set period [dco::guess $band $code]
-        set stop [expr {150e-12 + ($skip + $least + 2) * $period * $margin}]
+        lappend lines {*}[dco::alters {*}$point]
         set file [file join [spice::dir] ${prefix}_[llength $files].dat]
-        lappend lines [format "tran %.4g %.6g 0 %.4g" [expr {$period / $steps}] $stop [expr {$period / $steps}]]
+        lappend lines "delete all" "stop when v(edges) > $probe_edges"
+        lappend lines [format "tran 1p %.6g 0 %.4g" $ceiling $probe_step]
+        lappend lines [format "meas tran probe_period trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
+            $half [expr {$probe_edges - 1}] $half $probe_edges]
+        lappend lines "let probe_step = probe_period / $steps" "set probe_step = \"\$&probe_step\"" "destroy all"
+        lappend lines "delete all" "stop when v(edges) > $count"
+        lappend lines [format "tran \$probe_step %.6g 0 \$probe_step" $ceiling]
         lappend lines "wrdata $file v(OUT) i(vdco)" "destroy all"
         lappend files $file
     }
@@ -106,10 +140,10 @@ proc dco::body {points prefix} {
     return [list [join $lines \n] $files]
 }
 
-# Period (s) and mean DCO supply current (A) at each code point {band F}, F = 16*count(FT) + FB,
-# as a list of pairs in the order of the points. Each point is one transient in a .control loop,
-# so each ngspice process loads the models once. Options: -seed N runs the kit's mismatch at
-# that seed; -name sets the deck names.
+# Period (s) and mean DCO supply current (A) at each code point {word F}, word = 32 * SPEED +
+# BAND, F = 16*count(FT) + FB, as a list of pairs in the order of the points. Each ngspice
+# process runs its points in a .control loop, so it loads the models once. Options: -seed N
+# runs the kit's mismatch at that seed; -name sets the deck names.
 proc dco::measure {points args} {
     variable skip
     variable least
@@ -154,6 +188,23 @@ proc dco::measure {points args} {
         lappend measured [lindex $results($job) [expr {$index / $jobs}]]
     }
     return $measured
+}
+
+# SPEED's gating by EN at one code point {word F}: the ring runs for 10 periods (period, s),
+# then EN falls and it runs on for 10 more. Returns OUT's crossings of VDD/2 (either way)
+# before EN falls, those from 3 periods after it on, and the mean supply current (A) there.
+proc dco::standby {point period} {
+    set off [expr {150e-12 + 10 * $period}]
+    set stop [expr {$off + 10 * $period}]
+    set lines [dco::circuit $off]
+    set file [file join [spice::dir] dco_standby.dat]
+    lappend lines ".control" {*}[dco::alters {*}$point]
+    lappend lines [format "tran %.4g %.6g 0 %.4g" [expr {$period / 50}] $stop [expr {$period / 50}]]
+    lappend lines "wrdata $file v(OUT) i(vdco)" ".endc"
+    spice::run [list [spice::deck dco_standby [join $lines \n]]]
+    set text [exec python3 -m adpll.tuning standby [expr {[spice::vdd] / 2.0}] $off [expr {$off + 3 * $period}] $file 2>@1]
+    file delete $file
+    return [list [spice::value $text crossings_on] [spice::value $text crossings_off] [spice::value $text idd_off]]
 }
 
 # Periods (s) only, for fitting a behavioural oscillator.

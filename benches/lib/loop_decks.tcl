@@ -268,10 +268,12 @@ proc loop::load_pulse {first_edge} {
 proc loop::core_body {vvp trims slope divide first_edge en_at rstb_at stop} {
     set lines [list [loop::supplies] [loop::reference $first_edge]]
     lappend lines [loop::tdc_core]
-    lappend lines "xclock REF_CLK EN [loop::bits BAND 5] [loop::bits FT 15] [loop::bits FB 4] [loop::bits N 5]\
+    lappend lines "xclock REF_CLK EN SPEED [loop::bits BAND 5] [loop::bits FT 15] [loop::bits FB 4] [loop::bits N 5]\
         DIV_RSTB CLK_EN [loop::bits CNT 6] CLK_OUT DIV VDD VSS clock_core"
     lappend lines "cspine CLK_OUT VSS 1p"
-    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word N 5 $divide]]]
+    # SPEED tied low, as the oscillator fit measures band words 0..31 (SPEED low)
+    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word N 5 $divide]\
+        [dict create SPEED 0]]]
     lappend lines [loop::step EN $en_at]
     lappend lines [loop::step DIV_RSTB $rstb_at]
     lappend lines [loop::reset 1e-9]

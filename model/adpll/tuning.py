@@ -1,5 +1,3 @@
-"""DCO tuning analysis: period and supply current per code point, and the figures of a tuning table."""
-
 import csv
 import math
 import sys
@@ -11,6 +9,9 @@ from adpll.waves import MeasureError
 
 FINE_CODES = 256
 FINE_MAX = FINE_CODES - 1
+# the band word: BAND0..4 and SPEED as its top bit
+BANDS = 32
+WORDS = 2 * BANDS
 HEADER = ["band", "code", "frequency_ghz"]
 
 
@@ -31,6 +32,20 @@ def measure(path, level, skip=2, least=8):
     charge = np.trapezoid(currents, times) if hasattr(np, "trapezoid") else np.trapz(currents, times)
     # ngspice gives a source delivering power a negative current
     return period, -charge / (stop - start)
+
+
+def standby(path, level, off, settled):
+    """OUT's crossings of level (either way) before off, those after settled, and the mean
+    supply current (A, positive) after settled, from a wrdata file of v(OUT) and the supply
+    source's current: EN falls at off and the ring must have stopped by settled."""
+    t, (v, i) = waves.load(path, columns=2)
+    if not t[0] < off < settled < t[-1]:
+        raise MeasureError(f"{path}: the run ({t[0]:g} .. {t[-1]:g} s) does not hold EN's fall at {off:g} s "
+                           f"and the settled time {settled:g} s")
+    edges = waves.crossings(t, v, level, "both")
+    after = (t >= settled)
+    current = np.trapezoid(i[after], t[after]) if hasattr(np, "trapezoid") else np.trapz(i[after], t[after])
+    return int(np.sum(edges < off)), int(np.sum(edges > settled)), -current / (t[-1] - settled)
 
 
 # TUNING TABLE
@@ -104,9 +119,9 @@ def overlap_pct(one, other):
     return 100.0 * (min(one[1], other[1]) - max(one[0], other[0])) / width
 
 
-def overlap_min_pct(table, low=0.6e9, high=1.0e9):
-    """Least overlap of adjacent band codes whose hand-over lies in low..high.
-    The hand-over is the overlap of the two ranges, or the gap between them; a pair whose
+def overlap_shares(table, low=0.6e9, high=1.0e9):
+    """Overlap (%) of each pair of adjacent band codes whose hand-over lies in low..high, in band
+    order. The hand-over is the overlap of the two ranges, or the gap between them; a pair whose
     hand-over lies wholly outside low..high does not count. Either order of band codes works."""
     ranges = band_ranges(table)
     shares = []
@@ -116,6 +131,12 @@ def overlap_min_pct(table, low=0.6e9, high=1.0e9):
         edges = sorted((upper[0], lower[1]))
         if edges[1] >= low and edges[0] <= high:
             shares.append(overlap_pct(one, other))
+    return shares
+
+
+def overlap_min_pct(table, low=0.6e9, high=1.0e9):
+    """Least overlap of adjacent band codes whose hand-over lies in low..high (overlap_shares)."""
+    shares = overlap_shares(table, low, high)
     if not shares:
         raise MeasureError(f"no pair of adjacent bands hands over between {low:g} and {high:g} Hz")
     return min(shares)
@@ -171,11 +192,14 @@ def smallest_step(table, band):
                for (code_a, first), (code_b, second) in zip(curve[:-1], curve[1:]))
 
 
-def figures(table, target=1.0e9):
-    """The bench's figures from a whole table, in the units they are printed in."""
+def range_figures(table, target=1.0e9):
+    """The figures of one SPEED range (bands numbered from 0), in the units they are printed in.
+    The fine figures are taken at the band nearest target and need its fine curve."""
     band = nearest_band(table, target)
     ranges = band_ranges(table)
     curve = dict(fine_curve(table, band))
+    if len(curve) < 3:
+        raise MeasureError(f"band {band} has no fine curve between codes 0 and {FINE_MAX}")
     period_0, period_max = 1 / curve[0], 1 / curve[FINE_MAX]
     figures = {
         "f_min_ghz": f_min(table) / 1e9,
@@ -193,6 +217,78 @@ def figures(table, target=1.0e9):
     if not slower:
         raise MeasureError(f"band {band} has no neighbour of lower frequency")
     figures["band_step_ps"] = (1 / table[(slower[0], 0)] - period_0) * 1e12
+    figures["step_ratio"] = figures["band_step_ps"] / figures["fine_range_ps"]
+    return figures
+
+
+def speed_tables(table):
+    """{SPEED: table of that range with bands 0..31} from a table of band words 0..63 (SPEED is
+    the word's top bit). A table of words below 32 alone is one range, SPEED 0."""
+    words = sorted({word for word, _ in table})
+    if words[-1] >= WORDS:
+        raise MeasureError(f"band word {words[-1]} is above {WORDS - 1}")
+    if words[-1] >= BANDS and BANDS - 1 not in words:
+        raise MeasureError(f"the table holds SPEED 1 but not all of SPEED 0's {BANDS} bands")
+    halves = {}
+    for (word, code), hertz in table.items():
+        halves.setdefault(word // BANDS, {})[(word % BANDS, code)] = hertz
+    return halves
+
+
+def holds(table, target=1.0e9):
+    """Whether some band's fine range holds target."""
+    return any(low <= target <= high for low, high in band_ranges(table).values())
+
+
+def nearest_words(table, target=1.0e9):
+    """{SPEED: band word} of the band nearest target in each SPEED range that holds target."""
+    words = {}
+    for speed, half in speed_tables(table).items():
+        if holds(half, target):
+            words[speed] = BANDS * speed + nearest_band(half, target)
+    if not words:
+        raise MeasureError(f"no SPEED range holds {target:g} Hz")
+    return words
+
+
+def speed_overlap_pct(table):
+    """Overlap of the two SPEED ranges, as a share (%) of the narrower."""
+    halves = speed_tables(table)
+    if len(halves) != 2:
+        raise MeasureError("the table holds one SPEED range only")
+    spans = [(f_min(halves[speed]), f_max(halves[speed])) for speed in (0, 1)]
+    return overlap_pct(*spans)
+
+
+def figures(table, target=1.0e9):
+    """The bench's figures from a whole table of band words, in the units they are printed in.
+    Range and overlap cover every SPEED range; the fine figures, each SPEED range that holds
+    target, as sN_NAME for SPEED N and unprefixed as the worst of them."""
+    halves = speed_tables(table)
+    figures = {"f_min_ghz": f_min(table) / 1e9, "f_max_ghz": f_max(table) / 1e9}
+    overlaps = []
+    fine = {}
+    for speed, half in sorted(halves.items()):
+        figures[f"s{speed}_f_min_ghz"] = f_min(half) / 1e9
+        figures[f"s{speed}_f_max_ghz"] = f_max(half) / 1e9
+        shares = overlap_shares(half)
+        if shares:
+            figures[f"s{speed}_overlap_min_pct"] = min(shares)
+            overlaps.append(min(shares))
+        if holds(half, target):
+            fine[speed] = range_figures(half, target)
+            for name, value in fine[speed].items():
+                figures[f"s{speed}_{name}"] = value + BANDS * speed if name == "band_1ghz" else value
+    if not overlaps:
+        raise MeasureError("no pair of adjacent bands hands over between 0.6 and 1.0 GHz")
+    if not fine:
+        raise MeasureError(f"no SPEED range holds {target:g} Hz")
+    figures["overlap_min_pct"] = min(overlaps)
+    if len(halves) == 2:
+        figures["speed_overlap_pct"] = speed_overlap_pct(table)
+    worst = {"fine_lsb_mhz": max, "fine_min_step_mhz": min, "step_ratio": max}
+    for name, pick in worst.items():
+        figures[name] = pick(values[name] for values in fine.values())
     return figures
 
 
@@ -221,7 +317,7 @@ def plot(out, paths):
             axes.plot([band + code / FINE_CODES for code in codes], [hertz / 1e9 for _, hertz in curve],
                       color=colour, linewidth=0.9, label=name if band == 0 else None)
     axes.axhspan(0.6, 1.0, color="0.9", zorder=0)
-    axes.set_xlabel("band + fine code / 256")
+    axes.set_xlabel("band word (32 SPEED + BAND) + fine code / 256")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title(f"DCO tuning, schematic with wire estimates ({', '.join(names)})", fontsize=10)
     axes.grid(True, linewidth=0.3)
@@ -234,7 +330,8 @@ def plot(out, paths):
 # COMMAND LINE
 
 def main(argv):
-    usage = ("usage: python3 -m adpll.tuning measure LEVEL SKIP LEAST FILE... | nearest CSV | figures CSV"
+    usage = ("usage: python3 -m adpll.tuning measure LEVEL SKIP LEAST FILE... | standby LEVEL OFF SETTLED FILE"
+             " | nearest CSV | figures CSV"
              " | plot OUT.png CSV...")
     if len(argv) < 2:
         raise SystemExit(usage)
@@ -245,8 +342,14 @@ def main(argv):
             period, current = measure(path, level, skip, least)
             print(f"period_{number} = {period:.9e}")
             print(f"idd_{number} = {current:.6e}")
+    elif command == "standby" and len(rest) == 4:
+        on, off, current = standby(rest[3], float(rest[0]), float(rest[1]), float(rest[2]))
+        print(f"crossings_on = {on}")
+        print(f"crossings_off = {off}")
+        print(f"idd_off = {current:.6e}")
     elif command == "nearest" and len(rest) == 1:
-        print(f"band = {nearest_band(read_table(rest[0]))}")
+        for speed, word in sorted(nearest_words(read_table(rest[0])).items()):
+            print(f"word = {word}")
     elif command == "figures" and len(rest) == 1:
         for name, value in figures(read_table(rest[0])).items():
             print(f"{name} = {value:.9g}")
