@@ -21,9 +21,9 @@ Cw_ring2 ring2 VSS 12f ; band row 80 um, stages and output tap 20 um
 Cw_ring3 ring3 VSS 13f ; band row 80 um, stages 20 um, return to stage 1 8 um
 
 * SPEED LINES
-* shead holds the three second heads' gates (about 2.4 pF, static); sfoot and sfoot1 the
+* shead holds the three second heads' gates (about 2.1 pF, static); sfoot and sfoot1 the
 * second feet's. Each changes only while the band word is set, so small drivers suffice.
-Xshead SPEED shead VDD VSS dco_inverter wn=0.84 wp=1.68 ; twice minimum: a 2.4 pF line settles in about 10 ns
+Xshead SPEED shead VDD VSS dco_inverter wn=0.84 wp=1.68 ; twice minimum: a 2.1 pF line settles in about 10 ns
 Xsfoot shead sfoot VDD VSS dco_inverter wn=0.42 wp=0.84 ; minimum: two feet, 0.2 pF
 Xsfoot1b sfoot EN sfoot1b VDD VSS dco_nand2 wn=0.42 wp=0.42 ; minimum: drives one inverter
 Xsfoot1 sfoot1b sfoot1 VDD VSS dco_inverter wn=0.42 wp=0.84 ; minimum: one foot, 0.1 pF
@@ -85,18 +85,18 @@ Cw_out2 out2 VSS 0.5f ; wire estimate, abutting cells
 .subckt dco_stage IN OUT FOOT FOOTS HEAD HEADS VDD VSS
 * The nfets and the heads are at twice their least length, for flicker; the ring pfet is at the
 * lvt pfet's least length (0.35 um), as a longer one would need more width and load the ring
-* node before it. With SPEED low only the
-* first foot and head conduct and the stage is starved (the period at the top is about 1.3
-* times SPEED high's), which takes the slowest code at the fast corner to about 0.48 GHz; with
-* SPEED high the second pair makes the stage lightly starved, which takes the fastest code at
-* the slow corner to about 1.25 GHz. Heads are 3 to 5.5 times as wide as their feet, for equal
-* rise and fall on the ring nodes at both SPEED levels.
-XMn OUT IN nstack VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; 2 Lmin for flicker; fall equal to rise with XMp
-XMnfoot nstack FOOT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.3 ad=1.914 as=1.914 pd=13.78 ps=13.78 ; 2 Lmin; 1.5 times XMn: starved at SPEED low, reaches 0.48 GHz at fast
-XMnspeed nstack FOOTS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.3 ad=2.233 as=2.233 pd=15.98 ps=15.98 m=4 mult=4 ; 2 Lmin; with XMnfoot 8.5 times XMn, light starving at SPEED high
-XMp OUT IN pstack VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.35 ad=2.61 as=2.61 pd=18.58 ps=18.58 m=2 mult=2 ; lvt pfet least length; 4.1 times XMn for rise equal to fall
-XMphead pstack HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=3 mult=3 ; 2 Lmin; 5.5 times XMnfoot for equal rise and fall at SPEED low
-XMpspeed pstack HEADS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=11 l=0.7 ad=3.19 as=3.19 pd=22.58 ps=22.58 m=8 mult=8 ; 2 Lmin; 2.9 times XMnspeed for equal rise and fall at SPEED high
+* node before it. With SPEED low only the first foot and head conduct and the stage is starved
+* (at slow the fastest code's period is about 1.6 times SPEED high's), which takes the slowest
+* code at the fast corner to about 0.47 GHz; with SPEED high the second pair makes the stage
+* lightly starved, which takes the fastest code at the slow corner to about 1.29 GHz. Each head
+* is 3 to 6 times as wide as its foot, for equal rise and fall on the ring nodes at both SPEED
+* levels.
+XMn OUT IN nstack VSS sky130_fd_pr__nfet_01v8_lvt w=5.2 l=0.3 ad=1.508 as=1.508 pd=10.98 ps=10.98 ; 2 Lmin for flicker; wide against the fixed node loads, for the top at slow
+XMnfoot nstack FOOT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38 ; 2 Lmin; 0.85 times XMn: starved at SPEED low, for the bottom at fast
+XMnspeed nstack FOOTS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4 mult=4 ; 2 Lmin; with XMnfoot 8.5 times XMn: lightly starved at SPEED high
+XMp OUT IN pstack VDD sky130_fd_pr__pfet_01v8_lvt w=10.65 l=0.35 ad=3.088 as=3.088 pd=21.88 ps=21.88 m=2 mult=2 ; lvt pfet least length; 4.1 times XMn for rise equal to fall
+XMphead pstack HEAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.7 ad=3.915 as=3.915 pd=27.58 ps=27.58 m=2 mult=2 ; 2 Lmin; 6.1 times XMnfoot for equal rise and fall at SPEED low
+XMpspeed pstack HEADS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=0.7 ad=3.77 as=3.77 pd=26.58 ps=26.58 m=9 mult=9 ; 2 Lmin; 2.9 times XMnspeed for equal rise and fall at SPEED high
 Cw_nstack nstack VSS 0.5f ; wire estimate, shared diffusion
 Cw_pstack pstack VSS 0.5f ; wire estimate, shared diffusion
 .ends dco_stage
@@ -104,8 +104,8 @@ Cw_pstack pstack VSS 0.5f ; wire estimate, shared diffusion
 .subckt dco_band_unit NODE SELECT VDD VSS units=1
 * The pass switch only lifts the cap node to about VDD - Vtn, where a PMOS gate capacitor
 * to VDD is still in inversion. Off, the node sees only the switch drain (about 1/14 of on).
-XMswitch NODE SELECT cap VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m={units} mult={units} ; least length for the on resistance; RC with the cap about 35 ps
-XMcap VDD cap VDD VDD sky130_fd_pr__pfet_01v8 w=2.2 l=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 m={units} mult={units} ; 19 fF of gate, about 10 fF through the switch: band step about half the fine range
+XMswitch NODE SELECT cap VSS sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78 m={units} mult={units} ; least length for the on resistance; narrow, as its drain stays on the node when off
+XMcap VDD cap VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 m={units} mult={units} ; 2.6 um2 of gate: sets the band step, under 0.6 of the fine range
 Cw_cap cap VSS {0.5f*units} ; wire estimate, switch to cap
 .ends dco_band_unit
 

@@ -20,12 +20,13 @@ set periods [dict create]
 set currents [dict create]
 
 # BAND ENDS
-# every band word, SPEED (its top bit) low and high, at both ends of the fine code
+# every band word, SPEED (its top bit) low and high, at both ends of the fine code; range and
+# overlap take 6 periods after one skipped edge, which agree with 8 after two within 2e-4
 set points {}
 for {set word 0} {$word < 64} {incr word} {
     lappend points [list $word 0] [list $word 255]
 }
-foreach point $points result [dco::measure $points -name dco_bands] {
+foreach point $points result [dco::measure $points -name dco_bands -edges {1 6}] {
     dict set periods $point [lindex $result 0]
     dict set currents $point [lindex $result 1]
 }

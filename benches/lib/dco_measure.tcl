@@ -10,7 +10,7 @@ namespace eval dco {
     variable steps 50
     # the probe runs to this many rising edges with time steps of at most probe_step (s); its
     # last period sizes the measured run's time step
-    variable probe_edges 3
+    variable probe_edges 2
     variable probe_step 100e-12
     # the longest any run may take (s): the slowest code at the slow corner runs about 4 ns a
     # period, so a run that reaches this without its count of edges has a ring that stopped
@@ -42,8 +42,8 @@ proc dco::levels {band code} {
 # Deck body. A kit inverter drives EN, SPEED and BAND0..4 from a source through 1 kohm, as the
 # logic's output buffers will (so each of those sources is the inverse of its pin): the band
 # switch and SPEED device gates see the ring through their overlap. FT and FB load only the
-# dco's own line drivers, so a source through 1 kohm sets each of them; kit inverters there
-# doubled the run time. OUT drives 30 fF, the divider, counter and output buffer clock inputs:
+# dco's own line drivers, so a source through 1 kohm sets each of them (a kit inverter on each
+# of those 19 pins would double the run time for the same figures). OUT drives 30 fF, the divider, counter and output buffer clock inputs:
 # 3 fF of wire and one inverter of kit devices as wide as 3 sc_hd inv_4 (27 fF by the Liberty
 # pin figure of 9.0 fF each), in one finger to keep the device count down.
 proc dco::buffered {pin} {
@@ -109,9 +109,7 @@ proc dco::alters {band code} {
 # period / steps up to skip + least + 2 edges. The edges are counted by the bench's own
 # integrator of OUT's rising slope (one volt a full rising swing), which loads no node of
 # the circuit.
-proc dco::body {points prefix} {
-    variable skip
-    variable least
+proc dco::body {points prefix skip least} {
     variable steps
     variable probe_edges
     variable probe_step
@@ -143,18 +141,25 @@ proc dco::body {points prefix} {
 # Period (s) and mean DCO supply current (A) at each code point {word F}, word = 32 * SPEED +
 # BAND, F = 16*count(FT) + FB, as a list of pairs in the order of the points. Each ngspice
 # process runs its points in a .control loop, so it loads the models once. Options: -seed N
-# runs the kit's mismatch at that seed; -name sets the deck names.
+# runs the kit's mismatch at that seed; -name sets the deck names; -edges {SKIP LEAST} skips
+# SKIP rising edges and measures LEAST whole periods (default skip and least).
 proc dco::measure {points args} {
     variable skip
     variable least
     set seed ""
     set name dco_tuning
+    set edges [list $skip $least]
     foreach {key value} $args {
         switch -- $key {
             -seed { set seed $value }
             -name { set name $value }
+            -edges { set edges $value }
             default { error "dco::measure: unknown option $key" }
         }
+    }
+    lassign $edges skip least
+    if {![string is integer -strict $skip] || ![string is integer -strict $least] || $skip < 1 || $least < 2} {
+        error "dco::measure: -edges wants whole SKIP >= 1 and LEAST >= 2, not $edges"
     }
     if {[llength $points] == 0} { error "dco::measure: no code points" }
 
@@ -166,7 +171,7 @@ proc dco::measure {points args} {
         for {set index $job} {$index < [llength $points]} {incr index $jobs} {
             lappend share [lindex $points $index]
         }
-        lassign [dco::body $share ${name}_$job] body files
+        lassign [dco::body $share ${name}_$job $skip $least] body files
         lappend decks [spice::deck ${name}_$job $body -seed $seed]
         set deckfiles($job) $files
     }
