@@ -20,13 +20,15 @@ set periods [dict create]
 set currents [dict create]
 
 # BAND ENDS
-# every band word, SPEED (its top bit) low and high, at both ends of the fine code; range and
-# overlap take 6 periods after one skipped edge, which agree with 8 after two within 2e-4
+# every band word, SPEED (its top bit) low and high, at both ends of the fine code: code 0 of
+# each word in order and then code 255, so that each run's period sizes the next one's steps.
+# Range and overlap take 4 periods after one skipped edge, which agree with 8 after two
+# within 7e-4 of a period.
 set points {}
-for {set word 0} {$word < 64} {incr word} {
-    lappend points [list $word 0] [list $word 255]
+foreach code {0 255} {
+    for {set word 0} {$word < 64} {incr word} { lappend points [list $word $code] }
 }
-foreach point $points result [dco::measure $points -name dco_bands -edges {1 6}] {
+foreach point $points result [dco::measure $points -name dco_bands -edges {1 4}] {
     dict set periods $point [lindex $result 0]
     dict set currents $point [lindex $result 1]
 }
@@ -81,3 +83,8 @@ if {$crossings_on < 10} { error "with EN high and SPEED high OUT crossed VDD/2 o
 spice::figure standby_crossings_on $crossings_on
 spice::figure standby_crossings $crossings_off
 spice::figure standby_idd_ua [expr {1e6 * $idd_off}]
+
+# CPU time of the bench's ngspice and Python runs (clock ticks of exited children, /proc)
+set stat [split [string range [spice::slurp /proc/self/stat] [expr {[string last ")" [spice::slurp /proc/self/stat]] + 2}] end]]
+set ticks [expr {[lindex $stat 13] + [lindex $stat 14]}]
+spice::figure cpu_min [expr {$ticks / double([exec getconf CLK_TCK]) / 60.0}]

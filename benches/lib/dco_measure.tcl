@@ -104,11 +104,12 @@ proc dco::alters {band code} {
     return $lines
 }
 
-# Each point runs twice to a count of rising OUT edges, never to a set time: a probe to
-# probe_edges with coarse steps gives a period, and the measured run then takes steps of that
-# period / steps up to skip + least + 2 edges. The edges are counted by the bench's own
-# integrator of OUT's rising slope (one volt a full rising swing), which loads no node of
-# the circuit.
+# Each point runs to a count of rising OUT edges (skip + least + 2), never to a set time, with
+# time steps of a steps-th of a period measured before it in the same run: the last point's
+# when this one can't be faster (the same SPEED, and neither a lower band nor a lower fine
+# code), else a probe's, which runs to probe_edges with coarse steps. The edges are counted
+# by the bench's own integrator of OUT's rising slope (one volt a full rising swing), which
+# loads no node of the circuit.
 proc dco::body {points prefix skip least} {
     variable steps
     variable probe_edges
@@ -116,26 +117,42 @@ proc dco::body {points prefix skip least} {
     variable ceiling
     set half [expr {[spice::vdd] / 2.0}]
     set lines [dco::circuit]
-
-    # two transients a point
     set count [expr {$skip + $least + 2}]
     lappend lines ".control"
     set files {}
+    set last ""
     foreach point $points {
-        lappend lines {*}[dco::alters {*}$point]
+        lassign $point word code
+        lappend lines {*}[dco::alters $word $code]
         set file [file join [spice::dir] ${prefix}_[llength $files].dat]
-        lappend lines "delete all" "stop when v(edges) > $probe_edges"
-        lappend lines [format "tran 1p %.6g 0 %.4g" $ceiling $probe_step]
-        lappend lines [format "meas tran probe_period trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
-            $half [expr {$probe_edges - 1}] $half $probe_edges]
-        lappend lines "let probe_step = probe_period / $steps" "set probe_step = \"\$&probe_step\"" "destroy all"
+        if {![dco::slower $last $point]} {
+            lappend lines "delete all" "stop when v(edges) > $probe_edges"
+            lappend lines [format "tran 1p %.6g 0 %.4g" $ceiling $probe_step]
+            lappend lines [format "meas tran probe_period trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
+                $half [expr {$probe_edges - 1}] $half $probe_edges]
+            lappend lines "let run_step = probe_period / $steps" "set run_step = \"\$&run_step\"" "destroy all"
+        }
         lappend lines "delete all" "stop when v(edges) > $count"
-        lappend lines [format "tran \$probe_step %.6g 0 \$probe_step" $ceiling]
-        lappend lines "wrdata $file v(OUT) i(vdco)" "destroy all"
+        lappend lines [format "tran \$run_step %.6g 0 \$run_step" $ceiling]
+        lappend lines "wrdata $file v(OUT) i(vdco)"
+        # this run's period sets the next one's steps
+        lappend lines [format "meas tran run_span trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
+            $half [expr {$skip + 1}] $half [expr {$skip + $least + 1}]]
+        lappend lines "let run_step = run_span / [expr {$least * $steps}]" "set run_step = \"\$&run_step\"" "destroy all"
         lappend files $file
+        set last $point
     }
     lappend lines ".endc"
     return [list [join $lines \n] $files]
+}
+
+# Whether point {word F} can't run faster than the point before it (last, or "" for none):
+# the period grows with BAND and with the fine code at a given SPEED.
+proc dco::slower {last point} {
+    if {$last eq ""} { return 0 }
+    lassign $last word_last code_last
+    lassign $point word code
+    return [expr {$word / 32 == $word_last / 32 && $word >= $word_last && $code >= $code_last}]
 }
 
 # Period (s) and mean DCO supply current (A) at each code point {word F}, word = 32 * SPEED +
