@@ -35,12 +35,13 @@ foreach point $points result [dco::measure $points -name dco_bands -edges {1 4}]
 write_table $csv $periods
 
 # FINE CURVE NEAR 1.0 GHZ
-# in the band nearest 1.0 GHz of each SPEED range that reaches it: every thermometer step, and
-# single steps across the FB wraps and at both ends
+# in the band nearest 1.0 GHz with SPEED high (lightly starved) where that range reaches it,
+# else with SPEED low: every thermometer step, and single steps across the FB wraps and at both
+# ends. The ends are measured again here, so that every code of the curve has the same steps.
 set words [dict get [spice::values [python nearest $csv]] word]
 set points {}
 foreach word $words {
-    foreach code {1 2 15 16 17 32 48 64 80 96 112 127 128 129 144 160 176 192 208 224 240 254} {
+    foreach code {0 1 2 15 16 17 32 48 64 80 96 112 127 128 129 144 160 176 192 208 224 240 254 255} {
         lappend points [list $word $code]
     }
 }
@@ -51,14 +52,13 @@ foreach point $points result [dco::measure $points -name dco_fine] {
 write_table $csv $periods
 
 # FIGURES
-# range and overlap over both SPEED ranges; sN_ figures for SPEED N; unprefixed fine figures
-# are the worst of the SPEED ranges that reach 1.0 GHz
+# range and overlap over both SPEED ranges, and sN_ figures for SPEED N
 set text [python figures $csv]
 dict for {name values} [spice::values $text] {
     spice::figure $name [spice::value $text $name]
 }
 
-# supply current at the fine point nearest 1.0 GHz in each SPEED range that reaches it
+# supply current at the fine point nearest 1.0 GHz
 foreach word $words {
     set speed [expr {$word / 32}]
     set nearest ""

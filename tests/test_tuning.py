@@ -269,6 +269,22 @@ def test_a_speed_range_without_the_target_has_no_fine_figures():
     assert set(both) == {0, 1} and both[1] >= 32
 
 
+def test_fine_curve_is_taken_with_speed_high_where_it_holds_the_target():
+    assert tuning.fine_word(two_speeds(SLOW, FAST)) >= 32
+    assert tuning.fine_word(two_speeds(SLOW, dict(FAST, base=1.1e-9))) < 32
+    # SPEED low's band nearest 1.0 GHz without its fine curve: SPEED high's figures alone
+    table = {key: value for key, value in two_speeds(SLOW, FAST).items()
+             if key[0] >= 32 or key[1] in (0, 255)}
+    figures = tuning.figures(table)
+    assert "s0_fine_lsb_mhz" not in figures
+    assert figures["fine_lsb_mhz"] == figures["s1_fine_lsb_mhz"]
+    # SPEED high's without its fine curve fails
+    table = {key: value for key, value in two_speeds(SLOW, FAST).items()
+             if key[0] < 32 or key[1] in (0, 255)}
+    with pytest.raises(MeasureError):
+        tuning.figures(table)
+
+
 def test_no_speed_range_holding_the_target_fails():
     table = two_speeds(dict(SLOW, base=1.2e-9), dict(FAST, base=1.1e-9))
     with pytest.raises(MeasureError):

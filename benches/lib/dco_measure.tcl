@@ -105,9 +105,10 @@ proc dco::alters {band code} {
 }
 
 # Each point runs to a count of rising OUT edges (skip + least + 2), never to a set time, with
-# time steps of a steps-th of a period measured before it in the same run: the last point's
-# when this one can't be faster (the same SPEED, and neither a lower band nor a lower fine
-# code), else a probe's, which runs to probe_edges with coarse steps. The edges are counted
+# time steps of a steps-th of a period measured before it in the same run: the last band's
+# when this point can't be faster than the point before it (the same SPEED, and neither a
+# lower band nor a lower fine code), else a probe's, which runs to probe_edges with coarse
+# steps. The edges are counted
 # by the bench's own integrator of OUT's rising slope (one volt a full rising swing), which
 # loads no node of the circuit.
 proc dco::body {points prefix skip least} {
@@ -135,10 +136,15 @@ proc dco::body {points prefix skip least} {
         lappend lines "delete all" "stop when v(edges) > $count"
         lappend lines [format "tran \$run_step %.6g 0 \$run_step" $ceiling]
         lappend lines "wrdata $file v(OUT) i(vdco)"
-        # this run's period sets the next one's steps
-        lappend lines [format "meas tran run_span trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
-            $half [expr {$skip + 1}] $half [expr {$skip + $least + 1}]]
-        lappend lines "let run_step = run_span / [expr {$least * $steps}]" "set run_step = \"\$&run_step\"" "destroy all"
+        # this run's period sets the next band's steps; the codes of one band share their steps,
+        # so that a step's error cancels in the difference of neighbouring codes
+        set next [lindex $points [expr {[llength $files] + 1}]]
+        if {$next ne "" && [lindex $next 0] != $word} {
+            lappend lines [format "meas tran run_span trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
+                $half [expr {$skip + 1}] $half [expr {$skip + $least + 1}]]
+            lappend lines "let run_step = run_span / [expr {$least * $steps}]" "set run_step = \"\$&run_step\""
+        }
+        lappend lines "destroy all"
         lappend files $file
         set last $point
     }

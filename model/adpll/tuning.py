@@ -251,6 +251,13 @@ def nearest_words(table, target=1.0e9):
     return words
 
 
+def fine_word(table, target=1.0e9):
+    """The band word whose fine curve is measured: the band nearest target with SPEED high,
+    lightly starved, where that range holds target; else with SPEED low."""
+    words = nearest_words(table, target)
+    return words[max(words)]
+
+
 def speed_overlap_pct(table):
     """Overlap of the two SPEED ranges, as a share (%) of the narrower."""
     halves = speed_tables(table)
@@ -263,7 +270,8 @@ def speed_overlap_pct(table):
 def figures(table, target=1.0e9):
     """The bench's figures from a whole table of band words, in the units they are printed in.
     Range and overlap cover every SPEED range; the fine figures, each SPEED range that holds
-    target, as sN_NAME for SPEED N and unprefixed as the worst of them."""
+    target and has a fine curve at its band nearest target (fine_word's must), as sN_NAME for
+    SPEED N and unprefixed as the worst of them."""
     halves = speed_tables(table)
     figures = {"f_min_ghz": f_min(table) / 1e9, "f_max_ghz": f_max(table) / 1e9}
     overlaps = []
@@ -275,14 +283,14 @@ def figures(table, target=1.0e9):
         if shares:
             figures[f"s{speed}_overlap_min_pct"] = min(shares)
             overlaps.append(min(shares))
-        if holds(half, target):
+        if holds(half, target) and len(fine_curve(half, nearest_band(half, target))) > 2:
             fine[speed] = range_figures(half, target)
             for name, value in fine[speed].items():
                 figures[f"s{speed}_{name}"] = value + BANDS * speed if name == "band_1ghz" else value
     if not overlaps:
         raise MeasureError("no pair of adjacent bands hands over between 0.6 and 1.0 GHz")
-    if not fine:
-        raise MeasureError(f"no SPEED range holds {target:g} Hz")
+    if fine_word(table, target) // BANDS not in fine:
+        raise MeasureError(f"band word {fine_word(table, target)} has no fine curve")
     figures["overlap_min_pct"] = min(overlaps)
     if len(halves) == 2:
         figures["speed_overlap_pct"] = speed_overlap_pct(table)
@@ -348,8 +356,7 @@ def main(argv):
         print(f"crossings_off = {off}")
         print(f"idd_off = {current:.6e}")
     elif command == "nearest" and len(rest) == 1:
-        for speed, word in sorted(nearest_words(read_table(rest[0])).items()):
-            print(f"word = {word}")
+        print(f"word = {fine_word(read_table(rest[0]))}")
     elif command == "figures" and len(rest) == 1:
         for name, value in figures(read_table(rest[0])).items():
             print(f"{name} = {value:.9g}")
