@@ -22,13 +22,13 @@ set currents [dict create]
 # BAND ENDS
 # every band word, SPEED (its top bit) low and high, at both ends of the fine code: code 0 of
 # each word in order and then code 255, so that each run's period sizes the next one's steps.
-# Range and overlap take 4 periods after one skipped edge, which agree with 8 after two
+# Range and overlap take 3 periods after one skipped edge, which agree with 8 after two
 # within 7e-4 of a period.
 set points {}
 foreach code {0 255} {
     for {set word 0} {$word < 64} {incr word} { lappend points [list $word $code] }
 }
-foreach point $points result [dco::measure $points -name dco_bands -edges {1 4}] {
+foreach point $points result [dco::measure $points -name dco_bands -edges {1 3}] {
     dict set periods $point [lindex $result 0]
     dict set currents $point [lindex $result 1]
 }
