@@ -45,7 +45,15 @@ foreach word $words {
         lappend points [list $word $code]
     }
 }
-foreach point $points result [dco::measure $points -name dco_fine] {
+# each code's time step from its period interpolated between the band's ends
+set estimates [dict create]
+foreach point $points {
+    lassign $point word code
+    set low [dict get $periods [list $word 0]]
+    set high [dict get $periods [list $word 255]]
+    dict set estimates $point [expr {$low + ($high - $low) * $code / 255.0}]
+}
+foreach point $points result [dco::measure $points -name dco_fine -estimates $estimates] {
     dict set periods $point [lindex $result 0]
     dict set currents $point [lindex $result 1]
 }

@@ -108,10 +108,12 @@ proc dco::alters {band code} {
 # time steps of a steps-th of a period measured before it in the same run: the last band's
 # when this point can't be faster than the point before it (the same SPEED, and neither a
 # lower band nor a lower fine code), else a probe's, which runs to probe_edges with coarse
-# steps. The edges are counted
+# steps. A point given an estimate of its period (from this bench's own earlier runs) takes a
+# steps-th of that: neighbouring codes then see the same grid in proportion to their periods,
+# so that the edges' interpolation errors cancel in their difference. The edges are counted
 # by the bench's own integrator of OUT's rising slope (one volt a full rising swing), which
 # loads no node of the circuit.
-proc dco::body {points prefix skip least} {
+proc dco::body {points prefix skip least {estimates {}}} {
     variable steps
     variable probe_edges
     variable probe_step
@@ -126,7 +128,9 @@ proc dco::body {points prefix skip least} {
         lassign $point word code
         lappend lines {*}[dco::alters $word $code]
         set file [file join [spice::dir] ${prefix}_[llength $files].dat]
-        if {![dco::slower $last $point]} {
+        if {[dict exists $estimates $point]} {
+            lappend lines [format "set run_step = %.6g" [expr {[dict get $estimates $point] / $steps}]]
+        } elseif {![dco::slower $last $point]} {
             lappend lines "delete all" "stop when v(edges) > $probe_edges"
             lappend lines [format "tran 1p %.6g 0 %.4g" $ceiling $probe_step]
             lappend lines [format "meas tran probe_period trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
@@ -139,7 +143,7 @@ proc dco::body {points prefix skip least} {
         # this run's period sets the next band's steps; the codes of one band share their steps,
         # so that a step's error cancels in the difference of neighbouring codes
         set next [lindex $points [expr {[llength $files] + 1}]]
-        if {$next ne "" && [lindex $next 0] != $word} {
+        if {$next ne "" && [lindex $next 0] != $word && ![dict exists $estimates $next]} {
             lappend lines [format "meas tran run_span trig v(OUT) val=%.6g rise=%d targ v(OUT) val=%.6g rise=%d" \
                 $half [expr {$skip + 1}] $half [expr {$skip + $least + 1}]]
             lappend lines "let run_step = run_span / [expr {$least * $steps}]" "set run_step = \"\$&run_step\""
@@ -165,18 +169,21 @@ proc dco::slower {last point} {
 # BAND, F = 16*count(FT) + FB, as a list of pairs in the order of the points. Each ngspice
 # process runs its points in a .control loop, so it loads the models once. Options: -seed N
 # runs the kit's mismatch at that seed; -name sets the deck names; -edges {SKIP LEAST} skips
-# SKIP rising edges and measures LEAST whole periods (default skip and least).
+# SKIP rising edges and measures LEAST whole periods (default skip and least); -estimates is a
+# dict of point -> period (s) measured earlier, which sets that point's time steps.
 proc dco::measure {points args} {
     variable skip
     variable least
     set seed ""
     set name dco_tuning
     set edges [list $skip $least]
+    set estimates {}
     foreach {key value} $args {
         switch -- $key {
             -seed { set seed $value }
             -name { set name $value }
             -edges { set edges $value }
+            -estimates { set estimates $value }
             default { error "dco::measure: unknown option $key" }
         }
     }
@@ -194,7 +201,7 @@ proc dco::measure {points args} {
         for {set index $job} {$index < [llength $points]} {incr index $jobs} {
             lappend share [lindex $points $index]
         }
-        lassign [dco::body $share ${name}_$job $skip $least] body files
+        lassign [dco::body $share ${name}_$job $skip $least $estimates] body files
         lappend decks [spice::deck ${name}_$job $body -seed $seed]
         set deckfiles($job) $files
     }
