@@ -7,9 +7,9 @@
 * ring1 falling (OUT falling). SPEED high switches in a second foot and head in every stage;
 * stage 1's second foot takes SPEED and EN together, so SPEED can't keep the ring running
 * while EN is low.
-Xstage1 ring3 ring1 EN sfoot1 VSS shead VDD VSS dco_stage
-Xstage2 ring1 ring2 VDD sfoot VSS shead VDD VSS dco_stage
-Xstage3 ring2 ring3 VDD sfoot VSS shead VDD VSS dco_stage
+Xstage1 ring3 ring1 EN sfoot1 VSS shead VDD VSS dco_stage ; sizes in dco_stage
+Xstage2 ring1 ring2 VDD sfoot VSS shead VDD VSS dco_stage ; sizes in dco_stage
+Xstage3 ring2 ring3 VDD sfoot VSS shead VDD VSS dco_stage ; sizes in dco_stage
 XMhold ring1 EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; smallest: only holds the stopped state
 * Wire estimates from the planned floor plan, at about 0.12 fF a um of metal1 (the kit's
 * extraction figures for area, fringe and one neighbour at minimum space). Each node runs
@@ -23,28 +23,28 @@ Cw_ring3 ring3 VSS 13f ; band row 80 um, stages 20 um, return to stage 1 8 um
 * SPEED LINES
 * shead holds the three second heads' gates (about 2.1 pF, static); sfoot and sfoot1 the
 * second feet's. Each changes only while the band word is set, so small drivers suffice.
-Xshead SPEED shead VDD VSS dco_inverter wn=0.84 wp=1.68 ; twice minimum: a 2.1 pF line settles in about 10 ns
+Xshead SPEED shead VDD VSS dco_inverter wn=0.84 wp=1.68 ; twice minimum: about 2.1 pF of gate, static while the loop runs
 Xsfoot shead sfoot VDD VSS dco_inverter wn=0.42 wp=0.84 ; minimum: two feet, 0.2 pF
 Xsfoot1b sfoot EN sfoot1b VDD VSS dco_nand2 wn=0.42 wp=0.42 ; minimum: drives one inverter
 Xsfoot1 sfoot1b sfoot1 VDD VSS dco_inverter wn=0.42 wp=0.84 ; minimum: one foot, 0.1 pF
 
 * COARSE BANDS
 * each bit loads the three ring nodes equally, so its gate line sees little of the ring
-Xband0a ring1 BAND0 VDD VSS dco_band_unit units=1
-Xband0b ring2 BAND0 VDD VSS dco_band_unit units=1
-Xband0c ring3 BAND0 VDD VSS dco_band_unit units=1
-Xband1a ring1 BAND1 VDD VSS dco_band_unit units=2
-Xband1b ring2 BAND1 VDD VSS dco_band_unit units=2
-Xband1c ring3 BAND1 VDD VSS dco_band_unit units=2
-Xband2a ring1 BAND2 VDD VSS dco_band_unit units=4
-Xband2b ring2 BAND2 VDD VSS dco_band_unit units=4
-Xband2c ring3 BAND2 VDD VSS dco_band_unit units=4
-Xband3a ring1 BAND3 VDD VSS dco_band_unit units=8
-Xband3b ring2 BAND3 VDD VSS dco_band_unit units=8
-Xband3c ring3 BAND3 VDD VSS dco_band_unit units=8
-Xband4a ring1 BAND4 VDD VSS dco_band_unit units=16
-Xband4b ring2 BAND4 VDD VSS dco_band_unit units=16
-Xband4c ring3 BAND4 VDD VSS dco_band_unit units=16
+Xband0a ring1 BAND0 VDD VSS dco_band_unit units=1 ; binary weight, 1 unit on ring1
+Xband0b ring2 BAND0 VDD VSS dco_band_unit units=1 ; binary weight, 1 unit on ring2
+Xband0c ring3 BAND0 VDD VSS dco_band_unit units=1 ; binary weight, 1 unit on ring3
+Xband1a ring1 BAND1 VDD VSS dco_band_unit units=2 ; binary weight, 2 units on ring1
+Xband1b ring2 BAND1 VDD VSS dco_band_unit units=2 ; binary weight, 2 units on ring2
+Xband1c ring3 BAND1 VDD VSS dco_band_unit units=2 ; binary weight, 2 units on ring3
+Xband2a ring1 BAND2 VDD VSS dco_band_unit units=4 ; binary weight, 4 units on ring1
+Xband2b ring2 BAND2 VDD VSS dco_band_unit units=4 ; binary weight, 4 units on ring2
+Xband2c ring3 BAND2 VDD VSS dco_band_unit units=4 ; binary weight, 4 units on ring3
+Xband3a ring1 BAND3 VDD VSS dco_band_unit units=8 ; binary weight, 8 units on ring1
+Xband3b ring2 BAND3 VDD VSS dco_band_unit units=8 ; binary weight, 8 units on ring2
+Xband3c ring3 BAND3 VDD VSS dco_band_unit units=8 ; binary weight, 8 units on ring3
+Xband4a ring1 BAND4 VDD VSS dco_band_unit units=16 ; binary weight, 16 units on ring1
+Xband4b ring2 BAND4 VDD VSS dco_band_unit units=16 ; binary weight, 16 units on ring2
+Xband4c ring3 BAND4 VDD VSS dco_band_unit units=16 ; binary weight, 16 units on ring3
 
 * FINE BANK
 * Every fine weight is a whole number of one varactor unit on ring1, so the binary bits
@@ -112,7 +112,7 @@ Cw_cap cap VSS {0.5f*units} ; wire estimate, switch to cap
 .subckt dco_fine_bit NODE CODE VDD VSS units=1 wn=0.42 wp=0.42
 * nfet varactor: source and drain low (code high) invert the channel once the ring node is
 * above about 0.4 V; high, it stays depleted and only the overlap is left
-Xdrive CODE line VDD VSS dco_inverter wn={wn} wp={wp}
+Xdrive CODE line VDD VSS dco_inverter wn={wn} wp={wp} ; width from the instance, in proportion to its units
 XMvaractor line NODE line VSS sky130_fd_pr__nfet_01v8_lvt w=0.47 l=0.15 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 m={units} mult={units} ; 0.24 fF on to off, one fine LSB
 Cw_line line VSS {0.3f+0.2f*units} ; wire estimate, along the unit's row
 .ends dco_fine_bit
