@@ -104,7 +104,7 @@ proc dco::alters {band code} {
     return $lines
 }
 
-# Each point runs to a count of rising OUT edges (skip + least + 2), never to a set time, with
+# Each point runs to a count of rising OUT edges (skip + least + 1), never to a set time, with
 # time steps of a steps-th of a period measured before it in the same run: the last band's
 # when this point can't be faster than the point before it (the same SPEED, and neither a
 # lower band nor a lower fine code), else a probe's, which runs to probe_edges with coarse
@@ -120,7 +120,9 @@ proc dco::body {points prefix skip least {estimates {}}} {
     variable ceiling
     set half [expr {[spice::vdd] / 2.0}]
     set lines [dco::circuit]
-    set count [expr {$skip + $least + 2}]
+    # the run stops once this many full rising swings have passed: the last crossing it needs
+    # (number skip + least + 1) lies half a swing before that
+    set count [expr {$skip + $least + 1}]
     lappend lines ".control"
     set files {}
     set last ""

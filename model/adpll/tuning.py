@@ -327,7 +327,7 @@ def plot(out, paths):
     axes.axhspan(0.6, 1.0, color="0.9", zorder=0)
     axes.set_xlabel("band word (32 SPEED + BAND) + fine code / 256")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"DCO tuning, schematic with wire estimates ({', '.join(names)})", fontsize=10)
+    axes.set_title(f"DCO tuning, schematic with wire estimates ({', '.join(names)}; make dco-plot)", fontsize=10)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
