@@ -52,7 +52,8 @@ Xband4c ring3 BAND4 VDD VSS dco_band_unit units=16 ; binary weight, 16 units on 
 * across the FB wrap. Each control line has its own local driver, which keeps the ring's
 * charge off the code pins. Drivers grow with their units, so that line bounce takes the same
 * share of every unit, down to the kit's least width: FB1's and FB0's drivers stay at the
-* minimum and so are stronger for their units than the rest.
+* minimum and so are stronger for their units than the rest. One code is about 0.34 ps of
+* period near 1.0 GHz with SPEED high at tt (0.37 ps at slow, 0.29 ps at fast).
 Xft0 ring1 FT0 VDD VSS dco_fine_bit units=16 wn=1.68 wp=3.36 ; 16 units: 4 times FB2's driver
 Xft1 ring1 FT1 VDD VSS dco_fine_bit units=16 wn=1.68 wp=3.36 ; as FT0
 Xft2 ring1 FT2 VDD VSS dco_fine_bit units=16 wn=1.68 wp=3.36 ; as FT0
