@@ -1,7 +1,7 @@
 .subckt tdc_core REF_IN REF_CLK DIV TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9
 + TRIM10 TRIM11 TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22
 + TRIM23 TRIM24 TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5
-+ SEL6 SEL7 SLOPE0 SLOPE1 SLOPE2 TC0 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TF0 TF1 TF2 TF3 TF4 TF5 TF6
++ SEL6 SEL7 CTRIM0 CTRIM1 CTRIM2 CTRIM3 CTRIM4 SLOPE0 SLOPE1 SLOPE2 TC0 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 TF0 TF1 TF2 TF3 TF4 TF5 TF6
 + TF7 TF8 TF9 TF10 TF11 TF12 TF13 TF14 TF15 VDD VSS
 * The PLL's wiring level is two subcircuits, because ngspice 45 loses the connection of
 * every port past the hundredth (the whole PLL has 112). tdc_core is listed first in every
@@ -16,8 +16,8 @@ xcoarse REF_CLK DIV TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 
 + TRIM12 TRIM13 TRIM14 TRIM15 TRIM16 TRIM17 TRIM18 TRIM19 TRIM20 TRIM21 TRIM22 TRIM23 TRIM24
 + TRIM25 TRIM26 TRIM27 TRIM28 TRIM29 TRIM30 TRIM31 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8
 + TC0 TC1 TC2 TC3 TC4 TC5 TC6 TC7 TC8 VDD VSS tdc_coarse
-xtapsel TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 DIV REFF
-+ DIVF VDD VSS tap_sel
+xtapsel TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 CTRIM0
++ CTRIM1 CTRIM2 CTRIM3 CTRIM4 DIV REFF DIVF VDD VSS tap_sel
 xfine REFF DIVF TAP8 SLOPE0 SLOPE1 SLOPE2 TF0 TF1 TF2 TF3 TF4 TF5 TF6 TF7 TF8 TF9 TF10 TF11 TF12
 + TF13 TF14 TF15 VDD VSS tdc_fine
 Cw_reff REFF VSS 2f $ wire estimate, selector to slope buffer

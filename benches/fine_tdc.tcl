@@ -6,97 +6,55 @@ if {$seed eq ""} {
     set seed 1
     puts "note: nominal run, the kit's mismatch switched on with seed 1"
 }
-set vdd [spice::vdd]
 
-# COARSE STEP OF THE SAME CORNER AND SAMPLE
-# Mid trim (8 of 16) on every stage; Tc is the mean stage delay from TAP0 to TAP8.
-set trims {}
-for {set i 0} {$i < 32} {incr i} {
-    if {$i % 4 == 3} { lappend trims trim_high } else { lappend trims trim_low }
-}
-set taps {}
-set samples {}
-for {set i 0} {$i <= 8} {incr i} {
-    lappend taps TAP$i
-    lappend samples TC$i
-}
-set body [join [list \
-    [fine::cells] \
-    "Vdd vdd 0 $vdd" \
-    [fine::driver start "pulse(0 $vdd 2n 100p 100p 10n 20n)" START] \
-    "Rdiv DIV 0 1k" \
-    "Rtrim_high trim_high vdd 1k" \
-    "Rtrim_low trim_low 0 1k" \
-    "Xcoarse START DIV [join $trims { }] [join $taps { }] [join $samples { }] vdd 0 tdc_coarse" \
-    "Xtap_load TAP8 0 0 vdd vdd tap_load sky130_fd_sc_hd__inv_2" \
-    ".option method=trap reltol=1e-3" \
-    ".control" \
-    "tran 50p 44n" \
-    "meas tran tap_first when v(TAP0)=[expr {$vdd / 2}] rise=2" \
-    "meas tran tap_last when v(TAP8)=[expr {$vdd / 2}] rise=2" \
-    "let tc_ps = (tap_last - tap_first) / 8 * 1e12" \
-    "print tc_ps" \
-    ".endc"] \n]
-set logs [spice::run [list [spice::deck fine_tc $body {*}[fine::seed_option $seed]]]]
-set tc [spice::value [lindex [dict values $logs] 0] tc_ps]
-if {!($tc > 0)} { error "coarse step $tc ps is not positive" }
+# COARSE STEP OF THE SAME CORNER AND SAMPLE, TAPS LOADED AS BUILT
+set tc_deck [fine::tc_deck fine_tc $seed]
+set log [dict get [spice::run [list $tc_deck]] $tc_deck]
+set tc [expr {[spice::value $log tc_ps] * 1e-12}]
+set tap8 [spice::value $log tap8_ns]
+if {!($tc > 0)} { error "coarse step $tc s is not positive" }
 
-# RAMP TIME AT EVERY SLOPE CODE
-# Also checks TF against the arbiters with the earliest REFF.
-set ramps [fine::ramps $seed]
-
-# FIRST SWEEP AT THE MIDDLE CODE
-set first 3
-set conversions 24
-set sweeps [fine::sweeps $seed [list [list fine_sweep$first $first [expr {-1.6 * $tc}] [expr {1.6 * $tc}] $conversions]]]
-set measured [dict create $first [dict get $sweeps fine_sweep$first]]
-
-# CALIBRATION CHOICE
-# Thresholds scale with the ramp time at the arbiters' trip point, so the first sweep and the
-# ramps predict every code's span; the chosen code is then swept on its own.
-for {set pass 0} {$pass < 2} {incr pass} {
-    set code [fine::choose $tc [fine::predicted $measured $ramps]]
-    if {[dict exists $measured $code]} { break }
-    set nearest [fine::nearest [dict keys $measured] $code]
-    set values [dict get $measured $nearest]
-    set scale [expr {[dict get $ramps $code] / [dict get $ramps $nearest]}]
-    set low 1e9
-    set high -1e9
-    for {set i 0} {$i < 16} {incr i} {
-        set threshold [expr {[fine::first $values threshold_ps_$i] * $scale}]
-        set low [expr {min($low, $threshold)}]
-        set high [expr {max($high, $threshold)}]
+# ONE RUN A SLOPE CODE
+# A full conversion (CLKR and the flops clocked), the ramp at two more slope codes, the trim
+# unit at +8 and -8 units, then DIV stepped each conversion over bins 4 to 6 at zero trim.
+proc plan {code tc} {
+    set plan [list [list full $code 0 0.0] [list ramp 0 0 0.0] [list ramp 7 0 0.0] \
+        [list unit $code 8 0.0] [list unit $code 24 0.0]]
+    set count 26
+    for {set k 0} {$k < $count} {incr k} {
+        lappend plan [list sweep $code 0 [expr {(-1.7 + 3.4 * $k / ($count - 1.0)) * $tc}]]
     }
-    set margin [expr {0.25 * ($high - $low) + 0.15 * $tc}]
-    set sweeps [fine::sweeps $seed [list [list fine_sweep$code $code [expr {$low - $margin}] [expr {$high + $margin}] $conversions]]]
-    dict set measured $code [dict get $sweeps fine_sweep$code]
+    return $plan
 }
-set spans {}
-dict for {key values} $measured { lappend spans "$key=[fine::first $values span_ps]" }
-set code [fine::choose $tc $spans]
-set values [dict get $measured $code]
+proc stage {name code} {
+    global seed tc
+    lassign [fine::stage_deck $name $seed $tc [plan $code $tc]] deck planfile wave
+    spice::run [list $deck]
+    set vdd [spice::vdd]
+    if {[catch {exec python3 -m adpll.fine stage $wave --plan $planfile --vdd $vdd --tc [expr {$tc * 1e12}] 2>@1} text]} {
+        error "fine stage on $wave: $text"
+    }
+    return [spice::values $text]
+}
+set code 3
+set values [stage fine_stage$code $code]
+set choice [fine::first $values slope_choice]
+set swept [list $code]
+if {$choice != $code} {
+    set code [expr {int($choice)}]
+    set values [stage fine_stage$code $code]
+    lappend swept $code
+}
 
 # FIGURES
-set span [fine::first $values span_ps]
-set low 1e9
-set high -1e9
-for {set i 0} {$i < 16} {incr i} {
-    set threshold [fine::first $values threshold_ps_$i]
-    set low [expr {min($low, $threshold)}]
-    set high [expr {max($high, $threshold)}]
-}
-set margin [fine::first $values clkr_margin_ns]
-dict for {key other} $measured { set margin [expr {min($margin, [fine::first $other clkr_margin_ns])}] }
-
-puts "note: Tc from tdc_coarse at mid trim; REFF, DIVF and TAP8 from sources through kit inverters"
-puts "note: thresholds swept at codes [lsort -integer [dict keys $measured]]; ramp times at codes 0 to 7"
-spice::figure tc_ps $tc
+puts "note: Tc from tdc_coarse at mid trim, TAP0..7 loaded by the selector's inputs and TAP8 by the CLKR replica"
+puts "note: tap_sel and tdc_fine as in tdc_core; TAP4 and TAP8 through the line's tap buffer, DIV through two sc_hd buffers"
+puts "note: swept at slope codes $swept; cover and centre after the centring trim, shifted by its unit measured in the same run"
+spice::figure tc_ps [expr {$tc * 1e12}]
 spice::figure slope_code $code
-spice::figure span_ps $span
-spice::figure step_mean_ps [fine::first $values step_mean_ps]
-spice::figure span_coarse [expr {$span / $tc}]
-spice::figure centre_ps [fine::first $values centre_ps]
-spice::figure cover_low_tc [expr {$low / $tc}]
-spice::figure cover_high_tc [expr {$high / $tc}]
-spice::figure clkr_margin_ns $margin
-spice::figure clkr_after_reff_ns [fine::first $values clkr_after_reff_ns]
+foreach name {span_ps step_mean_ps span_coarse centre_ps cover_low_tc cover_high_tc clkr_margin_ns clkr_after_reff_ns
+    ctrim_code ctrim_trim trim_unit_pos_ps trim_unit_neg_ps trim_reach_tc trim_step_tc cover_low_raw_tc cover_high_raw_tc
+    clkr_skew_ps} {
+    spice::figure $name [fine::first $values $name]
+}
+spice::figure clkr_after_ref_ns [expr {$tap8 + [fine::first $values clkr_after_tap_ns] - 1.0 * $tc * 1e9}]

@@ -169,3 +169,103 @@ def test_lookup_with_tied_thresholds_stays_in_order():
     assert table[2] == pytest.approx(-20.0)
     assert table[5] == pytest.approx(0.0)
     assert table[0] < -40.0 and table[16] > 60.0
+
+
+# CENTRING TRIM
+
+def sweep_hits(lo, hi, trim, unit, tc=1.0, points=200, selected=5, code=None):
+    """Hits of a uniform DIV sweep over bins s-1..s+1 for thresholds spread evenly over
+    [lo, hi] (in Tc, about the middle of bin s), moved by trim units of unit Tc."""
+    levels = np.linspace(lo, hi, 16) + trim * unit
+    rows = []
+    for d in np.linspace(-1.5 * tc, 1.5 * tc, points, endpoint=False) + 1.5 * tc / points:
+        level = selected - 1 if d < -0.5 * tc else selected + 1 if d > 0.5 * tc else selected
+        rows.append((fine.trim_code(trim) if code is None else code, level, int(np.sum(d > levels))))
+    return rows
+
+
+def test_trim_code_round_trip():
+    assert fine.trim_code(0) == 0
+    assert fine.trim_code(5) == 5
+    assert fine.trim_code(-5) == 21
+    assert fine.trim_value(21) == -5
+    assert fine.trim_value(16) == 0
+    assert [fine.trim_value(fine.trim_code(t)) for t in range(-15, 16)] == list(range(-15, 16))
+    with pytest.raises(MeasureError):
+        fine.trim_code(16)
+    with pytest.raises(MeasureError):
+        fine.trim_value(32)
+
+
+def test_centring_known_answer():
+    # thresholds centred 0.3 Tc late: the trim must move them 0.3 Tc earlier, -4 units of 0.075
+    hits = []
+    for trim in range(-8, 3):
+        hits += sweep_hits(-0.45, 1.05, trim, 0.075, points=600)
+    code, trim, table = fine.centring(hits, 5)
+    assert trim == -4
+    assert code == 20
+    assert table[0] < 0 < table[-8]
+    # the other way round, and with the rows in reverse order
+    hits = []
+    for trim in range(-2, 9):
+        hits += sweep_hits(-1.05, 0.45, trim, 0.075, points=600)
+    assert fine.centring(hits[::-1], 5)[1] == 4
+
+
+def test_centring_from_one_trim_and_its_step():
+    # both reaches inside their bins: the balance falls by 2 * unit a unit
+    hits = sweep_hits(-0.6, 1.0, 0, 0.075, points=2000)
+    code, trim, table = fine.centring(hits, 5, per_unit=-2 * 0.075)
+    assert trim == -3
+    hits = sweep_hits(-1.0, 0.6, 0, 0.075, points=2000)
+    assert fine.centring(hits, 5, per_unit=-2 * 0.075)[1] == 3
+    with pytest.raises(MeasureError):
+        fine.centring(hits, 5)
+    with pytest.raises(MeasureError):
+        fine.centring(hits, 5, per_unit=0.15)
+
+
+def test_centring_reads_bins_of_the_selected_one():
+    hits = sweep_hits(-0.45, 1.05, 0, 0.075, selected=3)
+    table = fine.balances(hits, 3)
+    assert table[0] < 0
+    with pytest.raises(MeasureError):
+        fine.balances(hits, 6)
+
+
+def test_centring_garbled_or_missing_hits_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        fine.centring([], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(0, 4, 3, 1)], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(0, 4, 17), (0, 6, 3)], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(40, 4, 3), (40, 6, 3)], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(0, 4, 3), (0, 5, 3)], 5)
+    with pytest.raises(MeasureError):
+        fine.read_hits(str(tmp_path / "absent.txt"))
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 4 three\n")
+    with pytest.raises(MeasureError):
+        fine.read_hits(str(bad))
+    good = tmp_path / "good.txt"
+    good.write_text("# ctrim bin tf\n0 4 3\n0 6 16\n0 4 0\n0 6 5\n")
+    assert fine.read_hits(str(good)) == [(0, 4, 3), (0, 6, 16), (0, 4, 0), (0, 6, 5)]
+    assert fine.balances(fine.read_hits(str(good)), 5) == {0: pytest.approx(0.0)}
+    assert fine.main(["centring", str(good), "--sel", "5"]) == 0
+    assert fine.main(["centring", str(bad), "--sel", "5"]) == 1
+
+
+def test_plan_rows(tmp_path):
+    plan = tmp_path / "run.plan"
+    plan.write_text("full 3 0\nsweep 3 0\n")
+    assert fine.read_plan(str(plan)) == [("full", 3, 0), ("sweep", 3, 0)]
+    plan.write_text("full 3\n")
+    with pytest.raises(MeasureError):
+        fine.read_plan(str(plan))
+    plan.write_text("fast 3 0\n")
+    with pytest.raises(MeasureError):
+        fine.read_plan(str(plan))

@@ -108,7 +108,7 @@ proc coarse::line {{selector 0}} {
         lappend lines "Cbridge$i TC$i 0 5f"
     }
     if {$selector} {
-        lappend lines "Xselector [join [coarse::bits TAP 8]] [join [coarse::bits SEL 8]] DIV REFF DIVF vdd 0 tap_sel" \
+        lappend lines "Xselector [join [coarse::bits TAP 8]] [join [coarse::bits SEL 8]] 0 0 0 0 0 DIV REFF DIVF vdd 0 tap_sel" \
             "Xreff_load REFF 0 0 vdd vdd reff_load sky130_fd_sc_hd__inv_4" \
             "Xdivf_load DIVF 0 0 vdd vdd divf_load sky130_fd_sc_hd__inv_4"
     }
@@ -310,7 +310,7 @@ proc coarse::select_delay {seed {name select_delay}} {
         [coarse::driver sel0 {{0 1} {2e-9 0} {4e-9 1}} SEL0 inv_1 inv_2] \
         [coarse::driver sel1 {{0 0} {2e-9 1} {4e-9 0}} SEL1 inv_1 inv_2]]
     for {set j 2} {$j < 8} {incr j} { lappend lines "Rsel$j SEL$j 0 1k" }
-    lappend lines "Xselector TAPLOW TAP1 [lrepeat 6 TAPLOW] [join [coarse::bits SEL 8]] DIV REFF DIVF vdd 0 tap_sel" \
+    lappend lines "Xselector TAPLOW TAP1 [lrepeat 6 TAPLOW] [join [coarse::bits SEL 8]] 0 0 0 0 0 DIV REFF DIVF vdd 0 tap_sel" \
         "Xreff_load REFF 0 0 vdd vdd reff_load sky130_fd_sc_hd__inv_4" \
         "Xdivf_load DIVF 0 0 vdd vdd divf_load sky130_fd_sc_hd__inv_4" \
         ".control" "tran $step 6n" \

@@ -9,7 +9,7 @@ namespace eval fine {
     # 0.8 ns after REFF is the earliest (tap 0).
     variable tap_latest -0.2e-9
     variable tap_earliest 0.8e-9
-    variable cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2}
+    variable cells {sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
 }
 
 # Kit inverters for the drivers, taken from the PDK's standard-cell netlist.
@@ -221,4 +221,159 @@ proc fine::choose {tc spans} {
         error "slope code choice: $text"
     }
     return [spice::value $text slope_code]
+}
+
+# THE STAGE THROUGH THE SELECTOR
+# tap_sel and tdc_fine wired as in tdc_core, SEL on tap 4 (bin 5). TAP4 and TAP8 come through
+# the line's own tap buffer (coarse_tap), DIV through two sc_hd buffers as in the loop, and
+# the slope and centring codes from ideal sources that step between conversions. A full
+# conversion clocks TAP8 and so CLKR and the flops; the others are short, with TAP8 held low,
+# and read the arbiters directly.
+namespace eval fine {
+    variable full_period 18e-9
+    variable full_high 10e-9
+    variable full_div_fall 8e-9
+    variable short_period 5e-9
+    variable short_high 2.5e-9
+    variable short_div_fall 2.3e-9
+}
+
+proc fine::ns {seconds} { return [format %.6e $seconds] }
+
+proc fine::stage_source {name times highs} {
+    set vdd [spice::vdd]
+    set points [list 0 0]
+    foreach t $times high $highs {
+        lappend points [fine::ns $t] 0 [fine::ns [expr {$t + 100e-12}]] $vdd
+        lappend points [fine::ns [expr {$t + $high}]] $vdd [fine::ns [expr {$t + $high + 100e-12}]] 0
+    }
+    return "V$name s$name 0 pwl([join $points { }])"
+}
+
+# A code bit that holds conversion k's value from 1 ns before it starts.
+proc fine::stage_bit {name bit values starts} {
+    set vdd [spice::vdd]
+    set level [expr {(([lindex $values 0] >> $bit) & 1) * $vdd}]
+    set points [list 0 $level]
+    for {set k 1} {$k < [llength $values]} {incr k} {
+        set next [expr {(([lindex $values $k] >> $bit) & 1) * $vdd}]
+        if {$next == $level} { continue }
+        set t [expr {[lindex $starts $k] - 1e-9}]
+        lappend points [fine::ns $t] $level [fine::ns [expr {$t + 0.1e-9}]] $next
+        set level $next
+    }
+    return "V$name $name 0 pwl([join $points { }])"
+}
+
+# plan: list of {kind slope ctrim dt} (dt: DIV after the middle of bin 5, s). Writes the
+# deck NAME and its plan file; returns {deck plan wave}.
+proc fine::stage_deck {name seed tc plan} {
+    variable full_period
+    variable full_high
+    variable full_div_fall
+    variable short_period
+    variable short_high
+    variable short_div_fall
+    set vdd [spice::vdd]
+    set t 2e-9
+    set starts {}
+    set taps {}
+    set tap_highs {}
+    set eights {}
+    set eight_highs {}
+    set divs {}
+    set div_highs {}
+    set slopes {}
+    set ctrims {}
+    set rows {}
+    foreach entry $plan {
+        lassign $entry kind slope ctrim dt
+        lappend starts $t
+        lappend taps $t
+        set div [expr {$t + 0.5 * $tc + $dt}]
+        lappend divs $div
+        if {$kind eq "full"} {
+            lappend tap_highs $full_high
+            lappend eights [expr {$t + $tc}]
+            lappend eight_highs [expr {$full_high - $tc}]
+            lappend div_highs [expr {$t + $full_div_fall - $div}]
+            set t [expr {$t + $full_period}]
+        } else {
+            lappend tap_highs $short_high
+            lappend div_highs [expr {$t + $short_div_fall - $div}]
+            set t [expr {$t + $short_period}]
+        }
+        lappend slopes $slope
+        lappend ctrims $ctrim
+        lappend rows "$kind $slope $ctrim"
+    }
+    set tf {}
+    set won {}
+    for {set i 0} {$i < 16} {incr i} {
+        lappend tf TF$i
+        lappend won v(xfine.won$i)
+    }
+    set lines [list [fine::cells] "Vdd vdd 0 $vdd"]
+    lappend lines [fine::stage_source tap $taps $tap_highs] "Rtap stap rtap 100" \
+        "Xtap1 rtap 0 0 vdd vdd ntap sky130_fd_sc_hd__inv_2" "Xtap2 ntap TAP4 vdd 0 coarse_tap"
+    if {[llength $eights]} {
+        lappend lines [fine::stage_source eight $eights $eight_highs] "Reight seight reight 100" \
+            "Xeight1 reight 0 0 vdd vdd neight sky130_fd_sc_hd__inv_2" "Xeight2 neight TAP8 vdd 0 coarse_tap"
+    } else {
+        lappend lines "Veight TAP8 0 0"
+    }
+    lappend lines [fine::stage_source div $divs $div_highs] "Rdiv sdiv rdiv 100" \
+        "Xdiv1 rdiv 0 0 vdd vdd mdiv sky130_fd_sc_hd__buf_2" "Xdiv2 mdiv 0 0 vdd vdd DIV sky130_fd_sc_hd__buf_4" \
+        "Cw_div DIV 0 4f"
+    foreach i {0 1 2 3 5 6 7} { lappend lines "Vtap$i TAP$i 0 0" }
+    for {set i 0} {$i < 8} {incr i} { lappend lines "Vsel$i SEL$i 0 [expr {$i == 4 ? $vdd : 0}]" }
+    for {set bit 0} {$bit < 3} {incr bit} { lappend lines [fine::stage_bit SLOPE$bit $bit $slopes $starts] }
+    for {set bit 0} {$bit < 5} {incr bit} { lappend lines [fine::stage_bit CTRIM$bit $bit $ctrims $starts] }
+    lappend lines "xtapsel TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7\
+        CTRIM0 CTRIM1 CTRIM2 CTRIM3 CTRIM4 DIV REFF DIVF vdd 0 tap_sel"
+    lappend lines "xfine REFF DIVF TAP8 SLOPE0 SLOPE1 SLOPE2 [join $tf { }] vdd 0 tdc_fine"
+    lappend lines "Cw_reff REFF 0 2f $ as in tdc_core" "Cw_divf DIVF 0 2f $ as in tdc_core"
+    for {set i 0} {$i < 16} {incr i} { lappend lines "Xload$i TF$i 0 0 vdd vdd load$i sky130_fd_sc_hd__inv_1" }
+    set wave [file join [spice::dir] $name.dat]
+    set planfile [file join [spice::dir] $name.plan]
+    file delete $wave
+    spice::spit $planfile [join $rows \n]\n
+    lappend lines ".option method=trap reltol=1e-3 trtol=1 klu" ".control" "set num_threads=1" \
+        "tran 10p [fine::ns $t] 0 200p" "set wr_singlescale" \
+        "wrdata $wave v(TAP4) v(DIV) v(REFF) v(DIVF) v(xfine.rampref) v(xfine.rampdiv) v(xfine.clkr) v(xfine.clkrb) [join $tf { }] [join $won { }]" \
+        "rusage all" ".endc"
+    set deck [spice::deck $name [join $lines \n] {*}[fine::seed_option $seed]]
+    return [list $deck $planfile $wave]
+}
+
+# The coarse step where the taps are loaded as built: TAP0..7 by the selector's inputs (SEL on
+# tap 4), TAP8 by the CLKR replica's slope buffer; mid trim on every stage. Returns a deck.
+proc fine::tc_deck {name seed} {
+    set vdd [spice::vdd]
+    set trims {}
+    for {set i 0} {$i < 32} {incr i} { lappend trims [expr {$i % 4 == 3 ? "vdd" : "0"}] }
+    set taps {}
+    set samples {}
+    for {set i 0} {$i <= 8} {incr i} {
+        lappend taps TAP$i
+        lappend samples TC$i
+    }
+    set lines [list [fine::cells] "Vdd vdd 0 $vdd" \
+        [fine::driver start "pwl(0 0 1n 0 1.1n $vdd 3.5n $vdd 3.6n 0)" START] "Rdiv DIV 0 1k" \
+        "Xcoarse START DIV [join $trims { }] [join $taps { }] [join $samples { }] vdd 0 tdc_coarse"]
+    for {set i 0} {$i < 8} {incr i} {
+        lappend lines "Xsel$i TAP$i [expr {$i == 4 ? "vdd" : "0"}] mref vdd 0 selector_input"
+    }
+    lappend lines "Cw_mref mref 0 4f $ as in tap_sel" "Xreplica TAP8 ramp vdd vdd vdd vdd 0 slope_buf" "Cw_ramp ramp 0 4f"
+    for {set i 0} {$i < 9} {incr i} { lappend lines "Xtc$i TC$i 0 0 vdd vdd tcload$i sky130_fd_sc_hd__inv_1" }
+    set half [expr {$vdd / 2}]
+    lappend lines ".option method=trap reltol=1e-3 trtol=1 klu" ".control" "set num_threads=1" \
+        "tran 2p 3.4n 0 10p" \
+        "meas tran start_at when v(START)=$half rise=1" \
+        "meas tran tap_first when v(TAP0)=$half rise=1" \
+        "meas tran tap_last when v(TAP8)=$half rise=1" \
+        "let tc_ps = (tap_last - tap_first) / 8 * 1e12" \
+        "let tap8_ns = (tap_last - start_at) * 1e9" \
+        "print tc_ps tap8_ns" "rusage all" ".endc"
+    return [spice::deck $name [join $lines \n] {*}[fine::seed_option $seed]]
 }

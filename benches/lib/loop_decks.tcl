@@ -193,7 +193,7 @@ proc loop::ports_out {} { return {BAND 5 FT 15 FB 4 SEL 8 CLK_EN 1} }
 
 # The reference buffer and the TDC, first in every deck.
 proc loop::tdc_core {} {
-    return "xtdc REF_IN REF_CLK DIV [loop::bits TRIM 32] [loop::bits SEL 8] [loop::bits SLOPE 3]\
+    return "xtdc REF_IN REF_CLK DIV [loop::bits TRIM 32] [loop::bits SEL 8] [loop::bits CTRIM 5] [loop::bits SLOPE 3]\
         [loop::bits TC 9] [loop::bits TF 16] VDD VSS tdc_core"
 }
 
@@ -239,7 +239,7 @@ proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop} {
         default { error "phase is fitted or swept, not [lindex $phase 0]" }
     }
     lappend lines [loop::divider_edges $divide $phi0]
-    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CNT 6 0]]]
+    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0] [loop::word CNT 6 0]]]
     lappend lines [loop::reset 1e-9]
     switch -- $load {
         pulse { lappend lines [loop::load_pulse $first_edge] }
@@ -271,7 +271,7 @@ proc loop::core_body {vvp trims slope divide first_edge en_at rstb_at stop} {
     lappend lines "xclock REF_CLK EN [loop::bits BAND 5] [loop::bits FT 15] [loop::bits FB 4] [loop::bits N 5]\
         DIV_RSTB CLK_EN [loop::bits CNT 6] CLK_OUT DIV VDD VSS clock_core"
     lappend lines "cspine CLK_OUT VSS 1p"
-    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word N 5 $divide]]]
+    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0] [loop::word N 5 $divide]]]
     lappend lines [loop::step EN $en_at]
     lappend lines [loop::step DIV_RSTB $rstb_at]
     lappend lines [loop::reset 1e-9]

@@ -180,6 +180,310 @@ def ramps(path, vdd, count):
     return 0.5 * (times["rampref"] + times["rampdiv"]), clock - ref
 
 
+# CENTRING TRIM
+# CTRIM4 low puts the magnitude CTRIM0..3 (units of the half stage) on the reference side, so
+# REFF comes later and the thresholds move later (positive trim); high puts it on the DIV side.
+TRIM_MAX = 15
+
+
+def trim_code(trim):
+    """CTRIM word (0..31) of a signed trim in units; zero trim is code 0."""
+    trim = int(trim)
+    if abs(trim) > TRIM_MAX:
+        raise MeasureError(f"trim {trim} is outside +/-{TRIM_MAX} units")
+    return trim if trim >= 0 else 16 - trim
+
+
+def trim_value(code):
+    """Signed trim in units of a CTRIM word."""
+    code = int(code)
+    if not 0 <= code <= 31:
+        raise MeasureError(f"CTRIM word {code} is not 0..31")
+    return code & 15 if code < 16 else -(code & 15)
+
+
+def balances(hits, selected):
+    """Per trim (signed units): the share of hits in bin s-1 with 0 < TF < 16 less that share
+    in bin s+1. hits: (CTRIM word, coarse bin, TF count) rows taken with SEL held on bin s."""
+    counts = {}
+    for row in hits:
+        if len(row) != 3:
+            raise MeasureError(f"a hit is (ctrim, bin, tf), not {row!r}")
+        code, level, count = (int(v) for v in row)
+        if not 0 <= count <= ARBITERS:
+            raise MeasureError(f"TF count {count} is not 0..{ARBITERS}")
+        trim = trim_value(code)
+        side = level - selected
+        if side not in (-1, 1):
+            continue
+        entry = counts.setdefault(trim, {-1: [0, 0], 1: [0, 0]})
+        entry[side][0] += 1
+        entry[side][1] += int(0 < count < ARBITERS)
+    result = {}
+    for trim, entry in counts.items():
+        if entry[-1][0] == 0 or entry[1][0] == 0:
+            raise MeasureError(f"trim {trim}: no hits in bin {selected - 1} or {selected + 1}")
+        result[trim] = entry[-1][1] / entry[-1][0] - entry[1][1] / entry[1][0]
+    if not result:
+        raise MeasureError(f"no hits in bins {selected - 1} and {selected + 1}")
+    return result
+
+
+def centring(hits, selected, per_unit=None):
+    """Calibration of the centring trim: the CTRIM word that balances the fine stage's reach
+    into bin s - 1 against its reach into bin s + 1 (hits with 0 < TF < 16 in each).
+
+    A positive balance (more reach into s - 1) asks for a later REFF, a positive trim. With
+    trims on both sides of the balance, the zero is interpolated between the two nearest that
+    bracket it; with one trim, per_unit (the balance's change for one unit, negative) gives
+    the step. Returns (CTRIM word, signed trim, {trim: balance}).
+    """
+    table = balances(hits, selected)
+    trims = sorted(table)
+    zero = None
+    balanced = [t for t in trims if table[t] == 0]
+    if balanced and (per_unit is None or len(trims) > 1):
+        zero = min(balanced, key=abs)
+    for low, high in zip(trims[:-1], trims[1:]):
+        if zero is not None:
+            break
+        a, b = table[low], table[high]
+        if a >= 0 >= b and a != b:
+            zero = low + (high - low) * a / (a - b)
+            break
+    if zero is None:
+        if per_unit is None or not per_unit < 0:
+            raise MeasureError("the balances do not change sign over the trims given, and no "
+                               f"negative step per unit was given: {table}")
+        nearest = min(trims, key=lambda t: (abs(table[t]), abs(t)))
+        zero = nearest - table[nearest] / per_unit
+    trim = int(np.clip(np.floor(zero + 0.5), -TRIM_MAX, TRIM_MAX))
+    return trim_code(trim), trim, table
+
+
+def read_hits(path):
+    """Rows 'ctrim bin tf' of a hit file ('#' starts a comment)."""
+    rows = []
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].split()
+        if not text:
+            continue
+        if len(text) != 3:
+            raise MeasureError(f"{path}:{number}: expected 'ctrim bin tf', got {line!r}")
+        try:
+            rows.append(tuple(int(v) for v in text))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not integers: {line!r}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no hits")
+    return rows
+
+
+# THE STAGE THROUGH THE SELECTOR
+# Columns of a stage file (wrdata with one time column), in the order the bench writes them.
+STAGE_COLUMNS = ["tap", "div", "reff", "divf", "rampref", "rampdiv", "clkr", "clkrb"] + \
+    [f"tf{i}" for i in range(ARBITERS)] + [f"won{i}" for i in range(ARBITERS)]
+SELECTED = 5
+
+
+def read_plan(path):
+    """Rows 'kind slope ctrim' of a run plan, one a conversion; kind is full, ramp, unit or sweep."""
+    plan = []
+    try:
+        with open(path) as handle:
+            lines = handle.read().split("\n")
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    for line in lines:
+        if not line.strip():
+            continue
+        parts = line.split()
+        if len(parts) != 3 or parts[0] not in ("full", "ramp", "unit", "sweep"):
+            raise MeasureError(f"not a plan row: {line!r}")
+        plan.append((parts[0], int(parts[1]), int(parts[2])))
+    if not plan:
+        raise MeasureError(f"{path} holds no conversions")
+    return plan
+
+
+def read_stage(path):
+    try:
+        data = np.array(open(path).read().split(), float)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    width = len(STAGE_COLUMNS) + 1
+    if data.size < 2 * width or data.size % width:
+        raise MeasureError(f"{path} does not hold rows of {width} numbers")
+    data = data.reshape(-1, width)
+    t = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(np.diff(t) <= 0):
+        raise MeasureError(f"{path} has a non-finite value or a time that does not rise")
+    return t, dict(zip(STAGE_COLUMNS, data[:, 1:].T))
+
+
+def _one(times, low, high, what):
+    inside = times[(times > low) & (times < high)]
+    if inside.size != 1:
+        raise MeasureError(f"{inside.size} {what} edges in one conversion, expected 1")
+    return float(inside[0])
+
+
+def stage_conversions(t, signals, plan, vdd):
+    """Per conversion: edge times, ramp time, the arbiters' decisions at the end of the high
+    phase, and for full conversions CLKR, CLKRB and TF. Every arbiter must have decided."""
+    half = vdd / 2
+    rises = waves.crossings(t, signals["tap"], half, "rise")
+    falls = waves.crossings(t, signals["tap"], half, "fall")
+    if rises.size != len(plan) or falls.size != len(plan):
+        raise MeasureError(f"{rises.size} tap edges for a plan of {len(plan)} conversions")
+    edge = {name: waves.crossings(t, signals[name], half, "rise") for name in ("div", "reff", "divf")}
+    clock_rise = waves.crossings(t, signals["clkr"], half, "rise")
+    clock_fall = waves.crossings(t, signals["clkr"], half, "fall")
+    bar_rise = waves.crossings(t, signals["clkrb"], half, "rise")
+    bar_fall = waves.crossings(t, signals["clkrb"], half, "fall")
+    out = []
+    for k, (kind, slope, ctrim) in enumerate(plan):
+        start, stop = rises[k], falls[k]
+        end = rises[k + 1] if k + 1 < len(plan) else t[-1]
+        row = {"kind": kind, "slope": slope, "ctrim": ctrim, "tap": start}
+        for name in ("div", "reff", "divf"):
+            row[name] = _one(edge[name], start - 2e-9, stop, name)
+        ramp = []
+        for name in ("rampref", "rampdiv"):
+            window = (t > start) & (t < stop)
+            low = waves.crossings(t[window], signals[name][window], 0.3 * vdd, "rise")
+            mid = waves.crossings(t[window], signals[name][window], 0.5 * vdd, "rise")
+            if low.size != 1 or mid.size != 1:
+                raise MeasureError(f"{name} does not ramp once in conversion {k}")
+            ramp.append(mid[0] - low[0])
+        row["ramp"] = float(np.mean(ramp))
+        at = stop - 0.05e-9
+        bits = []
+        latest = -np.inf
+        window = (t > start) & (t < stop)
+        for i in range(ARBITERS):
+            won = signals[f"won{i}"]
+            level = np.interp(at, t, won)
+            if 0.2 * vdd < level < 0.8 * vdd:
+                raise MeasureError(f"arbiter {i} has not decided at the end of conversion {k}")
+            bits.append(int(level > half))
+            changes = waves.crossings(t[window], won[window], half, "both")
+            if changes.size:
+                latest = max(latest, float(changes.max()))
+        row["bits"] = bits
+        row["latest"] = latest
+        if kind == "full":
+            up = _one(clock_rise, start, stop, "CLKR rising")
+            down = _one(bar_fall, start, stop, "CLKRB falling")
+            back = _one(clock_fall, stop, end, "CLKR falling")
+            again = _one(bar_rise, stop, end, "CLKRB rising")
+            row["clkr"] = up
+            row["skew"] = max(abs(up - down), abs(back - again))
+            for i in range(ARBITERS):
+                decided = np.interp(up - 0.05e-9, t, signals[f"won{i}"]) > half
+                captured = np.interp(up + 0.5e-9, t, signals[f"tf{i}"]) > half
+                held = np.interp(end - 0.1e-9, t, signals[f"tf{i}"]) > half
+                if captured != decided or held != decided:
+                    raise MeasureError(f"TF{i} in conversion {k} does not hold the arbiter's decision")
+        out.append(row)
+    return out
+
+
+def stage(path, plan_path, vdd, tc_ps):
+    """Figures of one run through the selector: thresholds of the sweep, the slope code that
+    calibration picks, the centring trim from the sweep's hits in bins s - 1 and s + 1, and CLKR."""
+    if not tc_ps > 0:
+        raise MeasureError("the coarse step must be positive")
+    tc = tc_ps * 1e-12
+    plan = read_plan(plan_path)
+    t, signals = read_stage(path)
+    rows = stage_conversions(t, signals, plan, vdd)
+    sweep = [r for r in rows if r["kind"] == "sweep"]
+    full = [r for r in rows if r["kind"] == "full"]
+    if len(sweep) < 8 or not full:
+        raise MeasureError("the plan needs a sweep of 8 conversions or more and a full conversion")
+    slopes = {r["slope"] for r in sweep}
+    trims = {r["ctrim"] for r in sweep}
+    if len(slopes) != 1 or trims != {0}:
+        raise MeasureError("the sweep must hold one slope code and zero trim")
+    swept = slopes.pop()
+    dt = np.array([r["div"] - r["tap"] - 0.5 * tc for r in sweep])
+    bits = np.array([r["bits"] for r in sweep])
+    found = thresholds(dt, bits)
+    # slope code: the span scales with the ramp time; ramp time is linear in the load units
+    codes = [r["slope"] for r in rows if r["kind"] in ("ramp", "sweep")]
+    ramps = [r["ramp"] for r in rows if r["kind"] in ("ramp", "sweep")]
+    if len(set(codes)) < 2:
+        raise MeasureError("ramp times at two slope codes or more are needed")
+    gain, offset = np.polyfit(codes, ramps, 1)
+    at = {c: offset + gain * c for c in range(8)}
+    if min(at.values()) <= 0:
+        raise MeasureError("a ramp time fitted over the codes is not positive")
+    span_swept = span(found)
+    predicted = {c: span_swept * at[c] / at[swept] for c in range(8)}
+    choice, _ = choose_code(predicted, tc)
+    # centring trim: REFF - DIVF skew at the unit conversions gives the unit
+    def skew(r):
+        return (r["reff"] - r["tap"]) - (r["divf"] - r["div"])
+    base = float(np.mean([skew(r) for r in sweep]))
+    units = {}
+    for r in rows:
+        if r["kind"] == "unit":
+            trim = trim_value(r["ctrim"])
+            if trim == 0:
+                raise MeasureError("a unit conversion needs a trim")
+            units.setdefault(trim > 0, []).append((skew(r) - base) / trim)
+    if set(units) != {True, False}:
+        raise MeasureError("the unit conversions need a trim of each sign")
+    unit_pos = float(np.mean(units[True]))
+    unit_neg = float(np.mean(units[False]))
+    if not (unit_pos > 0 and unit_neg > 0):
+        raise MeasureError(f"the trim moves the wrong way: {unit_pos:.3g} and {unit_neg:.3g} s a unit")
+    hits = []
+    for r, d in zip(sweep, dt):
+        level = SELECTED - 1 if d < -0.5 * tc else SELECTED + 1 if d > 0.5 * tc else SELECTED
+        hits.append((0, level, int(sum(r["bits"]))))
+    per_unit = -(unit_pos + unit_neg) / tc
+    code, trim, table = centring(hits, SELECTED, per_unit)
+    shift = trim * (unit_pos if trim > 0 else unit_neg)
+    clock = full[0]
+    latest = max(r["latest"] - r["reff"] for r in rows if np.isfinite(r["latest"]))
+    figures = {
+        "slope_swept": swept,
+        "slope_choice": choice,
+        "span_ps": span_swept * 1e12,
+        "step_mean_ps": mean_step(found) * 1e12,
+        "span_coarse": span_swept / tc,
+        "centre_raw_ps": centre(found) * 1e12,
+        "cover_low_raw_tc": float(found.min()) / tc,
+        "cover_high_raw_tc": float(found.max()) / tc,
+        "balance_raw": table[0],
+        "ctrim_code": code,
+        "ctrim_trim": trim,
+        "trim_unit_pos_ps": unit_pos * 1e12,
+        "trim_unit_neg_ps": unit_neg * 1e12,
+        "trim_reach_tc": 15 * min(unit_pos, unit_neg) / tc,
+        "trim_step_tc": max(unit_pos, unit_neg) / tc,
+        "centre_ps": (centre(found) + shift) * 1e12,
+        "cover_low_tc": (float(found.min()) + shift) / tc,
+        "cover_high_tc": (float(found.max()) + shift) / tc,
+        "clkr_after_reff_ns": (clock["clkr"] - clock["reff"]) * 1e9,
+        "clkr_after_tap_ns": (clock["clkr"] - clock["tap"]) * 1e9,
+        "clkr_margin_ns": ((clock["clkr"] - clock["reff"]) - latest) * 1e9,
+        "clkr_skew_ps": max(r["skew"] for r in full) * 1e12,
+        "dt_first_ps": dt[0] * 1e12,
+        "dt_last_ps": dt[-1] * 1e12,
+    }
+    for i, value in enumerate(found):
+        figures[f"threshold_ps_{i}"] = value * 1e12
+    return figures
+
+
 def _print(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -200,6 +504,16 @@ def main(argv=None):
     choose = commands.add_parser("choose", help="slope code from spans (ps), one per code")
     choose.add_argument("--tc", type=float, required=True)
     choose.add_argument("spans", nargs="+", help="CODE=SPAN")
+    centre_cmd = commands.add_parser("centring", help="CTRIM word from hits with SEL held on bin s")
+    centre_cmd.add_argument("hits", help="file of 'ctrim bin tf' rows")
+    centre_cmd.add_argument("--sel", type=int, required=True, help="bin s that SEL held, 1..8")
+    centre_cmd.add_argument("--per-unit", type=float, default=None,
+                            help="balance change for one trim unit (negative), for one trim alone")
+    stage_cmd = commands.add_parser("stage", help="figures of a run through the selector")
+    stage_cmd.add_argument("path")
+    stage_cmd.add_argument("--plan", required=True)
+    stage_cmd.add_argument("--vdd", type=float, required=True)
+    stage_cmd.add_argument("--tc", type=float, required=True, help="coarse step (ps)")
     args = parser.parse_args(argv)
     try:
         if args.command == "sweep":
@@ -225,6 +539,15 @@ def main(argv=None):
         elif args.command == "lookup":
             for c, value in enumerate(lookup(args.thresholds)):
                 _print(f"lookup_ps_{c}", value)
+        elif args.command == "centring":
+            code, trim, table = centring(read_hits(args.hits), args.sel, args.per_unit)
+            for t in sorted(table):
+                print(f"balance {t:+d} {table[t]:.6g}")
+            _print("ctrim_code", code)
+            _print("ctrim_trim", trim)
+        elif args.command == "stage":
+            for name, value in stage(args.path, args.plan, args.vdd, args.tc).items():
+                _print(name, value)
         elif args.command == "choose":
             spans = {}
             for item in args.spans:
