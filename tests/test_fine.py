@@ -269,3 +269,90 @@ def test_plan_rows(tmp_path):
     plan.write_text("fast 3 0\n")
     with pytest.raises(MeasureError):
         fine.read_plan(str(plan))
+
+
+def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=False):
+    """A stage file: tap, DIV, REFF, DIVF, ramps, CLKR, CLKRB, TF and arbiter outputs, with
+    arbiter thresholds levels_ps about the middle of bin 5 and a trim unit of unit_ps."""
+    step = 5e-12
+    starts, t0 = [], 2e-9
+    for kind, _, _, _ in plan:
+        starts.append(t0)
+        t0 += 18e-9 if kind == "full" else 5e-9
+    t = np.arange(0, t0, step)
+    tc = tc_ps * 1e-12
+
+    def pulses(edges, width):
+        v = np.zeros_like(t)
+        for s, w in zip(edges, width):
+            v = np.maximum(v, np.clip((t - s) / 50e-12, 0, 1) * np.clip((s + w - t) / 50e-12, 0, 1))
+        return vdd * v
+
+    highs = [10e-9 if p[0] == "full" else 2.5e-9 for p in plan]
+    divs = [s + 0.5 * tc + p[3] for s, p in zip(starts, plan)]
+    trims = [fine.trim_value(p[2]) * unit_ps * 1e-12 for p in plan]
+    reffs = [s + 0.3e-9 + x for s, x in zip(starts, trims)]
+    divfs = [d + 0.3e-9 for d in divs]
+    ramp = []
+    for edges, slope_of in ((reffs, plan), (divfs, plan)):
+        v = np.zeros_like(t)
+        for e, p, h, s in zip(edges, slope_of, highs, starts):
+            rate = vdd / (0.4e-9 * (1 + p[1] / 7.0))
+            inside = (t >= e) & (t < s + h)
+            v[inside] = np.minimum(vdd, (t[inside] - e) * rate)
+        ramp.append(v)
+    full = [s for s, p in zip(starts, plan) if p[0] == "full"]
+    clkr = pulses([s + 4e-9 for s in full], [10e-9 for _ in full])
+    clkrb = vdd - clkr
+    bits = [[int((d - s - 0.5 * tc) - x > lv * 1e-12) for lv in levels_ps]
+            for d, s, x in zip(divs, starts, trims)]
+    won, tf = [], []
+    for i in range(16):
+        won.append(pulses([s + 0.8e-9 for s, b in zip(starts, bits) if b[i]],
+                          [h - 0.8e-9 for h, b in zip(highs, bits) if b[i]]))
+        level = np.zeros_like(t)
+        for s, b in zip(full, [b for b, p in zip(bits, plan) if p[0] == "full"]):
+            level[t >= s + 4e-9] = b[i] * vdd
+        tf.append(level)
+    columns = [pulses(starts, highs), pulses(divs, [s + h - 0.2e-9 - d for s, h, d in zip(starts, highs, divs)]),
+               pulses(reffs, highs), pulses(divfs, highs), ramp[0], ramp[1], clkr, clkrb] + tf + won
+    if swap:
+        columns[2], columns[3] = columns[3], columns[2]
+    np.savetxt(path, np.column_stack([t] + columns), fmt="%.6e")
+    (path.parent / "run.plan").write_text("".join(f"{p[0]} {p[1]} {p[2]}\n" for p in plan))
+    return str(path.parent / "run.plan")
+
+
+def stage_plan(tc_ps=80.0, count=30):
+    plan = [("full", 3, 0, 0.0), ("ramp", 0, 0, 0.0), ("ramp", 7, 0, 0.0), ("unit", 3, 8, 0.0), ("unit", 3, 24, 0.0)]
+    return plan + [("sweep", 3, 0, (-1.7 + 3.4 * k / (count - 1)) * tc_ps * 1e-12) for k in range(count)]
+
+
+def test_stage_known_answer(tmp_path):
+    # thresholds evenly from -40 to +80 ps (centre +20 ps, a quarter Tc late): trim -3 or -4
+    levels = list(np.linspace(-40, 80, 16))
+    plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels)
+    figures = fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)
+    assert figures["span_ps"] == pytest.approx(120, abs=10)
+    assert figures["trim_unit_pos_ps"] == pytest.approx(6.0, abs=0.5)
+    assert figures["trim_unit_neg_ps"] == pytest.approx(6.0, abs=0.5)
+    assert figures["ctrim_trim"] in (-3, -4)
+    assert figures["ctrim_code"] == 16 - figures["ctrim_trim"]
+    assert figures["cover_low_tc"] == pytest.approx(-figures["cover_high_tc"], abs=0.15)
+    assert figures["clkr_skew_ps"] < 1.0
+    assert figures["clkr_after_reff_ns"] == pytest.approx(3.7, abs=0.05)
+
+
+def test_stage_swapped_or_garbled_fails(tmp_path):
+    levels = list(np.linspace(-40, 80, 16))
+    plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels, swap=True)
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)
+    plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels)
+    (tmp_path / "short.plan").write_text("full 3 0\n")
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "run.dat"), str(tmp_path / "short.plan"), 1.8, 80.0)
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "absent.dat"), plan_path, 1.8, 80.0)
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 0.0)
