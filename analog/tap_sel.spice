@@ -40,7 +40,7 @@ XHP VDD HC VDD VDD sky130_fd_pr__pfet_01v8 w=2.94 l=0.15 ad=0.8526 as=0.8526 pd=
 Cw_HC HC VSS 0.5f $ wire estimate
 
 * CENTRING TRIM
-* 1, 2, 4 and 8 units of the half stage on each path; CTRIM4 low puts the units on the
+* 1, 2, 4 and 8 trim units on each path; CTRIM4 low puts the units on the
 * reference side (later REFF), high on the DIV side (later DIVF); both paths carry the same
 * four loads, so their off-state loads cancel
 XCSB CTRIM4 CSB VDD VSS ctrim_inv $ static code
@@ -103,9 +103,9 @@ XGP1 ENB BIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XGP2 ENB SIDE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 XEN EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 XEP EN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
-* LOAD: weight units of the half stage's unit, a switch and a gate load as there
-XSN N EN C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight} mult={weight} $ one half-stage unit each
-XSP N ENB C VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight} mult={weight} $ as the n switch
-XCN VSS C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight} mult={weight} $ gate load, one unit each
-XCP VDD C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m={weight} mult={weight} $ gate load, one unit each
+* LOAD: weight units, each a switch and a gate load built like the half stage's
+XSN N EN C VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ 0.64 um: about 0.065 Tc a unit, 15 units reach 0.9 Tc
+XSP N ENB C VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ as the n switch
+XCN VSS C VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ gate load, one unit each
+XCP VDD C VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ gate load, one unit each
 .ends

@@ -15,12 +15,12 @@ set tap8 [spice::value $log tap8_ns]
 if {!($tc > 0)} { error "coarse step $tc s is not positive" }
 
 # ONE RUN A SLOPE CODE
-# A full conversion (CLKR and the flops clocked), the ramp at two more slope codes, the trim
-# unit at +8 and -8 units, then DIV stepped each conversion over bins 4 to 6 at zero trim.
+# A full conversion (CLKR and the flops clocked) at +8 trim units, two short ones that give
+# the ramp at slope codes 7 and 0 and the trim at -8 units, then DIV stepped each conversion
+# over bins 4 to 6 at zero trim.
 proc plan {code tc} {
-    set plan [list [list full $code 0 0.0] [list ramp 0 0 0.0] [list ramp 7 0 0.0] \
-        [list unit $code 8 0.0] [list unit $code 24 0.0]]
-    set count 26
+    set plan [list [list full $code 8 0.0] [list ramp 7 24 0.0] [list ramp 0 0 0.0]]
+    set count 22
     for {set k 0} {$k < $count} {incr k} {
         lappend plan [list sweep $code 0 [expr {(-1.7 + 3.4 * $k / ($count - 1.0)) * $tc}]]
     }
@@ -48,12 +48,12 @@ if {$choice != $code} {
 
 # FIGURES
 puts "note: Tc from tdc_coarse at mid trim, TAP0..7 loaded by the selector's inputs and TAP8 by the CLKR replica"
-puts "note: tap_sel and tdc_fine as in tdc_core; TAP4 and TAP8 through the line's tap buffer, DIV through two sc_hd buffers"
-puts "note: swept at slope codes $swept; cover and centre after the centring trim, shifted by its unit measured in the same run"
+puts "note: tap_sel and tdc_fine as in tdc_core; TAP4, TAP8 and DIV through the line's tap buffer"
+puts "note: swept at slope codes $swept and zero trim; the centring trim is calibrated on the hits that the swept thresholds give at each trim (moved by its unit, measured in the same run), and cover and centre are given after it"
 spice::figure tc_ps [expr {$tc * 1e12}]
 spice::figure slope_code $code
 foreach name {span_ps step_mean_ps span_coarse centre_ps cover_low_tc cover_high_tc clkr_margin_ns clkr_after_reff_ns
-    ctrim_code ctrim_trim trim_unit_pos_ps trim_unit_neg_ps trim_reach_tc trim_step_tc cover_low_raw_tc cover_high_raw_tc
+    ctrim_code ctrim_trim balance_raw trim_unit_pos_ps trim_unit_neg_ps trim_reach_tc trim_step_tc cover_low_raw_tc cover_high_raw_tc
     clkr_skew_ps} {
     spice::figure $name [fine::first $values $name]
 }

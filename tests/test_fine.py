@@ -324,7 +324,7 @@ def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=Fa
 
 
 def stage_plan(tc_ps=80.0, count=30):
-    plan = [("full", 3, 0, 0.0), ("ramp", 0, 0, 0.0), ("ramp", 7, 0, 0.0), ("unit", 3, 8, 0.0), ("unit", 3, 24, 0.0)]
+    plan = [("full", 3, 8, 0.0), ("ramp", 7, 24, 0.0), ("ramp", 0, 0, 0.0)]
     return plan + [("sweep", 3, 0, (-1.7 + 3.4 * k / (count - 1)) * tc_ps * 1e-12) for k in range(count)]
 
 

@@ -224,8 +224,8 @@ proc fine::choose {tc spans} {
 }
 
 # THE STAGE THROUGH THE SELECTOR
-# tap_sel and tdc_fine wired as in tdc_core, SEL on tap 4 (bin 5). TAP4 and TAP8 come through
-# the line's own tap buffer (coarse_tap), DIV through two sc_hd buffers as in the loop, and
+# tap_sel and tdc_fine wired as in tdc_core, SEL on tap 4 (bin 5). TAP4, TAP8 and DIV come
+# through the line's own tap buffer (coarse_tap), so that their driver delays match, and
 # the slope and centring codes from ideal sources that step between conversions. A full
 # conversion clocks TAP8 and so CLKR and the flops; the others are short, with TAP8 held low,
 # and read the arbiters directly.
@@ -323,8 +323,8 @@ proc fine::stage_deck {name seed tc plan} {
         lappend lines "Veight TAP8 0 0"
     }
     lappend lines [fine::stage_source div $divs $div_highs] "Rdiv sdiv rdiv 100" \
-        "Xdiv1 rdiv 0 0 vdd vdd mdiv sky130_fd_sc_hd__buf_2" "Xdiv2 mdiv 0 0 vdd vdd DIV sky130_fd_sc_hd__buf_4" \
-        "Cw_div DIV 0 4f"
+        "Xdiv1 rdiv 0 0 vdd vdd ndiv sky130_fd_sc_hd__inv_2" "Xdiv2 ndiv DIV vdd 0 coarse_tap" \
+        "Cw_div DIV 0 4f $ as in clock_core"
     foreach i {0 1 2 3 5 6 7} { lappend lines "Vtap$i TAP$i 0 0" }
     for {set i 0} {$i < 8} {incr i} { lappend lines "Vsel$i SEL$i 0 [expr {$i == 4 ? $vdd : 0}]" }
     for {set bit 0} {$bit < 3} {incr bit} { lappend lines [fine::stage_bit SLOPE$bit $bit $slopes $starts] }

@@ -289,6 +289,7 @@ def read_hits(path):
 STAGE_COLUMNS = ["tap", "div", "reff", "divf", "rampref", "rampdiv", "clkr", "clkrb"] + \
     [f"tf{i}" for i in range(ARBITERS)] + [f"won{i}" for i in range(ARBITERS)]
 SELECTED = 5
+GRID = 300
 
 
 def read_plan(path):
@@ -416,8 +417,8 @@ def stage(path, plan_path, vdd, tc_ps):
     bits = np.array([r["bits"] for r in sweep])
     found = thresholds(dt, bits)
     # slope code: the span scales with the ramp time; ramp time is linear in the load units
-    codes = [r["slope"] for r in rows if r["kind"] in ("ramp", "sweep")]
-    ramps = [r["ramp"] for r in rows if r["kind"] in ("ramp", "sweep")]
+    codes = [r["slope"] for r in rows]
+    ramps = [r["ramp"] for r in rows]
     if len(set(codes)) < 2:
         raise MeasureError("ramp times at two slope codes or more are needed")
     gain, offset = np.polyfit(codes, ramps, 1)
@@ -433,23 +434,25 @@ def stage(path, plan_path, vdd, tc_ps):
     base = float(np.mean([skew(r) for r in sweep]))
     units = {}
     for r in rows:
-        if r["kind"] == "unit":
-            trim = trim_value(r["ctrim"])
-            if trim == 0:
-                raise MeasureError("a unit conversion needs a trim")
+        trim = trim_value(r["ctrim"])
+        if r["kind"] != "sweep" and trim != 0:
             units.setdefault(trim > 0, []).append((skew(r) - base) / trim)
     if set(units) != {True, False}:
-        raise MeasureError("the unit conversions need a trim of each sign")
+        raise MeasureError("the conversions outside the sweep need a trim of each sign")
     unit_pos = float(np.mean(units[True]))
     unit_neg = float(np.mean(units[False]))
     if not (unit_pos > 0 and unit_neg > 0):
         raise MeasureError(f"the trim moves the wrong way: {unit_pos:.3g} and {unit_neg:.3g} s a unit")
+    # The calibration's hits at every trim: an even DIV grid over bins s - 1 to s + 1 read
+    # against the swept thresholds moved by the trim's measured shift.
+    grid = (np.arange(GRID) + 0.5) / GRID * 3 * tc - 1.5 * tc
+    levels = np.where(grid < -0.5 * tc, SELECTED - 1, np.where(grid > 0.5 * tc, SELECTED + 1, SELECTED))
     hits = []
-    for r, d in zip(sweep, dt):
-        level = SELECTED - 1 if d < -0.5 * tc else SELECTED + 1 if d > 0.5 * tc else SELECTED
-        hits.append((0, level, int(sum(r["bits"]))))
-    per_unit = -(unit_pos + unit_neg) / tc
-    code, trim, table = centring(hits, SELECTED, per_unit)
+    for trim in range(-TRIM_MAX, TRIM_MAX + 1):
+        moved = found + trim * (unit_pos if trim > 0 else unit_neg)
+        counts = np.sum(grid[:, None] > moved[None, :], axis=1)
+        hits += [(trim_code(trim), int(b), int(c)) for b, c in zip(levels, counts)]
+    code, trim, table = centring(hits, SELECTED)
     shift = trim * (unit_pos if trim > 0 else unit_neg)
     clock = full[0]
     latest = max(r["latest"] - r["reff"] for r in rows if np.isfinite(r["latest"]))
