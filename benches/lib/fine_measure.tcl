@@ -1,6 +1,3 @@
-# Arbiter thresholds of tdc_fine at the corner and seed of the run, for the fine_tdc and loop
-# benches. Needs spice.tcl sourced first.
-
 namespace eval fine {
     variable period 20e-9
     variable edge 100e-12
@@ -235,7 +232,7 @@ namespace eval fine {
     variable full_div_fall 8e-9
     variable short_period 5e-9
     variable short_high 2.5e-9
-    variable short_div_fall 2.3e-9
+    variable short_div_fall 2.5e-9
 }
 
 proc fine::ns {seconds} { return [format %.6e $seconds] }

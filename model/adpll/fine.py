@@ -1,5 +1,3 @@
-"""Fine TDC: arbiter thresholds from a swept-offset transient, calibration choice and look-up."""
-
 import argparse
 import sys
 
@@ -343,6 +341,7 @@ def stage_conversions(t, signals, plan, vdd):
     if rises.size != len(plan) or falls.size != len(plan):
         raise MeasureError(f"{rises.size} tap edges for a plan of {len(plan)} conversions")
     edge = {name: waves.crossings(t, signals[name], half, "rise") for name in ("div", "reff", "divf")}
+    div_falls = waves.crossings(t, signals["div"], half, "fall")
     clock_rise = waves.crossings(t, signals["clkr"], half, "rise")
     clock_fall = waves.crossings(t, signals["clkr"], half, "fall")
     bar_rise = waves.crossings(t, signals["clkrb"], half, "rise")
@@ -363,10 +362,15 @@ def stage_conversions(t, signals, plan, vdd):
                 raise MeasureError(f"{name} does not ramp once in conversion {k}")
             ramp.append(mid[0] - low[0])
         row["ramp"] = float(np.mean(ramp))
-        at = stop - 0.05e-9
+        # the arbiters hold their decisions until DIV falls
+        ends = div_falls[(div_falls > row["div"]) & (div_falls < end)]
+        if ends.size == 0:
+            raise MeasureError(f"DIV does not fall in conversion {k}")
+        hold = min(stop, float(ends[0]))
+        at = hold - 0.05e-9
         bits = []
         latest = -np.inf
-        window = (t > start) & (t < stop)
+        window = (t > start) & (t < hold)
         for i in range(ARBITERS):
             won = signals[f"won{i}"]
             level = np.interp(at, t, won)
