@@ -104,7 +104,7 @@ XGP2 ENB SIDE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XEN EN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 XEP EN ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static code, minimum
 * LOAD: weight units, each a switch and a gate load built like the half stage's
-XSN N EN C VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ 0.64 um: about 0.065 Tc a unit, 15 units reach 0.9 Tc
+XSN N EN C VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ 0.64 um: about 0.06 Tc a unit (tt), 15 reach 0.8 Tc
 XSP N ENB C VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ as the n switch
 XCN VSS C VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ gate load, one unit each
 XCP VDD C VDD VDD sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 m={weight} mult={weight} $ gate load, one unit each

@@ -271,7 +271,7 @@ def test_plan_rows(tmp_path):
         fine.read_plan(str(plan))
 
 
-def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=False):
+def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=False, decide=None):
     """A stage file: tap, DIV, REFF, DIVF, ramps, CLKR, CLKRB, TF and arbiter outputs, with
     arbiter thresholds levels_ps about the middle of bin 5 and a trim unit of unit_ps."""
     step = 5e-12
@@ -306,10 +306,11 @@ def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=Fa
     clkrb = vdd - clkr
     bits = [[int((d - s - 0.5 * tc) - x > lv * 1e-12) for lv in levels_ps]
             for d, s, x in zip(divs, starts, trims)]
+    decide = decide or [0.8e-9] * len(plan)
     won, tf = [], []
     for i in range(16):
-        won.append(pulses([s + 0.8e-9 for s, b in zip(starts, bits) if b[i]],
-                          [h - 0.8e-9 for h, b in zip(highs, bits) if b[i]]))
+        won.append(pulses([s + w for s, w, b in zip(starts, decide, bits) if b[i]],
+                          [h - w - 0.1e-9 for h, w, b in zip(highs, decide, bits) if b[i]]))
         level = np.zeros_like(t)
         for s, b in zip(full, [b for b, p in zip(bits, plan) if p[0] == "full"]):
             level[t >= s + 4e-9] = b[i] * vdd
@@ -356,3 +357,18 @@ def test_stage_swapped_or_garbled_fails(tmp_path):
         fine.stage(str(tmp_path / "absent.dat"), plan_path, 1.8, 80.0)
     with pytest.raises(MeasureError):
         fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 0.0)
+
+
+def test_stage_margin_takes_the_latest_decision_in_either_order(tmp_path):
+    levels = list(np.linspace(-40, 80, 16))
+    plan = stage_plan()
+    margins = []
+    for late in (20, len(plan) - 1):
+        decide = [0.8e-9] * len(plan)
+        decide[late] = 1.6e-9
+        plan_path = write_stage(tmp_path / "run.dat", plan, levels, decide=decide)
+        margins.append(fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)["clkr_margin_ns"])
+    # CLKR 4 ns after the tap and REFF 0.348 ns (trim +8) in the full conversion; the late
+    # arbiter crosses 1.625 ns after the tap, 1.325 ns after its REFF: 3.652 - 1.325 ns
+    assert margins[0] == pytest.approx(2.33, abs=0.05)
+    assert margins[1] == pytest.approx(2.33, abs=0.05)
