@@ -17,12 +17,12 @@ if {!($tc > 0)} { error "coarse step $tc s is not positive" }
 # ONE RUN A SLOPE CODE
 # A full conversion (CLKR and the flops clocked) at +8 trim units, two short ones that give
 # the ramp at slope codes 7 and 0 and the trim at -8 units, then DIV stepped each conversion
-# over bins 4 to 6 at zero trim.
+# over bins 4 to 6 at zero trim (1.9 Tc either side of bin 5's middle).
 proc plan {code tc} {
     set plan [list [list full $code 8 0.0] [list ramp 7 24 0.0] [list ramp 0 0 0.0]]
-    set count 22
+    set count 24
     for {set k 0} {$k < $count} {incr k} {
-        lappend plan [list sweep $code 0 [expr {(-1.7 + 3.4 * $k / ($count - 1.0)) * $tc}]]
+        lappend plan [list sweep $code 0 [expr {(-1.9 + 3.8 * $k / ($count - 1.0)) * $tc}]]
     }
     return $plan
 }
@@ -36,15 +36,19 @@ proc stage {name code} {
     }
     return [spice::values $text]
 }
+# The swept code's span and the ramps predict the code nearest 1.5 Tc; when that is another
+# code, it is swept too, and calibration takes the measured span nearest 1.5 Tc.
 set code 3
-set values [stage fine_stage$code $code]
-set choice [fine::first $values slope_choice]
-set swept [list $code]
+set measured [dict create $code [stage fine_stage$code $code]]
+set choice [expr {int([fine::first [dict get $measured $code] slope_choice])}]
 if {$choice != $code} {
-    set code [expr {int($choice)}]
-    set values [stage fine_stage$code $code]
-    lappend swept $code
+    dict set measured $choice [stage fine_stage$choice $choice]
+    set spans {}
+    dict for {key values} $measured { lappend spans "$key=[fine::first $values span_ps]" }
+    set code [fine::choose [expr {$tc * 1e12}] $spans]
 }
+set swept [lsort -integer [dict keys $measured]]
+set values [dict get $measured $code]
 
 # FIGURES
 puts "note: Tc from tdc_coarse at mid trim, TAP0..7 loaded by the selector's inputs and TAP8 by the CLKR replica"
