@@ -118,22 +118,23 @@ XCD4 VSS delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 
 * CLOCK SPLITTER
 * CLKR through two inverters, CLKRB through an always-on gate and one inverter, so that the
-* two edges cross together and no flop has both latches open
-XPS clk delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ squares the slow delay edge, two branch inputs
-XNS clk delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ squares the slow delay edge, two branch inputs
-XPM clkmid clk VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ fanout 3 into the CLKR driver
-XNM clkmid clk VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.92 ps=1.92 $ fanout 3 into the CLKR driver
-XTN clk VDD clkon VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.92 ps=1.92 $ always on: one inverter's delay
-XTP clk VSS clkon VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ always on: one inverter's delay
+* two edges cross together and no flop has both latches open; twice the size that the load
+* needs, to halve the skew's spread over draws
+XPS clk delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ drives both branch inputs; wide for matching
+XNS clk delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives both branch inputs; wide for matching
+XPM clkmid clk VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ fanout 3 into the CLKR driver; wide for matching
+XNM clkmid clk VSS VSS sky130_fd_pr__nfet_01v8 w=1.14 l=0.15 ad=0.3306 as=0.3306 pd=2.86 ps=2.86 $ narrower than the gate's n: CLKR rises with CLKRB falling
+XTN clk VDD clkon VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on; with XTP one inverter's delay
+XTP clk VSS clkon VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ always on; carries the rising edge
 Cw_clk clk VSS 1f $ wire estimate
 Cw_clkmid clkmid VSS 0.5f $ wire estimate
 Cw_clkon clkon VSS 0.5f $ wire estimate
 
 * CLOCK DRIVERS, 16 FLOPS
-XPC CLKR clkmid VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ 64 latch gates and wire, about 60 fF
-XNC CLKR clkmid VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 64 latch gates and wire, about 60 fF
-XPB CLKRB clkon VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 $ as the CLKR driver: equal loads
-XNB CLKRB clkon VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as the CLKR driver: equal loads
+XPC CLKR clkmid VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ 64 latch gates and wire, about 60 fF
+XNC CLKR clkmid VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ 64 latch gates and wire, about 60 fF
+XPB CLKRB clkon VDD VDD sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66 $ as the CLKR driver: equal loads
+XNB CLKRB clkon VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ as the CLKR driver: equal loads
 .ends clkr
 
 .subckt tdc_fine REFF DIVF TAP8 SLOPE0 SLOPE1 SLOPE2 TF0 TF1 TF2 TF3 TF4 TF5 TF6 TF7 TF8 TF9
