@@ -169,3 +169,206 @@ def test_lookup_with_tied_thresholds_stays_in_order():
     assert table[2] == pytest.approx(-20.0)
     assert table[5] == pytest.approx(0.0)
     assert table[0] < -40.0 and table[16] > 60.0
+
+
+# CENTRING TRIM
+
+def sweep_hits(lo, hi, trim, unit, tc=1.0, points=200, selected=5, code=None):
+    """Hits of a uniform DIV sweep over bins s-1..s+1 for thresholds spread evenly over
+    [lo, hi] (in Tc, about the middle of bin s), moved by trim units of unit Tc."""
+    levels = np.linspace(lo, hi, 16) + trim * unit
+    rows = []
+    for d in np.linspace(-1.5 * tc, 1.5 * tc, points, endpoint=False) + 1.5 * tc / points:
+        level = selected - 1 if d < -0.5 * tc else selected + 1 if d > 0.5 * tc else selected
+        rows.append((fine.trim_code(trim) if code is None else code, level, int(np.sum(d > levels))))
+    return rows
+
+
+def test_trim_code_round_trip():
+    assert fine.trim_code(0) == 0
+    assert fine.trim_code(5) == 5
+    assert fine.trim_code(-5) == 21
+    assert fine.trim_value(21) == -5
+    assert fine.trim_value(16) == 0
+    assert [fine.trim_value(fine.trim_code(t)) for t in range(-15, 16)] == list(range(-15, 16))
+    with pytest.raises(MeasureError):
+        fine.trim_code(16)
+    with pytest.raises(MeasureError):
+        fine.trim_value(32)
+
+
+def test_centring_known_answer():
+    # thresholds centred 0.3 Tc late: the trim must move them 0.3 Tc earlier, -4 units of 0.075
+    hits = []
+    for trim in range(-8, 3):
+        hits += sweep_hits(-0.45, 1.05, trim, 0.075, points=600)
+    code, trim, table = fine.centring(hits, 5)
+    assert trim == -4
+    assert code == 20
+    assert table[0] < 0 < table[-8]
+    # the other way round, and with the rows in reverse order
+    hits = []
+    for trim in range(-2, 9):
+        hits += sweep_hits(-1.05, 0.45, trim, 0.075, points=600)
+    assert fine.centring(hits[::-1], 5)[1] == 4
+
+
+def test_centring_from_one_trim_and_its_step():
+    # both reaches inside their bins: the balance falls by 2 * unit a unit
+    hits = sweep_hits(-0.6, 1.0, 0, 0.075, points=2000)
+    code, trim, table = fine.centring(hits, 5, per_unit=-2 * 0.075)
+    assert trim == -3
+    hits = sweep_hits(-1.0, 0.6, 0, 0.075, points=2000)
+    assert fine.centring(hits, 5, per_unit=-2 * 0.075)[1] == 3
+    with pytest.raises(MeasureError):
+        fine.centring(hits, 5)
+    with pytest.raises(MeasureError):
+        fine.centring(hits, 5, per_unit=0.15)
+
+
+def test_centring_reads_bins_of_the_selected_one():
+    hits = sweep_hits(-0.45, 1.05, 0, 0.075, selected=3)
+    table = fine.balances(hits, 3)
+    assert table[0] < 0
+    with pytest.raises(MeasureError):
+        fine.balances(hits, 6)
+
+
+def test_centring_garbled_or_missing_hits_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        fine.centring([], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(0, 4, 3, 1)], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(0, 4, 17), (0, 6, 3)], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(40, 4, 3), (40, 6, 3)], 5)
+    with pytest.raises(MeasureError):
+        fine.centring([(0, 4, 3), (0, 5, 3)], 5)
+    with pytest.raises(MeasureError):
+        fine.read_hits(str(tmp_path / "absent.txt"))
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 4 three\n")
+    with pytest.raises(MeasureError):
+        fine.read_hits(str(bad))
+    good = tmp_path / "good.txt"
+    good.write_text("# ctrim bin tf\n0 4 3\n0 6 16\n0 4 0\n0 6 5\n")
+    assert fine.read_hits(str(good)) == [(0, 4, 3), (0, 6, 16), (0, 4, 0), (0, 6, 5)]
+    assert fine.balances(fine.read_hits(str(good)), 5) == {0: pytest.approx(0.0)}
+    assert fine.main(["centring", str(good), "--sel", "5"]) == 0
+    assert fine.main(["centring", str(bad), "--sel", "5"]) == 1
+
+
+def test_plan_rows(tmp_path):
+    plan = tmp_path / "run.plan"
+    plan.write_text("full 3 0\nsweep 3 0\n")
+    assert fine.read_plan(str(plan)) == [("full", 3, 0), ("sweep", 3, 0)]
+    plan.write_text("full 3\n")
+    with pytest.raises(MeasureError):
+        fine.read_plan(str(plan))
+    plan.write_text("fast 3 0\n")
+    with pytest.raises(MeasureError):
+        fine.read_plan(str(plan))
+
+
+def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=False, decide=None):
+    """A stage file: tap, DIV, REFF, DIVF, ramps, CLKR, CLKRB, TF and arbiter outputs, with
+    arbiter thresholds levels_ps about the middle of bin 5 and a trim unit of unit_ps."""
+    step = 5e-12
+    starts, t0 = [], 2e-9
+    for kind, _, _, _ in plan:
+        starts.append(t0)
+        t0 += 18e-9 if kind == "full" else 5e-9
+    t = np.arange(0, t0, step)
+    tc = tc_ps * 1e-12
+
+    def pulses(edges, width):
+        v = np.zeros_like(t)
+        for s, w in zip(edges, width):
+            v = np.maximum(v, np.clip((t - s) / 50e-12, 0, 1) * np.clip((s + w - t) / 50e-12, 0, 1))
+        return vdd * v
+
+    highs = [10e-9 if p[0] == "full" else 2.5e-9 for p in plan]
+    divs = [s + 0.5 * tc + p[3] for s, p in zip(starts, plan)]
+    trims = [fine.trim_value(p[2]) * unit_ps * 1e-12 for p in plan]
+    reffs = [s + 0.3e-9 + x for s, x in zip(starts, trims)]
+    divfs = [d + 0.3e-9 for d in divs]
+    ramp = []
+    for edges, slope_of in ((reffs, plan), (divfs, plan)):
+        v = np.zeros_like(t)
+        for e, p, h, s in zip(edges, slope_of, highs, starts):
+            rate = vdd / (0.4e-9 * (1 + p[1] / 7.0))
+            inside = (t >= e) & (t < s + h)
+            v[inside] = np.minimum(vdd, (t[inside] - e) * rate)
+        ramp.append(v)
+    full = [s for s, p in zip(starts, plan) if p[0] == "full"]
+    clkr = pulses([s + 4e-9 for s in full], [10e-9 for _ in full])
+    clkrb = vdd - clkr
+    bits = [[int((d - s - 0.5 * tc) - x > lv * 1e-12) for lv in levels_ps]
+            for d, s, x in zip(divs, starts, trims)]
+    decide = decide or [0.8e-9] * len(plan)
+    won, tf = [], []
+    for i in range(16):
+        won.append(pulses([s + w for s, w, b in zip(starts, decide, bits) if b[i]],
+                          [h - w - 0.1e-9 for h, w, b in zip(highs, decide, bits) if b[i]]))
+        level = np.zeros_like(t)
+        for s, b in zip(full, [b for b, p in zip(bits, plan) if p[0] == "full"]):
+            level[t >= s + 4e-9] = b[i] * vdd
+        tf.append(level)
+    columns = [pulses(starts, highs), pulses(divs, [s + h - 0.2e-9 - d for s, h, d in zip(starts, highs, divs)]),
+               pulses(reffs, highs), pulses(divfs, highs), ramp[0], ramp[1], clkr, clkrb] + tf + won
+    if swap:
+        columns[2], columns[3] = columns[3], columns[2]
+    np.savetxt(path, np.column_stack([t] + columns), fmt="%.6e")
+    (path.parent / "run.plan").write_text("".join(f"{p[0]} {p[1]} {p[2]}\n" for p in plan))
+    return str(path.parent / "run.plan")
+
+
+def stage_plan(tc_ps=80.0, count=30):
+    plan = [("full", 3, 8, 0.0), ("ramp", 7, 24, 0.0), ("ramp", 0, 0, 0.0)]
+    return plan + [("sweep", 3, 0, (-1.7 + 3.4 * k / (count - 1)) * tc_ps * 1e-12) for k in range(count)]
+
+
+def test_stage_known_answer(tmp_path):
+    # thresholds evenly from -40 to +80 ps (centre +20 ps, a quarter Tc late): trim -3 or -4
+    levels = list(np.linspace(-40, 80, 16))
+    plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels)
+    figures = fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)
+    assert figures["span_ps"] == pytest.approx(120, abs=10)
+    assert figures["trim_unit_pos_ps"] == pytest.approx(6.0, abs=0.5)
+    assert figures["trim_unit_neg_ps"] == pytest.approx(6.0, abs=0.5)
+    assert figures["ctrim_trim"] in (-3, -4)
+    assert figures["ctrim_code"] == 16 - figures["ctrim_trim"]
+    assert figures["cover_low_tc"] == pytest.approx(-figures["cover_high_tc"], abs=0.15)
+    assert figures["clkr_skew_ps"] < 1.0
+    assert figures["clkr_after_reff_ns"] == pytest.approx(3.7, abs=0.05)
+
+
+def test_stage_swapped_or_garbled_fails(tmp_path):
+    levels = list(np.linspace(-40, 80, 16))
+    plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels, swap=True)
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)
+    plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels)
+    (tmp_path / "short.plan").write_text("full 3 0\n")
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "run.dat"), str(tmp_path / "short.plan"), 1.8, 80.0)
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "absent.dat"), plan_path, 1.8, 80.0)
+    with pytest.raises(MeasureError):
+        fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 0.0)
+
+
+def test_stage_margin_takes_the_latest_decision_in_either_order(tmp_path):
+    levels = list(np.linspace(-40, 80, 16))
+    plan = stage_plan()
+    margins = []
+    for late in (20, len(plan) - 1):
+        decide = [0.8e-9] * len(plan)
+        decide[late] = 1.6e-9
+        plan_path = write_stage(tmp_path / "run.dat", plan, levels, decide=decide)
+        margins.append(fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)["clkr_margin_ns"])
+    # CLKR 4 ns after the tap and REFF 0.348 ns (trim +8) in the full conversion; the late
+    # arbiter crosses 1.625 ns after the tap, 1.325 ns after its REFF: 3.652 - 1.325 ns
+    assert margins[0] == pytest.approx(2.33, abs=0.05)
+    assert margins[1] == pytest.approx(2.33, abs=0.05)
