@@ -1,92 +1,82 @@
-source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib clock.tcl]
 
-# CORNER FREQUENCIES
-# the highest DCO frequency expected at each corner, with margin
-array set top {tt 1.6e9 slow 1.1e9 fast 2.2e9}
-set corner [spice::corner]
-if {![info exists top($corner)]} { error "no top frequency for corner $corner" }
+# The counter at the DCO's top and bottom frequency, measured first at this corner: at 1.1
+# times the top (rounded up so that a reference period holds a whole number of clock periods
+# and a quarter), and at the bottom itself (rounded up the same way), as band search reaches
+# it. REF keeps the product's 20 ns period, so its rise steps a quarter clock period later
+# each period and the retiming takes it at four phases, one near the clock's own edge. CNT is
+# read 10 ns after each REF rise, where the logic registers it on REF's fall, and must have
+# settled by then.
 set vdd [spice::vdd]
-set cells [file join [spice::need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set range [clock::dco_range]
 set reference 20e-9
+set rises 5
 
-# DECKS
-# four reference rises, each read 10 ns later as the logic reads CNT on REF's fall
-proc body {frequency vdd cells reference name} {
+proc body {frequency name} {
+    global vdd reference rises
     set period [expr {1.0 / $frequency}]
-    # REF reaches the block half a clock period after a clock rise, clear of the sampling edge
-    set delay [expr {20 * $period + 0.5 * $period}]
-    set stop [expr {$delay + 3 * $reference + 11e-9}]
-    return [string map [list @CELLS@ $cells @VDD@ $vdd @PERIOD@ $period @HALF@ [expr {$period / 2 - 30e-12}] \
-        @DELAY@ $delay @REFERENCE@ $reference @REFHALF@ [expr {$reference / 2 - 200e-12}] @STOP@ $stop \
-        @STEP@ [expr {$period / 50}] @FROM@ [expr {$delay + $reference}] @TO@ [expr {$delay + 2 * $reference}] \
-        @DATA@ [file join [spice::dir] $name.dat]] {
-.include @CELLS@
-.option method=trap reltol=1e-3
-Vsupply vdd 0 @VDD@
-Vdut vdut 0 @VDD@
-
-* CLOCK
-* source through 100 ohm and two kit inverters, as the DCO's output buffer would drive it
-Vclock source 0 pulse(0 @VDD@ 0 30p 30p @HALF@ @PERIOD@)
-Rclock source clock_in 100
-Xclock1 clock_in 0 0 vdd vdd clock_b sky130_fd_sc_hd__inv_2
-Xclock2 clock_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
-
-* REFERENCE
-* 50 ohm source with 200 ps edges and two kit inverters, as the reference buffer drives it
-Vref ref_source 0 pulse(0 @VDD@ @DELAY@ 200p 200p @REFHALF@ @REFERENCE@)
-Rref ref_source ref_in 50
-Xref1 ref_in 0 0 vdd vdd ref_b sky130_fd_sc_hd__inv_2
-Xref2 ref_b 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-
-Xdut clk ref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vdut 0 dco_count
-* the logic's input flops and the wire across to them
-Cload0 cnt0 0 10f
-Cload1 cnt1 0 10f
-Cload2 cnt2 0 10f
-Cload3 cnt3 0 10f
-Cload4 cnt4 0 10f
-Cload5 cnt5 0 10f
-
-.tran 1p @STOP@ 0 @STEP@
-.control
-run
-wrdata @DATA@ v(clk) v(ref) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5)
-meas tran idd avg i(vdut) from=@FROM@ to=@TO@
-.endc
-}]
+    # REF's first rise half a period after the 20th clock rise
+    set delay [expr {20.5 * $period}]
+    set stop [expr {$delay + ($rises - 1) * $reference + 11e-9}]
+    set lines [list ".include [clock::cells]" ".option method=trap reltol=1e-3" "Vsupply vdd 0 $vdd" "Vdut vdut 0 $vdd"]
+    lappend lines [clock::source clk $period]
+    lappend lines [clock::reference ref [format "pulse(0 %s %.6g 200p 200p %.6g %.6g)" $vdd $delay \
+        [expr {$reference / 2 - 200e-12}] $reference]]
+    lappend lines "Xdut clk ref cnt0 cnt1 cnt2 cnt3 cnt4 cnt5 vdut 0 dco_count"
+    lappend lines "* LOAD: one sc_hd input of the logic on each bit, and the wire across to it"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "Xin$bit cnt$bit 0 0 vdd vdd in$bit sky130_fd_sc_hd__inv_1" "Cw_cnt$bit cnt$bit 0 8f"
+    }
+    set data [file join [spice::dir] $name.dat]
+    lappend lines ".control" "set num_threads=1" [format "tran 1p %.6g 0 %.4g" $stop [expr {$period / 50}]]
+    lappend lines "wrdata $data v(clk) v(ref) v(cnt0) v(cnt1) v(cnt2) v(cnt3) v(cnt4) v(cnt5)"
+    lappend lines [format "meas tran idd avg i(vdut) from=%.6g to=%.6g" [expr {$delay + $reference}] [expr {$delay + 2 * $reference}]]
+    lappend lines ".endc"
+    return [join $lines \n]
 }
 
-set runs {}
+# a reference period of a whole number of clock periods and a quarter, at or above FREQUENCY
+proc quartered {frequency} {
+    global reference
+    return [expr {(ceil($reference * $frequency - 0.25) + 0.25) / $reference}]
+}
+
+set runs [list top [quartered [expr {1.1 * [dict get $range top]}]] bottom [quartered [dict get $range bottom]]]
 set decks {}
-# 0.6 GHz is the lowest output frequency and the slowest settling of CNT
-foreach frequency [list 0.6e9 1.0e9 $top($corner)] {
-    set name [format "count_f%.0f" [expr {$frequency / 1e6}]]
-    lappend runs [list $name $frequency]
-    lappend decks [spice::deck $name [body $frequency $vdd $cells $reference $name]]
+foreach {name frequency} $runs {
+    lappend decks [spice::deck count_$name [body $frequency count_$name]]
 }
 set logs [spice::run $decks]
 
 # MEASURES
 set ok 1
 set settle 0.0
-foreach run $runs deck $decks {
-    lassign $run name frequency
-    set data [file join [spice::dir] $name.dat]
-    if {[catch {exec python3 -m adpll.edges count --vdd $vdd $data} text]} {
-        error "count measure failed on $name: $text"
+foreach {name frequency} $runs deck $decks {
+    set data [file join [spice::dir] count_$name.dat]
+    if {[catch {exec python3 -m adpll.edges count --vdd $vdd --slack 1 $data} text]} {
+        error "count measure failed at the $name: $text"
     }
+    puts "$name, [format %.4f [expr {$frequency / 1e9}]] GHz: [join [lrange [split [string trim $text] \n] 0 1] {; }]"
     if {[spice::value $text count_ok] != 1} {
         set ok 0
-        puts stderr "wrong count at [expr {$frequency / 1e9}] GHz:\n$text"
+        puts stderr "wrong count at the $name, [expr {$frequency / 1e9}] GHz:\n$text"
     }
-    set settle [expr {max($settle, [spice::value $text cnt_settle_ns])}]
-    if {$frequency == 1.0e9} {
+    set late [spice::value $text cnt_settle_ns]
+    if {$late >= 10.0} {
+        set ok 0
+        puts stderr "CNT settles [format %.3f $late] ns after REF's rise at the $name, not before the logic reads it at 10 ns"
+    }
+    set settle [expr {max($settle, $late)}]
+    if {$name eq "top"} {
         set idd [expr {-1e3 * [spice::value [dict get $logs $deck] idd]}]
     }
 }
 spice::figure count_ok $ok
 spice::figure cnt_settle_ns $settle
+spice::figure top_ghz [expr {[dict get $range top] / 1e9}]
+spice::figure bottom_ghz [expr {[dict get $range bottom] / 1e9}]
+spice::figure count_top_ghz [expr {[dict get $runs top] / 1e9}]
+spice::figure count_bottom_ghz [expr {[dict get $runs bottom] / 1e9}]
+# supply current at the top clock above
 spice::figure idd_ma $idd
-spice::figure top_ghz [expr {$top($corner) / 1e9}]
 if {!$ok} { exit 1 }

@@ -1,107 +1,116 @@
-source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib clock.tcl]
 
-# CORNER FREQUENCIES
-# the highest DCO frequency expected at each corner, with margin
-array set top {tt 1.6e9 slow 1.1e9 fast 2.2e9}
-set corner [spice::corner]
-if {![info exists top($corner)]} { error "no top frequency for corner $corner" }
+# The divider at 1.1 times the DCO's top frequency, measured first at this corner. One deck of
+# nine runs, N = 12 to 20: each run holds the divider (DIV_RSTB low) while N is set, releases
+# DIV_RSTB at a REF fall and lets the next REF rise restart it, with REF's rise (and that fall)
+# at a lead before a clock rise that steps over one clock period, one run at the middle of
+# 80 to 170 ps; N's pins move to the next run's ratio during each run, which the divider must
+# not take. REF keeps its period of N clock periods, so its later rises come while running.
 set vdd [spice::vdd]
-set cells [file join [spice::need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set range [clock::dco_range]
+set top [dict get $range top]
+set frequency [expr {1.1 * $top}]
+set period [expr {1.0 / $frequency}]
 set ratios {12 13 14 15 16 17 18 19 20}
-set ratios_nominal {12 16 20}
-
-# DECKS
-proc body {ratio frequency vdd cells name} {
-    set period [expr {1.0 / $frequency}]
-    set release [expr {5.3 * $period}]
-    # reset release, the first DIV rise and three DIV periods; the measure judges the last two
-    set stop [expr {$release + ($ratio / 2 + 3 * $ratio + 6) * $period}]
-    set ties ""
-    for {set bit 0} {$bit < 5} {incr bit} {
-        # a kit inverter ties each code bit, as the logic's buffers would drive it
-        set input [expr {(($ratio >> $bit) & 1) ? "0" : "vdd"}]
-        append ties "Xn$bit $input 0 0 vdd vdd n$bit sky130_fd_sc_hd__inv_2\n"
-    }
-    return [string map [list @CELLS@ $cells @VDD@ $vdd @PERIOD@ $period @HALF@ [expr {$period / 2 - 30e-12}] \
-        @RELEASE@ $release @RELEASE2@ [expr {$release + 50e-12}] @STOP@ $stop @STEP@ [expr {$period / 50}] \
-        @FROM@ [expr {$release + ($ratio / 2 + 6) * $period}] @TO@ [expr {$release + ($ratio / 2 + 6 + $ratio) * $period}] \
-        @TIES@ $ties @DATA@ [file join [spice::dir] $name.dat]] {
-.include @CELLS@
-.option method=trap reltol=1e-3
-Vsupply vdd 0 @VDD@
-Vdut vdut 0 @VDD@
-
-* CLOCK
-* source through 100 ohm and two kit inverters, as the DCO's output buffer would drive it
-Vclock source 0 pulse(0 @VDD@ 0.1n 30p 30p @HALF@ @PERIOD@)
-Rclock source clock_in 100
-Xclock1 clock_in 0 0 vdd vdd clock_b sky130_fd_sc_hd__inv_2
-Xclock2 clock_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_4
-
-* RESET AND CODE
-Vreset reset_source 0 pwl(0 @VDD@ @RELEASE@ @VDD@ @RELEASE2@ 0)
-Rreset reset_source reset_in 100
-Xreset reset_in 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
-@TIES@
-Xdut clk n0 n1 n2 n3 n4 rstb div vdut 0 div_tspc
-* nine SAFF data inputs of the coarse TDC and the replica path of the tap selector
-Cload div 0 40f
-
-.tran 1p @STOP@ 0 @STEP@
-.control
-run
-wrdata @DATA@ v(clk) v(div)
-meas tran idd avg i(vdut) from=@FROM@ to=@TO@
-.endc
-}]
+# leads before the clock source's rise: 125 ps, then ninths of a period on from it
+set leads {}
+foreach k {0 4 8 3 7 2 6 1 5} {
+    lappend leads [expr {fmod(125e-12 + $k * $period / 9.0, $period)}]
 }
 
-set runs {}
-foreach frequency [list 1.0e9 $top($corner)] ratio_list [list $ratios_nominal $ratios] {
-    foreach ratio $ratio_list {
-        set name [format "div_n%d_f%.0f" $ratio [expr {$frequency / 1e6}]]
-        lappend runs [list $name $ratio $frequency]
-        spice::deck $name [body $ratio $frequency $vdd $cells $name]
-    }
+# STIMULUS
+# Times in clock periods from the source's first rise; edge(j) is the middle of its j-th rise.
+set delay 1e-9
+proc edge {j} {
+    global delay period
+    return [expr {$delay + $j * $period + 15e-12}]
 }
-set decks {}
-foreach run $runs { lappend decks [file join [spice::dir] [lindex $run 0].sp] }
-set logs [spice::run $decks]
+set ref_events {}
+set reset_events {}
+set code_events {}
+set cycle 2
+set windows {}
+foreach ratio $ratios lead $leads next [concat [lrange $ratios 1 end] [lindex $ratios 0]] {
+    set half [expr {$ratio / 2}]
+    # held from the last run's end: N set, a REF rise that must not release it, then REF
+    # falls and DIV_RSTB rises four periods after that rise (the logic raises DIV_RSTB at a
+    # REF fall, half a reference period after its rise), and REF rises again three periods on
+    lappend code_events [edge [expr {$cycle + 1}]] $ratio
+    lappend ref_events [expr {[edge [expr {$cycle + 1}]] + 0.5 * $period}] 1
+    set release [expr {$cycle + 9}]
+    lappend ref_events [expr {[edge [expr {$release - 3}]] - $lead}] 0
+    lappend reset_events [expr {[edge [expr {$release - 3}]] - $lead}] 1
+    set rise [expr {[edge $release] - $lead}]
+    lappend ref_events $rise 1
+    # N's pins move while running
+    lappend code_events [edge [expr {$release + 3}]] $next
+    # REF runs on at N periods; the run ends 3 periods after the first DIV period
+    set end [expr {$release + 2 * $ratio + 3}]
+    for {set k 0} {$release + $k * $ratio + $ratio - $half < $end} {incr k} {
+        lappend ref_events [expr {$rise + ($k * $ratio + $ratio - $half) * $period}] 0
+        if {$release + ($k + 1) * $ratio < $end} {
+            lappend ref_events [expr {$rise + ($k + 1) * $ratio * $period}] 1
+        }
+    }
+    if {[lindex $ref_events end] == 1} { lappend ref_events [edge $end] 0 }
+    lappend reset_events [edge $end] 0
+    # supply current over the whole DIV period after the first rise
+    lappend windows [expr {$rise + $ratio * $period}] [expr {$rise + 2 * $ratio * $period}]
+    set cycle $end
+}
+set stop [edge [expr {$cycle + 1}]]
+
+# kit inverters drive DIV_RSTB and N, as the logic's buffers do, so each source is the inverse
+set lines [list ".include [clock::cells]" ".option method=trap reltol=1e-3" "Vsupply vdd 0 $vdd" "Vdut vdut 0 $vdd"]
+lappend lines [clock::source clk $period $delay]
+lappend lines [clock::reference ref [clock::pwl $ref_events 0]]
+set inverse {}
+foreach {when level} $reset_events { lappend inverse $when [expr {1 - $level}] }
+lappend lines "* DIV_RSTB AND N" "Vreset rstb_source 0 [clock::pwl $inverse 1]" \
+    "Xreset rstb_source 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2"
+for {set bit 0} {$bit < 5} {incr bit} {
+    set inverse {}
+    foreach {when ratio} $code_events { lappend inverse $when [expr {1 - (($ratio >> $bit) & 1)}] }
+    set first [expr {1 - (([lindex $ratios 0] >> $bit) & 1)}]
+    lappend lines "Vn$bit n${bit}_source 0 [clock::pwl $inverse $first]" \
+        "Xn$bit n${bit}_source 0 0 vdd vdd n$bit sky130_fd_sc_hd__inv_2"
+}
+lappend lines "Xdut clk ref n0 n1 n2 n3 n4 rstb div vdut 0 div_tspc"
+lappend lines [clock::div_load div]
+set data [file join [spice::dir] div.dat]
+lappend lines ".control" "set num_threads=1" [format "tran 1p %.6g 0 %.4g" $stop [expr {$period / 50}]]
+# the first retiming flop (xdut.sa) shows which clock rise took REF
+lappend lines "wrdata $data v(clk) v(ref) v(rstb) v(div) v(xdut.sa)"
+foreach ratio $ratios {from to} $windows {
+    lappend lines [format "meas tran idd_n%d avg i(vdut) from=%.6g to=%.6g" $ratio $from $to]
+}
+lappend lines ".endc"
+set deck [spice::deck div [join $lines \n]]
+set log [dict get [spice::run [list $deck]] $deck]
 
 # MEASURES
-set wrong {}
-set duty_min 100.0
-set duty_max 0.0
-set delay_max 0.0
-set idd ""
-foreach run $runs deck $decks {
-    lassign $run name ratio frequency
-    set data [file join [spice::dir] $name.dat]
-    if {[catch {exec python3 -m adpll.edges divide --ratio $ratio --vdd $vdd $data} text]} {
-        error "divider measure failed on $name: $text"
-    }
-    if {[spice::value $text ratio_ok] != 1} {
-        regexp {counts([ 0-9]*)} $text -> counts
-        lappend wrong "N = $ratio at [expr {$frequency / 1e9}] GHz (clock periods per DIV period:$counts)"
-        continue
-    }
-    set duty_min [expr {min($duty_min, [spice::value $text duty_min_pct])}]
-    set duty_max [expr {max($duty_max, [spice::value $text duty_max_pct])}]
-    set delay_max [expr {max($delay_max, [spice::value $text clk_to_div_ps])}]
-    if {$ratio == 20 && $frequency == 1.0e9} {
-        set idd [expr {-1e3 * [spice::value [dict get $logs $deck] idd]}]
-    }
+if {[catch {exec python3 -m adpll.edges restart --vdd $vdd --ratios {*}$ratios --periods 1 $data} text]} {
+    error "divider measure failed: $text"
 }
-if {[llength $wrong] > 0} {
-    puts "ratio_ok = 0"
-    foreach line $wrong { puts stderr "wrong divide ratio: $line" }
-    puts "wrong divide ratio in [llength $wrong] of [llength $runs] runs"
+puts [string trim [join [lsearch -all -inline [split $text \n] run*] \n]]
+set bad {}
+if {[spice::value $text ratio_ok] != 1} { lappend bad "wrong divide ratio: a DIV period after the first rise counts other than N" }
+if {[spice::value $text first_ok] != 1} { lappend bad "wrong divide ratio: a first DIV rise comes at another count than N from the clock rise that took REF" }
+if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise lies more than one clock period from N clock periods after its REF rise" }
+# the stimulus itself: leads over the whole cycle, one in the old window
+if {[spice::value $text lead_gap] > 0.2} { lappend bad "the REF leads leave a gap of [spice::value $text lead_gap] periods" }
+if {[spice::value $text in_window] != 1} { lappend bad "no REF lead lies 80 to 170 ps before a clock rise" }
+spice::figure restart_ok [expr {[llength $bad] == 0}]
+spice::figure top_ghz [expr {$top / 1e9}]
+spice::figure clock_ghz [expr {$frequency / 1e9}]
+spice::figure first_offset_min [spice::value $text offset_min]
+spice::figure first_offset_max [spice::value $text offset_max]
+if {[llength $bad] > 0} {
+    foreach line $bad { puts stderr $line }
+    puts "[lindex $bad 0]"
     exit 1
 }
-spice::figure ratio_ok 1
-spice::figure duty_min_pct $duty_min
-spice::figure duty_max_pct $duty_max
-# from the CLK fall that clocks the retime flop to the DIV rise
-spice::figure clk_to_div_ps $delay_max
-spice::figure idd_ma $idd
-spice::figure top_ghz [expr {$top($corner) / 1e9}]
+spice::figure duty_min_pct [spice::value $text duty_min_pct]
+spice::figure duty_max_pct [spice::value $text duty_max_pct]
+# supply current dividing by 20 at the clock above
+spice::figure idd_ma [expr {-1e3 * [spice::value $log idd_n20]}]

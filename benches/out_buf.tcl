@@ -1,7 +1,7 @@
-source [file join [file dirname [info script]] lib spice.tcl]
+source [file join [file dirname [info script]] lib clock.tcl]
 
+# The gate at 1.0 GHz, the product's highest output clock, timed in clock periods.
 set vdd [spice::vdd]
-set cells [file join [spice::need PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set period 1e-9
 
 # ENABLE EVENTS
@@ -27,20 +27,14 @@ set pwl [string map [list @SOURCE0@ $vdd] $pwl]
 # DECK
 set name out_buf
 set data [file join [spice::dir] $name.dat]
-set deck [spice::deck $name [string map [list @CELLS@ $cells @VDD@ $vdd @PERIOD@ $period \
-    @HALF@ [expr {$period / 2 - 30e-12}] @PWL@ $pwl @STOP@ $stop @STEP@ [expr {$period / 100}] \
+set deck [spice::deck $name [string map [list @CELLS@ [clock::cells] @VDD@ $vdd @CLOCK@ [clock::source in $period] \
+    @PWL@ $pwl @STOP@ $stop @STEP@ [expr {$period / 100}] \
     @FROM@ [expr {8 * $period}] @TO@ [expr {13 * $period}] @DATA@ $data] {
 .include @CELLS@
 .option method=trap reltol=1e-3
 Vsupply vdd 0 @VDD@
 Vdut vdut 0 @VDD@
-
-* CLOCK
-* source through 100 ohm and two kit inverters, as the DCO's output buffer would drive it
-Vclock source 0 pulse(0 @VDD@ 0 30p 30p @HALF@ @PERIOD@)
-Rclock source clock_in 100
-Xclock1 clock_in 0 0 vdd vdd clock_b sky130_fd_sc_hd__inv_2
-Xclock2 clock_b 0 0 vdd vdd in sky130_fd_sc_hd__inv_4
+@CLOCK@
 
 * ENABLE
 * from the logic through a kit inverter
@@ -54,6 +48,7 @@ Cspine clk_out 0 1p
 
 .tran 1p @STOP@ 0 @STEP@
 .control
+set num_threads=1
 run
 wrdata @DATA@ v(in) v(clk_out)
 meas tran idd avg i(vdut) from=@FROM@ to=@TO@

@@ -245,3 +245,137 @@ def test_command_line_gate_figures(tmp_path, capsys):
     assert "duty_in_pct = 50.0" in text
     # the 20 ps ramp gives 12 ps from 20 to 80 %
     assert "rise_ps = 12.00" in text
+
+
+def test_periods_counts_and_means_each_signal():
+    t = np.arange(0, 20e-9, STEP)
+    fast, slow = clock(t, 0.5e-9), clock(t, 2e-9)
+    found = edges.periods(t, [fast, slow], VDD / 2, skip=2)
+    assert found[0][0] == 37 and found[0][1] == pytest.approx(0.5e-9, abs=1e-12)
+    assert found[1][0] == 7 and found[1][1] == pytest.approx(2e-9, abs=2e-12)
+    # a signal that never toggles has no whole period
+    assert edges.periods(t, [np.zeros_like(t)], VDD / 2)[0] == (0, 0.0)
+
+
+def test_periods_command_line_picks_both_extremes_in_either_order(tmp_path, capsys):
+    t = np.arange(0, 20e-9, STEP)
+    for order in ((0.5e-9, 2e-9), (2e-9, 0.5e-9)):
+        path = tmp_path / "periods.dat"
+        columns = [t]
+        for p in order:
+            columns += [clock(t, p), t]
+        np.savetxt(path, np.column_stack(columns[:-1]))
+        assert edges.main(["periods", "--vdd", "1.8", str(path)]) == 0
+        text = capsys.readouterr().out
+        assert "fewest_periods = 7" in text
+        assert "shortest_ns = 0.500" in text and "longest_ns = 2.000" in text
+
+
+PERIOD = 0.5e-9
+
+
+def restart_waves(t, runs, delay=100e-12):
+    """Clock, reference, reset, divider output and retiming flop for a list of runs.
+
+    Each run is (release, ref_rise, ratio, slip): DIV_RSTB rises at release and falls at the
+    next run's release less 3 periods; the first flop falls at the first clock rise after
+    ref_rise; DIV, high while held, falls after the shortened first stretch and rises delay
+    after the clock rise ratio - 1 + slip periods after the taking rise, then divides by ratio.
+    """
+    clk = clock(t, PERIOD)
+    ref_times, ref_levels = [], [0.0]
+    rst_times, rst_levels = [], [0.0]
+    sa_times, sa_levels = [], [VDD]
+    div_times, div_levels = [], [VDD]
+    ends = [r[0] - 3 * PERIOD for r in runs[1:]] + [t[-1] - PERIOD]
+    for (release, ref_rise, ratio, slip), end in zip(runs, ends):
+        rst_times += [release, end]
+        rst_levels += [VDD, 0.0]
+        ref_times += [ref_rise, ref_rise + 3 * PERIOD]
+        ref_levels += [VDD, 0.0]
+        take = np.ceil(ref_rise / PERIOD) * PERIOD
+        sa_times += [take + 20e-12, take + 4 * PERIOD]
+        sa_levels += [0.0, VDD]
+        first = take + (ratio - 1 + slip) * PERIOD + delay
+        high = (ratio + 1) // 2
+        div_times += [first - (ratio // 2) * PERIOD, first, first + high * PERIOD,
+                      first + ratio * PERIOD, end]
+        div_levels += [0.0, VDD, 0.0, VDD, VDD]
+    ramp_of = lambda times, levels: ramp(t, times, levels)
+    return clk, ramp_of(ref_times, ref_levels), ramp_of(rst_times, rst_levels), \
+        ramp_of(div_times, div_levels), ramp_of(sa_times, sa_levels)
+
+
+def test_restart_known_answer():
+    t = np.arange(0, 60e-9, STEP)
+    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+    assert result["period"] == pytest.approx(PERIOD, rel=1e-3)
+    got = result["runs"]
+    assert [run["first_count"] for run in got] == [12, 13, 14]
+    assert [run["counts"] for run in got] == [[12], [13], [14]]
+    # leads: 2.5 - 2.43, 22.0 - 21.71, 42.0 - 41.55 ns, less the 10 ps to mid-ramp
+    assert [run["lead"] for run in got] == pytest.approx([60e-12, 280e-12, 440e-12], abs=2e-12)
+    # first rise at take + (N - 1) T + 100 ps (+10 ps to mid-ramp): offset = (lead - T + 110 ps) / T
+    for run in got:
+        assert run["offset"] == pytest.approx((run["lead"] - PERIOD + 110e-12) / PERIOD, abs=0.01)
+    assert got[1]["shares"][0] == pytest.approx(7 / 13, abs=0.003)
+    summary = edges.restart_summary(result)
+    assert summary["first_ok"] == summary["window_ok"] == summary["ratio_ok"] == 1
+    assert summary["in_window"] == 0
+    assert summary["duty_min"] == pytest.approx(0.5, abs=0.003)
+    assert summary["duty_max"] == pytest.approx(7 / 13, abs=0.003)
+
+
+def test_restart_slips_fail_both_ways():
+    t = np.arange(0, 60e-9, STEP)
+    for slip in (-2, 1):
+        runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, slip), (40.0e-9, 41.55e-9, 14, 0)]
+        result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+        assert result["runs"][1]["first_count"] == 13 + slip
+        assert edges.restart_summary(result)["first_ok"] == 0
+    # one period late stays inside the window, so only the count shows it
+    assert edges.restart_summary(result)["window_ok"] == 1
+    # two periods early lies outside it
+    runs = [(1.0e-9, 2.43e-9, 12, -2), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+    assert edges.restart_summary(result)["window_ok"] == 0
+
+
+def test_restart_wrong_ratio_and_coverage():
+    t = np.arange(0, 60e-9, STEP)
+    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 15], periods_after=1)
+    summary = edges.restart_summary(result)
+    assert summary["ratio_ok"] == 0 and "duty_min" not in summary
+    # leads 60, 280 and 440 ps of a 500 ps period: the widest gap is 220 ps
+    assert summary["gap"] == pytest.approx(0.44, abs=0.01)
+    runs[0] = (1.0e-9, 2.37e-9, 12, 0)
+    summary = edges.restart_summary(edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], 1))
+    assert summary["in_window"] == 1
+
+
+def test_restart_missing_runs_and_edges_fail(tmp_path):
+    t = np.arange(0, 60e-9, STEP)
+    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    waves = restart_waves(t, runs)
+    with pytest.raises(MeasureError):
+        edges.restart(t, *waves, VDD / 2, [12, 13], periods_after=1)
+    stuck = list(waves)
+    stuck[3] = np.full_like(t, VDD)
+    with pytest.raises(MeasureError):
+        edges.restart(t, *stuck, VDD / 2, [12, 13, 14], periods_after=1)
+    path = tmp_path / "four.dat"
+    np.savetxt(path, np.column_stack([t, waves[0], t, waves[1], t, waves[2], t, waves[3]]))
+    assert edges.main(["restart", "--ratios", "12", "13", "14", "--vdd", "1.8", str(path)]) == 1
+
+
+def test_latched_count_slack_takes_one_count_not_two():
+    t = np.arange(0, 75e-9, 2 * STEP)
+    clk, ref, bits = counter_waves(t, 1e-9, 20e-9, 20, 2e-9, slip=2)
+    assert edges.latched_count(t, clk, ref, bits, VDD / 2)["ok"] == 0
+    # one count moved to the next period: each within one, and the sum off by one
+    assert edges.latched_count(t, clk, ref, bits, VDD / 2, slack=1)["ok"] == 1
+    for ratio in (18, 22):
+        clk, ref, bits = counter_waves(t, 1e-9, 20e-9, ratio, 2e-9)
+        assert edges.latched_count(t, clk, ref, bits, VDD / 2, slack=1)["ok"] == 0

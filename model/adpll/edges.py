@@ -44,6 +44,99 @@ def divide(t, clock, out, level, ratio, skip=1, least=2):
     return result
 
 
+def periods(t, signals, level, skip=2):
+    """Whole periods and mean period of each signal's rising crossings after the first skip.
+
+    Returns a list of (count, mean) pairs; mean is 0.0 where a signal has no whole period.
+    """
+    result = []
+    for v in signals:
+        rises = crossings(t, v, level, "rise")[skip:]
+        count = max(rises.size - 1, 0)
+        mean = float((rises[-1] - rises[0]) / count) if count else 0.0
+        result.append((count, mean))
+    return result
+
+
+def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
+    """The divider's restart after each release, one run a ratio in ratios, in order.
+
+    A run starts where rstb rises; its releasing edge is the first ref rise after that. taken is
+    the divider's first retiming flop, which falls on the clock rise that takes ref high; that
+    rise starts the count. For each run: lead (from the releasing ref rise to the next clock
+    rise), first_count (clock rises from the taking rise to the first output rise, that rise
+    included), offset (first output rise - ref rise - ratio clock periods, in clock periods), and
+    the clock rises and high share of each of periods_after whole output periods that follow,
+    all before rstb falls again. Raises MeasureError where a run has no edge to judge.
+    """
+    clock_rises = crossings(t, clock, level, "rise")
+    if clock_rises.size < 3:
+        raise MeasureError("the clock does not toggle")
+    period = float(np.median(np.diff(clock_rises)))
+    releases = crossings(t, rstb, level, "rise")
+    holds = crossings(t, rstb, level, "fall")
+    ref_rises = crossings(t, ref, level, "rise")
+    out_rises = crossings(t, out, level, "rise")
+    out_falls = crossings(t, out, level, "fall")
+    taken_falls = crossings(t, taken, level, "fall")
+    if releases.size != len(ratios):
+        raise MeasureError(f"{releases.size} releases for {len(ratios)} ratios")
+    runs = []
+    for start, ratio in zip(releases, ratios):
+        later = holds[holds > start]
+        end = later[0] if later.size else t[-1]
+        refs = ref_rises[(ref_rises > start) & (ref_rises < end)]
+        if refs.size == 0:
+            raise MeasureError(f"no reference rise in the run released at {start:g}")
+        edge = refs[0]
+        takes = taken_falls[(taken_falls > edge) & (taken_falls < end)]
+        if takes.size == 0:
+            raise MeasureError(f"the retiming flop never takes the reference rise at {edge:g}")
+        before = clock_rises[clock_rises < takes[0]]
+        after = clock_rises[clock_rises > edge]
+        rises = out_rises[(out_rises > edge) & (out_rises < end)]
+        if before.size == 0 or after.size == 0 or rises.size < periods_after + 1:
+            raise MeasureError(f"the run released at {start:g} has {rises.size} output rises, "
+                               f"needs {periods_after + 1}")
+        first = rises[0]
+        run = {"ratio": ratio, "lead": float(after[0] - edge),
+               "first_count": int(np.count_nonzero((clock_rises >= before[-1]) & (clock_rises < first))),
+               "offset": float((first - edge - ratio * period) / period), "counts": [], "shares": []}
+        for a, b in zip(rises[:periods_after], rises[1:periods_after + 1]):
+            run["counts"].append(int(np.count_nonzero((clock_rises >= a) & (clock_rises < b))))
+            inside = out_falls[(out_falls > a) & (out_falls < b)]
+            run["shares"].append(float((inside[0] - a) / (b - a)) if inside.size == 1 else float("nan"))
+        runs.append(run)
+    return {"period": period, "runs": runs}
+
+
+def restart_summary(result, window=(80e-12, 170e-12)):
+    """Verdicts on restart(): ok, first counts, offsets, leads and their coverage of a cycle.
+
+    first_ok: every first count equals its ratio; window_ok: every |offset| is at most one
+    clock period; ratio_ok: every later period counts its ratio with one fall inside; gap: the
+    widest gap between leads around one clock cycle, in periods; in_window: a lead lies within
+    window (seconds before the clock rise).
+    """
+    runs = result["runs"]
+    period = result["period"]
+    leads = sorted(run["lead"] % period for run in runs)
+    gaps = [b - a for a, b in zip(leads, leads[1:])] + [leads[0] + period - leads[-1]]
+    shares = [s for run in runs for s in run["shares"]]
+    first_ok = all(run["first_count"] == run["ratio"] for run in runs)
+    window_ok = all(abs(run["offset"]) <= 1.0 for run in runs)
+    ratio_ok = all(c == run["ratio"] for run in runs for c in run["counts"]) and all(s == s for s in shares)
+    summary = {"first_ok": int(first_ok), "window_ok": int(window_ok), "ratio_ok": int(ratio_ok),
+               "offset_min": min(run["offset"] for run in runs),
+               "offset_max": max(run["offset"] for run in runs),
+               "gap": max(gaps) / period,
+               "in_window": int(any(window[0] <= lead <= window[1] for lead in leads))}
+    if shares and ratio_ok:
+        summary["duty_min"] = min(shares)
+        summary["duty_max"] = max(shares)
+    return summary
+
+
 def word(t, bits, level, at):
     """Binary word of bits (least significant first) sampled at each time in at."""
     value = np.zeros(len(at), dtype=int)
@@ -52,13 +145,15 @@ def word(t, bits, level, at):
     return value
 
 
-def latched_count(t, clock, ref, bits, level, sample=10e-9, width=None):
+def latched_count(t, clock, ref, bits, level, sample=10e-9, width=None, slack=0):
     """Check a counter latched once a reference period.
 
     For every reference rise but the first, the word read at rise + sample, minus the word of
     the previous period, modulo 2**width, must equal the clock rises in the previous reference
-    period. Returns ok, the differences, the expected counts, and settle: the latest change of
-    any bit after a reference rise, over every reference period.
+    period, within slack counts, and their sum must equal the sum of those within slack too
+    (a reference edge on the counter's retiming edge moves one count to the next period).
+    Returns ok, the differences, the expected counts, and settle: the latest change of any bit
+    after a reference rise, over every reference period.
     """
     width = len(bits) if width is None else width
     ref_rises = crossings(t, ref, level, "rise")
@@ -80,7 +175,8 @@ def latched_count(t, clock, ref, bits, level, sample=10e-9, width=None):
             inside = edges[(edges > start) & (edges < stop)]
             if inside.size:
                 settle = max(settle, float(inside[-1] - start))
-    ok = int(differences == expected)
+    ok = int(all(abs(d - e) <= slack for d, e in zip(differences, expected))
+             and abs(sum(differences) - sum(expected)) <= slack)
     return {"ok": ok, "differences": differences, "expected": expected, "settle": settle}
 
 
@@ -157,11 +253,17 @@ def main(argv=None):
     one.add_argument("--ratio", type=int, required=True)
     two = sub.add_parser("count", help="file: clock, reference, bits least significant first")
     two.add_argument("--sample", type=float, default=10e-9)
+    two.add_argument("--slack", type=int, default=0, help="counts a period may move to the next")
+    four = sub.add_parser("periods", help="file: one or more clocks")
+    four.add_argument("--skip", type=int, default=2)
+    five = sub.add_parser("restart", help="file: clock, reference, reset, divider output, first retiming flop")
+    five.add_argument("--ratios", type=int, nargs="+", required=True, help="the ratio of each run, in order")
+    five.add_argument("--periods", type=int, default=0, help="whole output periods judged after the first rise")
     three = sub.add_parser("gate", help="file: clock in, gated clock out")
     three.add_argument("--from", dest="start", type=float, default=0.0)
     three.add_argument("--steady", type=float, nargs=2, required=True,
                        help="start and stop of a stretch with the gate open, for edges and duty")
-    for each in (one, two, three):
+    for each in (one, two, three, four, five):
         each.add_argument("--vdd", type=float, required=True)
         each.add_argument("file")
     args = parser.parse_args(argv)
@@ -176,11 +278,40 @@ def main(argv=None):
                 print(f"duty_min_pct = {100 * result['duty_min']:.3f}")
                 print(f"duty_max_pct = {100 * result['duty_max']:.3f}")
                 print(f"clk_to_div_ps = {1e12 * result['delay']:.2f}")
+        elif args.check == "periods":
+            t, signals = load(args.file)
+            found = periods(t, signals, level, args.skip)
+            for index, (count, mean) in enumerate(found):
+                print(f"signal {index}: {count} periods, mean {1e9 * mean:.5f} ns")
+            fewest = min(count for count, _ in found)
+            means = [mean for _, mean in found]
+            print(f"fewest_periods = {fewest}")
+            print(f"shortest_ns = {1e9 * min(means):.6f}" if fewest else "shortest_ns = 0")
+            print(f"longest_ns = {1e9 * max(means):.6f}" if fewest else "longest_ns = 0")
+        elif args.check == "restart":
+            t, signals = load(args.file, 5)
+            result = restart(t, *signals, level, args.ratios, args.periods)
+            for index, run in enumerate(result["runs"]):
+                print(f"run {index}: N {run['ratio']} lead {1e12 * run['lead']:.1f} ps first count "
+                      f"{run['first_count']} offset {run['offset']:+.3f} periods counts "
+                      + " ".join(str(c) for c in run["counts"])
+                      + " duty " + " ".join(f"{100 * s:.2f}" for s in run["shares"]))
+            summary = restart_summary(result)
+            print(f"clock_period_ps = {1e12 * result['period']:.3f}")
+            for key in ("first_ok", "window_ok", "ratio_ok", "in_window"):
+                print(f"{key} = {summary[key]}")
+            print(f"offset_min = {summary['offset_min']:.4f}")
+            print(f"offset_max = {summary['offset_max']:.4f}")
+            print(f"lead_gap = {summary['gap']:.4f}")
+            if "duty_min" in summary:
+                print(f"duty_min_pct = {100 * summary['duty_min']:.3f}")
+                print(f"duty_max_pct = {100 * summary['duty_max']:.3f}")
         elif args.check == "count":
             t, signals = load(args.file)
             if len(signals) < 3:
                 raise MeasureError(f"{args.file} holds {len(signals)} signals, expected clock, reference and bits")
-            result = latched_count(t, signals[0], signals[1], signals[2:], level, args.sample)
+            result = latched_count(t, signals[0], signals[1], signals[2:], level, args.sample,
+                                   slack=args.slack)
             print("differences " + " ".join(str(c) for c in result["differences"]))
             print("expected " + " ".join(str(c) for c in result["expected"]))
             print(f"count_ok = {result['ok']}")
