@@ -34,7 +34,7 @@ xdco EN BAND0 BAND1 BAND2 BAND3 BAND4 FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT
 Cw_dco DCO VSS 4f $ wire estimate, DCO output to divider, counter and output buffer
 
 * DIVIDER AND COUNTER
-xdiv DCO N0 N1 N2 N3 N4 DIV_RSTB DIV VDD VSS div_tspc
+xdiv DCO REF_CLK N0 N1 N2 N3 N4 DIV_RSTB DIV VDD VSS div_tspc
 Cw_div DIV VSS 4f $ wire estimate, DIV to the coarse line and the tap selector
 xcount DCO REF_CLK CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 VDD VSS dco_count
 
