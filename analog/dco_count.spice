@@ -1,7 +1,7 @@
 .subckt dco_count CLK REF CNT0 CNT1 CNT2 CNT3 CNT4 CNT5 VDD VSS
 * CLOCK BUFFER
 Xclk1 CLK clock_b VDD VSS dco_count_inv wn=0.6 wp=1.4 ; small: one gate of load on the DCO
-Xclk2 clock_b clock VDD VSS dco_count_inv wn=3 wp=7 ; fanout 5: nine flops and six hold clocks
+Xclk2 clock_b clock VDD VSS dco_count_inv wn=3 wp=7 ; fanout 4: eight flops and a static flop's clock
 Cw_clock clock VSS 5f ; wire estimate
 
 * FREE-RUNNING COUNTER
@@ -12,12 +12,12 @@ Xf2 nx2 clock c2 VDD VSS dco_count_flop ; counter bit
 Xf3 nx3 clock c3 VDD VSS dco_count_flop ; counter bit
 Xf4 nx4 clock c4 VDD VSS dco_count_flop ; counter bit
 Xf5 nx5 clock c5 VDD VSS dco_count_flop ; counter bit
-Xi0 c0 c0b VDD VSS dco_count_inv wn=0.6 wp=1.4 ; above minimum: five gate inputs
-Xi1 c1 c1b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
-Xi2 c2 c2b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
-Xi3 c3 c3b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
-Xi4 c4 c4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
-Xi5 c5 c5b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xi0 c0 c0b VDD VSS dco_count_inv wn=0.6 wp=1.4 ; above minimum: five gate inputs and a capture flop
+Xi1 c1 c1b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
+Xi2 c2 c2b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
+Xi3 c3 c3b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
+Xi4 c4 c4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
+Xi5 c5 c5b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
 * bit 0 toggles through an extra inverter for hold margin
 Xd0 c0b c0d VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: slow on purpose
 Cw_c0 c0 VSS 1f ; wire estimate
@@ -46,44 +46,37 @@ Xn4 c4 t4b c4b t4 nx4 VDD VSS dco_count_aoi22 ; one flop input
 Xn5 c5 t5b c5b t5 nx5 VDD VSS dco_count_aoi22 ; one flop input
 
 * REFERENCE RETIMING
-* two flops synchronise REF, a third marks its first cycle in the clock domain
+* two flops synchronise REF; a falling-edge flop passes the second's rise on half a cycle
+* later, midway between two counter changes, and that edge clocks the capture
 Xsa REF clock sa VDD VSS dco_count_flop ; one gate load on REF
 Xsb sa clock sb VDD VSS dco_count_flop ; second flop: sa has a whole cycle to settle
-Xsc sb clock sc VDD VSS dco_count_flop ; sb one cycle late, for the edge
-* enable and its complement each drive six mux inputs and must settle within half a period
-Xen sb sc enable_b VDD VSS dco_count_nand2 wn=2 wp=3 ; six mux inputs and the inverter
-Xeni enable_b enable VDD VSS dco_count_inv wn=1.6 wp=3.6 ; six mux inputs
-Cw_enable enable VSS 2f ; wire estimate
-Cw_enable_b enable_b VSS 2f ; wire estimate
+Xsc sb clock take_q VDD VSS dco_count_hold ; static, falling edge: clear of the TSPC dip on sb
+Xtk take_q take VDD VSS dco_count_inv wn=0.6 wp=1.4 ; fanout 4 to the next stage
+Xtkb take take_b VDD VSS dco_count_inv wn=1.5 wp=3.6 ; fanout 4: six capture clocks
+Cw_take_b take_b VSS 3f ; wire estimate
 
 * CAPTURE
-* static flops on the falling edge, half a cycle after the counter and enable have settled,
-* which also keeps the TSPC output dip out of the sample
-Xm0 enable c0 enable_b q0 m0 VDD VSS dco_count_aoi22 ; one flop input
-Xm1 enable c1 enable_b q1 m1 VDD VSS dco_count_aoi22 ; one flop input
-Xm2 enable c2 enable_b q2 m2 VDD VSS dco_count_aoi22 ; one flop input
-Xm3 enable c3 enable_b q3 m3 VDD VSS dco_count_aoi22 ; one flop input
-Xm4 enable c4 enable_b q4 m4 VDD VSS dco_count_aoi22 ; one flop input
-Xm5 enable c5 enable_b q5 m5 VDD VSS dco_count_aoi22 ; one flop input
-Xh0 m0 clock q0 VDD VSS dco_count_hold ; capture flop
-Xh1 m1 clock q1 VDD VSS dco_count_hold ; capture flop
-Xh2 m2 clock q2 VDD VSS dco_count_hold ; capture flop
-Xh3 m3 clock q3 VDD VSS dco_count_hold ; capture flop
-Xh4 m4 clock q4 VDD VSS dco_count_hold ; capture flop
-Xh5 m5 clock q5 VDD VSS dco_count_hold ; capture flop
+* static flops, taking the counter on take_b's fall, half a cycle after it last changed and
+* half a cycle before it next changes; inputs inverted, so that q is the count
+Xh0 c0b take_b q0 VDD VSS dco_count_hold ; capture flop
+Xh1 c1b take_b q1 VDD VSS dco_count_hold ; capture flop
+Xh2 c2b take_b q2 VDD VSS dco_count_hold ; capture flop
+Xh3 c3b take_b q3 VDD VSS dco_count_hold ; capture flop
+Xh4 c4b take_b q4 VDD VSS dco_count_hold ; capture flop
+Xh5 c5b take_b q5 VDD VSS dco_count_hold ; capture flop
 
 * output drivers to the logic across the macro
-Xo0a q0 o0 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the hold flop's node light
+Xo0a q0 o0 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the capture flop's node light
 Xo0b o0 CNT0 VDD VSS dco_count_inv wn=0.8 wp=1.8 ; fanout 4: the wire to the logic and its input
-Xo1a q1 o1 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the hold flop's node light
+Xo1a q1 o1 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the capture flop's node light
 Xo1b o1 CNT1 VDD VSS dco_count_inv wn=0.8 wp=1.8 ; fanout 4: the wire to the logic and its input
-Xo2a q2 o2 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the hold flop's node light
+Xo2a q2 o2 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the capture flop's node light
 Xo2b o2 CNT2 VDD VSS dco_count_inv wn=0.8 wp=1.8 ; fanout 4: the wire to the logic and its input
-Xo3a q3 o3 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the hold flop's node light
+Xo3a q3 o3 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the capture flop's node light
 Xo3b o3 CNT3 VDD VSS dco_count_inv wn=0.8 wp=1.8 ; fanout 4: the wire to the logic and its input
-Xo4a q4 o4 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the hold flop's node light
+Xo4a q4 o4 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the capture flop's node light
 Xo4b o4 CNT4 VDD VSS dco_count_inv wn=0.8 wp=1.8 ; fanout 4: the wire to the logic and its input
-Xo5a q5 o5 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the hold flop's node light
+Xo5a q5 o5 VDD VSS dco_count_inv wn=0.42 wp=1 ; minimum: keeps the capture flop's node light
 Xo5b o5 CNT5 VDD VSS dco_count_inv wn=0.8 wp=1.8 ; fanout 4: the wire to the logic and its input
 .ends
 
