@@ -100,16 +100,17 @@ if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise lies mo
 # the stimulus itself: leads over the whole cycle, one in the old window
 if {[spice::value $text lead_gap] > 0.2} { lappend bad "the REF leads leave a gap of [spice::value $text lead_gap] periods" }
 if {[spice::value $text in_window] != 1} { lappend bad "no REF lead lies 80 to 170 ps before a clock rise" }
-spice::figure restart_ok [expr {[llength $bad] == 0}]
-spice::figure top_ghz [expr {$top / 1e9}]
-spice::figure clock_ghz [expr {$frequency / 1e9}]
-spice::figure first_offset_min [spice::value $text offset_min]
-spice::figure first_offset_max [spice::value $text offset_max]
 if {[llength $bad] > 0} {
-    foreach line $bad { puts stderr $line }
-    puts "[lindex $bad 0]"
+    puts "restart_ok = 0"
+    foreach line $bad { puts $line; puts stderr $line }
     exit 1
 }
+spice::figure restart_ok 1
+spice::figure top_ghz [expr {$top / 1e9}]
+spice::figure clock_ghz [expr {$frequency / 1e9}]
+# the first DIV rise less N clock periods after its REF rise, in clock periods
+spice::figure first_offset_min [spice::value $text offset_min]
+spice::figure first_offset_max [spice::value $text offset_max]
 spice::figure duty_min_pct [spice::value $text duty_min_pct]
 spice::figure duty_max_pct [spice::value $text duty_max_pct]
 # supply current dividing by 20 at the clock above

@@ -361,10 +361,18 @@ def test_restart_missing_runs_and_edges_fail(tmp_path):
     waves = restart_waves(t, runs)
     with pytest.raises(MeasureError):
         edges.restart(t, *waves, VDD / 2, [12, 13], periods_after=1)
+    # a stuck output is a wrong ratio, not an error
     stuck = list(waves)
     stuck[3] = np.full_like(t, VDD)
+    result = edges.restart(t, *stuck, VDD / 2, [12, 13, 14], periods_after=1)
+    assert [run["first_count"] for run in result["runs"]] == [0, 0, 0]
+    summary = edges.restart_summary(result)
+    assert summary["first_ok"] == summary["window_ok"] == summary["ratio_ok"] == 0
+    # no retiming take of the reference is an error
+    untaken = list(waves)
+    untaken[4] = np.full_like(t, VDD)
     with pytest.raises(MeasureError):
-        edges.restart(t, *stuck, VDD / 2, [12, 13, 14], periods_after=1)
+        edges.restart(t, *untaken, VDD / 2, [12, 13, 14], periods_after=1)
     path = tmp_path / "four.dat"
     np.savetxt(path, np.column_stack([t, waves[0], t, waves[1], t, waves[2], t, waves[3]]))
     assert edges.main(["restart", "--ratios", "12", "13", "14", "--vdd", "1.8", str(path)]) == 1

@@ -67,7 +67,9 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
     rise), first_count (clock rises from the taking rise to the first output rise, that rise
     included), offset (first output rise - ref rise - ratio clock periods, in clock periods), and
     the clock rises and high share of each of periods_after whole output periods that follow,
-    all before rstb falls again. Raises MeasureError where a run has no edge to judge.
+    all before rstb falls again. A run with no output rise has first_count 0 and offset nan, and
+    a period not seen counts 0. Raises MeasureError where a run has no reference edge or no
+    take of it to judge.
     """
     clock_rises = crossings(t, clock, level, "rise")
     if clock_rises.size < 3:
@@ -94,18 +96,25 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
             raise MeasureError(f"the retiming flop never takes the reference rise at {edge:g}")
         before = clock_rises[clock_rises < takes[0]]
         after = clock_rises[clock_rises > edge]
+        if before.size == 0 or after.size == 0:
+            raise MeasureError(f"no clock rise around the reference rise at {edge:g}")
         rises = out_rises[(out_rises > edge) & (out_rises < end)]
-        if before.size == 0 or after.size == 0 or rises.size < periods_after + 1:
-            raise MeasureError(f"the run released at {start:g} has {rises.size} output rises, "
-                               f"needs {periods_after + 1}")
-        first = rises[0]
-        run = {"ratio": ratio, "lead": float(after[0] - edge),
-               "first_count": int(np.count_nonzero((clock_rises >= before[-1]) & (clock_rises < first))),
-               "offset": float((first - edge - ratio * period) / period), "counts": [], "shares": []}
-        for a, b in zip(rises[:periods_after], rises[1:periods_after + 1]):
-            run["counts"].append(int(np.count_nonzero((clock_rises >= a) & (clock_rises < b))))
-            inside = out_falls[(out_falls > a) & (out_falls < b)]
-            run["shares"].append(float((inside[0] - a) / (b - a)) if inside.size == 1 else float("nan"))
+        run = {"ratio": ratio, "lead": float(after[0] - edge), "first_count": 0,
+               "offset": float("nan"), "counts": [], "shares": []}
+        if rises.size:
+            first = rises[0]
+            run["first_count"] = int(np.count_nonzero((clock_rises >= before[-1]) & (clock_rises < first)))
+            run["offset"] = float((first - edge - ratio * period) / period)
+        # a divider that is stuck or slow leaves periods unseen: a count of 0, never an error
+        for k in range(periods_after):
+            if k + 1 < rises.size:
+                a, b = rises[k], rises[k + 1]
+                run["counts"].append(int(np.count_nonzero((clock_rises >= a) & (clock_rises < b))))
+                inside = out_falls[(out_falls > a) & (out_falls < b)]
+                run["shares"].append(float((inside[0] - a) / (b - a)) if inside.size == 1 else float("nan"))
+            else:
+                run["counts"].append(0)
+                run["shares"].append(float("nan"))
         runs.append(run)
     return {"period": period, "runs": runs}
 
@@ -124,11 +133,11 @@ def restart_summary(result, window=(80e-12, 170e-12)):
     gaps = [b - a for a, b in zip(leads, leads[1:])] + [leads[0] + period - leads[-1]]
     shares = [s for run in runs for s in run["shares"]]
     first_ok = all(run["first_count"] == run["ratio"] for run in runs)
-    window_ok = all(abs(run["offset"]) <= 1.0 for run in runs)
+    window_ok = all(abs(run["offset"]) <= 1.0 for run in runs)  # False for a nan offset
     ratio_ok = all(c == run["ratio"] for run in runs for c in run["counts"]) and all(s == s for s in shares)
     summary = {"first_ok": int(first_ok), "window_ok": int(window_ok), "ratio_ok": int(ratio_ok),
-               "offset_min": min(run["offset"] for run in runs),
-               "offset_max": max(run["offset"] for run in runs),
+               "offset_min": float(np.nanmin([run["offset"] for run in runs] + [np.inf])),
+               "offset_max": float(np.nanmax([run["offset"] for run in runs] + [-np.inf])),
                "gap": max(gaps) / period,
                "in_window": int(any(window[0] <= lead <= window[1] for lead in leads))}
     if shares and ratio_ok:
