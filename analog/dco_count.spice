@@ -18,7 +18,7 @@ Xi2 c2 c2b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a c
 Xi3 c3 c3b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
 Xi4 c4 c4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
 Xi5 c5 c5b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
-* bit 0 toggles through an extra inverter for hold margin
+* bit 0 toggles through an extra inverter, which holds its D past the flop's hold time
 Xd0 c0b c0d VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: slow on purpose
 Cw_c0 c0 VSS 1f ; wire estimate
 Cw_c1 c1 VSS 1f ; wire estimate

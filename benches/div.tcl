@@ -111,6 +111,8 @@ spice::figure clock_ghz [expr {$frequency / 1e9}]
 # the first DIV rise less N clock periods after its REF rise, in clock periods
 spice::figure first_offset_min [spice::value $text offset_min]
 spice::figure first_offset_max [spice::value $text offset_max]
+# from the clock rise before it to the first DIV rise, mean over the runs
+spice::figure clk_to_div_ps [spice::value $text clk_to_div_ps]
 spice::figure duty_min_pct [spice::value $text duty_min_pct]
 spice::figure duty_max_pct [spice::value $text duty_max_pct]
 # supply current dividing by 20 at the clock above

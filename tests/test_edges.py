@@ -24,75 +24,6 @@ def clock(t, period, delay=0.0, duty=0.5):
     return np.convolve(v, np.ones(width) / width, mode="same")
 
 
-def divided(t, period, ratio, high, delay, start=1):
-    """Output rising every ratio clock periods, high for high periods, delay after a clock fall."""
-    times, levels = [], [0.0]
-    k = start
-    while (k + ratio) * period < t[-1]:
-        rise = k * period + period / 2 + delay
-        times += [rise, rise + high * period]
-        levels += [VDD, 0.0]
-        k += ratio
-    return ramp(t, times, levels)
-
-
-def test_divide_known_ratio_duty_and_delay():
-    period = 1e-9
-    t = np.arange(0, 90e-9, STEP)
-    clk = clock(t, period)
-    out = divided(t, period, 13, 7, 150e-12)
-    result = edges.divide(t, clk, out, VDD / 2, 13)
-    assert result["ratio_ok"] == 1
-    assert result["duty_min"] == pytest.approx(7 / 13, abs=0.002)
-    assert result["duty_max"] == pytest.approx(7 / 13, abs=0.002)
-    # the output's 20 ps ramp crosses mid-rail 10 ps after its start
-    assert result["delay"] == pytest.approx(160e-12, abs=3e-12)
-
-
-def test_divide_wrong_ratio_fails_either_way():
-    period = 1e-9
-    t = np.arange(0, 90e-9, STEP)
-    clk = clock(t, period)
-    assert edges.divide(t, clk, divided(t, period, 12, 6, 100e-12), VDD / 2, 13)["ratio_ok"] == 0
-    assert edges.divide(t, clk, divided(t, period, 14, 7, 100e-12), VDD / 2, 13)["ratio_ok"] == 0
-    assert edges.divide(t, clk, divided(t, period, 6, 3, 100e-12), VDD / 2, 12)["ratio_ok"] == 0
-
-
-def test_divide_one_odd_period_is_caught():
-    period = 1e-9
-    t = np.arange(0, 90e-9, STEP)
-    clk = clock(t, period)
-    times, levels = [], [0.0]
-    for rise in (1.6e-9, 21.6e-9, 40.6e-9, 60.6e-9, 80.6e-9):
-        times += [rise, rise + 10e-9]
-        levels += [VDD, 0.0]
-    result = edges.divide(t, clk, ramp(t, times, levels), VDD / 2, 20)
-    assert result["counts"] == [19, 20, 20]
-    assert result["ratio_ok"] == 0
-
-
-def test_divide_stuck_output_is_a_wrong_ratio():
-    t = np.arange(0, 40e-9, STEP)
-    result = edges.divide(t, clock(t, 1e-9), np.zeros_like(t), VDD / 2, 12)
-    assert result["ratio_ok"] == 0
-
-
-def test_divide_duty_picks_the_extremes_in_both_orders():
-    period = 1e-9
-    t = np.arange(0, 70e-9, STEP)
-    clk = clock(t, period)
-    for highs in ((5, 7), (7, 5)):
-        times, levels = [], [0.0]
-        for k, high in enumerate((6,) + highs + (6, 6)):
-            rise = (1 + 12 * k) * period + period / 2 + 100e-12
-            times += [rise, rise + high * period]
-            levels += [VDD, 0.0]
-        result = edges.divide(t, clk, ramp(t, times, levels), VDD / 2, 12)
-        assert result["ratio_ok"] == 1
-        assert result["duty_min"] == pytest.approx(5 / 12, abs=0.002)
-        assert result["duty_max"] == pytest.approx(7 / 12, abs=0.002)
-
-
 def counter_waves(t, period, reference, ratio, settle, start=5, slip=None):
     """Clock, reference and six bits of a counter latched settle after each reference rise."""
     clk = clock(t, period)
@@ -199,26 +130,11 @@ def test_transition_rise_and_fall_not_swapped():
 def test_command_line_fails_on_garbled_and_missing_files(tmp_path, capsys):
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("0 0 0 0\n1e-9 x 1e-9 1\n")
-    assert edges.main(["divide", "--ratio", "12", "--vdd", "1.8", str(garbled)]) == 1
+    assert edges.main(["count", "--vdd", "1.8", str(garbled)]) == 1
     assert edges.main(["count", "--vdd", "1.8", str(tmp_path / "missing.dat")]) == 1
     two = tmp_path / "two.dat"
     two.write_text("0 0\n1e-9 1\n2e-9 0\n")
     assert edges.main(["count", "--vdd", "1.8", str(two)]) == 1
-
-
-def test_command_line_prints_the_divider_figures(tmp_path, capsys):
-    period = 1e-9
-    t = np.arange(0, 60e-9, 2 * STEP)
-    clk = clock(t, period)
-    out = divided(t, period, 12, 6, 200e-12)
-    path = tmp_path / "div.dat"
-    np.savetxt(path, np.column_stack([t, clk, t, out]))
-    assert edges.main(["divide", "--ratio", "12", "--vdd", "1.8", str(path)]) == 0
-    text = capsys.readouterr().out
-    assert "ratio_ok = 1" in text
-    assert "duty_min_pct = 50.0" in text
-    delay = float(text.split("clk_to_div_ps = ")[1].split()[0])
-    assert delay == pytest.approx(210, abs=3)
 
 
 def test_duty_share_known_answer_and_its_complement():
@@ -323,6 +239,7 @@ def test_restart_known_answer():
     summary = edges.restart_summary(result)
     assert summary["first_ok"] == summary["window_ok"] == summary["ratio_ok"] == 1
     assert summary["in_window"] == 0
+    assert summary["delay"] == pytest.approx(110e-12, abs=2e-12)
     assert summary["duty_min"] == pytest.approx(0.5, abs=0.003)
     assert summary["duty_max"] == pytest.approx(7 / 13, abs=0.003)
 

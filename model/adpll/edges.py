@@ -8,42 +8,6 @@ import numpy as np
 from adpll.waves import MeasureError, crossings, load
 
 
-def divide(t, clock, out, level, ratio, skip=1, least=2):
-    """Counts, duty and delay of a divider output against its input clock.
-
-    Returns a dict: counts (clock rises in each output period), ratio_ok, duty_min and duty_max
-    (shares of each output period spent high) and delay (mean time from the last clock fall
-    before each output rise to that rise). Fewer than least whole periods after skip is a wrong
-    ratio, not an error, because a stuck divider gives exactly that.
-    """
-    clock_rises = crossings(t, clock, level, "rise")
-    clock_falls = crossings(t, clock, level, "fall")
-    rises = crossings(t, out, level, "rise")[skip:]
-    falls = crossings(t, out, level, "fall")
-    if clock_rises.size < 2:
-        raise MeasureError("the clock does not toggle")
-    counts = [int(np.count_nonzero((clock_rises >= a) & (clock_rises < b)))
-              for a, b in zip(rises[:-1], rises[1:])]
-    result = {"counts": counts, "ratio_ok": int(len(counts) >= least and all(c == ratio for c in counts))}
-    if not result["ratio_ok"]:
-        return result
-    shares = []
-    for start, stop in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        if inside.size != 1:
-            result["ratio_ok"] = 0
-            return result
-        shares.append((inside[0] - start) / (stop - start))
-    delays = []
-    for edge in rises:
-        before = clock_falls[clock_falls < edge]
-        if before.size == 0:
-            raise MeasureError(f"no clock fall before the output rise at {edge:g}")
-        delays.append(edge - before[-1])
-    result.update(duty_min=min(shares), duty_max=max(shares), delay=float(np.mean(delays)))
-    return result
-
-
 def periods(t, signals, level, skip=2):
     """Whole periods and mean period of each signal's rising crossings after the first skip.
 
@@ -100,10 +64,11 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
             raise MeasureError(f"no clock rise around the reference rise at {edge:g}")
         rises = out_rises[(out_rises > edge) & (out_rises < end)]
         run = {"ratio": ratio, "lead": float(after[0] - edge), "first_count": 0,
-               "offset": float("nan"), "counts": [], "shares": []}
+               "offset": float("nan"), "delay": float("nan"), "counts": [], "shares": []}
         if rises.size:
             first = rises[0]
             run["first_count"] = int(np.count_nonzero((clock_rises >= before[-1]) & (clock_rises < first)))
+            run["delay"] = float(first - clock_rises[clock_rises < first][-1])
             run["offset"] = float((first - edge - ratio * period) / period)
         # a divider that is stuck or slow leaves periods unseen: a count of 0, never an error
         for k in range(periods_after):
@@ -132,6 +97,7 @@ def restart_summary(result, window=(80e-12, 170e-12)):
     leads = sorted(run["lead"] % period for run in runs)
     gaps = [b - a for a, b in zip(leads, leads[1:])] + [leads[0] + period - leads[-1]]
     shares = [s for run in runs for s in run["shares"]]
+    delays = [run["delay"] for run in runs if run["delay"] == run["delay"]]
     first_ok = all(run["first_count"] == run["ratio"] for run in runs)
     window_ok = all(abs(run["offset"]) <= 1.0 for run in runs)  # False for a nan offset
     ratio_ok = all(c == run["ratio"] for run in runs for c in run["counts"]) and all(s == s for s in shares)
@@ -139,7 +105,8 @@ def restart_summary(result, window=(80e-12, 170e-12)):
                "offset_min": float(np.nanmin([run["offset"] for run in runs] + [np.inf])),
                "offset_max": float(np.nanmax([run["offset"] for run in runs] + [-np.inf])),
                "gap": max(gaps) / period,
-               "in_window": int(any(window[0] <= lead <= window[1] for lead in leads))}
+               "in_window": int(any(window[0] <= lead <= window[1] for lead in leads)),
+               "delay": float(np.mean(delays)) if delays else float("nan")}
     if shares and ratio_ok:
         summary["duty_min"] = min(shares)
         summary["duty_max"] = max(shares)
@@ -258,8 +225,6 @@ def _window(t, values, start, stop):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m adpll.edges")
     sub = parser.add_subparsers(dest="check", required=True)
-    one = sub.add_parser("divide", help="file: clock, divider output")
-    one.add_argument("--ratio", type=int, required=True)
     two = sub.add_parser("count", help="file: clock, reference, bits least significant first")
     two.add_argument("--sample", type=float, default=10e-9)
     two.add_argument("--slack", type=int, default=0, help="counts a period may move to the next")
@@ -272,22 +237,13 @@ def main(argv=None):
     three.add_argument("--from", dest="start", type=float, default=0.0)
     three.add_argument("--steady", type=float, nargs=2, required=True,
                        help="start and stop of a stretch with the gate open, for edges and duty")
-    for each in (one, two, three, four, five):
+    for each in (two, three, four, five):
         each.add_argument("--vdd", type=float, required=True)
         each.add_argument("file")
     args = parser.parse_args(argv)
     level = args.vdd / 2
     try:
-        if args.check == "divide":
-            t, (clock, out) = load(args.file, 2)
-            result = divide(t, clock, out, level, args.ratio)
-            print("counts " + " ".join(str(c) for c in result["counts"]))
-            print(f"ratio_ok = {result['ratio_ok']}")
-            if result["ratio_ok"]:
-                print(f"duty_min_pct = {100 * result['duty_min']:.3f}")
-                print(f"duty_max_pct = {100 * result['duty_max']:.3f}")
-                print(f"clk_to_div_ps = {1e12 * result['delay']:.2f}")
-        elif args.check == "periods":
+        if args.check == "periods":
             t, signals = load(args.file)
             found = periods(t, signals, level, args.skip)
             for index, (count, mean) in enumerate(found):
@@ -312,6 +268,8 @@ def main(argv=None):
             print(f"offset_min = {summary['offset_min']:.4f}")
             print(f"offset_max = {summary['offset_max']:.4f}")
             print(f"lead_gap = {summary['gap']:.4f}")
+            if summary["delay"] == summary["delay"]:
+                print(f"clk_to_div_ps = {1e12 * summary['delay']:.2f}")
             if "duty_min" in summary:
                 print(f"duty_min_pct = {100 * summary['duty_min']:.3f}")
                 print(f"duty_max_pct = {100 * summary['duty_max']:.3f}")
