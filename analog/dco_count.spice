@@ -13,13 +13,13 @@ Xf3 nx3 clock c3 VDD VSS dco_count_flop ; counter bit
 Xf4 nx4 clock c4 VDD VSS dco_count_flop ; counter bit
 Xf5 nx5 clock c5 VDD VSS dco_count_flop ; counter bit
 Xi0 c0 c0b VDD VSS dco_count_inv wn=0.6 wp=1.4 ; above minimum: five gate inputs and a capture flop
-Xi1 c1 c1b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
-Xi2 c2 c2b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
-Xi3 c3 c3b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
-Xi4 c4 c4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
-Xi5 c5 c5b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input and a capture flop
+Xi1 c1 c1b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input and a capture flop
+Xi2 c2 c2b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input and a capture flop
+Xi3 c3 c3b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input and a capture flop
+Xi4 c4 c4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input and a capture flop
+Xi5 c5 c5b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input and a capture flop
 * bit 0 toggles through an extra inverter, which holds its D past the flop's hold time
-Xd0 c0b c0d VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: slow on purpose
+Xd0 c0b c0d VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: slow on purpose
 Cw_c0 c0 VSS 1f ; wire estimate
 Cw_c1 c1 VSS 1f ; wire estimate
 Cw_c2 c2 VSS 1f ; wire estimate
@@ -29,14 +29,14 @@ Cw_c5 c5 VSS 1f ; wire estimate
 
 * carries
 Xt2 c0 c1 t2b VDD VSS dco_count_nand2 ; default nand: three gate inputs
-Xt2i t2b t2 VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xt2i t2b t2 VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input
 Xt3 c0 c1 c2 t3b VDD VSS dco_count_nand3 ; stack of three, 1 um nfets
-Xt3i t3b t3 VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xt3i t3b t3 VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input
 Xh c2 c3 high_b VDD VSS dco_count_nand2 ; default nand: one gate input
 Xt4 t2b high_b t4 VDD VSS dco_count_nor2 ; 2 um pfet stack: three gate inputs
-Xt4i t4 t4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xt4i t4 t4b VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input
 Xt5 t4 c4 t5b VDD VSS dco_count_nand2 ; default nand: two gate inputs
-Xt5i t5b t5 VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xt5i t5b t5 VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: one gate input
 
 * next state, inverted
 Xn1 c1 c0b c1b c0 nx1 VDD VSS dco_count_aoi22 ; one flop input
@@ -97,8 +97,8 @@ X9 n3 y VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 p
 
 * static master-slave flop, negative edge, output QB is D inverted
 .subckt dco_count_hold D CLK QB VDD VSS
-Xc1 CLK ckb VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: four gates
-Xc2 ckb ck VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: four gates
+Xc1 CLK ckb VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: four gates
+Xc2 ckb ck VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: four gates
 * master, open while CLK is high
 X1 D ck m VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; overdrives the keeper
 X2 D ckb m VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; overdrives the keeper
@@ -111,7 +111,7 @@ X6 mk ck m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42
 * slave, open while CLK is low
 X7 mb ckb QB VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; drives the output inverter
 X8 mb ck QB VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; drives the output inverter
-Xs1 QB sb VDD VSS dco_count_inv wn=0.5 wp=1.2 ; minimum: keeper only
+Xs1 QB sb VDD VSS dco_count_inv wn=0.5 wp=1.2 ; small: keeper only
 X9 sk sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 X10 sk sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 X11 sk ck QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: keeper gate

@@ -1,6 +1,7 @@
 .subckt div_tspc CLK REF N0 N1 N2 N3 N4 RSTB DIV VDD VSS
 * DIV_RSTB low holds the divider with DIV high. The logic raises it at a REF fall; the next REF
-* rise, retimed by two flops, releases it. The first high stretch is three cycles short, so the
+* rise, retimed by two flops, releases it (a REF rise less than three DCO cycles before DIV_RSTB
+* rises may release it instead). The first high stretch is three cycles short, so the
 * first DIV rise comes N - 1 cycles after the DCO edge that took REF, and on every later cycle
 * of N. N is read while the divider is held and latched at the release (N = 12 to 20).
 
@@ -14,16 +15,16 @@ Cw_clock clock VSS 6f ; wire estimate
 Xsa REF clock sa VDD VSS div_tspc_flop ; one gate load on REF
 Xsb sa clock sb VDD VSS div_tspc_flop ; second flop: sa has a whole cycle to settle
 Xsc sb clock sc VDD VSS div_tspc_flop ; sb one cycle late, for the edge
-Xgo sb sc go_b VDD VSS div_tspc_nand2 ; minimum: settles once a release
+Xgo sb sc go_b VDD VSS div_tspc_nand2 ; default nand: one gate input
 
 * RUN FLAG
 * run is set by go while RSTB is high, and held until RSTB falls; rd is its next value
-Xrb run run_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: five latches and two gates, once a release
-Xx run_b go_b x VDD VSS div_tspc_nand2 ; minimum: x = run or go
-Xrd x RSTB rd_b VDD VSS div_tspc_nand2 ; minimum: rd_b drives one flop
-Xrdi rd_b rd VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: two gate inputs
+Xrb run run_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: ten latch gates and two gate inputs, switches once a release
+Xx run_b go_b x VDD VSS div_tspc_nand2 ; default nand: x = run or go, one gate input
+Xrd x RSTB rd_b VDD VSS div_tspc_nand2 ; default nand: one flop and one inverter
+Xrdi rd_b rd VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: two gate inputs
 Xfr rd_b clock run VDD VSS div_tspc_flop ; run, registered
-Xg rd run g_b VDD VSS div_tspc_nand2 ; minimum: low while running, off the counting paths
+Xg rd run g_b VDD VSS div_tspc_nand2 ; default nand: one gate input, switches once a release
 
 * RATIO LATCHES
 * transparent while held (run low), so N is taken only then; m = N[4:1] counts each half
@@ -36,17 +37,17 @@ Xq4 N4 run_b run m3 m3_b VDD VSS div_tspc_latch ; minimum, static
 * LOAD VALUE
 * V = m while running, m - 3 while held (the release loads m - 3 for the first high stretch);
 * V_k = m_k xor (run_b and borrow into bit k); static, it settles within the three cycles
-Xb1 m1_b m0_b b1_b VDD VSS div_tspc_nor2 ; minimum: b1_b = m1 and m0, no borrow past bit 1
-Xa1 run m0_b a1 VDD VSS div_tspc_nor2 ; minimum: static
-Xa1i a1 a1_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: static
-Xa2 run b1_b a2 VDD VSS div_tspc_nor2 ; minimum: static
-Xa2i a2 a2_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: static
-Xa3 run m2 b1_b a3 VDD VSS div_tspc_nor3 ; minimum: static
-Xa3i a3 a3_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: static
-Xv0 run m0_b run_b m0 v0 VDD VSS div_tspc_aoi22 ; minimum: static
-Xv1 m1 a1 m1_b a1_b v1 VDD VSS div_tspc_aoi22 ; minimum: static
-Xv2 m2 a2 m2_b a2_b v2 VDD VSS div_tspc_aoi22 ; minimum: static
-Xv3 m3 a3 m3_b a3_b v3 VDD VSS div_tspc_aoi22 ; minimum: static
+Xb1 m1_b m0_b b1_b VDD VSS div_tspc_nor2 ; the one nor2 size: static; b1_b = m1 and m0, no borrow past bit 1
+Xa1 run m0_b a1 VDD VSS div_tspc_nor2 ; the one nor2 size: static
+Xa1i a1 a1_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
+Xa2 run b1_b a2 VDD VSS div_tspc_nor2 ; the one nor2 size: static
+Xa2i a2 a2_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
+Xa3 run m2 b1_b a3 VDD VSS div_tspc_nor3 ; the one nor3 size: static
+Xa3i a3 a3_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
+Xv0 run m0_b run_b m0 v0 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
+Xv1 m1 a1 m1_b a1_b v1 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
+Xv2 m2 a2 m2_b a2_b v2 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
+Xv3 m3 a3 m3_b a3_b v3 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
 
 * HALF-PERIOD DOWN COUNTER
 * C counts from V down to 1, or to 0 in the high half of an odd N, so DIV is high for
@@ -55,10 +56,10 @@ Xf0 nx0 clock c0 VDD VSS div_tspc_flop ; counter bit
 Xf1 nx1 clock c1 VDD VSS div_tspc_flop ; counter bit
 Xf2 nx2 clock c2 VDD VSS div_tspc_flop ; counter bit
 Xf3 nx3 clock c3 VDD VSS div_tspc_flop ; counter bit
-Xi0 c0 c0b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: three gate inputs
-Xi1 c1 c1b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: three gate inputs
-Xi2 c2 c2b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one gate input
-Xi3 c3 c3b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xi0 c0 c0b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: four gate inputs
+Xi1 c1 c1b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: two gate inputs
+Xi2 c2 c2b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
+Xi3 c3 c3b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
 Cw_c0 c0 VSS 1f ; wire estimate
 Cw_c1 c1 VSS 1f ; wire estimate
 Cw_c2 c2 VSS 1f ; wire estimate
@@ -66,9 +67,9 @@ Cw_c3 c3 VSS 1f ; wire estimate
 
 * borrows
 Xb2 c0 c1 b2 VDD VSS div_tspc_nor2 ; one gate input
-Xb2i b2 b2b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xb2i b2 b2b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
 Xb3 c0 c1 c2 b3 VDD VSS div_tspc_nor3 ; one gate input
-Xb3i b3 b3b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xb3i b3 b3b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
 
 * decremented value
 Xd1 c1 c0b c1b c0 d1 VDD VSS div_tspc_aoi22 ; one gate input
@@ -77,10 +78,10 @@ Xd3 c3 b3 c3b b3b d3 VDD VSS div_tspc_aoi22 ; one gate input
 
 * TERMINAL COUNT, ONE CYCLE EARLY
 * the count before the last (2, or 1 when the high half of an odd N takes its extra cycle) is
-* registered as the load, so load comes straight from a flop and the loop closes at 2.5 GHz;
-* while held (rd low) the load stays on
+* registered as the load, so load comes straight from a flop and three gates lie between it
+* and the counter flops; while held (rd low) the load stays on
 Xe1 q0 t eb VDD VSS div_tspc_nand2 ; default nand: two loads
-Xe2 eb e VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xe2 eb e VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
 Xu c1 c0 c1b c0b u VDD VSS div_tspc_aoi22 ; one gate input
 Xv c0 eb c0b e v VDD VSS div_tspc_aoi22 ; one gate input
 Xpb u v preb VDD VSS div_tspc_nand2 ; default nand: one gate input
@@ -105,13 +106,13 @@ Xn3 load v3 loadb d3 nx3 VDD VSS div_tspc_aoi22 ; one flop input
 Xtg t load tb loadb toggle VDD VSS div_tspc_aoi22 ; one gate input
 Xtn g_b toggle nxt VDD VSS div_tspc_nor2 ; two inputs
 Xft nxt clock t VDD VSS div_tspc_flop ; half flag
-Xti t tb VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one gate input
+Xti t tb VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
 Cw_t t VSS 1f ; wire estimate
 
 * RETIME
 * a static flop takes the half flag's next value on the same rising edge: the TSPC output
 * dips for about 50 ps after each rising edge, and a flop on it would race the dip
-Xtd nxt t_next VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: one flop input
+Xtd nxt t_next VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one flop input
 Xr t_next clock s VDD VSS div_tspc_retime ; one flop
 Cw_s s VSS 1f ; wire estimate
 Xout s DIV VDD VSS div_tspc_inv wn=2 wp=4.5 ; fanout 5: coarse and selector DIV inputs and wire
@@ -134,8 +135,8 @@ X9 n3 y VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 p
 
 * static master-slave flop, positive edge, output QB is D inverted
 .subckt div_tspc_retime D CLK QB VDD VSS
-Xc1 CLK ckb VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: four gates
-Xc2 ckb ck VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: four gates
+Xc1 CLK ckb VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: four gates
+Xc2 ckb ck VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: four gates
 * master, open while CLK is low
 X1 D ckb m VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; overdrives the keeper
 X2 D ck m VDD sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; overdrives the keeper
@@ -148,7 +149,7 @@ X6 mk ckb m VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 * slave, open while CLK is high
 X7 mb ck QB VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; drives the output inverter
 X8 mb ckb QB VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; drives the output inverter
-Xs1 QB sb VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: keeper only
+Xs1 QB sb VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: keeper only
 X9 sk sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 X10 sk sb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak keeper
 X11 sk ckb QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: keeper gate
@@ -159,8 +160,8 @@ X12 sk ck QB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 .subckt div_tspc_latch D EN ENB Q QB VDD VSS
 X1 D EN a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: D is static
 X2 D ENB a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: D is static
-Xi1 a QB VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: static
-Xi2 QB Q VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; minimum: static
+Xi1 a QB VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
+Xi2 QB Q VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
 X3 Q ENB a VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: holds a
 X4 Q EN a VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum: holds a
 .ends
