@@ -2,8 +2,7 @@ source [file join [file dirname [info script]] lib clock.tcl]
 
 # The counter at the DCO's top and bottom frequency, measured first at this corner: at 1.1
 # times the top (rounded up so that a reference period holds a whole number of clock periods
-# and a quarter), and at the bottom itself (rounded up the same way), as band search reaches
-# it. REF keeps the product's 20 ns period, so its rise steps a quarter clock period later
+# and a quarter), and at the bottom (rounded down the same way), as band search reaches it. REF keeps the product's 20 ns period, so its rise steps a quarter clock period later
 # each period and the retiming takes it at four phases, one near the clock's own edge. CNT is
 # read 10 ns after each REF rise, where the logic registers it on REF's fall, and must have
 # settled by then.
@@ -36,12 +35,14 @@ proc body {frequency name} {
 }
 
 # a reference period of a whole number of clock periods and a quarter, at or above FREQUENCY
-proc quartered {frequency} {
+# (or at or below it, for the bottom)
+proc quartered {frequency {direction up}} {
     global reference
-    return [expr {(ceil($reference * $frequency - 0.25) + 0.25) / $reference}]
+    set whole [expr {$direction eq "up" ? ceil($reference * $frequency - 0.25) : floor($reference * $frequency - 0.25)}]
+    return [expr {($whole + 0.25) / $reference}]
 }
 
-set runs [list top [quartered [expr {1.1 * [dict get $range top]}]] bottom [quartered [dict get $range bottom]]]
+set runs [list top [quartered [expr {1.1 * [dict get $range top]}]] bottom [quartered [dict get $range bottom] down]]
 set decks {}
 foreach {name frequency} $runs {
     lappend decks [spice::deck count_$name [body $frequency count_$name]]
