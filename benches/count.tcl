@@ -1,19 +1,19 @@
 source [file join [file dirname [info script]] lib clock.tcl]
 
-# The counter at the DCO's top and bottom frequency, measured first at this corner: at 1.1
-# times the top (rounded up so that a reference period holds a whole number of clock periods
-# and a quarter), and at the bottom (rounded down the same way), as band search reaches it. REF keeps the product's 20 ns period, so its rise steps a quarter clock period later
-# each period and the retiming takes it at four phases, one near the clock's own edge. CNT is
-# read 10 ns after each REF rise, where the logic registers it on REF's fall, and must have
-# settled by then.
+# The counter at 1.1 times the DCO's top frequency and at its bottom, both measured first at
+# this corner (band search reaches the bottom). REF's period is the whole number of clock
+# periods and a quarter next above the product's 20 ns, so its rise steps a quarter clock
+# period later each period and the retiming takes it at four phases, one near the clock's own
+# edge. CNT is read 10 ns after each REF rise, where the logic registers it on REF's fall, and
+# must have settled by then.
 set vdd [spice::vdd]
 set range [clock::dco_range]
-set reference 20e-9
 set rises 5
 
 proc body {frequency name} {
-    global vdd reference rises
+    global vdd rises
     set period [expr {1.0 / $frequency}]
+    set reference [expr {(ceil(20e-9 * $frequency - 0.25) + 0.25) * $period}]
     # REF's first rise half a period after the 20th clock rise
     set delay [expr {20.5 * $period}]
     set stop [expr {$delay + ($rises - 1) * $reference + 11e-9}]
@@ -34,15 +34,7 @@ proc body {frequency name} {
     return [join $lines \n]
 }
 
-# a reference period of a whole number of clock periods and a quarter, at or above FREQUENCY
-# (or at or below it, for the bottom)
-proc quartered {frequency {direction up}} {
-    global reference
-    set whole [expr {$direction eq "up" ? ceil($reference * $frequency - 0.25) : floor($reference * $frequency - 0.25)}]
-    return [expr {($whole + 0.25) / $reference}]
-}
-
-set runs [list top [quartered [expr {1.1 * [dict get $range top]}]] bottom [quartered [dict get $range bottom] down]]
+set runs [list top [expr {1.1 * [dict get $range top]}] bottom [dict get $range bottom]]
 set decks {}
 foreach {name frequency} $runs {
     lappend decks [spice::deck count_$name [body $frequency count_$name]]
