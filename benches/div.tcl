@@ -94,15 +94,16 @@ if {[catch {exec python3 -m adpll.edges restart --vdd $vdd --ratios {*}$ratios -
 }
 puts [string trim [join [lsearch -all -inline [split $text \n] run*] \n]]
 set bad {}
-if {[spice::value $text ratio_ok] != 1} { lappend bad "wrong divide ratio: a DIV period after the first rise counts other than N" }
-if {[spice::value $text first_ok] != 1} { lappend bad "wrong divide ratio: a first DIV rise comes at another count than N from the clock rise that took REF" }
-if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise lies more than one clock period from N clock periods after its REF rise" }
 # the stimulus itself: leads over the whole cycle, one in the old window
 if {[spice::value $text lead_gap] > 0.2} { lappend bad "the REF leads leave a gap of [spice::value $text lead_gap] periods" }
 if {[spice::value $text in_window] != 1} { lappend bad "no REF lead lies 80 to 170 ps before a clock rise" }
+if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise lies more than one clock period from N clock periods after its REF rise" }
+if {[spice::value $text first_ok] != 1} { lappend bad "wrong divide ratio: a first DIV rise comes at another count than N from the clock rise that took REF" }
+if {[spice::value $text ratio_ok] != 1} { lappend bad "wrong divide ratio: a DIV period after the first rise counts other than N" }
 if {[llength $bad] > 0} {
     puts "restart_ok = 0"
-    foreach line $bad { puts $line; puts stderr $line }
+    foreach line $bad { puts $line }
+    foreach line $bad { puts stderr $line }
     exit 1
 }
 spice::figure restart_ok 1
