@@ -24,75 +24,6 @@ def clock(t, period, delay=0.0, duty=0.5):
     return np.convolve(v, np.ones(width) / width, mode="same")
 
 
-def divided(t, period, ratio, high, delay, start=1):
-    """Output rising every ratio clock periods, high for high periods, delay after a clock fall."""
-    times, levels = [], [0.0]
-    k = start
-    while (k + ratio) * period < t[-1]:
-        rise = k * period + period / 2 + delay
-        times += [rise, rise + high * period]
-        levels += [VDD, 0.0]
-        k += ratio
-    return ramp(t, times, levels)
-
-
-def test_divide_known_ratio_duty_and_delay():
-    period = 1e-9
-    t = np.arange(0, 90e-9, STEP)
-    clk = clock(t, period)
-    out = divided(t, period, 13, 7, 150e-12)
-    result = edges.divide(t, clk, out, VDD / 2, 13)
-    assert result["ratio_ok"] == 1
-    assert result["duty_min"] == pytest.approx(7 / 13, abs=0.002)
-    assert result["duty_max"] == pytest.approx(7 / 13, abs=0.002)
-    # the output's 20 ps ramp crosses mid-rail 10 ps after its start
-    assert result["delay"] == pytest.approx(160e-12, abs=3e-12)
-
-
-def test_divide_wrong_ratio_fails_either_way():
-    period = 1e-9
-    t = np.arange(0, 90e-9, STEP)
-    clk = clock(t, period)
-    assert edges.divide(t, clk, divided(t, period, 12, 6, 100e-12), VDD / 2, 13)["ratio_ok"] == 0
-    assert edges.divide(t, clk, divided(t, period, 14, 7, 100e-12), VDD / 2, 13)["ratio_ok"] == 0
-    assert edges.divide(t, clk, divided(t, period, 6, 3, 100e-12), VDD / 2, 12)["ratio_ok"] == 0
-
-
-def test_divide_one_odd_period_is_caught():
-    period = 1e-9
-    t = np.arange(0, 90e-9, STEP)
-    clk = clock(t, period)
-    times, levels = [], [0.0]
-    for rise in (1.6e-9, 21.6e-9, 40.6e-9, 60.6e-9, 80.6e-9):
-        times += [rise, rise + 10e-9]
-        levels += [VDD, 0.0]
-    result = edges.divide(t, clk, ramp(t, times, levels), VDD / 2, 20)
-    assert result["counts"] == [19, 20, 20]
-    assert result["ratio_ok"] == 0
-
-
-def test_divide_stuck_output_is_a_wrong_ratio():
-    t = np.arange(0, 40e-9, STEP)
-    result = edges.divide(t, clock(t, 1e-9), np.zeros_like(t), VDD / 2, 12)
-    assert result["ratio_ok"] == 0
-
-
-def test_divide_duty_picks_the_extremes_in_both_orders():
-    period = 1e-9
-    t = np.arange(0, 70e-9, STEP)
-    clk = clock(t, period)
-    for highs in ((5, 7), (7, 5)):
-        times, levels = [], [0.0]
-        for k, high in enumerate((6,) + highs + (6, 6)):
-            rise = (1 + 12 * k) * period + period / 2 + 100e-12
-            times += [rise, rise + high * period]
-            levels += [VDD, 0.0]
-        result = edges.divide(t, clk, ramp(t, times, levels), VDD / 2, 12)
-        assert result["ratio_ok"] == 1
-        assert result["duty_min"] == pytest.approx(5 / 12, abs=0.002)
-        assert result["duty_max"] == pytest.approx(7 / 12, abs=0.002)
-
-
 def counter_waves(t, period, reference, ratio, settle, start=5, slip=None):
     """Clock, reference and six bits of a counter latched settle after each reference rise."""
     clk = clock(t, period)
@@ -199,26 +130,11 @@ def test_transition_rise_and_fall_not_swapped():
 def test_command_line_fails_on_garbled_and_missing_files(tmp_path, capsys):
     garbled = tmp_path / "garbled.dat"
     garbled.write_text("0 0 0 0\n1e-9 x 1e-9 1\n")
-    assert edges.main(["divide", "--ratio", "12", "--vdd", "1.8", str(garbled)]) == 1
+    assert edges.main(["count", "--vdd", "1.8", str(garbled)]) == 1
     assert edges.main(["count", "--vdd", "1.8", str(tmp_path / "missing.dat")]) == 1
     two = tmp_path / "two.dat"
     two.write_text("0 0\n1e-9 1\n2e-9 0\n")
     assert edges.main(["count", "--vdd", "1.8", str(two)]) == 1
-
-
-def test_command_line_prints_the_divider_figures(tmp_path, capsys):
-    period = 1e-9
-    t = np.arange(0, 60e-9, 2 * STEP)
-    clk = clock(t, period)
-    out = divided(t, period, 12, 6, 200e-12)
-    path = tmp_path / "div.dat"
-    np.savetxt(path, np.column_stack([t, clk, t, out]))
-    assert edges.main(["divide", "--ratio", "12", "--vdd", "1.8", str(path)]) == 0
-    text = capsys.readouterr().out
-    assert "ratio_ok = 1" in text
-    assert "duty_min_pct = 50.0" in text
-    delay = float(text.split("clk_to_div_ps = ")[1].split()[0])
-    assert delay == pytest.approx(210, abs=3)
 
 
 def test_duty_share_known_answer_and_its_complement():
@@ -245,3 +161,146 @@ def test_command_line_gate_figures(tmp_path, capsys):
     assert "duty_in_pct = 50.0" in text
     # the 20 ps ramp gives 12 ps from 20 to 80 %
     assert "rise_ps = 12.00" in text
+
+
+def test_periods_counts_and_means_each_signal():
+    t = np.arange(0, 20e-9, STEP)
+    fast, slow = clock(t, 0.5e-9), clock(t, 2e-9)
+    found = edges.periods(t, [fast, slow], VDD / 2, skip=2)
+    assert found[0][0] == 37 and found[0][1] == pytest.approx(0.5e-9, abs=1e-12)
+    assert found[1][0] == 7 and found[1][1] == pytest.approx(2e-9, abs=2e-12)
+    # a signal that never toggles has no whole period
+    assert edges.periods(t, [np.zeros_like(t)], VDD / 2)[0] == (0, 0.0)
+
+
+def test_periods_command_line_picks_both_extremes_in_either_order(tmp_path, capsys):
+    t = np.arange(0, 20e-9, STEP)
+    for order in ((0.5e-9, 2e-9), (2e-9, 0.5e-9)):
+        path = tmp_path / "periods.dat"
+        columns = [t]
+        for p in order:
+            columns += [clock(t, p), t]
+        np.savetxt(path, np.column_stack(columns[:-1]))
+        assert edges.main(["periods", "--vdd", "1.8", str(path)]) == 0
+        text = capsys.readouterr().out
+        assert "fewest_periods = 7" in text
+        assert "shortest_ns = 0.500" in text and "longest_ns = 2.000" in text
+
+
+PERIOD = 0.5e-9
+
+
+def restart_waves(t, runs, delay=100e-12):
+    """Clock, reference, reset, divider output and retiming flop for a list of runs.
+
+    Each run is (release, ref_rise, ratio, slip): DIV_RSTB rises at release and falls at the
+    next run's release less 3 periods; the first flop falls at the first clock rise after
+    ref_rise; DIV, high while held, falls after the shortened first stretch and rises delay
+    after the clock rise ratio - 1 + slip periods after the taking rise, then divides by ratio.
+    """
+    clk = clock(t, PERIOD)
+    ref_times, ref_levels = [], [0.0]
+    rst_times, rst_levels = [], [0.0]
+    sa_times, sa_levels = [], [VDD]
+    div_times, div_levels = [], [VDD]
+    ends = [r[0] - 3 * PERIOD for r in runs[1:]] + [t[-1] - PERIOD]
+    for (release, ref_rise, ratio, slip), end in zip(runs, ends):
+        rst_times += [release, end]
+        rst_levels += [VDD, 0.0]
+        ref_times += [ref_rise, ref_rise + 3 * PERIOD]
+        ref_levels += [VDD, 0.0]
+        take = np.ceil(ref_rise / PERIOD) * PERIOD
+        sa_times += [take + 20e-12, take + 4 * PERIOD]
+        sa_levels += [0.0, VDD]
+        first = take + (ratio - 1 + slip) * PERIOD + delay
+        high = (ratio + 1) // 2
+        div_times += [first - (ratio // 2) * PERIOD, first, first + high * PERIOD,
+                      first + ratio * PERIOD, end]
+        div_levels += [0.0, VDD, 0.0, VDD, VDD]
+    ramp_of = lambda times, levels: ramp(t, times, levels)
+    return clk, ramp_of(ref_times, ref_levels), ramp_of(rst_times, rst_levels), \
+        ramp_of(div_times, div_levels), ramp_of(sa_times, sa_levels)
+
+
+def test_restart_known_answer():
+    t = np.arange(0, 60e-9, STEP)
+    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+    assert result["period"] == pytest.approx(PERIOD, rel=1e-3)
+    got = result["runs"]
+    assert [run["first_count"] for run in got] == [12, 13, 14]
+    assert [run["counts"] for run in got] == [[12], [13], [14]]
+    # leads: 2.5 - 2.43, 22.0 - 21.71, 42.0 - 41.55 ns, less the 10 ps to mid-ramp
+    assert [run["lead"] for run in got] == pytest.approx([60e-12, 280e-12, 440e-12], abs=2e-12)
+    # first rise at take + (N - 1) T + 100 ps (+10 ps to mid-ramp): offset = (lead - T + 110 ps) / T
+    for run in got:
+        assert run["offset"] == pytest.approx((run["lead"] - PERIOD + 110e-12) / PERIOD, abs=0.01)
+    assert got[1]["shares"][0] == pytest.approx(7 / 13, abs=0.003)
+    summary = edges.restart_summary(result)
+    assert summary["first_ok"] == summary["window_ok"] == summary["ratio_ok"] == 1
+    assert summary["in_window"] == 0
+    assert summary["delay"] == pytest.approx(110e-12, abs=2e-12)
+    assert summary["duty_min"] == pytest.approx(0.5, abs=0.003)
+    assert summary["duty_max"] == pytest.approx(7 / 13, abs=0.003)
+
+
+def test_restart_slips_fail_both_ways():
+    t = np.arange(0, 60e-9, STEP)
+    for slip in (-2, 1):
+        runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, slip), (40.0e-9, 41.55e-9, 14, 0)]
+        result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+        assert result["runs"][1]["first_count"] == 13 + slip
+        assert edges.restart_summary(result)["first_ok"] == 0
+    # one period late stays inside the window, so only the count shows it
+    assert edges.restart_summary(result)["window_ok"] == 1
+    # two periods early lies outside it
+    runs = [(1.0e-9, 2.43e-9, 12, -2), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+    assert edges.restart_summary(result)["window_ok"] == 0
+
+
+def test_restart_wrong_ratio_and_coverage():
+    t = np.arange(0, 60e-9, STEP)
+    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 15], periods_after=1)
+    summary = edges.restart_summary(result)
+    assert summary["ratio_ok"] == 0 and "duty_min" not in summary
+    # leads 60, 280 and 440 ps of a 500 ps period: the widest gap is 220 ps
+    assert summary["gap"] == pytest.approx(0.44, abs=0.01)
+    runs[0] = (1.0e-9, 2.37e-9, 12, 0)
+    summary = edges.restart_summary(edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], 1))
+    assert summary["in_window"] == 1
+
+
+def test_restart_missing_runs_and_edges_fail(tmp_path):
+    t = np.arange(0, 60e-9, STEP)
+    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    waves = restart_waves(t, runs)
+    with pytest.raises(MeasureError):
+        edges.restart(t, *waves, VDD / 2, [12, 13], periods_after=1)
+    # a stuck output is a wrong ratio, not an error
+    stuck = list(waves)
+    stuck[3] = np.full_like(t, VDD)
+    result = edges.restart(t, *stuck, VDD / 2, [12, 13, 14], periods_after=1)
+    assert [run["first_count"] for run in result["runs"]] == [0, 0, 0]
+    summary = edges.restart_summary(result)
+    assert summary["first_ok"] == summary["window_ok"] == summary["ratio_ok"] == 0
+    # no retiming take of the reference is an error
+    untaken = list(waves)
+    untaken[4] = np.full_like(t, VDD)
+    with pytest.raises(MeasureError):
+        edges.restart(t, *untaken, VDD / 2, [12, 13, 14], periods_after=1)
+    path = tmp_path / "four.dat"
+    np.savetxt(path, np.column_stack([t, waves[0], t, waves[1], t, waves[2], t, waves[3]]))
+    assert edges.main(["restart", "--ratios", "12", "13", "14", "--vdd", "1.8", str(path)]) == 1
+
+
+def test_latched_count_slack_takes_one_count_not_two():
+    t = np.arange(0, 75e-9, 2 * STEP)
+    clk, ref, bits = counter_waves(t, 1e-9, 20e-9, 20, 2e-9, slip=2)
+    assert edges.latched_count(t, clk, ref, bits, VDD / 2)["ok"] == 0
+    # one count moved to the next period: each within one, and the sum off by one
+    assert edges.latched_count(t, clk, ref, bits, VDD / 2, slack=1)["ok"] == 1
+    for ratio in (18, 22):
+        clk, ref, bits = counter_waves(t, 1e-9, 20e-9, ratio, 2e-9)
+        assert edges.latched_count(t, clk, ref, bits, VDD / 2, slack=1)["ok"] == 0
