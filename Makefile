@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CORNER   ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all loop test pytest signoff rtl bench-% plots dco-plot lock-plot clean
+.PHONY: all loop test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot clean
 
 # MAIN JOB: the locked loop at the typical corner
 all: rtl loop
@@ -31,6 +31,11 @@ rtl:
 # BLOCK BENCHES: make bench-dco CORNER=slow
 bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
+
+# DIVIDE-RATIO CHECK: the div bench at tt over two of its releases (N = 20 and 15, every N bit
+# set in one of them), as the div_ratio fault's command
+div-ratio:
+	DIV_RATIOS="20 15" $(SIGNOFF) sim $(CONFIG) div --corner tt
 
 # PLOTS (committed PNGs; generated here)
 plots: dco-plot lock-plot

@@ -12,9 +12,19 @@ set top [dict get $range top]
 set frequency [expr {1.1 * $top}]
 set period [expr {1.0 / $frequency}]
 set ratios {12 13 14 15 16 17 18 19 20}
+# A shorter run for the divide-ratio check: DIV_RATIOS names some of the ratios, which keep
+# the first of the leads below.
+if {[info exists ::env(DIV_RATIOS)]} {
+    set chosen $::env(DIV_RATIOS)
+    if {[llength $chosen] == 0 || [llength $chosen] > 9} { error "DIV_RATIOS must name 1 to 9 ratios: '$chosen'" }
+    foreach ratio $chosen {
+        if {![string is integer -strict $ratio] || $ratio < 12 || $ratio > 20} { error "DIV_RATIOS: $ratio is not a ratio of 12 to 20" }
+    }
+    set ratios $chosen
+}
 # leads before the clock source's rise: 125 ps, then ninths of a period on from it
 set leads {}
-foreach k {0 4 8 3 7 2 6 1 5} {
+foreach k [lrange {0 4 8 3 7 2 6 1 5} 0 [expr {[llength $ratios] - 1}]] {
     lappend leads [expr {fmod(125e-12 + $k * $period / 9.0, $period)}]
 }
 
@@ -94,9 +104,14 @@ if {[catch {exec python3 -m adpll.edges restart --vdd $vdd --ratios {*}$ratios -
 }
 puts [string trim [join [lsearch -all -inline [split $text \n] run*] \n]]
 set bad {}
-# the stimulus itself: leads over the whole cycle, one in the old window
-if {[spice::value $text lead_gap] > 0.2} { lappend bad "the REF leads leave a gap of [spice::value $text lead_gap] periods" }
-if {[spice::value $text in_window] != 1} { lappend bad "no REF lead lies 80 to 170 ps before a clock rise" }
+# the stimulus itself: leads over the whole cycle, one in the old window; a shorter run of
+# DIV_RATIOS covers only its own leads, so it checks ratios and the restart window alone
+if {[llength $ratios] == 9} {
+    if {[spice::value $text lead_gap] > 0.2} { lappend bad "the REF leads leave a gap of [spice::value $text lead_gap] periods" }
+    if {[spice::value $text in_window] != 1} { lappend bad "no REF lead lies 80 to 170 ps before a clock rise" }
+} else {
+    puts "note: N = $ratios only; the REF phases over one clock cycle are judged by the whole bench"
+}
 if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise lies more than one clock period from N clock periods after its REF rise" }
 if {[spice::value $text first_ok] != 1} { lappend bad "wrong divide ratio: a first DIV rise comes at another count than N from the clock rise that took REF" }
 if {[spice::value $text ratio_ok] != 1} { lappend bad "wrong divide ratio: a DIV period after the first rise counts other than N" }

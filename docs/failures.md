@@ -24,6 +24,33 @@ went in. Entries are grouped by block, in the order they were met.
 - **Bench too slow.** Kit inverters on the 19 static fine-code pins doubled the run time. Those
   pins are now set by a source through 1 kohm, with the figures unchanged.
 
+- **SPEED's driver drove its own pin.** The internal net `speed` was the port `SPEED` (SPICE
+  names ignore case), so SPEED high gave wrong frequencies. The nets are now `sfoot`, `sfoot1`
+  and `shead`.
+- **Wire estimates from the floor plan cost the top at slow.** With 12 to 17 fF on each ring
+  node (each runs a band row, and ring1 the fine bank too) the first cut lost 1.0 GHz at slow.
+  A SPEED bit switches a second foot and head in parallel, at no ring-node load; in stage 1 it
+  is gated by EN, or the ring would run on in standby.
+- **Balancing rise and fall raised the bottom at fast.** A ring pfet at 4.1 times the nfet moves
+  the trip point up, and the band capacitor counts only while the node is below about
+  VDD - Vtn, so the first SPEED cut's slowest code at fast was 0.546 GHz and its top at slow only
+  1.199 GHz. SPEED low is now starved harder (foot 0.85 times the ring nfet), the band capacitor
+  is 2.6 um2 and the ring pair 1.18 times wider: 0.472 GHz at fast, 1.291 GHz at slow.
+- **Bench timed by the corner's name.** Each transient was sized from a period guess scaled by
+  a table keyed on the corner, so at fast, 125 C and 1.71 V the bench stopped with 6 edges where
+  it needed 9. Each point now runs to a count of edges, with its time step taken from a period
+  measured earlier in the same bench.
+- **The edge counter over-counted.** A capacitor driven from an ideal copy of OUT rang under
+  trapezoidal steps, so the probe stopped before its second edge. A 50 ohm series resistor
+  (50 ps) damps it.
+- **False non-monotonic fine code at slow, -40 C** (-0.05 MHz from code 128 to 129). The codes of
+  one band shared a fixed time step, so each code's edges fell at a different place in the
+  grid. Each code's step now comes from its period, interpolated between the band's measured
+  ends.
+- **dco bench at 10.9 CPU-minutes at fast,** with a probe a point and two fine curves. Probes
+  only where the next point can be faster, band ends over 3 periods, one fine curve and runs
+  that stop half a swing after their last needed edge bring it to 5.8.
+
 ## Divider, counter and buffers
 
 - **Divider stopped dividing at 1.6 GHz (tt).** The terminal-count decode feeding a heavily
@@ -43,6 +70,30 @@ went in. Entries are grouped by block, in the order they were met.
 - **`meas ... deriv ... when` fails in ngspice 45.** The slope is taken with `let` and read with
   `find ... when`.
 
+- **Divider restart raced the DCO.** DIV_RSTB fed the load gate directly, so a release near a
+  DCO edge freed counter bits on different edges; released 80 to 170 ps before an edge, the
+  first DIV edge came one or two DCO cycles early (1.95 ns at tt in a core deck), which is why
+  the ten-cycle run started outside the window. REF is now retimed by two flops into a
+  registered run flag, load and loadb come from one flop, the first stretch is N/2 - 3 to
+  absorb the retiming, and N is latched only while the divider is held.
+- **A DIV retimed on the falling edge comes too late.** It arrives half a DCO period plus
+  358 ps after the rise (1.8 GHz, tt), beyond one DCO period at some release phases. DIV is now
+  retimed on the rising edge from the half flag's next value.
+- **Release taken by the REF rise before DIV_RSTB.** In a bench draft DIV_RSTB rose 1.3 DCO
+  periods after a REF rise, inside that rise's retiming, and the divider started from it (first
+  count 8 for N = 12). DIV_RSTB must rise at least 3 DCO periods after a REF rise; the logic
+  raises it at a REF fall.
+- **Counter missed a whole REF period at 1.8 GHz (tt).** Its capture enable settled 0.38 ns
+  after the rising edge, later than the falling edge that sampled it. The second synchroniser
+  flop now passes a falling-edge static flop that clocks six static capture flops half a cycle
+  away from any counter change. The old bench never saw it: it stopped at 1.6 GHz, and its REF
+  period held whole DCO periods.
+- **Release near REF's sampling instant at slow, -40 C (open).** With REF 131 ps after a DCO
+  rise at N = 18 and 1.65 GHz, the run flop caught the release but the load flop, two gates
+  further on, missed it, so the first DIV rise came 5 DCO periods early. Eight other phases
+  pass there, and all nine at tt, slow and fast. A third synchroniser flop with the release
+  registered, or a resolving static first flop, is the fix to try.
+
 ## Coarse TDC
 
 - **Trim capacitors switched through their own channel left too much load** (94 to 157 ps a
@@ -57,11 +108,24 @@ went in. Entries are grouped by block, in the order they were met.
   inverter (+5.6 / -4.4 ps). It is built from the trim's gate-and-capacitor units.
 - **Tap times wrong by up to 6 ps with 100 ps steps.** The coarse bench keeps the maximum
   step at 10 ps.
-- **A falling DIV edge in the middle of a bin is misread in some draws.** The coarse_tdc bench
-  checks that a falling edge reads as the right pattern; in 5 of 8 mismatch draws at tt and
-  all 8 at slow, TC2 read 0 where DIV was still high (TC0..8 = 1 1 0 0 0 0 0 0 0 for
-  1 1 1 0 0 0 0 0 0). The sampling point of a falling edge sits 20 to 50 ps later than a
-  rising edge's, near mid-bin. Not fixed; the coarse DNL row stays pending.
+- **A falling DIV edge in the middle of a bin was misread in some draws.** DIVB was DIV through
+  one small inverter and lagged it, so on a falling DIV the samplers' inputs crossed near 0.11 V
+  with both input devices off; in a nominal bisection at tt the falling edge's decision sat 77 ps
+  from the rising edge's, and the coarse bench stopped in 13 of 24 draws. DIV now enters through
+  a matched splitter like START's (DIVP through two inverters, DIVN through the shared first
+  inverter and an always-on gate), crossing at 0.83 and 0.86 V. The two edges sit 6 ps apart and
+  24 of 24 draws pass.
+- **Coarse bench at 3.6 CPU-minutes a sample.** Two ngspice runs a sample, 6 ns cycles, 64 kit
+  inverters on static trim bits and the sparse solver. One run with two transients (sources
+  altered between them), 4.5 ns cycles, ideal trim sources and KLU (identical tap times and
+  words on a slow deck) bring it to 1.3 to 1.5. A 40 ps maximum step moved stage delays by up to
+  5.4 ps and was not kept.
+- **Falling case placed with the rising driver delay.** DIV landed 0.22 to 0.27 bins late; the
+  DIV driver is now timed on both edges.
+- **Stage 8 reads long with the loads as built.** TAP8 drives the CLKR predriver (2.94 um of
+  gate) where TAP0..7 drive a selector input (1.42 um), so stage 8 calibrates to trim 6 or 7 in
+  every draw. Open: a matching dummy load on TAP0..7, or a CLKR input as small as a selector
+  input.
 
 ## Fine TDC
 
@@ -74,8 +138,29 @@ went in. Entries are grouped by block, in the order they were met.
 - **A retiming flop lost its value on a slow CLKR edge,** but only with 1 ns maximum steps and
   the default trtol. The bench uses trtol = 1 and checks every TF word against the arbiters at
   CLKR and before the next REFF, so a wrong capture fails the run.
-- **Thresholds centred about +23 ps (0.3 Tc) in every draw.** Not fixed; the lowest threshold
-  reaches only -0.23 to -0.38 Tc. It stays open in the pending list (fine coverage rows).
+- **Thresholds centred away from the bin's middle.** The centre is set by the arbiters' own
+  mean offset (sd about 0.18 Tc over draws), which no sizing removes because the span is
+  normalised. tap_sel now carries a centring trim (sign and 4 bits of a unit of about 0.06 Tc on
+  both paths, so off-state loads cancel), set by balancing hits with 0 < TF < 16 in bin s - 1
+  against bin s + 1. A first unit of 0.42 um gave 3.5 ps and reached only 0.65 Tc; 0.64 um
+  reaches 0.80 to 0.85 Tc.
+- **CLKRB lagged CLKR by 150 ps at slow** into transmission-gate flops. CLKR and CLKRB now come
+  from a matched splitter; a first one at minimum size still spread to 30 ps over draws at slow,
+  and one at twice the size keeps the skew within 10 ps.
+- **The fine bench missed the selector's share of the centre.** It drove REFF and DIVF directly.
+  It now drives the stage through tdc_coarse's taps, tap_sel and its half stage. Its first sweep
+  placed DIV 108 ps late, because DIV went through buf_2 and buf_4 where the tap went through
+  the line's own tap buffer; both now go through the tap buffer.
+- **Full conversion's CLKR fall landed in the next conversion** with a 12.5 ns period; the full
+  conversion is 18 ns.
+- **Negative decision margin.** The arbiters' outputs move when DIVF falls, and the window ran to
+  the tap's fall; it now ends at DIV's fall.
+- **A sweep of +/-1.7 Tc left an arbiter outside** at tt (sample 5); the sweep is +/-1.9 Tc.
+- **Slope code chosen from a prediction alone took code 4 at 1.13 Tc** (tt, sample 6); the
+  measured span of a second sweep now decides.
+- **`m=` without `mult=` drew single-device mismatch.** In an operating-point deck with 60
+  pfets of 5 by 0.8 um, `m=4` alone gave 0.89 of a single device's spread where 0.5 is right;
+  with `mult=4` it gave 0.47. Every multi-unit device now has both.
 
 ## Logic
 
