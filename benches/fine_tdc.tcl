@@ -14,49 +14,88 @@ set tc [expr {[spice::value $log tc_ps] * 1e-12}]
 set tap8 [spice::value $log tap8_ns]
 if {!($tc > 0)} { error "coarse step $tc s is not positive" }
 
-# ONE RUN A SLOPE CODE
-# A full conversion (CLKR and the flops clocked) at +8 trim units, two short ones that give
-# the ramp at slope codes 7 and 0 and the trim at -8 units, then DIV stepped each conversion
-# over bins 4 to 6 at zero trim (1.9 Tc either side of bin 5's middle).
-proc plan {code tc} {
-    set plan [list [list full $code 8 0.0] [list ramp 7 24 0.0] [list ramp 0 0 0.0]]
-    set count 24
-    for {set k 0} {$k < $count} {incr k} {
-        lappend plan [list sweep $code 0 [expr {(-1.9 + 3.8 * $k / ($count - 1.0)) * $tc}]]
-    }
-    return $plan
-}
-proc stage {name code} {
-    global seed tc
-    lassign [fine::stage_deck $name $seed $tc [plan $code $tc]] deck planfile wave
+# CALIBRATION THROUGH THE SELECTOR
+# The first run: a full conversion (CLKR and the flops clocked) at +8 trim units, a short one at
+# slope code 7 and -8 units (the ramp's slope over the codes, and the trim's other sign), then
+# DIV stepped at code 3 and zero trim over 1.5 Tc either side of bin 5's middle at a coarse
+# step (a threshold outside is found by widening). Only the lowest and highest thresholds set the rows and the trim, so each
+# later run adds conversions at one code where those two are not yet bracketed to 0.15 Tc
+# (fine.py): code 3 first, then the code that its span and the ramps predict nearest 1.5 Tc,
+# starting from code 3's brackets scaled by the ramps. A bounded count of runs a code.
+set first 3
+set coarse 8
+set runs_max 4
+set runs {}
+proc stage_run {plan} {
+    global seed tc runs
+    set name fine_stage[expr {[llength $runs] / 2}]
+    lassign [fine::stage_deck $name $seed $tc $plan] deck planfile wave
     spice::run [list $deck]
-    set vdd [spice::vdd]
-    if {[catch {exec python3 -m adpll.fine stage $wave --plan $planfile --vdd $vdd --tc [expr {$tc * 1e12}] 2>@1} text]} {
-        error "fine stage on $wave: $text"
+    lappend runs $wave $planfile
+}
+proc survey {args} {
+    global runs tc
+    set pairs {}
+    foreach {wave planfile} $runs { lappend pairs --run $wave $planfile }
+    if {[catch {exec python3 -m adpll.fine survey {*}$pairs --vdd [spice::vdd] --tc [expr {$tc * 1e12}] {*}$args 2>@1} text]} {
+        error "fine survey: $text"
     }
     return [spice::values $text]
 }
-# The swept code's span and the ramps predict the code nearest 1.5 Tc; when that is another
-# code, it is swept too, and calibration takes the measured span nearest 1.5 Tc.
-set code 3
-set measured [dict create $code [stage fine_stage$code $code]]
-set choice [expr {int([fine::first [dict get $measured $code] slope_choice])}]
-if {$choice != $code} {
-    dict set measured $choice [stage fine_stage$choice $choice]
-    set spans {}
-    dict for {key values} $measured { lappend spans "$key=[fine::first $values span_ps]" }
+proc resolve {code args} {
+    global runs_max
+    for {set k 0} {$k < $runs_max} {incr k} {
+        set state [survey --code $code {*}$args]
+        if {[fine::first $state next_count] == 0} { return $state }
+        set plan {}
+        foreach dt [dict get $state next_ps] { lappend plan [list sweep $code 0 [expr {$dt * 1e-12}]] }
+        stage_run $plan
+    }
+    set state [survey --code $code {*}$args]
+    if {[fine::first $state next_count] != 0} { error "slope code $code not resolved after $runs_max runs" }
+    return $state
+}
+
+set plan [list [list full $first 8 0.0] [list ramp 7 24 0.0]]
+for {set k 0} {$k < $coarse} {incr k} {
+    lappend plan [list sweep $first 0 [expr {(-1.5 + 3.0 * $k / ($coarse - 1.0)) * $tc}]]
+}
+stage_run $plan
+set state [resolve $first --source $first]
+set code [expr {int([fine::first $state slope_choice])}]
+set spans [list "$first=[fine::first $state span_ps]"]
+set swept [list $first]
+if {$code != $first} {
+    set state [resolve $code --source $first]
+    lappend spans "$code=[fine::first $state span_ps]"
+    lappend swept $code
+    # A span outside 1.3 to 1.7 Tc whose own prediction names a code not yet swept: that code
+    # is resolved too, from this one's brackets.
+    set span_tc [expr {[fine::first $state span_ps] * 1e-12 / $tc}]
+    set other [expr {int([fine::first $state slope_nearest])}]
+    if {($span_tc < 1.3 || $span_tc > 1.7) && [lsearch $swept $other] < 0} {
+        set state [resolve $other --source $code]
+        lappend spans "$other=[fine::first $state span_ps]"
+        lappend swept $other
+    }
     set code [fine::choose [expr {$tc * 1e12}] $spans]
 }
-set swept [lsort -integer [dict keys $measured]]
-set values [dict get $measured $code]
+set pairs {}
+foreach {wave planfile} $runs { lappend pairs --run $wave $planfile }
+if {[catch {exec python3 -m adpll.fine stage {*}$pairs --vdd [spice::vdd] --tc [expr {$tc * 1e12}] --code $code 2>@1} text]} {
+    error "fine stage: $text"
+}
+set values [spice::values $text]
 
 # FIGURES
 puts "note: Tc from tdc_coarse at mid trim, TAP0..7 loaded by the selector's inputs and TAP8 by the CLKR replica"
 puts "note: tap_sel and tdc_fine as in tdc_core; TAP4, TAP8 and DIV through the line's tap buffer"
-puts "note: swept at slope codes $swept and zero trim; the centring trim is calibrated on the hits that the swept thresholds give at each trim (moved by its unit, measured in the same run), and cover and centre are given after it"
+puts "note: [expr {[llength $runs] / 2}] stage runs; slope codes [lsort -integer $swept] swept, lowest and highest thresholds resolved to [format %.3g [fine::first $values resolution_tc]] Tc at code $code, the others to the spacing of the conversions around them"
+puts "note: the centring trim is calibrated on the hits that the swept thresholds give at each trim (moved by its unit, measured in the same run), and cover and centre are given after it"
 spice::figure tc_ps [expr {$tc * 1e12}]
 spice::figure slope_code $code
-foreach name {span_ps step_mean_ps span_coarse centre_ps cover_low_tc cover_high_tc clkr_margin_ns clkr_after_reff_ns
+spice::figure stage_runs [expr {[llength $runs] / 2}]
+foreach name {span_ps step_mean_ps span_coarse resolution_tc conversions centre_ps cover_low_tc cover_high_tc clkr_margin_ns clkr_after_reff_ns
     ctrim_code ctrim_trim balance_raw trim_unit_pos_ps trim_unit_neg_ps trim_reach_tc trim_step_tc cover_low_raw_tc cover_high_raw_tc
     clkr_skew_ps} {
     spice::figure $name [fine::first $values $name]

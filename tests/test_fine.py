@@ -261,9 +261,12 @@ def test_centring_garbled_or_missing_hits_fail(tmp_path):
 
 def test_plan_rows(tmp_path):
     plan = tmp_path / "run.plan"
-    plan.write_text("full 3 0\nsweep 3 0\n")
-    assert fine.read_plan(str(plan)) == [("full", 3, 0), ("sweep", 3, 0)]
-    plan.write_text("full 3\n")
+    plan.write_text("full 3 0 0\nsweep 3 0 -12.5\n")
+    assert fine.read_plan(str(plan)) == [("full", 3, 0, 0.0), ("sweep", 3, 0, -12.5)]
+    plan.write_text("full 3 0\n")
+    with pytest.raises(MeasureError):
+        fine.read_plan(str(plan))
+    plan.write_text("full 3 0 early\n")
     with pytest.raises(MeasureError):
         fine.read_plan(str(plan))
     plan.write_text("fast 3 0\n")
@@ -271,7 +274,7 @@ def test_plan_rows(tmp_path):
         fine.read_plan(str(plan))
 
 
-def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=False, decide=None):
+def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=False, decide=None, lag_ps=0.0):
     """A stage file: tap, DIV, REFF, DIVF, ramps, CLKR, CLKRB, TF and arbiter outputs, with
     arbiter thresholds levels_ps about the middle of bin 5 and a trim unit of unit_ps."""
     step = 5e-12
@@ -289,7 +292,7 @@ def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=Fa
         return vdd * v
 
     highs = [10e-9 if p[0] == "full" else 2.5e-9 for p in plan]
-    divs = [s + 0.5 * tc + p[3] for s, p in zip(starts, plan)]
+    divs = [s + 0.5 * tc + p[3] + lag_ps * 1e-12 for s, p in zip(starts, plan)]
     trims = [fine.trim_value(p[2]) * unit_ps * 1e-12 for p in plan]
     reffs = [s + 0.3e-9 + x for s, x in zip(starts, trims)]
     divfs = [d + 0.3e-9 for d in divs]
@@ -320,8 +323,9 @@ def write_stage(path, plan, levels_ps, tc_ps=80.0, unit_ps=6.0, vdd=1.8, swap=Fa
     if swap:
         columns[2], columns[3] = columns[3], columns[2]
     np.savetxt(path, np.column_stack([t] + columns), fmt="%.6e")
-    (path.parent / "run.plan").write_text("".join(f"{p[0]} {p[1]} {p[2]}\n" for p in plan))
-    return str(path.parent / "run.plan")
+    plan_path = path.with_suffix(".plan")
+    plan_path.write_text("".join(f"{p[0]} {p[1]} {p[2]} {p[3] * 1e12:.4f}\n" for p in plan))
+    return str(plan_path)
 
 
 def stage_plan(tc_ps=80.0, count=30):
@@ -333,7 +337,7 @@ def test_stage_known_answer(tmp_path):
     # thresholds evenly from -40 to +80 ps (centre +20 ps, a quarter Tc late): trim -3 or -4
     levels = list(np.linspace(-40, 80, 16))
     plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels)
-    figures = fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)
+    figures = fine.stage([(str(tmp_path / "run.dat"), plan_path)], 1.8, 80.0, 3)
     assert figures["span_ps"] == pytest.approx(120, abs=10)
     assert figures["trim_unit_pos_ps"] == pytest.approx(6.0, abs=0.5)
     assert figures["trim_unit_neg_ps"] == pytest.approx(6.0, abs=0.5)
@@ -348,15 +352,17 @@ def test_stage_swapped_or_garbled_fails(tmp_path):
     levels = list(np.linspace(-40, 80, 16))
     plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels, swap=True)
     with pytest.raises(MeasureError):
-        fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)
+        fine.stage([(str(tmp_path / "run.dat"), plan_path)], 1.8, 80.0, 3)
     plan_path = write_stage(tmp_path / "run.dat", stage_plan(), levels)
-    (tmp_path / "short.plan").write_text("full 3 0\n")
+    (tmp_path / "short.plan").write_text("full 3 0 0\n")
     with pytest.raises(MeasureError):
-        fine.stage(str(tmp_path / "run.dat"), str(tmp_path / "short.plan"), 1.8, 80.0)
+        fine.stage([(str(tmp_path / "run.dat"), str(tmp_path / "short.plan"))], 1.8, 80.0, 3)
     with pytest.raises(MeasureError):
-        fine.stage(str(tmp_path / "absent.dat"), plan_path, 1.8, 80.0)
+        fine.stage([(str(tmp_path / "absent.dat"), plan_path)], 1.8, 80.0, 3)
     with pytest.raises(MeasureError):
-        fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 0.0)
+        fine.stage([(str(tmp_path / "run.dat"), plan_path)], 1.8, 0.0, 3)
+    with pytest.raises(MeasureError):
+        fine.stage([(str(tmp_path / "run.dat"), plan_path)], 1.8, 80.0, 5)
 
 
 def test_stage_margin_takes_the_latest_decision_in_either_order(tmp_path):
@@ -367,8 +373,117 @@ def test_stage_margin_takes_the_latest_decision_in_either_order(tmp_path):
         decide = [0.8e-9] * len(plan)
         decide[late] = 1.6e-9
         plan_path = write_stage(tmp_path / "run.dat", plan, levels, decide=decide)
-        margins.append(fine.stage(str(tmp_path / "run.dat"), plan_path, 1.8, 80.0)["clkr_margin_ns"])
+        margins.append(fine.stage([(str(tmp_path / "run.dat"), plan_path)], 1.8, 80.0, 3)["clkr_margin_ns"])
     # CLKR 4 ns after the tap and REFF 0.348 ns (trim +8) in the full conversion; the late
     # arbiter crosses 1.625 ns after the tap, 1.325 ns after its REFF: 3.652 - 1.325 ns
     assert margins[0] == pytest.approx(2.33, abs=0.05)
     assert margins[1] == pytest.approx(2.33, abs=0.05)
+
+
+def test_brackets_on_an_uneven_grid_in_either_order():
+    dt = np.array([-150.0, -70.0, -60.0, -45.0, 0.0, 60.0, 80.0, 95.0, 150.0])
+    for order in (slice(None), slice(None, None, -1)):
+        found, widths = fine.brackets(dt[order], sweep_bits(GAUSSIAN_PS, dt[order]))
+        # lowest -66.2 between -70 and -60; highest 88.6 between 80 and 95
+        assert found.min() == pytest.approx(-65.0)
+        assert found.max() == pytest.approx(87.5)
+        assert widths[int(np.argmin(found))] == pytest.approx(10.0)
+        assert widths[int(np.argmax(found))] == pytest.approx(15.0)
+    with pytest.raises(MeasureError):
+        fine.brackets(dt, 1 - sweep_bits(GAUSSIAN_PS, dt))
+    with pytest.raises(MeasureError):
+        fine.brackets(dt[1:], sweep_bits(GAUSSIAN_PS, dt))
+    with pytest.raises(MeasureError):
+        fine.brackets(np.array([0.0, 0.0]), sweep_bits(GAUSSIAN_PS, [-100.0, 100.0]))
+
+
+def test_refine_widens_then_narrows_the_two_ends():
+    # an arbiter already reads 1 at the lowest offset: go below it, by reach at step
+    dt = np.array([-50.0, 0.0, 100.0])
+    assert fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0) == pytest.approx([-80.0, -70.0, -60.0])
+    # one still reads 0 at the highest: go above it
+    dt = np.array([-100.0, 0.0, 50.0])
+    assert fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0) == pytest.approx([60.0, 70.0, 80.0])
+    # both ends bracketed by 40 ps: three points inside each bracket at a 10 ps step
+    dt = np.array([-100.0, -60.0, 60.0, 100.0])
+    new = fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0)
+    assert new == pytest.approx([-90.0, -80.0, -70.0, 70.0, 80.0, 90.0])
+    dt = np.sort(np.concatenate([dt, new]))
+    # resolved to 10 ps at both ends: nothing more, whatever the middle's spacing
+    assert fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0) == []
+    with pytest.raises(MeasureError):
+        fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 0.0, 30.0)
+
+
+def test_window_scales_the_brackets_about_the_pivot():
+    found = np.array([-60.0, 0.0, 100.0])
+    widths = np.array([10.0, 50.0, 20.0])
+    # ratio 1: each bracket widened by a fifth of a step only
+    points = fine.window(found, widths, 1.0, 5.0, 30.0, 20.0)
+    assert min(points) == pytest.approx(-66.0) and max(points) == pytest.approx(111.0)
+    # ratio 1.5 about 20 ps: -65..-55 goes to -107.5..-92.5, 90..110 to 125..155, each
+    # widened by 30 * 0.5 + 1 ps
+    points = fine.window(found, widths, 1.5, 5.0, 30.0, 20.0)
+    assert min(points) == pytest.approx(-107.5 - 16)
+    assert max(points) == pytest.approx(155 + 16)
+    assert not any(-76 < p < 109 for p in points)
+    assert np.max(np.diff(points)[np.diff(points) < 50]) <= 5.0 + 1e-9
+    # the same ratio about -60 ps: the lowest threshold stays put, the highest moves out further
+    points = fine.window(found, widths, 1.5, 5.0, 30.0, -60.0)
+    assert min(points) == pytest.approx(-67.5 - 16)
+    assert max(points) == pytest.approx(195 + 16)
+    with pytest.raises(MeasureError):
+        fine.window(found, widths, 0.0, 5.0, 30.0, 0.0)
+
+
+def test_survey_resolves_a_coarse_sweep_in_later_runs(tmp_path):
+    levels = list(np.linspace(-40, 80, 16))
+    tc = 80.0
+    plan = [("full", 3, 8, 0.0), ("ramp", 7, 24, 0.0), ("ramp", 0, 0, 0.0)]
+    plan += [("sweep", 3, 0, (-1.9 + 3.8 * k / 11) * tc * 1e-12) for k in range(12)]
+    runs = [(str(tmp_path / "run0.dat"), write_stage(tmp_path / "run0.dat", plan, levels))]
+    # span 120 ps is 1.5 Tc at code 3; the coarse step (0.35 Tc) reads it short, so the
+    # prediction may name code 4; code 3 is refined inside its brackets
+    assert fine.survey(runs, 1.8, tc)["slope_choice"] in (3, 4)
+    state = fine.survey(runs, 1.8, tc, code=3)
+    assert state["slope_target"] == 3
+    assert 0 < len(state["next"]) <= 6
+    for k in range(1, 4):
+        if not state["next"]:
+            break
+        more = [("sweep", 3, 0, dt) for dt in state["next"]]
+        runs.append((str(tmp_path / f"run{k}.dat"), write_stage(tmp_path / f"run{k}.dat", more, levels)))
+        state = fine.survey(runs, 1.8, tc, code=3)
+    assert state["next"] == []
+    assert state["span_ps"] == pytest.approx(120, abs=0.12 * tc)
+    figures = fine.stage(runs, 1.8, tc, 3)
+    assert figures["span_ps"] == pytest.approx(120, abs=0.12 * tc)
+    assert figures["resolution_tc"] <= 0.12 + 1e-9
+    assert figures["ctrim_trim"] in (-3, -4)
+    # another code starts from code 3's brackets scaled by the ramps
+    state = fine.survey(runs, 1.8, tc, code=5)
+    assert state["slope_target"] == 5 and len(state["next"]) >= 4
+    with pytest.raises(MeasureError):
+        fine.survey(runs, 1.8, tc, source=6)
+
+
+def test_offsets_fitted_to_the_plan_and_next_offsets_planned(tmp_path):
+    levels = list(np.linspace(-40, 80, 16))
+    tc = 80.0
+    plan = [("full", 3, 8, 0.0), ("ramp", 7, 24, 0.0)]
+    plan += [("sweep", 3, 0, (-1.9 + 3.8 * k / 9) * tc * 1e-12) for k in range(10)]
+    for lag in (0.0, 12.0):
+        path = tmp_path / f"lag{int(lag)}.dat"
+        runs = [(str(path), write_stage(path, plan, levels, lag_ps=lag))]
+        rows, (gain, offset) = fine.stage_rows(runs, 1.8, tc * 1e-12)
+        assert gain == pytest.approx(1.0, abs=0.02)
+        assert offset * 1e12 == pytest.approx(lag, abs=1.0)
+        # the lowest threshold, -40 ps, is reached at the planned offset -40 - lag; the next
+        # offsets split the planned grid's bracket around it (without the lag's correction the
+        # second would fall on or past its upper end)
+        grid = np.array([p[3] for p in plan[2:]]) * 1e12
+        above = grid[grid > -40 - lag].min()
+        below = grid[grid < -40 - lag].max()
+        state = fine.survey(runs, 1.8, tc, code=3)
+        low = sorted(v * 1e12 for v in state["next"])[:2]
+        assert below < low[0] < low[1] < above - 1.0

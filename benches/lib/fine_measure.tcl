@@ -230,7 +230,7 @@ namespace eval fine {
     variable full_period 18e-9
     variable full_high 10e-9
     variable full_div_fall 8e-9
-    variable short_period 5e-9
+    variable short_period 4e-9
     variable short_high 2.5e-9
     variable short_div_fall 2.5e-9
 }
@@ -302,7 +302,7 @@ proc fine::stage_deck {name seed tc plan} {
         }
         lappend slopes $slope
         lappend ctrims $ctrim
-        lappend rows "$kind $slope $ctrim"
+        lappend rows "$kind $slope $ctrim [format %.4f [expr {$dt * 1e12}]]"
     }
     set tf {}
     set won {}
@@ -313,12 +313,16 @@ proc fine::stage_deck {name seed tc plan} {
     set lines [list [fine::cells] "Vdd vdd 0 $vdd"]
     lappend lines [fine::stage_source tap $taps $tap_highs] "Rtap stap rtap 100" \
         "Xtap1 rtap 0 0 vdd vdd ntap sky130_fd_sc_hd__inv_2" "Xtap2 ntap TAP4 vdd 0 coarse_tap"
+    # Every run of a sample has the same instances in the same order, whatever its plan: the
+    # kit draws each device's mismatch in netlist order, so one instance fewer (an ideal TAP8 in
+    # a run without a full conversion) would give every later device another draw.
     if {[llength $eights]} {
-        lappend lines [fine::stage_source eight $eights $eight_highs] "Reight seight reight 100" \
-            "Xeight1 reight 0 0 vdd vdd neight sky130_fd_sc_hd__inv_2" "Xeight2 neight TAP8 vdd 0 coarse_tap"
+        lappend lines [fine::stage_source eight $eights $eight_highs]
     } else {
-        lappend lines "Veight TAP8 0 0"
+        lappend lines "Veight seight 0 0"
     }
+    lappend lines "Reight seight reight 100" \
+        "Xeight1 reight 0 0 vdd vdd neight sky130_fd_sc_hd__inv_2" "Xeight2 neight TAP8 vdd 0 coarse_tap"
     lappend lines [fine::stage_source div $divs $div_highs] "Rdiv sdiv rdiv 100" \
         "Xdiv1 rdiv 0 0 vdd vdd ndiv sky130_fd_sc_hd__inv_2" "Xdiv2 ndiv DIV vdd 0 coarse_tap" \
         "Cw_div DIV 0 4f $ as in clock_core"

@@ -291,7 +291,8 @@ GRID = 300
 
 
 def read_plan(path):
-    """Rows 'kind slope ctrim' of a run plan, one a conversion; kind is full, ramp, unit or sweep."""
+    """Rows 'kind slope ctrim dt_ps' of a run plan, one a conversion; kind is full, ramp, unit or
+    sweep, and dt_ps the planned DIV offset from the middle of bin 5."""
     plan = []
     try:
         with open(path) as handle:
@@ -302,9 +303,12 @@ def read_plan(path):
         if not line.strip():
             continue
         parts = line.split()
-        if len(parts) != 3 or parts[0] not in ("full", "ramp", "unit", "sweep"):
+        if len(parts) != 4 or parts[0] not in ("full", "ramp", "unit", "sweep"):
             raise MeasureError(f"not a plan row: {line!r}")
-        plan.append((parts[0], int(parts[1]), int(parts[2])))
+        try:
+            plan.append((parts[0], int(parts[1]), int(parts[2]), float(parts[3])))
+        except ValueError:
+            raise MeasureError(f"not a plan row: {line!r}") from None
     if not plan:
         raise MeasureError(f"{path} holds no conversions")
     return plan
@@ -347,10 +351,10 @@ def stage_conversions(t, signals, plan, vdd):
     bar_rise = waves.crossings(t, signals["clkrb"], half, "rise")
     bar_fall = waves.crossings(t, signals["clkrb"], half, "fall")
     out = []
-    for k, (kind, slope, ctrim) in enumerate(plan):
+    for k, (kind, slope, ctrim, planned) in enumerate(plan):
         start, stop = rises[k], falls[k]
         end = rises[k + 1] if k + 1 < len(plan) else t[-1]
-        row = {"kind": kind, "slope": slope, "ctrim": ctrim, "tap": start}
+        row = {"kind": kind, "slope": slope, "ctrim": ctrim, "planned": planned * 1e-12, "tap": start}
         for name in ("div", "reff", "divf"):
             row[name] = _one(edge[name], start - 2e-9, stop, name)
         ramp = []
@@ -399,28 +403,133 @@ def stage_conversions(t, signals, plan, vdd):
     return out
 
 
-def stage(path, plan_path, vdd, tc_ps):
-    """Figures of one run through the selector: thresholds of the sweep, the slope code that
-    calibration picks, the centring trim from the sweep's hits in bins s - 1 and s + 1, and CLKR."""
-    if not tc_ps > 0:
-        raise MeasureError("the coarse step must be positive")
-    tc = tc_ps * 1e-12
-    plan = read_plan(plan_path)
-    t, signals = read_stage(path)
-    rows = stage_conversions(t, signals, plan, vdd)
+# SWEEPS WITH UNEVEN OFFSETS
+# Only the lowest and highest thresholds set the span, the step, the cover and the centring trim
+# (a hit with 0 < TF < 16 lies between them), so a run resolves those two to RESOLUTION_TC and
+# leaves the others at the spacing of the conversions that bracket them.
+RESOLUTION_TC = 0.15
+MARGIN_TC = 0.2
+
+
+def brackets(dt, bits):
+    """Each arbiter's threshold from conversions at distinct offsets dt, in any order: with its
+    conversions sorted by offset, the arbiter reads 0 in the first z of them, and the threshold
+    is the midpoint of offsets z - 1 and z (on an even grid, the estimate of thresholds()).
+    Returns (thresholds, bracket widths). The lowest offset must read 0 and the highest 1."""
+    dt = np.asarray(dt, float)
+    bits = np.asarray(bits)
+    if dt.ndim != 1 or dt.size < 2 or bits.shape != (dt.size, ARBITERS):
+        raise MeasureError(f"need at least 2 conversions of {ARBITERS} bits, got dt {dt.shape}, bits {bits.shape}")
+    if not np.all(np.isfinite(dt)) or not np.isin(bits, (0, 1)).all():
+        raise MeasureError("offsets must be finite and bits 0 or 1")
+    order = np.argsort(dt)
+    dt, bits = dt[order], bits[order].astype(int)
+    if np.any(np.diff(dt) <= 0):
+        raise MeasureError("two conversions share an offset")
+    found, widths = [], []
+    for i in range(ARBITERS):
+        column = bits[:, i]
+        if column[0] != 0 or column[-1] != 1:
+            raise MeasureError(f"arbiter {i} does not flip inside the sweep "
+                               f"({dt[0]:.4g} to {dt[-1]:.4g}): widen it")
+        zeros = int(np.count_nonzero(column == 0))
+        found.append(0.5 * (dt[zeros - 1] + dt[zeros]))
+        widths.append(dt[zeros] - dt[zeros - 1])
+    return np.array(found), np.array(widths)
+
+
+def refine(dt, bits, step, reach):
+    """Offsets the next run at one code needs: below the lowest offset (over reach, at step)
+    while an arbiter reads 1 there, above the highest while one reads 0 there, else inside the
+    bracket of the lowest and of the highest threshold where it is wider than step. An empty
+    list: both are resolved."""
+    dt = np.asarray(dt, float)
+    bits = np.asarray(bits)
+    if not step > 0 or not reach >= step:
+        raise MeasureError("the step must be positive and the reach at least one step")
+    count = int(np.ceil(reach / step - 1e-9))
+    low, high = int(np.argmin(dt)), int(np.argmax(dt))
+    new = []
+    if bits[low].any():
+        new += [dt[low] - step * k for k in range(1, count + 1)]
+    if not bits[high].all():
+        new += [dt[high] + step * k for k in range(1, count + 1)]
+    if new:
+        return sorted(new)
+    found, widths = brackets(dt, bits)
+    for i in sorted({int(np.argmin(found)), int(np.argmax(found))}):
+        if widths[i] > step * (1 + 1e-9):
+            parts = int(np.ceil(widths[i] / step - 1e-9))
+            below = found[i] - 0.5 * widths[i]
+            new += [below + widths[i] * j / parts for j in range(1, parts)]
+    return sorted(new)
+
+
+def window(found, widths, ratio, step, margin, pivot):
+    """First offsets at a code whose thresholds are those of a swept code scaled by ratio (the
+    ramp ratio) about pivot, the offset at which REFF and DIVF reach the slope buffers together:
+    over the scaled brackets of the lowest and highest threshold, widened by margin times
+    |ratio - 1| plus a fifth of a step, at step."""
+    found = np.asarray(found, float)
+    widths = np.asarray(widths, float)
+    if not ratio > 0 or not step > 0:
+        raise MeasureError("the ramp ratio and the step must be positive")
+    points = []
+    for i in (int(np.argmin(found)), int(np.argmax(found))):
+        ends = pivot + (np.array([found[i] - 0.5 * widths[i], found[i] + 0.5 * widths[i]]) - pivot) * ratio
+        wide = margin * abs(ratio - 1) + 0.2 * step
+        low, high = ends.min() - wide, ends.max() + wide
+        parts = max(1, int(np.ceil((high - low) / step - 1e-9)))
+        points += [low + (high - low) * j / parts for j in range(parts + 1)]
+    points = np.unique(np.round(np.array(points) * 1e15) / 1e15)
+    return [float(p) for p in points]
+
+
+def stage_rows(runs, vdd, tc):
+    """Conversions of every (wave, plan) run, with each sweep row's DIV offset from the middle of
+    bin 5. The measured offsets are fitted against the planned ones (edge times read from the
+    simulation scatter by a few ps); a fit far from the plan fails. Returns (rows, (gain,
+    offset)), the fit measured = offset + gain * planned."""
+    if not runs:
+        raise MeasureError("no runs")
+    rows = []
+    for path, plan_path in runs:
+        plan = read_plan(plan_path)
+        t, signals = read_stage(path)
+        rows += stage_conversions(t, signals, plan, vdd)
     sweep = [r for r in rows if r["kind"] == "sweep"]
-    full = [r for r in rows if r["kind"] == "full"]
-    if len(sweep) < 8 or not full:
-        raise MeasureError("the plan needs a sweep of 8 conversions or more and a full conversion")
-    slopes = {r["slope"] for r in sweep}
-    trims = {r["ctrim"] for r in sweep}
-    if len(slopes) != 1 or trims != {0}:
-        raise MeasureError("the sweep must hold one slope code and zero trim")
-    swept = slopes.pop()
-    dt = np.array([r["div"] - r["tap"] - 0.5 * tc for r in sweep])
-    bits = np.array([r["bits"] for r in sweep])
-    found = thresholds(dt, bits)
-    # slope code: the span scales with the ramp time; ramp time is linear in the load units
+    if len(sweep) < 4:
+        raise MeasureError("the runs need 4 swept conversions or more")
+    planned = np.array([r["planned"] for r in sweep])
+    measured = np.array([r["div"] - r["tap"] - 0.5 * tc for r in sweep])
+    if np.ptp(planned) <= 0:
+        raise MeasureError("the swept offsets are all the same")
+    gain, offset = np.polyfit(planned, measured, 1)
+    fitted = offset + gain * planned
+    if not 0.8 < gain < 1.25 or np.max(np.abs(measured - fitted)) > 0.1 * tc:
+        raise MeasureError(f"DIV offsets do not follow the plan (gain {gain:.3g}, "
+                           f"worst residual {np.max(np.abs(measured - fitted)) * 1e12:.3g} ps)")
+    for r, value in zip(sweep, fitted):
+        r["dt"] = float(value)
+    return rows, (gain, offset)
+
+
+def swept_codes(rows):
+    """dict code -> (offsets, bits) of the sweep rows at zero trim."""
+    codes = {}
+    for r in rows:
+        if r["kind"] != "sweep":
+            continue
+        if r["ctrim"] != 0:
+            raise MeasureError("a sweep conversion must be at zero trim")
+        codes.setdefault(r["slope"], ([], []))
+        codes[r["slope"]][0].append(r["dt"])
+        codes[r["slope"]][1].append(r["bits"])
+    return {c: (np.array(d), np.array(b)) for c, (d, b) in codes.items()}
+
+
+def ramp_fit(rows):
+    """Ramp time at every code from a straight line over the codes converted."""
     codes = [r["slope"] for r in rows]
     ramps = [r["ramp"] for r in rows]
     if len(set(codes)) < 2:
@@ -429,12 +538,67 @@ def stage(path, plan_path, vdd, tc_ps):
     at = {c: offset + gain * c for c in range(8)}
     if min(at.values()) <= 0:
         raise MeasureError("a ramp time fitted over the codes is not positive")
-    span_swept = span(found)
-    predicted = {c: span_swept * at[c] / at[swept] for c in range(8)}
+    return at
+
+
+def survey(runs, vdd, tc_ps, code=None, source=None):
+    """The state of a calibration in progress. source: the swept code whose thresholds predict
+    the others (default: the code of the first run's sweep); code: the code being resolved
+    (default: the one predicted nearest 1.5 Tc). Returns the choice, the code, the offsets (s)
+    its next run needs (empty when resolved) and, once resolved, its span and the code that
+    its span and the ramps predict nearest 1.5 Tc."""
+    if not tc_ps > 0:
+        raise MeasureError("the coarse step must be positive")
+    tc = tc_ps * 1e-12
+    rows, (gain, offset) = stage_rows(runs, vdd, tc)
+    codes = swept_codes(rows)
+    at = ramp_fit(rows)
+    if source is None:
+        source = next(r["slope"] for r in rows if r["kind"] == "sweep")
+    if source not in codes:
+        raise MeasureError(f"slope code {source} was not swept")
+    found, widths = brackets(*codes[source])
+    predicted = {c: span(found) * at[c] / at[source] for c in range(8)}
     choice, _ = choose_code(predicted, tc)
+    target = choice if code is None else int(code)
+    step = RESOLUTION_TC * tc
+    result = {"slope_choice": choice, "slope_target": target, "source_span_ps": span(found) * 1e12}
+    if target in codes:
+        new = refine(*codes[target], step, 2 * step)
+    else:
+        sweep = [r for r in rows if r["kind"] == "sweep"]
+        pivot = float(np.mean([(r["reff"] - r["tap"]) - (r["divf"] - r["div"]) for r in sweep])) - 0.5 * tc
+        new = window(found, widths, at[target] / at[source], step, MARGIN_TC * tc, pivot)
+    # the next run's offsets as planned, which its sources are written from
+    result["next"] = [(value - offset) / gain for value in new]
+    if not new:
+        found, widths = brackets(*codes[target])
+        result["span_ps"] = span(found) * 1e12
+        nearest, _ = choose_code({c: span(found) * at[c] / at[target] for c in range(8)}, tc)
+        result["slope_nearest"] = nearest
+    return result
+
+
+def stage(runs, vdd, tc_ps, code):
+    """Figures of the runs through the selector at the swept slope code that calibration chose:
+    its thresholds, the centring trim from its hits in bins s - 1 and s + 1, and CLKR."""
+    if not tc_ps > 0:
+        raise MeasureError("the coarse step must be positive")
+    tc = tc_ps * 1e-12
+    rows, _ = stage_rows(runs, vdd, tc)
+    full = [r for r in rows if r["kind"] == "full"]
+    if not full:
+        raise MeasureError("the runs need a full conversion")
+    codes = swept_codes(rows)
+    if code not in codes:
+        raise MeasureError(f"slope code {code} was not swept")
+    dt, bits = codes[code]
+    found, widths = brackets(dt, bits)
+    ends = [int(np.argmin(found)), int(np.argmax(found))]
     # centring trim: REFF - DIVF skew at the unit conversions gives the unit
     def skew(r):
         return (r["reff"] - r["tap"]) - (r["divf"] - r["div"])
+    sweep = [r for r in rows if r["kind"] == "sweep"]
     base = float(np.mean([skew(r) for r in sweep]))
     units = {}
     for r in rows:
@@ -456,21 +620,23 @@ def stage(path, plan_path, vdd, tc_ps):
         moved = found + trim * (unit_pos if trim > 0 else unit_neg)
         counts = np.sum(grid[:, None] > moved[None, :], axis=1)
         hits += [(trim_code(trim), int(b), int(c)) for b, c in zip(levels, counts)]
-    code, trim, table = centring(hits, SELECTED)
+    ctrim, trim, table = centring(hits, SELECTED)
     shift = trim * (unit_pos if trim > 0 else unit_neg)
     clock = full[0]
     latest = max(r["latest"] - r["reff"] for r in rows if np.isfinite(r["latest"]))
+    span_found = span(found)
     figures = {
-        "slope_swept": swept,
-        "slope_choice": choice,
-        "span_ps": span_swept * 1e12,
+        "slope_swept": code,
+        "span_ps": span_found * 1e12,
         "step_mean_ps": mean_step(found) * 1e12,
-        "span_coarse": span_swept / tc,
+        "span_coarse": span_found / tc,
+        "resolution_tc": float(max(widths[i] for i in ends)) / tc,
+        "conversions": len(rows),
         "centre_raw_ps": centre(found) * 1e12,
         "cover_low_raw_tc": float(found.min()) / tc,
         "cover_high_raw_tc": float(found.max()) / tc,
         "balance_raw": table[0],
-        "ctrim_code": code,
+        "ctrim_code": ctrim,
         "ctrim_trim": trim,
         "trim_unit_pos_ps": unit_pos * 1e12,
         "trim_unit_neg_ps": unit_neg * 1e12,
@@ -483,8 +649,8 @@ def stage(path, plan_path, vdd, tc_ps):
         "clkr_after_tap_ns": (clock["clkr"] - clock["tap"]) * 1e9,
         "clkr_margin_ns": ((clock["clkr"] - clock["reff"]) - latest) * 1e9,
         "clkr_skew_ps": max(r["skew"] for r in full) * 1e12,
-        "dt_first_ps": dt[0] * 1e12,
-        "dt_last_ps": dt[-1] * 1e12,
+        "dt_first_ps": float(dt.min()) * 1e12,
+        "dt_last_ps": float(dt.max()) * 1e12,
     }
     for i, value in enumerate(found):
         figures[f"threshold_ps_{i}"] = value * 1e12
@@ -516,11 +682,15 @@ def main(argv=None):
     centre_cmd.add_argument("--sel", type=int, required=True, help="bin s that SEL held, 1..8")
     centre_cmd.add_argument("--per-unit", type=float, default=None,
                             help="balance change for one trim unit (negative), for one trim alone")
-    stage_cmd = commands.add_parser("stage", help="figures of a run through the selector")
-    stage_cmd.add_argument("path")
-    stage_cmd.add_argument("--plan", required=True)
-    stage_cmd.add_argument("--vdd", type=float, required=True)
-    stage_cmd.add_argument("--tc", type=float, required=True, help="coarse step (ps)")
+    for name, text in (("survey", "the next offsets of a calibration through the selector"),
+                       ("stage", "figures of runs through the selector")):
+        cmd = commands.add_parser(name, help=text)
+        cmd.add_argument("--run", nargs=2, action="append", required=True, metavar=("WAVE", "PLAN"))
+        cmd.add_argument("--vdd", type=float, required=True)
+        cmd.add_argument("--tc", type=float, required=True, help="coarse step (ps)")
+        cmd.add_argument("--code", type=int, default=None, help="slope code (stage: required)")
+        if name == "survey":
+            cmd.add_argument("--source", type=int, default=None, help="swept code that predicts the others")
     args = parser.parse_args(argv)
     try:
         if args.command == "sweep":
@@ -552,8 +722,18 @@ def main(argv=None):
                 print(f"balance {t:+d} {table[t]:.6g}")
             _print("ctrim_code", code)
             _print("ctrim_trim", trim)
+        elif args.command == "survey":
+            result = survey(args.run, args.vdd, args.tc, args.code, args.source)
+            for name, value in result.items():
+                if name != "next":
+                    _print(name, value)
+            _print("next_count", len(result["next"]))
+            for value in result["next"]:
+                _print("next_ps", value * 1e12)
         elif args.command == "stage":
-            for name, value in stage(args.path, args.plan, args.vdd, args.tc).items():
+            if args.code is None:
+                raise MeasureError("stage needs --code")
+            for name, value in stage(args.run, args.vdd, args.tc, args.code).items():
                 _print(name, value)
         elif args.command == "choose":
             spans = {}
