@@ -21,7 +21,8 @@ if {!($tc > 0)} { error "coarse step $tc s is not positive" }
 # step (a threshold outside is found by widening). Only the lowest and highest thresholds set the rows and the trim, so each
 # later run adds conversions at one code where those two are not yet bracketed to 0.15 Tc
 # (fine.py): code 3 first, then the code that its span and the ramps predict nearest 1.5 Tc,
-# starting from code 3's brackets scaled by the ramps. A bounded count of runs a code.
+# starting from code 3's brackets scaled by the ramps, and the measured span nearest 1.5 Tc
+# wins. A bounded count of runs a code.
 set first 3
 set coarse 8
 set runs_max 4
@@ -69,15 +70,6 @@ if {$code != $first} {
     set state [resolve $code --source $first]
     lappend spans "$code=[fine::first $state span_ps]"
     lappend swept $code
-    # A span outside 1.3 to 1.7 Tc whose own prediction names a code not yet swept: that code
-    # is resolved too, from this one's brackets.
-    set span_tc [expr {[fine::first $state span_ps] * 1e-12 / $tc}]
-    set other [expr {int([fine::first $state slope_nearest])}]
-    if {($span_tc < 1.3 || $span_tc > 1.7) && [lsearch $swept $other] < 0} {
-        set state [resolve $other --source $code]
-        lappend spans "$other=[fine::first $state span_ps]"
-        lappend swept $other
-    }
     set code [fine::choose [expr {$tc * 1e12}] $spans]
 }
 set pairs {}

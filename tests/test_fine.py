@@ -404,10 +404,17 @@ def test_refine_widens_then_narrows_the_two_ends():
     # one still reads 0 at the highest: go above it
     dt = np.array([-100.0, 0.0, 50.0])
     assert fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0) == pytest.approx([60.0, 70.0, 80.0])
-    # both ends bracketed by 40 ps: three points inside each bracket at a 10 ps step
+    # both ends bracketed by 40 ps: cut in thirds; then by 13.3 ps: halved at a 10 ps step
     dt = np.array([-100.0, -60.0, 60.0, 100.0])
     new = fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0)
-    assert new == pytest.approx([-90.0, -80.0, -70.0, 70.0, 80.0, 90.0])
+    assert new == pytest.approx([-260 / 3, -220 / 3, 220 / 3, 260 / 3])
+    dt = np.sort(np.concatenate([dt, new]))
+    new = fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0)
+    # -66.2 lies in -220/3..-60, 88.6 in 260/3..100
+    assert new == pytest.approx([-200 / 3, 280 / 3])
+    # a bracket of 25 ps, between two and three steps: thirds again
+    dt2 = np.array([-100.0, -75.0, -50.0, 60.0, 75.0, 100.0])
+    assert fine.refine(dt2, sweep_bits(GAUSSIAN_PS, dt2), 10.0, 30.0)[:2] == pytest.approx([-75 + 25 / 3, -75 + 50 / 3])
     dt = np.sort(np.concatenate([dt, new]))
     # resolved to 10 ps at both ends: nothing more, whatever the middle's spacing
     assert fine.refine(dt, sweep_bits(GAUSSIAN_PS, dt), 10.0, 30.0) == []

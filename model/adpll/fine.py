@@ -441,8 +441,8 @@ def brackets(dt, bits):
 def refine(dt, bits, step, reach):
     """Offsets the next run at one code needs: below the lowest offset (over reach, at step)
     while an arbiter reads 1 there, above the highest while one reads 0 there, else inside the
-    bracket of the lowest and of the highest threshold where it is wider than step. An empty
-    list: both are resolved."""
+    bracket of the lowest and of the highest threshold where it is wider than step (in thirds
+    when it is wider than three steps). An empty list: both are resolved."""
     dt = np.asarray(dt, float)
     bits = np.asarray(bits)
     if not step > 0 or not reach >= step:
@@ -459,7 +459,9 @@ def refine(dt, bits, step, reach):
     found, widths = brackets(dt, bits)
     for i in sorted({int(np.argmin(found)), int(np.argmax(found))}):
         if widths[i] > step * (1 + 1e-9):
-            parts = int(np.ceil(widths[i] / step - 1e-9))
+            # a bracket wider than three steps is cut in thirds first, so that a threshold
+            # between two far conversions costs two more a run, not one a step
+            parts = min(3, int(np.ceil(widths[i] / step - 1e-9)))
             below = found[i] - 0.5 * widths[i]
             new += [below + widths[i] * j / parts for j in range(1, parts)]
     return sorted(new)
