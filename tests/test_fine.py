@@ -494,3 +494,17 @@ def test_offsets_fitted_to_the_plan_and_next_offsets_planned(tmp_path):
         state = fine.survey(runs, 1.8, tc, code=3)
         low = sorted(v * 1e12 for v in state["next"])[:2]
         assert below < low[0] < low[1] < above - 1.0
+
+
+def test_survey_widens_the_first_code_before_it_predicts(tmp_path):
+    # the highest threshold, 130 ps, lies past the first run's last offset (1.5 Tc = 120 ps)
+    levels = list(np.linspace(-40, 130, 16))
+    tc = 80.0
+    plan = [("full", 3, 8, 0.0), ("ramp", 7, 24, 0.0)]
+    plan += [("sweep", 3, 0, (-1.5 + 3.0 * k / 7) * tc * 1e-12) for k in range(8)]
+    runs = [(str(tmp_path / "run0.dat"), write_stage(tmp_path / "run0.dat", plan, levels))]
+    state = fine.survey(runs, 1.8, tc, code=3, source=3)
+    assert "slope_choice" not in state
+    assert min(state["next"]) * 1e12 > 120 and len(state["next"]) == 2
+    with pytest.raises(MeasureError):
+        fine.survey(runs, 1.8, tc)

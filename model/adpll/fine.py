@@ -559,11 +559,17 @@ def survey(runs, vdd, tc_ps, code=None, source=None):
         source = next(r["slope"] for r in rows if r["kind"] == "sweep")
     if source not in codes:
         raise MeasureError(f"slope code {source} was not swept")
+    step = RESOLUTION_TC * tc
+    if code is not None and int(code) == source:
+        # the code that predicts the others is being resolved: it may not yet bracket them all
+        lowest, highest = codes[source][1][np.argmin(codes[source][0])], codes[source][1][np.argmax(codes[source][0])]
+        if lowest.any() or not highest.all():
+            new = refine(*codes[source], step, 2 * step)
+            return {"slope_target": source, "next": [(value - offset) / gain for value in new]}
     found, widths = brackets(*codes[source])
     predicted = {c: span(found) * at[c] / at[source] for c in range(8)}
     choice, _ = choose_code(predicted, tc)
     target = choice if code is None else int(code)
-    step = RESOLUTION_TC * tc
     result = {"slope_choice": choice, "slope_target": target, "source_span_ps": span(found) * 1e12}
     if target in codes:
         new = refine(*codes[target], step, 2 * step)
