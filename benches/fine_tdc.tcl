@@ -71,6 +71,19 @@ if {$code != $first} {
     lappend spans "$code=[fine::first $state span_ps]"
     lappend swept $code
     set code [fine::choose [expr {$tc * 1e12}] $spans]
+    # The span does not follow the ramp ratio closely from code to code: when the one chosen
+    # lies outside 1.3 to 1.7 Tc, its neighbour towards 1.5 Tc is resolved too (once).
+    foreach entry $spans {
+        lassign [split $entry =] key value
+        if {$key == $code} { set span_tc [expr {$value * 1e-12 / $tc}] }
+    }
+    set next [expr {$span_tc < 1.3 ? $code + 1 : $code - 1}]
+    if {($span_tc < 1.3 || $span_tc > 1.7) && $next >= 0 && $next <= 7 && [lsearch $swept $next] < 0} {
+        set state [resolve $next --source $code]
+        lappend spans "$next=[fine::first $state span_ps]"
+        lappend swept $next
+        set code [fine::choose [expr {$tc * 1e12}] $spans]
+    }
 }
 set pairs {}
 foreach {wave planfile} $runs { lappend pairs --run $wave $planfile }
