@@ -8,13 +8,31 @@ PYTHON   ?= python3
 CORNER   ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
-.PHONY: all loop test pytest signoff rtl bench-% plots dco-plot lock-plot clean
+SEEDS    ?= 5 17 29
+NOTES     = build/loop-$(CORNER).notes
+
+.PHONY: all loop loop-seeds test pytest signoff rtl bench-% plots dco-plot lock-plot clean
 
 # MAIN JOB: the locked loop at the typical corner
 all: rtl loop
 
+# signoff keeps a command bench's output until the bench ends, so the loop bench also appends
+# its notes to $(NOTES), which is followed here while it runs.
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER)
+	@mkdir -p build && : > $(NOTES)
+	@ADPLL_NOTES=$(CURDIR)/$(NOTES) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) & run=$$!; \
+	  tail -n +1 -f --pid=$$run $(NOTES) >&2 & \
+	  wait $$run; status=$$?; wait; exit $$status
+
+# RECORDED SWEEPS: the loop bench at tt at further mismatch seeds (signoff's own runs keep 11)
+loop-seeds:
+	@mkdir -p build/loop-seeds
+	@for seed in $(SEEDS); do \
+	  echo "loop bench at tt, seed $$seed"; \
+	  ADPLL_SEED=$$seed $(MAKE) --no-print-directory loop CORNER=tt > build/loop-seeds/seed$$seed.txt 2>&1; \
+	  echo "exit $$?"; grep -E "^ *(locked|settled|settle_cycles|tdc_error_tc|model_error_pct|count_ok|sign_ok|start_error_tc|wall_minutes) " \
+	    build/loop-seeds/seed$$seed.txt || true; \
+	done
 
 # TESTS: measurements and logic, then the whole sign-off run
 test: pytest signoff

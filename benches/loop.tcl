@@ -10,37 +10,47 @@ source [file join $here lib fine_measure.tcl]
 
 # The fine stage works only through mismatch, so every deck here draws the kit's mismatch at
 # this seed, and every preset comes from a deck with the same devices in the same order.
+# ADPLL_SEED picks another draw (make loop-seeds); signoff's runs keep 11.
 set seed 11
+if {[info exists ::env(ADPLL_SEED)]} { set seed $::env(ADPLL_SEED) }
+if {![string is integer -strict $seed] || $seed < 1} { error "ADPLL_SEED must be a positive whole number, not $seed" }
 set divide 20
 set alpha 0.15
 set step_tc 3.0
-set settling_cycles 76
+set hold 20
+set settling_limit 100
 set transistor_cycles 10
+set load_edges 2
+set start_offset_tc 0.2
 set sweep_cycles 28
 set wide_cycles 16
+set widenings 3
 set first_edge 2e-9
 set fref $loop::fref
 set vdd [spice::vdd]
 set dir [spice::dir]
 set started [clock milliseconds]
 
-# The settling and ten-cycle runs take over an hour of CPU a corner, so this cut runs them at
-# the typical corner alone; at slow and fast the bench stops here, and the rows that need
-# them stand in the pending list.
-if {[spice::corner] ne "tt"} {
-    puts stderr "the closed-loop runs are held to the typical corner in this cut; [spice::corner] is not run"
-    exit 1
-}
-
 proc python {args} {
     if {[catch {exec python3 -m adpll.loopbench {*}$args 2>@1} text]} { error "loopbench $args: $text" }
     return $text
 }
 
-proc note {text} { puts "note: $text" }
-
 proc elapsed {} {
     return [format %.1f [expr {([clock milliseconds] - $::started) / 60000.0}]]
+}
+
+# Notes go to the log and, while the bench runs, to the file named by ADPLL_NOTES (make loop
+# follows it), each with the minutes since the bench started.
+proc note {text} {
+    set line "note: \[[elapsed] min\] $text"
+    puts $line
+    flush stdout
+    if {[info exists ::env(ADPLL_NOTES)]} {
+        set handle [open $::env(ADPLL_NOTES) a]
+        puts $handle "loop [spice::corner]: $line"
+        close $handle
+    }
 }
 
 # One DIV offset a REF cycle as a phase PWL (DCO cycles; a later DIV is a lower phase). The
@@ -57,53 +67,37 @@ proc sweep_pwl {dts} {
 }
 
 # The logic for one run, its log named after the run.
-proc logic_build {name words} {
+proc logic_build {name words {hold 0}} {
     set wrapper [file join [spice::dir] $name.sv]
     set vvp [file join [spice::dir] $name.vvp]
-    loop::wrapper $wrapper [file join [spice::dir] $name.logic] $words
+    loop::wrapper $wrapper [file join [spice::dir] $name.logic] $words $hold
     loop::compile $wrapper $vvp
     return $vvp
 }
 
-# Mid-code placeholder words for runs that hold the load (calibration).
+# Mid-code placeholder words for runs that hold the load.
 set hold_words {WEIGHTS 64'h4040404040404040 LOOKUP 136'h0 KP 16'd1 KI 16'd1 BAND 5'd0 FINE 12'd2048
     INTEGRATOR 12'd2048 BIN 4'd5 CLK_EN 1'b0}
 
-# OSCILLATOR FIT
-# The band whose mid code is nearest N * fref, then a straight line through its fine curve.
-set target [expr {1.0 / ($divide * $fref)}]
-set points {}
-for {set band 0} {$band < 32} {incr band} { lappend points [list $band 128] }
-set periods [dco::periods $points -seed $seed -name loop_bands]
-set band 0
-set best 1
-for {set b 0} {$b < 32} {incr b} {
-    set miss [expr {abs([lindex $periods $b] - $target)}]
-    if {$miss < $best} { set best $miss; set band $b }
-}
-set codes {0 64 128 192 255}
-set points [lmap code $codes {list $band $code}]
-set pairs [lmap code $codes period [dco::periods $points -seed $seed -name loop_fine] {string cat $code = $period}]
-set fit [python fit {*}$pairs]
-set t0 [spice::value $fit t0]
-set kt [spice::value $fit kt]
-note "oscillator fit at band $band: T = $t0 s + $kt s per fine code (seed $seed, its own deck)"
-
-# CODE-DENSITY CALIBRATION IN THE LOOP'S OWN DECK
-# DIV steps through the window with SEL held on bin 5, as in the code-density run, so stage
-# delays, the middle of bin 5 and the fine look-up come from this netlist and draw.
 # Offsets are counted from lock's first guess, DIV 4.5 stages of 80 ps after the reference.
-set phi0 [expr {fmod($fref * ($first_edge + 100e-12 + 4.5 * 80e-12), 1.0)}]
+set base [expr {100e-12 + 4.5 * 80e-12}]
+set phi0 [expr {fmod($fref * ($first_edge + $base), 1.0)}]
+
+# The TDC decks: 1 ns steps at most, and trtol 1 (the arbiters' thresholds move at 2 or 3).
+set tdc_tmax 1e-9
+set tdc_xtrtol 1
 
 # The deck of a run with SEL held on bin 5 and DIV stepped by dts (one offset a REF edge).
 proc calibration {name trims slope dts} {
-    global first_edge fref divide phi0 dir hold_words vdd
+    global first_edge fref divide phi0 dir hold_words tdc_tmax tdc_xtrtol
     set vvp [logic_build $name $hold_words]
     set stop [expr {$first_edge + ([llength $dts] + 0.6) / $fref}]
-    set body [loop::tdc_body $vvp $trims $slope [list swept [sweep_pwl $dts]] hold $first_edge $divide $phi0 $stop]
+    set body [loop::tdc_body $vvp $trims $slope [list swept [sweep_pwl $dts]] hold $first_edge $divide $phi0 $stop \
+        $tdc_tmax $tdc_xtrtol]
     set wave [file join $dir $name.dat]
     set nodes [concat [lmap tap [loop::bits TAP 9] {string cat xtdc. $tap}] DIV div_ideal]
     append body "\n.control\nrun\nwrdata $wave [join [lmap node $nodes {string cat v( $node )}] { }]\n.endc"
+    spice::spit [file join $dir $name.dts] [join $dts \n]\n
     return [spice::deck $name ".include $loop::cells\n$body" -seed $::seed -include {analog/adpll_core.spice}]
 }
 
@@ -120,45 +114,176 @@ proc offsets {low high count tc} {
     return $dts
 }
 
-# Stage delays at both trim ends, two REF edges each, and the fine stage's ramps.
-spice::run [list [calibration trim_low [lrepeat 8 0] 3 {0 0}] [calibration trim_high [lrepeat 8 15] 3 {0 0}]]
+# OSCILLATOR BAND AND STAGE DELAYS
+# The band whose mid code is nearest N * fref comes from the oscillator bench's deck (one
+# process); beside it, the stage delays at both trim ends, two REF edges each.
+set target [expr {1.0 / ($divide * $fref)}]
+spice::start [calibration trim_low [lrepeat 8 0] 3 {0 0}]
+spice::start [calibration trim_high [lrepeat 8 15] 3 {0 0}]
+set points {}
+for {set band 0} {$band < 32} {incr band} { lappend points [list $band 128] }
+set jobs $spice::jobs
+set spice::jobs 1
+set periods [dco::periods $points -seed $seed -name loop_bands]
+set spice::jobs $jobs
+set band 0
+set best 1
+for {set b 0} {$b < 32} {incr b} {
+    set miss [expr {abs([lindex $periods $b] - $target)}]
+    if {$miss < $best} { set best $miss; set band $b }
+}
+note "band $band is nearest N * fref at mid code in the oscillator bench's deck ([format %.1f [expr {[lindex $periods $band] * 1e12}]] ps)"
+spice::finish [file join $dir trim_low.sp]
+spice::finish [file join $dir trim_high.sp]
 lassign [measure_taps trim_low] low_json low_text
 lassign [measure_taps trim_high] high_json high_text
 set text [python trims --low $low_json --high $high_json]
 set trims [lmap stage {0 1 2 3 4 5 6 7} {expr {int([spice::value $text trim_$stage])}}]
 set tc_rough [expr {0.5 * ([spice::value $low_text tc_ps] + [spice::value $high_text tc_ps]) * 1e-12}]
-set base [expr {100e-12 + 4.5 * 80e-12}]
 set rough [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]
     - [spice::value $low_text div_delay_ps] - [spice::value $high_text div_delay_ps]) * 1e-12 - $base}]
 note "trims $trims from stage delays at trims 0 and 15; bin 5's middle near [format %.0f [expr {$rough * 1e12}]] ps from the first guess"
-set ramps [fine::ramps $seed]
 
-# The code-density sweep: a wide one at slope code 3 finds bin 5 and the span; the ramps then
-# predict the code whose span is nearest 1.5 Tc, and a narrow sweep at that code, about the
-# middle of bin 5, gives the look-up that the presets use.
-proc fine_sweep {name code dts} {
-    global trims dir
-    spice::run [list [calibration $name $trims $code $dts]]
-    lassign [measure_taps $name] taps_json
+# OSCILLATOR FIT ON CLOCK_CORE
+# The fine codes are stepped by the bench through the logic's output cells in the loop's own
+# core deck, so the fit has clock_core's draw and load. The divider leaves reset in the first
+# code and gives its delay after the DCO's edge. Each code holds for 9 periods of N * fref.
+set fit_codes {40 100 160 220}
+set fit_hold [expr {9 * $target}]
+set fit_en 6e-9
+set fit_release 8e-9
+set schedule [list 0 [loop::dco_levels $band [lindex $fit_codes 0]]]
+set starts {}
+set stops {}
+foreach code $fit_codes index {0 1 2 3} {
+    set at [expr {$fit_en + $index * $fit_hold}]
+    if {$index > 0} { lappend schedule $at [loop::dco_levels $band $code] }
+    lappend starts [expr {$at + 0.5e-9}]
+    lappend stops [expr {$at + $fit_hold}]
+}
+set fit_stop [lindex $stops end]
+set body [loop::core_body [list scheduled $schedule] $trims 3 $divide $first_edge $fit_en $fit_release $fit_stop]
+set fit_wave [file join $dir oscillator.dat]
+append body "\n.control\nrun\nwrdata $fit_wave v(xclock.DCO) v(DIV)\n.endc"
+set fit_deck [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+spice::start $fit_deck
+
+# CODE-DENSITY CALIBRATION IN THE LOOP'S OWN DECK
+# DIV steps through the window with SEL held on bin 5, as in the code-density run, so stage
+# delays, the middle of bin 5 and the fine look-up come from this netlist and draw. A wide
+# sweep at slope code 3 finds bin 5 and the fine stage's reach; the ramps then predict the
+# code whose span is nearest 1.5 Tc, and a narrow sweep at that code gives the look-up. Each
+# sweep widens, on the grid it started, until the fine word runs from 0 to 16 and TC4 and
+# TC5 flip inside it.
+proc sweep_start {name code dts} {
+    global trims
+    set deck [calibration $name $trims $code $dts]
+    spice::start $deck
+    return $deck
+}
+proc sweep_finish {deck name code dts} {
+    global trims dir widenings tc_rough
+    spice::finish $deck
+    set parts [list --sweep [file join $dir $name.logic] [file join $dir $name.dts]]
+    set step [expr {([lindex $dts end] - [lindex $dts 0]) / ([llength $dts] - 1)}]
+    set low [lindex $dts 0]
+    set high [lindex $dts end]
+    for {set widening 1} {1} {incr widening} {
+        set ends [python ends {*}$parts]
+        set low_ok [spice::value $ends low_ok]
+        set high_ok [spice::value $ends high_ok]
+        if {$low_ok && $high_ok} { break }
+        if {$widening > $widenings} {
+            error "the $name sweep still misses the fine stage's ends after $widenings widenings (low reached $low_ok, high reached $high_ok)"
+        }
+        # half a coarse step more on each side that falls short, a quarter more each time
+        set count [expr {max(3, int(ceil((0.5 + 0.25 * $widening) * $tc_rough / $step)))}]
+        set more {}
+        if {!$low_ok} {
+            for {set k $count} {$k >= 1} {incr k -1} { lappend more [expr {$low - $k * $step}] }
+            set low [expr {$low - $count * $step}]
+        }
+        if {!$high_ok} {
+            for {set k 1} {$k <= $count} {incr k} { lappend more [expr {$high + $k * $step}] }
+            set high [expr {$high + $count * $step}]
+        }
+        set side [expr {$low_ok ? "late" : ($high_ok ? "early" : "early and late")}]
+        note "the $name sweep widens ($widening of $widenings): $count more offsets on the $side side"
+        spice::run [list [calibration ${name}_$widening $trims $code $more]]
+        lappend parts --sweep [file join $dir ${name}_$widening.logic] [file join $dir ${name}_$widening.dts]
+    }
     set out [file join $dir $name.json]
-    return [list $out [python calibrate --log [file join $dir $name.logic] --taps $taps_json --out $out {*}$dts]]
+    lassign [measure_taps $name] taps_json
+    return [list $out [python calibrate --taps $taps_json --out $out {*}$parts]]
 }
 set dts [lmap dt [offsets -2.0 3.0 $wide_cycles $tc_rough] {expr {$dt + $rough}}]
-lassign [fine_sweep fine_wide 3 $dts] wide_json wide_text
+set wide_deck [sweep_start fine_wide 3 $dts]
+set ramps [fine::ramps $seed]
+lassign [sweep_finish $wide_deck fine_wide 3 $dts] wide_json wide_text
 set tc [expr {[spice::value $wide_text tc_ps] * 1e-12}]
 set span3 [expr {[spice::value $wide_text span_tc] * $tc * 1e12}]
 set slope [fine::choose [expr {$tc * 1e12}] [fine::predicted [dict create 3 [dict create span_ps $span3]] $ramps]]
 set scale [expr {[dict get $ramps $slope] / [dict get $ramps 3]}]
+# the wide sweep's reach, scaled about its centre by the ramp ratio, and 0.3 Tc more
 set middle_wide [expr {[spice::value $wide_text middle_ps] * 1e-12}]
-set centre [expr {$middle_wide + 0.5 * ([spice::value $wide_text cover_low_tc] + [spice::value $wide_text cover_high_tc]) * $tc}]
-set half [expr {(0.5 * $scale * $span3 * 1e-12) + 0.4 * $tc}]
+set reach_low [expr {[spice::value $wide_text reach_low_ps] * 1e-12}]
+set reach_high [expr {[spice::value $wide_text reach_high_ps] * 1e-12}]
+set centre [expr {$middle_wide + 0.5 * ($reach_low + $reach_high)}]
+set half [expr {0.5 * $scale * ($reach_high - $reach_low) + 0.3 * $tc}]
 set low [expr {min($centre - $half, $middle_wide - 0.8 * $tc)}]
 set high [expr {max($centre + $half, $middle_wide + 0.8 * $tc)}]
+note "wide sweep: Tc [format %.1f [expr {$tc * 1e12}]] ps, span [format %.2f [spice::value $wide_text span_tc]] Tc at slope code 3; slope code $slope"
+
+# THE OSCILLATOR'S FIT
+spice::finish $fit_deck
+set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
+    --codes [join $fit_codes ,] --release $fit_release]
+set t0 [spice::value $fit t0]
+set kt [spice::value $fit kt]
+set divider_delay [spice::value $fit divider_delay]
+set latency [spice::value $fit latency]
+set fit_code [expr {($target - $t0) / $kt}]
+if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format %.1f $fit_code] in band $band, too near the band's ends" }
+note "oscillator on clock_core at band $band: T = [format %.2f [expr {$t0 * 1e12}]] ps + [format %.4f [expr {$kt * 1e12}]] ps per fine code\
+    (worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); N * Tref at code [format %.2f $fit_code];\
+    divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
+
+# PLACING RUN
+# The ten-cycle run's deck with LOAD held over every edge, the whole fine code that the load
+# applies, and the same trims, slope, DCO start and divider release. REF edge 2 must find DIV
+# 0.2 Tc late of lock; its first guess comes from the fit run's latency, and the ten-cycle run
+# then moves the REF source, RESETB and LOAD by what this run shows.
+set core_edge 6e-9
+set core_en [expr {$core_edge + 4e-9}]
+set whole_code [expr {int(floor($fit_code))}]
+set period_guess [expr {$t0 + $kt * $whole_code}]
+set cycles_guess [expr {($latency - $divider_delay) / ($t0 + $kt * [lindex $fit_codes 0])}]
+proc core_deck {name words edge edges en rstb stop} {
+    global trims slope divide dir seed
+    set vvp [logic_build $name $words]
+    set body [loop::core_body [list logic $vvp [expr {$edge - 1e-9}] $edges] $trims $slope $divide $edge $en $rstb $stop]
+    set wave [file join $dir $name.dat]
+    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
+    return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+}
+set place_words [dict merge $hold_words [list BAND "5'd$band" FINE "12'd[expr {16 * $whole_code}]" \
+    INTEGRATOR "12'd[expr {16 * $whole_code}]" CLK_EN 1'b1]]
+# lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
+set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
+set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
+set core_rstb [expr {max($core_en + 2e-9, $wanted - 0.5 * $period_guess - $cycles_guess * $period_guess - $divider_delay)}]
+set place_stop [expr {$wanted + 3e-9}]
+set place_deck [core_deck core_place $place_words $core_edge 100 $core_en $core_rstb $place_stop]
+spice::start $place_deck
+
+# NARROW SWEEP
 set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
-lassign [fine_sweep fine_slope$slope $slope $dts] cal_json cal_text
-note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc, [elapsed] min"
+lassign [sweep_finish [sweep_start fine_slope$slope $slope $dts] fine_slope$slope $slope $dts] cal_json cal_text
+note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc"
 
 # PRESETS
+set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
+set middle [expr {[spice::value $cal_text middle_ps] * 1e-12}]
 proc presets {args} {
     global cal_json t0 kt divide alpha band
     set words {}
@@ -173,75 +298,88 @@ set words [presets]
 note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha"
 
 # SETTLING RUN
-# The tracking state at N = 20 with DIV about 3 Tc late: phi0 puts DIV's first edge there.
-set middle [expr {[spice::value $cal_text middle_ps] * 1e-12}]
-set phi0 [expr {fmod($fref * ($first_edge + 100e-12 + 4.5 * 80e-12 + $middle + $step_tc * $tc), 1.0)}]
-set vvp [logic_build settling $words]
-set stop [expr {$first_edge + ($settling_cycles + 0.6) / $fref}]
-set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt] pulse $first_edge $divide $phi0 $stop]
+# The tracking state at N = 20 with DIV about 3 Tc late: phi0 puts DIV's first edge there. The
+# divider's delay is added to the fitted oscillator's edge, less the two buffers that drive
+# the TDC. The run stops once the logic's readings have held within 0.25 Tc for 20 cycles.
+set lag [expr {$divider_delay - $div_delay}]
+set lock_offset [expr {$base - 100e-12 + $middle}]
+set settling_phi0 [expr {fmod($fref * ($first_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
+set vvp [logic_build settling $words $hold]
+set stop [expr {$first_edge + ($settling_limit + 0.6) / $fref}]
+set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] pulse $first_edge $divide $settling_phi0 $stop \
+    $tdc_tmax $tdc_xtrtol]
 set wave_settling [file join $dir settling.dat]
-append body "\n.control\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
-# The ten-cycle runs below need only the presets, so they run beside the settling run.
+append body "\n.control\nstop when v(done) > [expr {$vdd / 2}]\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
 set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
 spice::start $settling_deck
+spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g}} \
+    $tc $divide $alpha $vdd $first_edge $lock_offset]\n
 
 # TEN CYCLES ON TRANSISTORS
-# A short run places the first DIV edge and measures the loaded oscillator's period; the fine
-# code is moved to N * Tref on that period, and the DCO's start is moved so that DIV comes
-# about one Tc after lock at a REF edge. The loop must pull it back.
-set late_tc 1.0
-set core_edge 4e-9
-set en_at 6e-9
-set rstb_at 9e-9
-proc core_run {name words en rstb stop} {
-    global trims slope divide core_edge dir seed
-    set vvp [logic_build $name $words]
-    set body [loop::core_body $vvp $trims $slope $divide $core_edge $en $rstb $stop]
-    set wave [file join $dir $name.dat]
-    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(xtdc.TAP0) v(CLK_OUT) i(vdd)\n.endc"
-    spice::run [list [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
-    return $wave
+# Moved by the placing run's shift: the REF source, RESETB and LOAD; the codes, the DCO's
+# start and the divider's release stay. The fine code carries the fraction that puts the mean
+# period at N * Tref on the placing run's measured period; the load applies its whole part.
+spice::finish $place_deck
+set core_lock [expr {$lock_offset + $div_delay}]
+set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
+    --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
+    --code $whole_code --kt $kt --divide $divide]
+set shift [spice::value $place shift]
+set place_period [spice::value $place period]
+set core_code [spice::value $place fine_code]
+note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
+    at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code]"
+if {$shift > 3e-9 || $shift < -4e-9} {
+    error "the placing run puts DIV [format %.2f [expr {$shift * 1e9}]] ns from its aim, beyond what the REF-timed controls allow"
 }
-set wave [core_run core_place $words $en_at $rstb_at [expr {$rstb_at + 50e-9}]]
-set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
-set place [python place --wave $wave --vdd $vdd]
-set period [expr {[spice::value $place div_period_ns] * 1e-9 / $divide}]
-set fit_code $preset(fine_code)
-set fine_code [expr {$fit_code - ($period - 1.0 / ($divide * $fref)) / $kt}]
-set core_words [presets --fine-code $fine_code]
-# the first DIV edge scales with the period from the DCO's start
-set first [expr {$en_at + ([spice::value $place first_div_ns] * 1e-9 - $en_at) / ($period * $divide * $fref)}]
-set wanted [expr {$core_edge + $base + $middle + $div_delay + $late_tc * $tc}]
-set shift [expr {$wanted + ceil(($first - $wanted) * $fref) / $fref - $first}]
-note "loaded oscillator period [format %.2f [expr {$period * 1e12}]] ps at fine code [format %.2f $fit_code]; ten-cycle run at [format %.2f $fine_code]"
-set stop [expr {$first + $shift + ($transistor_cycles + 1.5) / $fref}]
-set wave [core_run core $core_words [expr {$en_at + $shift}] [expr {$rstb_at + $shift}] $stop]
-set core [python transistors --log [file join $dir core.logic] --wave $wave --vdd $vdd --tc $tc \
-    --divide $divide --cycles $transistor_cycles]
-note "ten-cycle run done, [elapsed] min"
+set core_words [presets --fine-code $core_code]
+set edge [expr {$core_edge + $shift}]
+set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles + 0.5) / $fref}]
+set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
+spice::run [list $core_deck]
+set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
+set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
+    --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
+    --preset-period $preset_period} core]
+note "ten-cycle run done"
 
 spice::finish $settling_deck
-set settled [python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
-    --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset [expr {$base - 100e-12 + $middle}]]
-note "settling run done, [elapsed] min"
+set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
+    --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset $lock_offset} settled]
+note "settling run done"
 
 # FIGURES
 # settling run: fitted oscillator and divider; ten-cycle run: every block on transistors.
-set values [spice::values $settled]
-set core_values [spice::values $core]
-set locked [expr {[lindex [dict get $values settled] 0] == 1 && [lindex [dict get $core_values count_ok] 0] == 1
-    && [lindex [dict get $core_values sign_ok] 0] == 1}]
-note "seed $seed; settling run figures: settled settle_cycles step_tc final_error_ps count_min count_max tdc_rms_tc tdc_worst_tc model_error_pct fine_span_tc"
-note "ten-cycle run figures: count_ok sign_ok power_analog_mw first_error_tc last_error_tc clk_out_ghz"
+# A run whose waveform can't be judged prints no figures of its own, and locked is 0.
+set locked 1
+if {$settle_failed} {
+    note "the settling run can't be judged: $settled"
+    set locked 0
+    set values {}
+} else {
+    set values [spice::values $settled]
+    if {[lindex [dict get $values settled] 0] != 1} { set locked 0 }
+}
+if {$core_failed} {
+    note "the ten-cycle run can't be judged: $core"
+    set locked 0
+    set core_values {}
+} else {
+    set core_values [spice::values $core]
+    foreach name {count_ok sign_ok} { if {[lindex [dict get $core_values $name] 0] != 1} { set locked 0 } }
+    if {abs([lindex [dict get $core_values start_error_tc] 0]) > 0.5} { set locked 0 }
+}
+note "seed $seed; locked needs the settling run to settle and hold, and the ten-cycle run to count N each cycle,\
+    start within 0.5 Tc of lock and correct with the right sign in the logic and the waveform"
+note "settling run figures: settled settle_cycles settling_cycles_run step_tc final_error_ps count_min count_max\
+    tdc_error_tc tdc_error_worst_tc model_error_pct"
+note "ten-cycle run figures: count_ok sign_ok sign_logic_ok sign_wave_ok start_error_tc end_error_tc first_error_tc\
+    last_error_tc period_shift_ps power_analog_mw clk_out_ghz"
 spice::figure locked $locked
 spice::figure seed $seed
 spice::figure fine_span_tc [spice::value $cal_text span_tc]
 spice::figure slope_code $slope
 spice::figure tc_ps [expr {$tc * 1e12}]
-foreach name {settled settle_cycles step_tc final_error_ps count_min count_max tdc_rms_tc tdc_worst_tc model_error_pct} {
-    spice::figure $name [lindex [dict get $values $name] 0]
-}
-foreach name {count_ok sign_ok power_analog_mw first_error_tc last_error_tc clk_out_ghz} {
-    spice::figure $name [lindex [dict get $core_values $name] 0]
-}
+dict for {name list} $values { spice::figure $name [lindex $list 0] }
+dict for {name list} $core_values { spice::figure $name [lindex $list 0] }
 spice::figure wall_minutes [elapsed]

@@ -66,3 +66,23 @@ def test_counts_modulo_wraps():
     assert list(lockcheck.counts_modulo([6, 50])) == [44]
     with pytest.raises(MeasureError):
         lockcheck.counts_modulo([3, 64])
+
+
+def test_final_error_is_the_worst_of_the_hold_in_both_orders():
+    errors = np.zeros(40)
+    errors[-15], errors[-5] = 0.1 * TC, -0.2 * TC
+    counts = np.full(40, 20)
+    forward = lockcheck.judge(errors, counts, 20, TC)
+    errors[-15], errors[-5] = -0.2 * TC, 0.1 * TC
+    backward = lockcheck.judge(errors, counts, 20, TC)
+    assert forward["final_error_ps"] == pytest.approx(16.0)
+    assert backward["final_error_ps"] == pytest.approx(16.0)
+
+
+def test_settle_cycle_is_after_the_last_excursion():
+    errors = np.full(30, 0.1 * TC)
+    errors[:5] = 2 * TC
+    errors[12] = -0.3 * TC
+    assert lockcheck.settle_cycle(errors, TC) == 13
+    errors[12], errors[3] = 0.1 * TC, -0.3 * TC
+    assert lockcheck.settle_cycle(errors, TC) == 5

@@ -78,22 +78,25 @@ def test_flip_of_a_falling_bit():
     assert loopbench.flip(dts, levels, falling=True) == pytest.approx(35e-12)
 
 
-def sweep_log(tmp_path, dts, thresholds, tc_edges):
-    """A calibration log: DIV at dts, arbiters at thresholds, TC4 and TC5 flipping at tc_edges."""
+def sweep_log(tmp_path, dts, thresholds, tc_edges, name="sweep.log"):
+    """A calibration sweep: DIV at dts, arbiters at thresholds, TC4 and TC5 flipping at tc_edges.
+
+    Returns [(log, dts)], as calibrate takes it.
+    """
     lines = [log_line(0, load=1)]
     for index, dt in enumerate(dts, 1):
         # TC[8:0], most significant first: DIV before the late taps, after the early ones
         tc = "111" + str(int(dt < tc_edges[1])) + str(int(dt < tc_edges[0])) + "0000"
         tf = "".join(str(int(dt > threshold)) for threshold in reversed(thresholds))
         lines.append(log_line(index, load=1, tc=tc, tf=tf))
-    return write_log(tmp_path / "sweep.log", lines)
+    return [(write_log(tmp_path / name, lines), np.asarray(dts))]
 
 
 def test_code_density_calibration(tmp_path):
     # even thresholds 10 ps apart from -75 to +75 ps, bin 5 from -40 to +40 ps: middle 0
     thresholds = np.linspace(-75e-12, 75e-12, 16)
     dts = np.linspace(-120e-12, 120e-12, 241)
-    result = loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12)), dts)
+    result = loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12)))
     assert result["middle"] == pytest.approx(0.0, abs=1.5e-12)
     lookup = np.array(result["lookup"])
     # count c sits between thresholds c-1 and c: the middle of that gap
@@ -107,7 +110,7 @@ def test_code_density_calibration(tmp_path):
 def test_calibration_follows_a_shift_of_bin_five(tmp_path):
     thresholds = np.linspace(-75e-12, 75e-12, 16)
     dts = np.linspace(-120e-12, 120e-12, 241)
-    result = loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-20e-12, 60e-12)), dts)
+    result = loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-20e-12, 60e-12)))
     assert result["middle"] == pytest.approx(20e-12, abs=1.5e-12)
     assert result["lookup"][8] == pytest.approx(-20e-12, abs=1.5e-12)
 
@@ -116,7 +119,7 @@ def test_calibration_too_narrow_fails(tmp_path):
     thresholds = np.linspace(-75e-12, 75e-12, 16)
     dts = np.linspace(-60e-12, 60e-12, 121)
     with pytest.raises(MeasureError):
-        loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12)), dts)
+        loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12)))
 
 
 def pulses(t, rises, width, vdd=1.8, edge=20e-12):
@@ -172,3 +175,310 @@ def test_settling_of_a_loop_with_twice_the_gain_misses_the_model(tmp_path):
     log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
     figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
     assert figures["model_error_pct"] > 20
+
+
+# MERGED SWEEPS AND WIDENING
+
+def test_a_widened_sweep_calibrates_as_one(tmp_path):
+    thresholds = np.linspace(-75e-12, 75e-12, 16)
+    dts = np.linspace(-120e-12, 120e-12, 241)
+    whole = loopbench.calibrate(sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12)))
+    # the same grid run as a short sweep and a widening on its early side, in that order
+    parts = sweep_log(tmp_path, dts[100:], thresholds, (-40e-12, 40e-12), "late.log") + \
+        sweep_log(tmp_path, dts[:100], thresholds, (-40e-12, 40e-12), "early.log")
+    merged = loopbench.calibrate(parts)
+    assert merged["lookup"] == pytest.approx(whole["lookup"], abs=1e-15)
+    assert merged["middle"] == pytest.approx(whole["middle"], abs=1e-15)
+    # the last offset with no arbiter set, and the first with all set
+    assert merged["reach_low"] == pytest.approx(-75e-12, abs=1.5e-12)
+    assert merged["reach_high"] == pytest.approx(76e-12, abs=1.5e-12)
+
+
+def test_sweep_ends_name_the_short_side(tmp_path):
+    thresholds = np.linspace(-75e-12, 75e-12, 16)
+    dts = np.linspace(-120e-12, 120e-12, 49)
+    full = sweep_log(tmp_path, dts, thresholds, (-40e-12, 40e-12), "full.log")
+    assert loopbench.sweep_ends(full) == {"low_ok": 1, "high_ok": 1}
+    early = sweep_log(tmp_path, dts[dts < 60e-12], thresholds, (-40e-12, 40e-12), "early.log")
+    assert loopbench.sweep_ends(early) == {"low_ok": 1, "high_ok": 0}
+    late = sweep_log(tmp_path, dts[dts > -60e-12], thresholds, (-40e-12, 40e-12), "late.log")
+    assert loopbench.sweep_ends(late) == {"low_ok": 0, "high_ok": 1}
+    # the fine word covers the sweep but TC5 has not flipped at its late end
+    tc_late = sweep_log(tmp_path, dts, thresholds, (-40e-12, 130e-12), "tc.log")
+    assert loopbench.sweep_ends(tc_late) == {"low_ok": 1, "high_ok": 0}
+
+
+def test_sweep_offsets_read_and_garbled_fail(tmp_path):
+    path = tmp_path / "a.dts"
+    path.write_text("-1e-11\n0\n1e-11\n")
+    assert list(loopbench.read_dts(path)) == pytest.approx([-1e-11, 0, 1e-11])
+    path.write_text("-1e-11\nnan\n")
+    with pytest.raises(MeasureError):
+        loopbench.read_dts(path)
+    with pytest.raises(MeasureError):
+        loopbench.read_dts(tmp_path / "missing.dts")
+
+
+def test_sweep_with_too_few_log_lines_fails(tmp_path):
+    thresholds = np.linspace(-75e-12, 75e-12, 16)
+    dts = np.linspace(-120e-12, 120e-12, 49)
+    (log, _), = sweep_log(tmp_path, dts[:20], thresholds, (-40e-12, 40e-12))
+    with pytest.raises(MeasureError):
+        loopbench.calibrate([(log, dts)])
+
+
+# TDC READING ERROR
+
+def test_tdc_error_removes_the_mean_and_sees_scatter():
+    errors = np.linspace(-0.2, 0.2, 21) * TC
+    exact = np.round(64 * errors / TC)
+    rms, worst = loopbench.tdc_error(exact + 10, errors, TC)
+    assert rms < 0.01 and worst < 0.01
+    scatter = exact + np.where(np.arange(21) % 2, 6.4, -6.4)
+    rms, worst = loopbench.tdc_error(scatter, errors, TC)
+    assert rms == pytest.approx(0.1, abs=0.01)
+    # readings twice the waveform's errors: a wrong scale shows as error
+    assert loopbench.tdc_error(2 * exact, errors, TC)[0] > 0.08
+    with pytest.raises(MeasureError):
+        loopbench.tdc_error(exact[:-1], errors, TC)
+
+
+def test_tdc_error_worst_in_both_orders():
+    errors = np.zeros(10)
+    readings = np.zeros(10)
+    readings[2], readings[7] = 32, -16
+    forward = loopbench.tdc_error(readings, errors, TC)
+    backward = loopbench.tdc_error(readings[::-1], errors, TC)
+    assert forward == pytest.approx(backward)
+    # mean 0.025 Tc removed: the worst is 0.5 - 0.025
+    assert forward[1] == pytest.approx(0.475)
+
+
+# OSCILLATOR FIT RUN
+
+def clock_edges(start, stop, period_at):
+    edges = [start]
+    while edges[-1] < stop:
+        edges.append(edges[-1] + period_at(edges[-1]))
+    return np.array(edges)
+
+
+def square_wave(t, rises, high, vdd=1.8, edge=20e-12):
+    return pulses(t, rises - edge / 2 + edge / 2, high, vdd, edge)
+
+
+def test_oscillator_periods_and_divider_delay(tmp_path):
+    t = np.arange(0, 40e-9, 2e-12)
+    segments = [(2e-9, 20e-9), (20e-9, 38e-9)]
+    rises = clock_edges(1e-9, 40e-9, lambda at: 1.00e-9 if at < 20e-9 else 1.02e-9)
+    dco = pulses(t, rises, 0.5e-9)
+    # DIV 150 ps after the DCO's 12th rise and again 20 rises later
+    divs = rises[[12, 32]] + 150e-12
+    div = pulses(t, divs, 10e-9 / 2)
+    path = tmp_path / "osc.dat"
+    np.savetxt(path, np.column_stack([t, dco, t, div]))
+    result = loopbench.oscillator(path, 1.8, segments, release=3e-9)
+    assert result["periods"][0] == pytest.approx(1.00e-9, rel=2e-4)
+    assert result["periods"][1] == pytest.approx(1.02e-9, rel=2e-4)
+    assert result["divider_delay"] == pytest.approx(150e-12, abs=2e-12)
+    assert result["latency"] == pytest.approx(divs[0] - 3e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        loopbench.oscillator(path, 1.8, segments, release=39e-9)
+    with pytest.raises(MeasureError):
+        loopbench.oscillator(path, 1.8, [(2e-9, 5e-9)], release=3e-9)
+
+
+# PLACING
+
+def core_wave(path, t, ref_rises, div_rises, clock_rises, current=-5e-3, dco_rises=None):
+    ref = pulses(t, ref_rises, 10e-9)
+    div = pulses(t, div_rises, 8e-9)
+    clock = pulses(t, clock_rises, 0.45e-9)
+    dco = pulses(t, clock_rises if dco_rises is None else dco_rises, 0.45e-9)
+    np.savetxt(path, np.column_stack([t, ref, t, div, t, clock, t, np.full_like(t, current), t, dco]), fmt="%.6e")
+    return path
+
+
+def test_place_reads_the_first_div_edge_and_the_period(tmp_path):
+    t = np.arange(0, 50e-9, 2e-12)
+    clock = clock_edges(10.3e-9, 50e-9, lambda at: 1.003e-9)
+    path = core_wave(tmp_path / "place.dat", t, np.array([6.3e-9, 26.3e-9, 46.3e-9]), np.array([46.9e-9]), clock)
+    result = loopbench.place(path, 1.8, after=13e-9)
+    assert result["first_div"] == pytest.approx(46.9e-9, abs=2e-12)
+    assert result["period"] == pytest.approx(1.003e-9, rel=1e-4)
+    empty = core_wave(tmp_path / "none.dat", t, np.array([6.3e-9]), np.array([]), clock)
+    with pytest.raises(MeasureError):
+        loopbench.place(empty, 1.8, after=13e-9)
+
+
+def test_shift_moves_ref_with_a_late_div():
+    lock = 0.65e-9
+    aim = 6e-9 + 100e-12 + 2 / 50e6 + lock + 16e-12
+    assert loopbench.shift(aim, 2, 6e-9, lock, 16e-12) == pytest.approx(0.0, abs=1e-18)
+    assert loopbench.shift(aim + 100e-12, 2, 6e-9, lock, 16e-12) == pytest.approx(100e-12)
+    assert loopbench.shift(aim - 30e-12, 2, 6e-9, lock, -16e-12) == pytest.approx(2e-12)
+
+
+def test_preset_code_stays_within_the_loaded_code():
+    # 1.0001 ns at code 150, 0.36 ps a code: 1 ns needs 0.28 codes less, so 150 is kept
+    assert loopbench.preset_code(1.0001e-9, 150, 1e-9, 0.36e-12) == pytest.approx(150.0)
+    # 0.9999 ns: 0.28 codes more
+    assert loopbench.preset_code(0.9999e-9, 150, 1e-9, 0.36e-12) == pytest.approx(150 + 0.1e-12 / 0.36e-12)
+    assert loopbench.preset_code(0.99e-9, 150, 1e-9, 0.36e-12) == pytest.approx(150 + 15 / 16)
+    with pytest.raises(MeasureError):
+        loopbench.preset_code(1e-9, 150, 1e-9, -0.36e-12)
+
+
+# TEN-CYCLE RUN
+
+FIRST = 6e-9
+LOCK = 0.65e-9
+
+
+def ten_cycle_files(tmp_path, gaps, periods, codes, readings, words=None, drop_clock=None):
+    """A run with LOAD over rises 0 and 1, measurements at rises 2..11: DIV at lock + gaps[k]
+    after REF edge 2 + k, the DCO period periods[k] from REF_CLK rise 2 + k on."""
+    cycles = len(gaps)
+    sources = FIRST + 100e-12 + np.arange(cycles + 3) / 50e6
+    ref_clk = sources + 0.2e-9
+    stop = sources[-1] + 1e-9
+    t = np.arange(0, stop, 4e-12)
+    divs = sources[2:2 + cycles] + LOCK + np.asarray(gaps)
+
+    def period_at(at):
+        index = np.searchsorted(ref_clk, at, side="right") - 3
+        return periods[min(max(index, 0), cycles - 1)]
+    clock = clock_edges(ref_clk[0] + 0.37e-9, stop, period_at)
+    if drop_clock is not None:
+        clock = np.delete(clock, np.argmin(np.abs(clock - drop_clock)))
+    wave = core_wave(tmp_path / "core.dat", t, ref_clk, divs, clock)
+    if words is None:
+        words = [(7 + 20 * k) % 64 for k in range(cycles + 3)]
+    lines = [log_line(0, load=1, cnt=words[0]), log_line(1, load=1, cnt=words[1]),
+             log_line(2, code=codes[0], cnt=words[2])]
+    for k in range(cycles):
+        lines.append(log_line(3 + k, error=readings[k], code=codes[min(k + 1, cycles - 1)], cnt=words[3 + k]))
+    return write_log(tmp_path / "core.logic", lines), str(wave)
+
+
+def run_ten(tmp_path, gaps, periods, codes, readings, preset=1.0e-9, **options):
+    log, wave = ten_cycle_files(tmp_path, gaps, periods, codes, readings, **options)
+    return loopbench.transistors(log, wave, 1.8, TC, 20, len(gaps), FIRST, LOCK, preset)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ten_cycles_corrected_either_way(tmp_path, sign):
+    gaps = sign * np.array([16, 14, 12, 10.5, 9, 8, 7, 6, 5.5, 5]) * 1e-12
+    periods = [1e-9] + [1e-9 - sign * 0.1e-12] * 9
+    codes = [3200 - sign * 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, periods, codes, readings)
+    assert figures["count_ok"] == 1
+    assert figures["sign_ok"] == 1
+    assert figures["start_error_tc"] == pytest.approx(sign * 0.2, abs=0.002)
+    assert figures["end_error_tc"] == pytest.approx(sign * 5e-12 / TC, abs=0.002)
+    assert figures["period_shift_ps"] == pytest.approx(-sign * 0.1, abs=0.01)
+    assert figures["power_analog_mw"] == pytest.approx(9.0, rel=1e-3)
+    assert figures["clk_out_ghz"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ten_cycles_period_moving_with_the_error_fails(tmp_path):
+    gaps = np.array([16, 14, 12, 10.5, 9, 8, 7, 6, 5.5, 5]) * 1e-12
+    codes = [3200 - 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [1.0001e-9] * 9, codes, readings)
+    assert figures["sign_logic_ok"] == 1
+    assert figures["sign_wave_ok"] == 0
+    assert figures["sign_ok"] == 0
+
+
+def test_ten_cycles_growing_error_fails(tmp_path):
+    gaps = np.array([5, 5.5, 6, 7, 8, 9, 10.5, 12, 14, 16]) * 1e-12
+    codes = [3200 - 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings)
+    assert figures["sign_wave_ok"] == 0
+    assert figures["sign_logic_ok"] == 0
+    assert figures["sign_ok"] == 0
+
+
+def test_ten_cycles_codes_moving_the_wrong_way_fail(tmp_path):
+    gaps = np.array([16, 14, 12, 10.5, 9, 8, 7, 6, 5.5, 5]) * 1e-12
+    codes = [3200 + 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings)
+    assert figures["sign_logic_ok"] == 0
+    assert figures["sign_wave_ok"] == 1
+    assert figures["sign_ok"] == 0
+
+
+def test_ten_cycles_wrong_count_in_the_counter_or_the_clock(tmp_path):
+    gaps = np.array([16, 14, 12, 10.5, 9, 8, 7, 6, 5.5, 5]) * 1e-12
+    codes = [3200 - 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    periods = [1e-9] + [0.9999e-9] * 9
+    words = [(7 + 20 * k) % 64 for k in range(13)]
+    words[8] = (words[8] + 1) % 64
+    assert run_ten(tmp_path, gaps, periods, codes, readings, words=words)["count_ok"] == 0
+    missing = FIRST + 100e-12 + 5 / 50e6 + 5.5e-9
+    assert run_ten(tmp_path, gaps, periods, codes, readings, drop_clock=missing)["count_ok"] == 0
+
+
+def test_ten_cycles_short_or_unpaired_run_fails(tmp_path):
+    gaps = np.array([16, 14, 12, 10.5, 9, 8, 7, 6, 5.5, 5]) * 1e-12
+    codes = [3200 - 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    log, wave = ten_cycle_files(tmp_path, gaps, [1e-9] * 10, codes, readings)
+    with pytest.raises(MeasureError):
+        loopbench.transistors(log, wave, 1.8, TC, 20, 11, FIRST, LOCK, 1e-9)
+    # DIV measured against the wrong REF edges: 12 ns off, no DIV within half a period of some
+    with pytest.raises(MeasureError):
+        loopbench.transistors(log, wave, 1.8, TC, 20, 10, FIRST + 12e-9, LOCK, 1e-9)
+
+
+# TAPS AND STAGE DELAYS
+
+def taps_file(tmp_path, delays, div_lag=70e-12, cycles=2, first_edge=2e-9):
+    t = np.arange(0, first_edge + cycles * 20e-9, 2e-12)
+    sources = first_edge + 100e-12 + np.arange(cycles) * 20e-9
+    starts = sources + 0.3e-9
+    taps = [starts + np.sum(delays[:k]) for k in range(9)]
+    ideal = sources + 0.8e-9
+    data = []
+    for edges in taps:
+        data += [t, pulses(t, edges, 9e-9)]
+    data += [t, pulses(t, ideal + div_lag, 8e-9), t, pulses(t, ideal, 8e-9)]
+    path = tmp_path / "taps.dat"
+    np.savetxt(path, np.column_stack(data), fmt="%.6e")
+    return path
+
+
+def test_taps_give_stage_delays_middle_and_div_delay(tmp_path):
+    delays = np.array([78, 80, 82, 79, 81, 90, 76, 74]) * 1e-12
+    result = loopbench.taps(taps_file(tmp_path, delays), 1.8, 2e-9)
+    assert result["delays"] == pytest.approx(list(delays), abs=0.5e-12)
+    assert result["tc"] == pytest.approx(delays.mean(), abs=0.2e-12)
+    # TAP4 and TAP5 lie 0.3 ns + 319 ps and + 400 ps after the source
+    assert result["tap_middle"] == pytest.approx(0.3e-9 + 319e-12 + 40.5e-12, abs=0.5e-12)
+    assert result["div_delay"] == pytest.approx(70e-12, abs=0.5e-12)
+
+
+def test_stage_delays_follow_the_taps_in_both_orders(tmp_path):
+    t = np.arange(0, 5e-9, 1e-12)
+    forward = np.array([70, 90, 80, 80, 80, 80, 80, 60]) * 1e-12
+    for delays in (forward, forward[::-1]):
+        starts = 1e-9 + np.concatenate(([0], np.cumsum(delays)))
+        taps = [pulses(t, np.array([start]), 2e-9) for start in starts]
+        assert loopbench.stage_delays(t, taps, 1.8) == pytest.approx(delays, abs=0.5e-12)
+    # taps in the wrong order give a stage of negative delay
+    with pytest.raises(MeasureError):
+        loopbench.stage_delays(t, taps[::-1], 1.8)
+    with pytest.raises(MeasureError):
+        loopbench.stage_delays(t, taps[:8], 1.8)
+
+
+def test_taps_of_a_garbled_file_fail(tmp_path):
+    path = tmp_path / "taps.dat"
+    path.write_text("0 0 0 0\n1e-9 x 1e-9 1\n")
+    with pytest.raises(MeasureError):
+        loopbench.taps(path, 1.8, 2e-9)

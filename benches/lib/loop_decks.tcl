@@ -29,17 +29,19 @@ proc loop::port_nodes {ports} {
     return $nodes
 }
 
-# The logic as d_cosim. Analog inputs pass adc bridges at VDD/2; outputs leave through dac
-# bridges at the corner's VDD with 20 ps edges and then sc_hd buf_2 cells (supply VDDL), so
-# each analog input sees a real driver.
+# The logic as d_cosim. Analog inputs pass adc bridges at VDD/2, and each net a bridge reads
+# carries one sc_hd inv_1 input, as the logic's own input cell would load it. Outputs leave
+# through dac bridges at the corner's VDD with 20 ps edges and then sc_hd buf_2 cells (supply
+# VDDL), so each analog input sees a real driver. DONE is the bench's own stop flag and drives
+# the node done alone.
 proc loop::logic {vvp inputs outputs} {
     set vdd [spice::vdd]
     set half [expr {$vdd / 2.0}]
     set in [loop::port_nodes $inputs]
     set out [loop::port_nodes $outputs]
     set digital_in [lmap node $in {string cat d_$node}]
-    set digital_out [lmap node $out {string cat q_$node}]
-    set bridged [lmap node $out {string cat b_$node}]
+    set digital_out [concat [lmap node $out {string cat q_$node}] q_DONE]
+    set bridged [concat [lmap node $out {string cat b_$node}] done]
     set lines {}
     lappend lines "* LOGIC"
     lappend lines "aadc \[$in\] \[$digital_in\] logic_in"
@@ -48,8 +50,11 @@ proc loop::logic {vvp inputs outputs} {
     lappend lines ".model logic_core d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1p"
     lappend lines "adac \[$digital_out\] \[$bridged\] logic_out"
     lappend lines ".model logic_out dac_bridge out_low=0 out_high=$vdd out_undef=0 t_rise=20p t_fall=20p"
-    foreach node $out bridge $bridged {
+    foreach node $out bridge [lrange $bridged 0 end-1] {
         lappend lines "xbuf_$node $bridge VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
+    }
+    foreach node $in {
+        lappend lines "xinput_$node $node VSS VSS VDDL VDDL input_$node sky130_fd_sc_hd__inv_1"
     }
     return [join $lines \n]
 }
@@ -119,22 +124,25 @@ proc loop::fitted_phase {t0 kt n start} {
     return [join $lines \n]
 }
 
-# The divider as a function of the phase: DIV rises where time * fref + phd / N - phi0 is a
-# whole number, so a positive phd (cycles ahead) brings DIV earlier. Two sc_hd buffers give
-# it real edges and drive the TDC.
-proc loop::divider_edges {n phi0} {
+# The divider as a function of the phase: the DCO completes N cycles where time * fref +
+# phd / N - phi0 is a whole number, so a positive phd (cycles ahead) brings DIV earlier, and
+# div_ideal rises LAG seconds later. Two sc_hd buffers give it real edges and drive the TDC;
+# the bench sets LAG to the transistor divider's delay less these buffers' own.
+proc loop::divider_edges {n phi0 {lag 0}} {
     variable fref
     set vdd [spice::vdd]
     set lines [list "* DIVIDER EDGES"]
-    lappend lines "bdiv div_ideal VSS v = $vdd*(0.5+0.5*tanh(130*sin(2*pi*(time*$fref + v(phd)/$n - $phi0))))"
+    lappend lines "bdiv div_ideal VSS v = $vdd*(0.5+0.5*tanh(130*sin(2*pi*((time-$lag)*$fref + v(phd)/$n - $phi0))))"
     lappend lines "xdivbuf1 div_ideal VSS VSS VDDL VDDL div_mid sky130_fd_sc_hd__buf_2"
     lappend lines "xdivbuf2 div_mid VSS VSS VDDL VDDL DIV sky130_fd_sc_hd__buf_4"
     return [join $lines \n]
 }
 
 # The wrapper module that d_cosim runs: loop_core with the presets as constants, a log line
-# each REF rise (the error read at the fall before, and the code about to be replaced).
-proc loop::wrapper {path log presets} {
+# each REF rise (the error read at the fall before, and the code about to be replaced), and
+# DONE, the bench's stop flag: high from the REF fall after the readings have stayed within
+# +/- WINDOW for HOLD cycles running (HOLD 0 never raises it).
+proc loop::wrapper {path log presets {hold 0} {window 16}} {
     set body {`timescale 1ps/1ps
 module loop_bench (
     input  logic        REF_CLK,
@@ -147,12 +155,13 @@ module loop_bench (
     output logic [14:0] FT,
     output logic [3:0]  FB,
     output logic [7:0]  SEL,
-    output logic        CLK_EN
+    output logic        CLK_EN,
+    output logic        DONE
 );
   logic signed [11:0] phase_error;
   logic [5:0] count_difference;
   logic [11:0] code;
-  integer log, cycle;
+  integer log, cycle, after_load, held;
 
   loop_core core (
       .REF_CLK(REF_CLK), .RESETB(RESETB), .TC(TC), .TF(TF), .CNT(CNT),
@@ -165,6 +174,9 @@ module loop_bench (
   initial begin
     log = $fopen("@LOG@", "w");
     cycle = 0;
+    after_load = 0;
+    held = 0;
+    DONE = 1'b0;
   end
 
   always @(posedge REF_CLK) begin
@@ -172,13 +184,25 @@ module loop_bench (
               cycle, LOAD, phase_error, code, SEL, TC, TF, count_difference, CNT);
     $fflush(log);
     cycle = cycle + 1;
+    // the first line after the load holds the error the load cleared
+    if (LOAD) begin
+      after_load = 0;
+      held = 0;
+    end else begin
+      after_load = after_load + 1;
+      if (after_load >= 2)
+        held = ($signed(phase_error) <= @WINDOW@ && $signed(phase_error) >= -@WINDOW@) ? held + 1 : 0;
+    end
   end
+
+  always @(negedge REF_CLK)
+    if (@HOLD@ > 0 && held >= @HOLD@) DONE <= 1'b1;
 endmodule
 }
     foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN} {
         set body [string map [list @$key@ [dict get $presets $key]] $body]
     }
-    set body [string map [list @LOG@ $log] $body]
+    set body [string map [list @LOG@ $log @HOLD@ $hold @WINDOW@ $window] $body]
     spice::spit $path $body
 }
 
@@ -212,11 +236,11 @@ proc loop::trim_ties {trims} {
     return $renamed
 }
 
-# The bridges make ngspice drop trtol to 1, which more than doubles the run for the same TC
-# and TF words, so xtrtol keeps the default of 7.
-proc loop::analysis {stop} {
-    return [join [list ".option klu xtrtol=7 method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5" \
-        ".tran 5p $stop 0 200p"] \n]
+# The bridges make ngspice drop trtol to 1; xtrtol sets it for the whole deck. tmax is the
+# largest time step.
+proc loop::analysis {stop tmax {xtrtol 1}} {
+    return [join [list ".option klu xtrtol=$xtrtol method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5" \
+        ".tran 5p $stop 0 $tmax"] \n]
 }
 
 proc loop::supplies {} {
@@ -227,56 +251,117 @@ proc loop::supplies {} {
 # The decks of the TDC loop: ref_buf, tdc_coarse, tap_sel and tdc_fine as transistors, the
 # logic in Icarus, and a DIV made from a phase node. Every deck of a corner has the same devices
 # in the same order, so one mismatch seed draws the same devices in each of them; only sources
-# change. phase is {fitted T0 KT} (the settling run's oscillator) or {swept PWL} (a source
-# holding the DIV offset in DCO cycles); load is {pulse} (the tracking state once) or {hold}.
-proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop} {
+# change. phase is {fitted T0 KT LAG} (the settling run's oscillator and divider) or {swept PWL}
+# (a source holding the DIV offset in DCO cycles); load is {pulse} (the tracking state once)
+# or {hold}.
+proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop tmax xtrtol} {
     set lines [list [loop::supplies] [loop::reference $first_edge]]
     lappend lines [loop::tdc_core]
     lappend lines "Cw_div DIV VSS 4f"
+    set lag 0
     switch -- [lindex $phase 0] {
-        fitted { lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1e-9}]] }
+        fitted {
+            lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1e-9}]]
+            set lag [lindex $phase 3]
+        }
         swept { lappend lines "* SWEPT DIV OFFSET" "vphase phd VSS pwl([lindex $phase 1])" }
         default { error "phase is fitted or swept, not [lindex $phase 0]" }
     }
-    lappend lines [loop::divider_edges $divide $phi0]
+    lappend lines [loop::divider_edges $divide $phi0 $lag]
     lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CNT 6 0]]]
     lappend lines [loop::reset 1e-9]
     switch -- $load {
-        pulse { lappend lines [loop::load_pulse $first_edge] }
+        pulse { lappend lines [loop::load_pulse $first_edge 1] }
         hold { lappend lines [loop::step LOAD 0.5e-9] }
         default { error "load is pulse or hold, not $load" }
     }
     lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
-    lappend lines [loop::analysis $stop]
+    lappend lines [loop::analysis $stop $tmax $xtrtol]
     return [join $lines \n]
 }
 
-# LOAD high over the first REF rise and the fall after it, low before the second rise.
-proc loop::load_pulse {first_edge} {
+# LOAD high over the first EDGES REF rises and the fall after the last, low before the next rise.
+proc loop::load_pulse {first_edge edges} {
     variable fref
     set vdd [spice::vdd]
     set on [expr {$first_edge - 2e-9}]
-    set off [expr {$first_edge + 0.75 / $fref}]
+    set off [expr {$first_edge + ($edges - 0.25) / $fref}]
     return [join [list "v_LOAD s_LOAD VSS pwl(0 0 $on 0 [expr {$on + 100e-12}] $vdd $off $vdd [expr {$off + 100e-12}] 0)" \
         "xbuf_LOAD s_LOAD VSS VSS VDDL VDDL LOAD sky130_fd_sc_hd__buf_2"] \n]
 }
 
-# The whole PLL on transistors: tdc_core and clock_core, the logic in Icarus, the divide ratio and trims
-# on tie cells, and the 1 pF spine on CLK_OUT. The DCO starts at EN_AT (after the first REF
-# edge has loaded the codes) and the divider leaves reset at RSTB_AT; moving both moves every
-# DCO-domain edge by the same time.
-proc loop::core_body {vvp trims slope divide first_edge en_at rstb_at stop} {
+# Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
+# outputs: times and levels {t0 {node level ...} t1 {...} ...}, 100 ps edges.
+proc loop::scheduled {schedule} {
+    set vdd [spice::vdd]
+    set points [dict create]
+    set previous [dict create]
+    foreach {at levels} $schedule {
+        dict for {node level} $levels {
+            set value [expr {$level ? $vdd : 0}]
+            if {![dict exists $points $node]} {
+                dict set points $node [list 0 $value]
+            } elseif {[dict get $previous $node] != $value} {
+                dict lappend points $node $at [dict get $previous $node] [expr {$at + 100e-12}] $value
+            }
+            dict set previous $node $value
+        }
+    }
+    set lines [list "* SCHEDULED CODES"]
+    dict for {node list} $points {
+        lappend lines "v_$node s_$node VSS pwl($list)"
+        lappend lines "xbuf_$node s_$node VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
+    }
+    return [join $lines \n]
+}
+
+# The DCO's code pins for one {band fine} point, as loop_filter drives them.
+proc loop::dco_levels {band code} {
+    set levels [loop::word BAND 5 $band]
+    set units [expr {$code / 16}]
+    foreach node [loop::bits FT 15] unit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14} {
+        dict set levels $node [expr {$unit < $units}]
+    }
+    return [dict merge $levels [loop::word FB 4 [expr {$code % 16}]]]
+}
+
+# The whole PLL on transistors: tdc_core and clock_core first, so every core deck draws them
+# alike, then the 1 pF spine on CLK_OUT, the divide ratio and trims on tie cells. codes is
+# {logic VVP RESET_AT LOAD_EDGES} (the logic in Icarus, reset until RESET_AT, LOAD over the
+# first LOAD_EDGES REF rises) or {scheduled SCHEDULE} (the DCO's code pins from the bench, SEL
+# on bin 5 and CLK_EN high on ties). The DCO starts at EN_AT and the divider leaves reset at
+# RSTB_AT; neither is timed from REF.
+proc loop::core_body {codes trims slope divide first_edge en_at rstb_at stop} {
+    variable fref
     set lines [list [loop::supplies] [loop::reference $first_edge]]
     lappend lines [loop::tdc_core]
     lappend lines "xclock REF_CLK EN [loop::bits BAND 5] [loop::bits FT 15] [loop::bits FB 4] [loop::bits N 5]\
         DIV_RSTB CLK_EN [loop::bits CNT 6] CLK_OUT DIV VDD VSS clock_core"
     lappend lines "cspine CLK_OUT VSS 1p"
-    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word N 5 $divide]]]
-    lappend lines [loop::step EN $en_at]
-    lappend lines [loop::step DIV_RSTB $rstb_at]
-    lappend lines [loop::reset 1e-9]
-    lappend lines [loop::load_pulse $first_edge]
-    lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
-    lappend lines [loop::analysis $stop]
+    set ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word N 5 $divide]]
+    switch -- [lindex $codes 0] {
+        logic {
+            lassign $codes - vvp reset_at edges
+            lappend lines [loop::ties $ties]
+            lappend lines [loop::step EN $en_at]
+            lappend lines [loop::step DIV_RSTB $rstb_at]
+            lappend lines [loop::reset $reset_at]
+            lappend lines [loop::load_pulse $first_edge $edges]
+            lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
+        }
+        scheduled {
+            lappend lines [loop::ties [dict merge $ties [loop::word SEL 8 16] [dict create CLK_EN 1]]]
+            lappend lines [loop::step EN $en_at]
+            lappend lines [loop::step DIV_RSTB $rstb_at]
+            lappend lines [loop::scheduled [lindex $codes 1]]
+            # the counter's outputs, as the logic's inputs load them
+            foreach node [loop::bits CNT 6] {
+                lappend lines "xinput_$node $node VSS VSS VDDL VDDL input_$node sky130_fd_sc_hd__inv_1"
+            }
+        }
+        default { error "codes are logic or scheduled, not [lindex $codes 0]" }
+    }
+    # 50 points a DCO cycle or more at N * fref
+    lappend lines [loop::analysis $stop [expr {1.0 / ($divide * $fref * 50)}]]
     return [join $lines \n]
 }

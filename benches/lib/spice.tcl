@@ -92,10 +92,17 @@ proc spice::run {decks} {
 # Start ngspice on a deck; DONE runs once it has exited. Its output is read from the pipe and
 # written to the log at exit: with -o the pipe reads EOF at once and the close then blocks the
 # event loop until ngspice ends, which ran parallel decks one after another.
+# ngspice starts in the deck's folder, where a .spiceinit holds it to one thread.
 proc spice::launch {deck done} {
     variable output
     set output($deck) ""
-    set pipe [open [list |ngspice -b $deck 2>@1] r]
+    set folder [file dirname $deck]
+    if {![file exists [file join $folder .spiceinit]]} { spice::spit [file join $folder .spiceinit] "set num_threads=1\n" }
+    set here [pwd]
+    cd $folder
+    set failed [catch {open [list |ngspice -b $deck 2>@1] r} pipe]
+    cd $here
+    if {$failed} { error "ngspice did not start on $deck: $pipe" }
     fconfigure $pipe -blocking 0 -translation binary
     fileevent $pipe readable [list spice::exited $pipe $deck $done]
 }

@@ -68,7 +68,8 @@ def settling_series(log, wave, divide, vdd, first_edge, lock_offset):
     The phase error of each cycle is DIV's ideal edge against the REF source's 50 % point
     (first_edge + 100 ps + k / fref), less lock_offset, the calibrated middle of bin 5. The
     count of each cycle comes from the oscillator's phase at REF_CLK's edges. wave holds
-    v(REF_CLK), v(phd) and DIV's ideal edge.
+    v(REF_CLK), v(phd) and DIV's ideal edge. The three series are cut to one length: entry k
+    is the REF edge k after the load's, the reading made there and the count up to the next.
     """
     records = read_log(log)
     loaded = max(index for index, record in enumerate(records) if record["load"])
@@ -82,26 +83,46 @@ def settling_series(log, wave, divide, vdd, first_edge, lock_offset):
     sources = first_edge + 100e-12 + np.arange(refs.size) / FREF
     errors = lockcheck.pair_edges(sources, waves.crossings(t, ideal, level, "rise"), 1 / FREF) - lock_offset
     start = loaded + 1
-    if errors.size - start < lockcheck.HOLD_CYCLES + 2:
-        raise MeasureError(f"{errors.size - start} cycles after the load; lock needs {lockcheck.HOLD_CYCLES + 2}")
-    return errors[start:-1], counts[start:], readings
+    length = min(errors.size - start, counts.size - start, readings.size)
+    if length < lockcheck.HOLD_CYCLES + 2:
+        raise MeasureError(f"{length} cycles after the load; lock needs {lockcheck.HOLD_CYCLES + 2}")
+    return errors[start:start + length], counts[start:start + length], readings[:length]
+
+
+def tdc_error(readings, errors, tc):
+    """TDC readings (64ths of Tc) less the waveform's errors (s) over the same cycles, in Tc:
+    the rms and the worst after the mean is removed."""
+    readings = np.asarray(readings, float)
+    errors = np.asarray(errors, float)
+    if tc <= 0 or readings.shape != errors.shape or readings.size < 2:
+        raise MeasureError("readings and errors must be equal series of two or more, and Tc positive")
+    gap = readings / tdc.NOMINAL_WEIGHT - errors / tc
+    gap = gap - gap.mean()
+    return float(np.sqrt(np.mean(gap ** 2))), float(np.max(np.abs(gap)))
 
 
 def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset):
-    """Figures of the settling run: lock judged on the phase errors and counts, the TDC's own
-    readings beside them, and the gap to the z-domain model's step response."""
+    """Figures of the settling run: lock judged on the phase errors and counts, the TDC's
+    reading error over the locked cycles, and the gap to the z-domain model's step response.
+
+    The locked cycles run from the settling cycle to the end, or are the last hold cycles
+    when the run does not settle.
+    """
     errors, counts, readings = settling_series(log, wave, divide, vdd, first_edge, lock_offset)
     verdict = lockcheck.judge(errors, counts, divide, tc)
-    hold = readings[-lockcheck.HOLD_CYCLES:] / tdc.NOMINAL_WEIGHT
+    settle = verdict["settle_cycles"]
+    start = settle if settle is not None and errors.size - settle >= 2 else errors.size - lockcheck.HOLD_CYCLES
+    rms, worst = tdc_error(readings[start:], errors[start:], tc)
     return {
         "settled": verdict["locked"],
-        "settle_cycles": verdict["settle_cycles"] if verdict["settle_cycles"] is not None else -1,
+        "settle_cycles": settle if settle is not None else -1,
+        "settling_cycles_run": errors.size,
         "final_error_ps": verdict["final_error_ps"],
         "step_tc": float(errors[0] / tc),
         "count_min": int(counts[-lockcheck.HOLD_CYCLES:].min()),
         "count_max": int(counts[-lockcheck.HOLD_CYCLES:].max()),
-        "tdc_rms_tc": float(np.sqrt(np.mean(hold ** 2))),
-        "tdc_worst_tc": float(np.max(np.abs(hold))),
+        "tdc_error_tc": rms,
+        "tdc_error_worst_tc": worst,
         "model_error_pct": agreement_pct(errors / tc, alpha),
     }
 
@@ -175,24 +196,64 @@ def taps(wave, vdd, first_edge):
             "div_delay": float(np.mean(div_edges - ideal_edges))}
 
 
-def calibrate(log, dts):
+def read_dts(path):
+    """Offsets of one sweep (s), one a line."""
+    try:
+        values = np.loadtxt(path, ndmin=1)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read the sweep's offsets: {error}") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path} holds no offsets")
+    return values
+
+
+def sweep_records(parts):
+    """Offsets and log records of one or more sweeps of the same deck, merged in offset order.
+
+    parts is a list of (log, dts): each log's first line is the load, and line k + 1 holds
+    the measurement at offset dts[k]. SEL must stay on bin 5 throughout.
+    """
+    dts, measured = [], []
+    for log, offsets in parts:
+        records = read_log(log)
+        offsets = np.asarray(offsets, float)
+        if len(records) < offsets.size + 1:
+            raise MeasureError(f"{len(records)} log lines for {offsets.size} measurements in {log}")
+        part = records[1:offsets.size + 1]
+        if any(record["sel"] != "00010000" for record in part):
+            raise MeasureError(f"SEL left bin 5 during the calibration run {log}")
+        dts.extend(offsets)
+        measured.extend(part)
+    dts = np.asarray(dts, float)
+    order = np.argsort(dts, kind="stable")
+    return dts[order], [measured[index] for index in order]
+
+
+def sweep_ends(parts):
+    """Whether a sweep reaches far enough: low (no arbiter set at its lowest offset, and TC4
+    and TC5 already set there), high (every arbiter set at its highest, TC4 and TC5 clear)."""
+    dts, measured = sweep_records(parts)
+    counts = [record["tf"].count("1") for record in measured]
+    tc4 = [record["tc"][-5] for record in measured]
+    tc5 = [record["tc"][-6] for record in measured]
+    return {"low_ok": int(counts[0] == 0 and tc4[0] == "1" and tc5[0] == "1"),
+            "high_ok": int(counts[-1] == fine.ARBITERS and tc4[-1] == "0" and tc5[-1] == "0")}
+
+
+def calibrate(parts):
     """The in-loop code-density run: DIV stepped evenly by dts (s, one a REF edge), SEL on bin 5.
 
-    The middle of bin 5 lies between the flips of TC4 and TC5. The fine look-up comes from the
-    histogram of TF counts over the even sweep, as the code-density calibration takes it: each
-    count owns a share of the sweep equal to its share of the conversions, and reads as the
-    middle of that share. Positions are given from the middle of bin 5. span is the part of
-    the sweep where the count lies between 1 and 15.
+    parts is a list of (log, dts), the sweep and any widenings on the same grid. The middle of
+    bin 5 lies between the flips of TC4 and TC5. The fine look-up comes from the histogram of
+    TF counts over the even sweep, as the code-density calibration takes it: each count owns a
+    share of the sweep equal to its share of the conversions, and reads as the middle of that
+    share. Positions are given from the middle of bin 5. span is the part of the sweep where
+    the count lies between 1 and 15; reach_low is the last offset with no arbiter set and
+    reach_high the first with all set.
     """
-    records = read_log(log)
-    dts = np.asarray(dts, float)
+    dts, measured = sweep_records(parts)
     if dts.size < 8 or np.any(np.diff(dts) <= 0):
-        raise MeasureError("the sweep needs 8 or more rising offsets")
-    if len(records) < dts.size + 1:
-        raise MeasureError(f"{len(records)} log lines for {dts.size} measurements")
-    measured = records[1:dts.size + 1]
-    if any(record["sel"] != "00010000" for record in measured):
-        raise MeasureError("SEL left bin 5 during the calibration run")
+        raise MeasureError("the sweep needs 8 or more distinct rising offsets")
     tc_bits = np.array([[int(bit) for bit in reversed(record["tc"])] for record in measured])
     counts = np.array([record["tf"].count("1") for record in measured])
     middle = 0.5 * (flip(dts, tc_bits[:, 4], falling=True) + flip(dts, tc_bits[:, 5], falling=True))
@@ -203,53 +264,139 @@ def calibrate(log, dts):
     histogram = np.bincount(counts, minlength=fine.ARBITERS + 1).astype(float)
     edges = low + (high - low) * np.concatenate(([0.0], np.cumsum(histogram))) / histogram.sum()
     lookup = fine.density_lookup(histogram, low, high) - middle
+    reach_low = dts[np.flatnonzero(counts > 0)[0] - 1]
+    reach_high = dts[np.flatnonzero(counts < fine.ARBITERS)[-1] + 1]
     return {"middle": float(middle), "lookup": lookup.tolist(),
-            "cover_low": float(edges[1] - middle), "cover_high": float(edges[fine.ARBITERS] - middle)}
+            "cover_low": float(edges[1] - middle), "cover_high": float(edges[fine.ARBITERS] - middle),
+            "reach_low": float(reach_low - middle), "reach_high": float(reach_high - middle),
+            "step": float(step)}
 
 
-def place(wave, vdd):
-    """The first DIV edge and DIV's period in a short run on transistors.
+def oscillator(wave, vdd, segments, release, skip=2, least=4):
+    """Periods of the oscillator at each code of a stepped run, and the divider's delay.
 
-    wave holds v(REF_CLK), v(DIV), v(TAP0), v(CLK_OUT) and i(vdd).
+    wave holds the DCO node and DIV of clock_core. segments lists (start, stop) of each code's
+    hold; the first skip periods after a change are left out, and at least least periods must
+    follow. The divider's delay is DIV's rise after the last DCO rise before it (mean over
+    DIV's rises); latency is the first DIV rise after release, the divider's reset release.
     """
-    t, (ref, div, tap0, clock, current) = waves.load(wave, columns=5)
+    t, (dco, div) = waves.load(wave, columns=2)
+    level = vdd / 2
+    rises = waves.crossings(t, dco, level, "rise")
+    periods = []
+    for start, stop in segments:
+        inside = rises[(rises > start) & (rises < stop)][skip:]
+        if inside.size < least + 1:
+            raise MeasureError(f"{inside.size} DCO edges from {start:.4g} to {stop:.4g} s, {least + 1} needed")
+        periods.append(float((inside[-1] - inside[0]) / (inside.size - 1)))
+    divs = waves.crossings(t, div, level, "rise")
+    divs = divs[divs > release]
+    if divs.size == 0:
+        raise MeasureError("the divider gave no rising edge after its release")
+    delays = []
+    for edge in divs:
+        before = rises[rises < edge]
+        if before.size == 0:
+            raise MeasureError(f"no DCO edge before DIV's rise at {edge:.4g} s")
+        delays.append(edge - before[-1])
+    return {"periods": periods, "divider_delay": float(np.mean(delays)),
+            "latency": float(divs[0] - release)}
+
+
+def place(wave, vdd, after):
+    """The first DIV edge and the oscillator's period in the placing run.
+
+    wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node, as the ten-cycle run
+    writes them; the period is the mean over the DCO's rises from after (s) to the end.
+    """
+    t, (ref, div, clock, current, dco) = waves.load(wave, columns=5)
     edges = waves.crossings(t, div, vdd / 2, "rise")
-    if edges.size < 2:
-        raise MeasureError(f"the divider gave {edges.size} rising edges in the placing run, 2 needed")
-    return {"first_div_ns": edges[0] * 1e9, "div_period_ns": (edges[1] - edges[0]) * 1e9}
+    if edges.size < 1:
+        raise MeasureError("the divider gave no rising edge in the placing run")
+    rises = waves.crossings(t, dco, vdd / 2, "rise")
+    rises = rises[rises > after]
+    if rises.size < 9:
+        raise MeasureError(f"{rises.size} DCO edges after {after:.4g} s in the placing run, 9 needed")
+    return {"first_div": float(edges[0]), "period": float((rises[-1] - rises[0]) / (rises.size - 1))}
 
 
-def transistors(log, wave, vdd, tc, divide, cycles):
-    """Figures of the run on transistors: count, sign of the correction, power, output clock."""
+def shift(first_div, edge, first_edge, lock_offset, offset):
+    """Time by which the REF source and the controls timed from it move, so that DIV's first
+    edge comes offset (s) after lock at REF edge number edge (the source's first edge at
+    first_edge, its 50 % point 100 ps later)."""
+    return first_div - (first_edge + 100e-12 + edge / FREF + lock_offset + offset)
+
+
+def preset_code(period, code, target, kt):
+    """Fine code (with fraction) that puts the mean period at target, from the period measured
+    at the whole code the load applies; kept within that code's LSB, since the load takes the
+    floor and the placing run must run the same code."""
+    if kt <= 0 or period <= 0:
+        raise MeasureError("period and slope must be positive")
+    wanted = code + (target - period) / kt
+    return float(min(max(wanted, code), code + 15 / 16))
+
+
+def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, preset_period):
+    """Figures of the ten-cycle run on transistors: counts, the sign of the correction in the
+    logic and in the waveform, where DIV started, power and the output clock.
+
+    wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node. Measurements start at the first REF
+    edge after the load (the source's 50 % points are first_edge + 100 ps + k / fref). From
+    the waveform, DIV - REF less lock_offset must shrink, and the mean CLK_OUT period after the
+    first correction must move from preset_period (the placing run's) against the first error.
+    Counts come from CNT and from CLK_OUT's rises between REF_CLK's rises.
+    """
     records = read_log(log)
-    errors, codes = tracked(records)
-    if errors.size < cycles:
-        raise MeasureError(f"{errors.size} measurements after the load, {cycles} needed")
-    errors, codes = errors[-cycles:], codes[-cycles:]
-    words = [record["cnt"] for record in records[-(cycles + 1):]]
+    loaded = max(index for index, record in enumerate(records) if record["load"])
+    readings, codes = tracked(records)
+    if readings.size < cycles:
+        raise MeasureError(f"{readings.size} measurements after the load, {cycles} needed")
+    readings, codes = readings[:cycles], codes[:cycles]
+    words = [record["cnt"] for record in records[loaded + 1:loaded + 2 + cycles]]
+    if len(words) != cycles + 1:
+        raise MeasureError(f"{len(words)} counter words after the load, {cycles + 1} needed")
     counts = lockcheck.counts_modulo(words)
-    first, last = errors[0], errors[-1]
-    moved = int(codes[-1]) - int(codes[0])
-    sign_ok = first != 0 and moved != 0 and np.sign(moved) == -np.sign(first) and abs(last) < abs(first)
-    t, (ref, div, tap0, clock, current) = waves.load(wave, columns=5)
-    refs = waves.crossings(t, ref, vdd / 2, "rise")
-    if refs.size < cycles + 1:
-        raise MeasureError(f"{refs.size} REF edges, {cycles + 1} needed for the power window")
-    start, stop = refs[-(cycles + 1)], refs[-1]
+
+    t, (ref, div, clock, current, dco) = waves.load(wave, columns=5)
+    level = vdd / 2
+    first = loaded + 1
+    sources = first_edge + 100e-12 + np.arange(first, first + cycles) / FREF
+    gaps = lockcheck.pair_edges(sources, waves.crossings(t, div, level, "rise"), 1 / FREF) - lock_offset
+    refs = waves.crossings(t, ref, level, "rise")
+    if refs.size < first + cycles + 1:
+        raise MeasureError(f"{refs.size} REF_CLK edges, {first + cycles + 1} needed")
+    clock_edges = waves.crossings(t, clock, level, "rise")
+    wave_counts = np.array([np.count_nonzero((clock_edges >= a) & (clock_edges < b))
+                            for a, b in zip(refs[first:first + cycles], refs[first + 1:first + cycles + 1])])
+    corrected = clock_edges[(clock_edges >= refs[first + 1]) & (clock_edges < refs[first + cycles])]
+    if corrected.size < 3:
+        raise MeasureError("CLK_OUT does not toggle")
+    period = (corrected[-1] - corrected[0]) / (corrected.size - 1)
+
+    start, stop = refs[first], refs[first + cycles]
     inside = (t >= start) & (t <= stop)
     supply = -np.trapezoid(current[inside], t[inside]) / (stop - start)
     if supply <= 0:
         raise MeasureError("the core drew no current from VDD")
-    clock_edges = waves.crossings(t[inside], clock[inside], vdd / 2, "rise")
-    if clock_edges.size < 3:
-        raise MeasureError("CLK_OUT does not toggle")
+
+    moved = int(codes[-1]) - int(codes[0])
+    logic_ok = readings[0] != 0 and moved != 0 and np.sign(moved) == -np.sign(readings[0]) \
+        and abs(readings[-1]) < abs(readings[0])
+    toward = gaps[0] != 0 and abs(gaps[-1]) < abs(gaps[0])
+    against = gaps[0] != 0 and np.sign(period - preset_period) == -np.sign(gaps[0])
     return {
-        "count_ok": int(np.all(counts == divide)),
-        "sign_ok": int(bool(sign_ok)),
-        "power_analog_mw": supply * vdd * 1e3,
-        "first_error_tc": first / tdc.NOMINAL_WEIGHT,
-        "last_error_tc": last / tdc.NOMINAL_WEIGHT,
-        "clk_out_ghz": (clock_edges.size - 1) / (clock_edges[-1] - clock_edges[0]) / 1e9,
+        "count_ok": int(np.all(counts == divide) and np.all(wave_counts == divide)),
+        "sign_ok": int(bool(logic_ok and toward and against)),
+        "sign_logic_ok": int(bool(logic_ok)),
+        "sign_wave_ok": int(bool(toward and against)),
+        "start_error_tc": float(gaps[0] / tc),
+        "end_error_tc": float(gaps[-1] / tc),
+        "first_error_tc": float(readings[0] / tdc.NOMINAL_WEIGHT),
+        "last_error_tc": float(readings[-1] / tdc.NOMINAL_WEIGHT),
+        "period_shift_ps": float((period - preset_period) * 1e12),
+        "power_analog_mw": float(supply * vdd * 1e3),
+        "clk_out_ghz": float(1 / period / 1e9),
     }
 
 
@@ -288,6 +435,14 @@ def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
     return {"verilog": presets.verilog(words), "fine_code": fine_code, "kp": kp, **words}
 
 
+def floats(text):
+    """A comma-separated list of numbers."""
+    try:
+        return [float(item) for item in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m adpll.loopbench")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -300,7 +455,7 @@ def main(argv=None):
     settle.add_argument("--vdd", type=float, required=True)
     settle.add_argument("--first-edge", type=float, required=True)
     settle.add_argument("--lock-offset", type=float, required=True)
-    drawing = commands.add_parser("plot", help="the lock transient of a loop bench run at tt")
+    drawing = commands.add_parser("plot", help="the lock transient of a loop bench run")
     drawing.add_argument("out")
     drawing.add_argument("--run", required=True, help="the loop bench's run folder")
     drawing.add_argument("--title", required=True)
@@ -310,10 +465,11 @@ def main(argv=None):
     tap.add_argument("--first-edge", type=float, required=True)
     tap.add_argument("--out", required=True)
     cal = commands.add_parser("calibrate")
-    cal.add_argument("--log", required=True)
     cal.add_argument("--taps", required=True, help="the taps output of the same run")
     cal.add_argument("--out", required=True)
-    cal.add_argument("dts", type=float, nargs="+")
+    cal.add_argument("--sweep", nargs=2, action="append", required=True, metavar=("LOG", "DTS"))
+    ends = commands.add_parser("ends", help="whether a sweep reaches both ends")
+    ends.add_argument("--sweep", nargs=2, action="append", required=True, metavar=("LOG", "DTS"))
     pre = commands.add_parser("presets")
     pre.add_argument("--calibration", required=True)
     pre.add_argument("--t0", type=float, required=True)
@@ -325,9 +481,24 @@ def main(argv=None):
     trim = commands.add_parser("trims")
     trim.add_argument("--low", required=True)
     trim.add_argument("--high", required=True)
+    osc = commands.add_parser("oscillator")
+    osc.add_argument("--wave", required=True)
+    osc.add_argument("--vdd", type=float, required=True)
+    osc.add_argument("--starts", type=floats, required=True)
+    osc.add_argument("--stops", type=floats, required=True)
+    osc.add_argument("--codes", type=floats, required=True)
+    osc.add_argument("--release", type=float, required=True)
     placing = commands.add_parser("place")
     placing.add_argument("--wave", required=True)
     placing.add_argument("--vdd", type=float, required=True)
+    placing.add_argument("--after", type=float, required=True)
+    placing.add_argument("--edge", type=int, required=True)
+    placing.add_argument("--first-edge", type=float, required=True)
+    placing.add_argument("--lock-offset", type=float, required=True)
+    placing.add_argument("--offset", type=float, required=True)
+    placing.add_argument("--code", type=int, required=True)
+    placing.add_argument("--kt", type=float, required=True)
+    placing.add_argument("--divide", type=int, required=True)
     core = commands.add_parser("transistors")
     core.add_argument("--log", required=True)
     core.add_argument("--wave", required=True)
@@ -335,22 +506,19 @@ def main(argv=None):
     core.add_argument("--tc", type=float, required=True)
     core.add_argument("--divide", type=int, required=True)
     core.add_argument("--cycles", type=int, required=True)
-    fit = commands.add_parser("fit")
-    fit.add_argument("pairs", nargs="+", help="code=period")
+    core.add_argument("--first-edge", type=float, required=True)
+    core.add_argument("--lock-offset", type=float, required=True)
+    core.add_argument("--preset-period", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.command == "settling":
             figures = settling(args.log, args.wave, args.tc, args.divide, args.alpha, args.vdd,
                                args.first_edge, args.lock_offset)
         elif args.command == "plot":
-            # the settling run's constants as benches/loop.tcl sets them at tt
             run = pathlib.Path(args.run)
-            calibrations = sorted(run.glob("fine_slope?.json"))
-            if len(calibrations) != 1:
-                raise MeasureError(f"{run} holds {len(calibrations)} calibrations of the fine stage, expected 1")
-            calibration = json.loads(calibrations[0].read_text())
-            plot(args.out, run / "settling.logic", run / "settling.dat", calibration["tc"], 20, 0.15, 1.8,
-                 2e-9, 4.5 * 80e-12 + calibration["middle"], args.title)
+            settings = json.loads((run / "settling.json").read_text())
+            plot(args.out, run / "settling.logic", run / "settling.dat", settings["tc"], settings["divide"],
+                 settings["alpha"], settings["vdd"], settings["first_edge"], settings["lock_offset"], args.title)
             figures = {}
         elif args.command == "taps":
             result = taps(args.wave, args.vdd, args.first_edge)
@@ -361,14 +529,17 @@ def main(argv=None):
         elif args.command == "calibrate":
             with open(args.taps) as handle:
                 result = json.load(handle)
-            result |= calibrate(args.log, args.dts)
+            result |= calibrate([(log, read_dts(dts)) for log, dts in args.sweep])
             with open(args.out, "w") as handle:
                 json.dump(result, handle)
             figures = {"tc_ps": result["tc"] * 1e12, "middle_ps": result["middle"] * 1e12,
                        "div_delay_ps": result["div_delay"] * 1e12,
                        "span_tc": (result["cover_high"] - result["cover_low"]) / result["tc"],
                        "cover_low_tc": result["cover_low"] / result["tc"],
-                       "cover_high_tc": result["cover_high"] / result["tc"]}
+                       "cover_high_tc": result["cover_high"] / result["tc"],
+                       "reach_low_ps": result["reach_low"] * 1e12, "reach_high_ps": result["reach_high"] * 1e12}
+        elif args.command == "ends":
+            figures = sweep_ends([(log, read_dts(dts)) for log, dts in args.sweep])
         elif args.command == "presets":
             with open(args.calibration) as handle:
                 calibration = json.load(handle)
@@ -380,21 +551,26 @@ def main(argv=None):
             with open(args.low) as one, open(args.high) as other:
                 trims = trims_for(json.load(one)["delays"], json.load(other)["delays"])
             figures = {f"trim_{stage}": trim for stage, trim in enumerate(trims)}
+        elif args.command == "oscillator":
+            if not len(args.starts) == len(args.stops) == len(args.codes):
+                raise MeasureError("one start and one stop for each code")
+            result = oscillator(args.wave, args.vdd, list(zip(args.starts, args.stops)), args.release)
+            t0, kt, worst = presets.fit_line(args.codes, result["periods"])
+            figures = {"t0": t0, "kt": kt, "fit_worst_ps": worst * 1e12,
+                       "divider_delay": result["divider_delay"], "latency": result["latency"]}
         elif args.command == "place":
-            figures = place(args.wave, args.vdd)
+            result = place(args.wave, args.vdd, args.after)
+            figures = {"first_div": result["first_div"], "period": result["period"],
+                       "shift": shift(result["first_div"], args.edge, args.first_edge, args.lock_offset, args.offset),
+                       "fine_code": preset_code(result["period"], args.code, 1 / (args.divide * FREF), args.kt)}
         elif args.command == "transistors":
-            figures = transistors(args.log, args.wave, args.vdd, args.tc, args.divide, args.cycles)
-        elif args.command == "fit":
-            pairs = [pair.split("=") for pair in args.pairs]
-            if any(len(pair) != 2 for pair in pairs):
-                raise MeasureError("fit takes code=period pairs")
-            t0, kt, worst = presets.fit_line([float(code) for code, _ in pairs], [float(period) for _, period in pairs])
-            figures = {"t0": t0, "kt": kt, "fit_worst_ps": worst * 1e12}
+            figures = transistors(args.log, args.wave, args.vdd, args.tc, args.divide, args.cycles,
+                                  args.first_edge, args.lock_offset, args.preset_period)
     except (MeasureError, tdc.DecodeError, zloop.LoopError, OSError, ValueError, KeyError) as error:
         print(f"loopbench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
     return 0
 
 
