@@ -88,12 +88,13 @@ set tdc_tmax 1e-9
 set tdc_xtrtol 1
 
 # The deck of a run with SEL held on bin 5 and DIV stepped by dts (one offset a REF edge).
-proc calibration {name trims slope dts} {
+proc calibration {name trims slope dts {xtrtol ""}} {
     global first_edge fref divide phi0 dir hold_words tdc_tmax tdc_xtrtol
+    if {$xtrtol eq ""} { set xtrtol $tdc_xtrtol }
     set vvp [logic_build $name $hold_words]
     set stop [expr {$first_edge + ([llength $dts] + 0.6) / $fref}]
     set body [loop::tdc_body $vvp $trims $slope [list swept [sweep_pwl $dts]] hold $first_edge $divide $phi0 $stop \
-        $tdc_tmax $tdc_xtrtol]
+        $tdc_tmax $xtrtol]
     set wave [file join $dir $name.dat]
     set nodes [concat [lmap tap [loop::bits TAP 9] {string cat xtdc. $tap}] DIV div_ideal]
     append body "\n.control\nrun\nwrdata $wave [join [lmap node $nodes {string cat v( $node )}] { }]\n.endc"
@@ -115,8 +116,9 @@ proc offsets {low high count tc} {
 }
 
 # OSCILLATOR BAND AND STAGE DELAYS
-# The band whose mid code is nearest N * fref comes from the oscillator bench's deck (one
-# process); beside it, the stage delays at both trim ends, two REF edges each.
+# Three processes at most. The stage delays at both trim ends (two REF edges each) run beside
+# the band search: the band whose mid code is nearest N * fref, in the oscillator bench's deck,
+# then the slope buffers' ramps at every code, in the fine bench's deck.
 set target [expr {1.0 / ($divide * $fref)}]
 spice::start [calibration trim_low [lrepeat 8 0] 3 {0 0}]
 spice::start [calibration trim_high [lrepeat 8 15] 3 {0 0}]
@@ -133,6 +135,34 @@ for {set b 0} {$b < 32} {incr b} {
     if {$miss < $best} { set best $miss; set band $b }
 }
 note "band $band is nearest N * fref at mid code in the oscillator bench's deck ([format %.1f [expr {[lindex $periods $band] * 1e12}]] ps)"
+set ramps [fine::ramps $seed]
+
+# OSCILLATOR FIT ON CLOCK_CORE
+# The fine codes are stepped by the bench through the logic's output cells in the loop's own
+# core deck, so the fit has clock_core's draw and load (the TDC's trims and slope there do not
+# reach clock_core). The divider leaves reset in the first code and gives its delay after the
+# DCO's edge. Each code holds for 8 periods of N * fref; a quadratic through the four gives the
+# code at N * fref and its tangent.
+set fit_codes {40 100 160 220}
+set fit_hold [expr {8 * $target}]
+set fit_en 3e-9
+set fit_release 5e-9
+set schedule [list 0 [loop::dco_levels $band [lindex $fit_codes 0]]]
+set starts {}
+set stops {}
+foreach code $fit_codes index {0 1 2 3} {
+    set at [expr {$fit_en + $index * $fit_hold}]
+    if {$index > 0} { lappend schedule $at [loop::dco_levels $band $code] }
+    lappend starts [expr {$at + 0.5e-9}]
+    lappend stops [expr {$at + $fit_hold}]
+}
+set fit_stop [lindex $stops end]
+set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $first_edge $fit_en $fit_release $fit_stop]
+set fit_wave [file join $dir oscillator.dat]
+append body "\n.control\nrun\nwrdata $fit_wave v(xclock.DCO) v(DIV)\n.endc"
+set fit_deck [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+spice::start $fit_deck
+
 spice::finish [file join $dir trim_low.sp]
 spice::finish [file join $dir trim_high.sp]
 lassign [measure_taps trim_low] low_json low_text
@@ -144,30 +174,6 @@ set rough [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $
     - [spice::value $low_text div_delay_ps] - [spice::value $high_text div_delay_ps]) * 1e-12 - $base}]
 note "trims $trims from stage delays at trims 0 and 15; bin 5's middle near [format %.0f [expr {$rough * 1e12}]] ps from the first guess"
 
-# OSCILLATOR FIT ON CLOCK_CORE
-# The fine codes are stepped by the bench through the logic's output cells in the loop's own
-# core deck, so the fit has clock_core's draw and load. The divider leaves reset in the first
-# code and gives its delay after the DCO's edge. Each code holds for 9 periods of N * fref.
-set fit_codes {40 100 160 220}
-set fit_hold [expr {9 * $target}]
-set fit_en 6e-9
-set fit_release 8e-9
-set schedule [list 0 [loop::dco_levels $band [lindex $fit_codes 0]]]
-set starts {}
-set stops {}
-foreach code $fit_codes index {0 1 2 3} {
-    set at [expr {$fit_en + $index * $fit_hold}]
-    if {$index > 0} { lappend schedule $at [loop::dco_levels $band $code] }
-    lappend starts [expr {$at + 0.5e-9}]
-    lappend stops [expr {$at + $fit_hold}]
-}
-set fit_stop [lindex $stops end]
-set body [loop::core_body [list scheduled $schedule] $trims 3 $divide $first_edge $fit_en $fit_release $fit_stop]
-set fit_wave [file join $dir oscillator.dat]
-append body "\n.control\nrun\nwrdata $fit_wave v(xclock.DCO) v(DIV)\n.endc"
-set fit_deck [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-spice::start $fit_deck
-
 # CODE-DENSITY CALIBRATION IN THE LOOP'S OWN DECK
 # DIV steps through the window with SEL held on bin 5, as in the code-density run, so stage
 # delays, the middle of bin 5 and the fine look-up come from this netlist and draw. A wide
@@ -175,16 +181,28 @@ spice::start $fit_deck
 # code whose span is nearest 1.5 Tc, and a narrow sweep at that code gives the look-up. Each
 # sweep widens, on the grid it started, until the fine word runs from 0 to 16 and TC4 and
 # TC5 flip inside it.
-proc sweep_start {name code dts} {
+# A sweep is dealt out over two decks side by side, every other offset to each; the first
+# deck's taps give the stage delays.
+proc sweep_start {name code dts xtrtol} {
     global trims
-    set deck [calibration $name $trims $code $dts]
-    spice::start $deck
-    return $deck
+    set decks {}
+    foreach part {0 1} {
+        set share {}
+        for {set k $part} {$k < [llength $dts]} {incr k 2} { lappend share [lindex $dts $k] }
+        set deck [calibration ${name}_$part $trims $code $share $xtrtol]
+        spice::start $deck
+        lappend decks $deck
+    }
+    return $decks
 }
-proc sweep_finish {deck name code dts} {
+proc sweep_finish {decks name code dts xtrtol} {
     global trims dir widenings tc_rough
-    spice::finish $deck
-    set parts [list --sweep [file join $dir $name.logic] [file join $dir $name.dts]]
+    set parts {}
+    foreach deck $decks {
+        spice::finish $deck
+        set part [file rootname [file tail $deck]]
+        lappend parts --sweep [file join $dir $part.logic] [file join $dir $part.dts]
+    }
     set step [expr {([lindex $dts end] - [lindex $dts 0]) / ([llength $dts] - 1)}]
     set low [lindex $dts 0]
     set high [lindex $dts end]
@@ -209,17 +227,16 @@ proc sweep_finish {deck name code dts} {
         }
         set side [expr {$low_ok ? "late" : ($high_ok ? "early" : "early and late")}]
         note "the $name sweep widens ($widening of $widenings): $count more offsets on the $side side"
-        spice::run [list [calibration ${name}_$widening $trims $code $more]]
-        lappend parts --sweep [file join $dir ${name}_$widening.logic] [file join $dir ${name}_$widening.dts]
+        spice::run [list [calibration ${name}_w$widening $trims $code $more $xtrtol]]
+        lappend parts --sweep [file join $dir ${name}_w$widening.logic] [file join $dir ${name}_w$widening.dts]
     }
     set out [file join $dir $name.json]
-    lassign [measure_taps $name] taps_json
+    lassign [measure_taps ${name}_0] taps_json
     return [list $out [python calibrate --taps $taps_json --out $out {*}$parts]]
 }
 set dts [lmap dt [offsets -2.0 3.0 $wide_cycles $tc_rough] {expr {$dt + $rough}}]
-set wide_deck [sweep_start fine_wide 3 $dts]
-set ramps [fine::ramps $seed]
-lassign [sweep_finish $wide_deck fine_wide 3 $dts] wide_json wide_text
+set wide_decks [sweep_start fine_wide 3 $dts 7]
+lassign [sweep_finish $wide_decks fine_wide 3 $dts 7] wide_json wide_text
 set tc [expr {[spice::value $wide_text tc_ps] * 1e-12}]
 set span3 [expr {[spice::value $wide_text span_tc] * $tc * 1e12}]
 set slope [fine::choose [expr {$tc * 1e12}] [fine::predicted [dict create 3 [dict create span_ps $span3]] $ramps]]
@@ -234,30 +251,34 @@ set low [expr {min($centre - $half, $middle_wide - 0.8 * $tc)}]
 set high [expr {max($centre + $half, $middle_wide + 0.8 * $tc)}]
 note "wide sweep: Tc [format %.1f [expr {$tc * 1e12}]] ps, span [format %.2f [spice::value $wide_text span_tc]] Tc at slope code 3; slope code $slope"
 
+# NARROW SWEEP, beside the oscillator's fit and then the placing run
+set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
+set narrow_decks [sweep_start fine_slope$slope $slope $dts $tdc_xtrtol]
+
 # THE OSCILLATOR'S FIT
 spice::finish $fit_deck
 set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
-    --codes [join $fit_codes ,] --release $fit_release]
+    --codes [join $fit_codes ,] --release $fit_release --target $target]
 set t0 [spice::value $fit t0]
 set kt [spice::value $fit kt]
+set fit_code [spice::value $fit code]
 set divider_delay [spice::value $fit divider_delay]
 set latency [spice::value $fit latency]
-set fit_code [expr {($target - $t0) / $kt}]
+set first_period [spice::value $fit period_first]
 if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format %.1f $fit_code] in band $band, too near the band's ends" }
-note "oscillator on clock_core at band $band: T = [format %.2f [expr {$t0 * 1e12}]] ps + [format %.4f [expr {$kt * 1e12}]] ps per fine code\
-    (worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); N * Tref at code [format %.2f $fit_code];\
-    divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
+note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f $fit_code], [format %.4f [expr {$kt * 1e12}]] ps per code there\
+    (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
 
 # PLACING RUN
 # The ten-cycle run's deck with LOAD held over every edge, the whole fine code that the load
 # applies, and the same trims, slope, DCO start and divider release. REF edge 2 must find DIV
-# 0.2 Tc late of lock; its first guess comes from the fit run's latency, and the ten-cycle run
+# 0.2 Tc late of lock; the first guess comes from the fit run's latency, and the ten-cycle run
 # then moves the REF source, RESETB and LOAD by what this run shows.
-set core_edge 6e-9
+set core_edge 5e-9
 set core_en [expr {$core_edge + 4e-9}]
 set whole_code [expr {int(floor($fit_code))}]
 set period_guess [expr {$t0 + $kt * $whole_code}]
-set cycles_guess [expr {($latency - $divider_delay) / ($t0 + $kt * [lindex $fit_codes 0])}]
+set cycles_guess [expr {($latency - $divider_delay) / $first_period}]
 proc core_deck {name words edge edges en rstb stop} {
     global trims slope divide dir seed
     set vvp [logic_build $name $words]
@@ -271,14 +292,12 @@ set place_words [dict merge $hold_words [list BAND "5'd$band" FINE "12'd[expr {1
 # lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
 set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
 set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
-set core_rstb [expr {max($core_en + 2e-9, $wanted - 0.5 * $period_guess - $cycles_guess * $period_guess - $divider_delay)}]
-set place_stop [expr {$wanted + 3e-9}]
+set core_rstb [expr {max($core_en + 2e-9, $wanted - $cycles_guess * $period_guess - $divider_delay)}]
+set place_stop [expr {$wanted + 1.5e-9}]
 set place_deck [core_deck core_place $place_words $core_edge 100 $core_en $core_rstb $place_stop]
 spice::start $place_deck
 
-# NARROW SWEEP
-set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
-lassign [sweep_finish [sweep_start fine_slope$slope $slope $dts] fine_slope$slope $slope $dts] cal_json cal_text
+lassign [sweep_finish $narrow_decks fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
 note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc"
 
 # PRESETS
@@ -329,18 +348,21 @@ set place_period [spice::value $place period]
 set core_code [spice::value $place fine_code]
 note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
     at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code]"
-if {$shift > 3e-9 || $shift < -4e-9} {
-    error "the placing run puts DIV [format %.2f [expr {$shift * 1e9}]] ns from its aim, beyond what the REF-timed controls allow"
-}
-set core_words [presets --fine-code $core_code]
-set edge [expr {$core_edge + $shift}]
-set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles + 0.5) / $fref}]
-set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
-spice::run [list $core_deck]
 set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
-set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
-    --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
-    --preset-period $preset_period} core]
+if {$shift > 3e-9 || $shift < -3.5e-9} {
+    # the REF-timed controls would cross the DCO's start or time zero
+    set core_failed 1
+    set core "the placing run puts DIV [format %.2f [expr {$shift * 1e9}]] ns from its aim, beyond what the REF-timed controls allow"
+} else {
+    set core_words [presets --fine-code $core_code]
+    set edge [expr {$core_edge + $shift}]
+    set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles) / $fref + 1e-9}]
+    set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
+    spice::run [list $core_deck]
+    set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
+        --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
+        --preset-period $preset_period} core]
+}
 note "ten-cycle run done"
 
 spice::finish $settling_deck

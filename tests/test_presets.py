@@ -37,3 +37,19 @@ def test_verilog_literals():
     assert words["BAND"] == "5'd9"
     with pytest.raises(MeasureError):
         presets.verilog({"weights": [64] * 8, "lookup": [0] * 17, "kp": 0.01, "band": 1, "fine": 300})
+
+
+def test_fit_tangent_finds_the_code_and_the_local_slope():
+    codes = [40, 100, 160, 220]
+    periods = [9.3e-10 + 4e-13 * c - 2e-16 * c * c for c in codes]
+    t0, kt, code, worst = presets.fit_tangent(codes, periods, 1e-9)
+    assert 9.3e-10 + 4e-13 * code - 2e-16 * code * code == pytest.approx(1e-9, rel=1e-9)
+    assert kt == pytest.approx(4e-13 - 4e-16 * code, rel=1e-6)
+    assert t0 + kt * code == pytest.approx(1e-9, rel=1e-9)
+    assert worst < 1e-18
+    with pytest.raises(MeasureError):
+        presets.fit_tangent(codes, periods[::-1], 1e-9)
+    with pytest.raises(MeasureError):
+        presets.fit_tangent(codes, periods, 2e-9)
+    with pytest.raises(MeasureError):
+        presets.fit_tangent(codes[:2], periods[:2], 1e-9)

@@ -488,6 +488,7 @@ def main(argv=None):
     osc.add_argument("--stops", type=floats, required=True)
     osc.add_argument("--codes", type=floats, required=True)
     osc.add_argument("--release", type=float, required=True)
+    osc.add_argument("--target", type=float, required=True, help="the period wanted, N * Tref / N")
     placing = commands.add_parser("place")
     placing.add_argument("--wave", required=True)
     placing.add_argument("--vdd", type=float, required=True)
@@ -555,8 +556,8 @@ def main(argv=None):
             if not len(args.starts) == len(args.stops) == len(args.codes):
                 raise MeasureError("one start and one stop for each code")
             result = oscillator(args.wave, args.vdd, list(zip(args.starts, args.stops)), args.release)
-            t0, kt, worst = presets.fit_line(args.codes, result["periods"])
-            figures = {"t0": t0, "kt": kt, "fit_worst_ps": worst * 1e12,
+            t0, kt, code, worst = presets.fit_tangent(args.codes, result["periods"], args.target)
+            figures = {"t0": t0, "kt": kt, "code": code, "fit_worst_ps": worst * 1e12, "period_first": result["periods"][0],
                        "divider_delay": result["divider_delay"], "latency": result["latency"]}
         elif args.command == "place":
             result = place(args.wave, args.vdd, args.after)

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 from .waves import MeasureError
 
 KP_SCALE = 2**16
@@ -56,3 +58,20 @@ def fit_line(codes, periods):
     if not math.isfinite(kt) or kt <= 0:
         raise MeasureError(f"the period must rise with the fine code (slope {kt:g} s per LSB)")
     return t0, kt, worst
+
+
+def fit_tangent(codes, periods, target):
+    """Quadratic fit of the period over the fine codes, and its tangent T = t0 + kt * F at the
+    code whose period is target. Returns (t0, kt, code, worst residual of the quadratic)."""
+    if len(codes) != len(periods) or len(codes) < 3 or len(set(codes)) < 3:
+        raise MeasureError("three or more distinct fine codes with their periods are needed")
+    curve = np.polyfit(np.asarray(codes, float), np.asarray(periods, float), 2)
+    worst = float(np.max(np.abs(np.polyval(curve, codes) - np.asarray(periods, float))))
+    roots = np.roots(curve - np.array([0.0, 0.0, target]))
+    real = [root.real for root in roots if abs(root.imag) < 1e-9 and min(codes) - 64 <= root.real <= max(codes) + 64]
+    slopes = [2 * curve[0] * root + curve[1] for root in real]
+    found = [(root, slope) for root, slope in zip(real, slopes) if slope > 0]
+    if len(found) != 1:
+        raise MeasureError(f"the fitted period reaches {target:.4g} s at no single code near the ones measured")
+    code, kt = found[0]
+    return float(target - kt * code), float(kt), float(code), worst
