@@ -22,7 +22,7 @@ set settling_limit 100
 set transistor_cycles 10
 set load_edges 2
 set start_offset_tc 0.2
-set sweep_cycles 28
+set sweep_cycles 24
 set wide_cycles 16
 set widenings 3
 set first_edge 2e-9
