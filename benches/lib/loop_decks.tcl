@@ -140,8 +140,10 @@ proc loop::divider_edges {n phi0 {lag 0}} {
 
 # The wrapper module that d_cosim runs: loop_core with the presets as constants, a log line
 # each REF rise (the error read at the fall before, and the code about to be replaced), and
-# DONE, the bench's stop flag: high from the REF fall after the readings have stayed within
-# +/- WINDOW for HOLD cycles running (HOLD 0 never raises it).
+# DONE, the bench's stop flag: high from the REF fall after the mean of the readings' size over
+# the last HOLD cycles is WINDOW or less, as the lock detector judges it (HOLD 0 never raises
+# it). A mean, because a fine look-up with a wide step near lock alternates between readings
+# either side of the window's edge.
 proc loop::wrapper {path log presets {hold 0} {window 16}} {
     set body {`timescale 1ps/1ps
 module loop_bench (
@@ -161,7 +163,8 @@ module loop_bench (
   logic signed [11:0] phase_error;
   logic [5:0] count_difference;
   logic [11:0] code;
-  integer log, cycle, after_load, held;
+  integer log, cycle, after_load, held, total, size;
+  integer sizes [0:255];
 
   loop_core core (
       .REF_CLK(REF_CLK), .RESETB(RESETB), .TC(TC), .TF(TF), .CNT(CNT),
@@ -176,6 +179,7 @@ module loop_bench (
     cycle = 0;
     after_load = 0;
     held = 0;
+    total = 0;
     DONE = 1'b0;
   end
 
@@ -188,15 +192,22 @@ module loop_bench (
     if (LOAD) begin
       after_load = 0;
       held = 0;
+      total = 0;
     end else begin
       after_load = after_load + 1;
-      if (after_load >= 2)
-        held = ($signed(phase_error) <= @WINDOW@ && $signed(phase_error) >= -@WINDOW@) ? held + 1 : 0;
+      if (after_load >= 2) begin
+        size = phase_error;
+        if (size < 0) size = -size;
+        sizes[held % 256] = size;
+        total = total + size;
+        held = held + 1;
+        if (held > @HOLD@) total = total - sizes[(held - 1 - @HOLD@) % 256];
+      end
     end
   end
 
   always @(negedge REF_CLK)
-    if (@HOLD@ > 0 && held >= @HOLD@) DONE <= 1'b1;
+    if (@HOLD@ > 0 && held >= @HOLD@ && total <= @HOLD@ * @WINDOW@) DONE <= 1'b1;
 endmodule
 }
     foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN} {
