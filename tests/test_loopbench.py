@@ -357,7 +357,8 @@ def ten_cycle_files(tmp_path, gaps, periods, codes, readings, words=None, drop_c
     lines = [log_line(0, load=1, cnt=words[0]), log_line(1, load=1, cnt=words[1]),
              log_line(2, code=codes[0], cnt=words[2])]
     for k in range(cycles):
-        lines.append(log_line(3 + k, error=readings[k], code=codes[min(k + 1, cycles - 1)], cnt=words[3 + k]))
+        # the line of rise 3 + k holds the reading made at rise 2 + k and the code it replaces
+        lines.append(log_line(3 + k, error=readings[k], code=codes[k], cnt=words[3 + k]))
     return write_log(tmp_path / "core.logic", lines), str(wave)
 
 
@@ -482,3 +483,16 @@ def test_taps_of_a_garbled_file_fail(tmp_path):
     path.write_text("0 0 0 0\n1e-9 x 1e-9 1\n")
     with pytest.raises(MeasureError):
         loopbench.taps(path, 1.8, 2e-9)
+
+
+def test_ten_cycles_readings_held_by_a_wide_step_still_pass(tmp_path):
+    # the look-up reads +/-0.125 Tc near lock: the readings keep their size, the code moves down
+    gaps = np.array([16, 14, 12, 10.5, 9, 8, 7, 6, 5.5, 5]) * 1e-12
+    codes = [3200, 3196, 3196, 3195, 3195, 3194, 3194, 3194, 3193, 3193]
+    readings = [8, 8, -8, 8, 8, -8, 8, 8, 8, 8]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings)
+    assert figures["sign_logic_ok"] == 1
+    assert figures["sign_ok"] == 1
+    # the same run with the first correction the wrong way
+    codes[1] = 3204
+    assert run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings)["sign_logic_ok"] == 0

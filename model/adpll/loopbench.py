@@ -345,7 +345,9 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     edge after the load (the source's 50 % points are first_edge + 100 ps + k / fref). From
     the waveform, DIV - REF less lock_offset must shrink, and the mean CLK_OUT period after the
     first correction must move from preset_period (the placing run's) against the first error.
-    Counts come from CNT and from CLK_OUT's rises between REF_CLK's rises.
+    In the logic, the first correction must move the code against the first reading, and the
+    last reading must be no larger than the first. Counts come from CNT and from CLK_OUT's
+    rises between REF_CLK's rises.
     """
     records = read_log(log)
     loaded = max(index for index, record in enumerate(records) if record["load"])
@@ -380,9 +382,11 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     if supply <= 0:
         raise MeasureError("the core drew no current from VDD")
 
-    moved = int(codes[-1]) - int(codes[0])
+    # the code the first reading sets against the one before it; a wide look-up step near lock
+    # can hold the readings at one size, so they need only not grow
+    moved = int(codes[1]) - int(codes[0])
     logic_ok = readings[0] != 0 and moved != 0 and np.sign(moved) == -np.sign(readings[0]) \
-        and abs(readings[-1]) < abs(readings[0])
+        and abs(readings[-1]) <= abs(readings[0])
     toward = gaps[0] != 0 and abs(gaps[-1]) < abs(gaps[0])
     against = gaps[0] != 0 and np.sign(period - preset_period) == -np.sign(gaps[0])
     return {
