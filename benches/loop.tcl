@@ -18,7 +18,7 @@ set divide 20
 set alpha 0.15
 set step_tc 3.0
 set hold 20
-set settling_limit 100
+set settling_limit 110
 set transistor_cycles 10
 set load_edges 2
 set start_offset_tc 0.2

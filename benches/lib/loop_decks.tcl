@@ -140,10 +140,11 @@ proc loop::divider_edges {n phi0 {lag 0}} {
 
 # The wrapper module that d_cosim runs: loop_core with the presets as constants, a log line
 # each REF rise (the error read at the fall before, and the code about to be replaced), and
-# DONE, the bench's stop flag: high from the REF fall after the mean of the readings' size over
-# the last HOLD cycles is WINDOW or less, as the lock detector judges it (HOLD 0 never raises
-# it). A mean, because a fine look-up with a wide step near lock alternates between readings
-# either side of the window's edge.
+# DONE, the bench's stop flag, high from the REF fall after the last HOLD readings have a mean
+# size of WINDOW or less, as the lock detector judges it, and a signed mean within a quarter of
+# that (HOLD 0 never raises it). The signed mean waits for the loop to balance: where the fine
+# look-up has a wide step near lock, a reading held inside the window can sit on an error
+# outside it, and the integrator is still moving.
 proc loop::wrapper {path log presets {hold 0} {window 16}} {
     set body {`timescale 1ps/1ps
 module loop_bench (
@@ -163,8 +164,9 @@ module loop_bench (
   logic signed [11:0] phase_error;
   logic [5:0] count_difference;
   logic [11:0] code;
-  integer log, cycle, after_load, held, total, size;
+  integer log, cycle, after_load, held, total, signed_total, size;
   integer sizes [0:255];
+  integer readings [0:255];
 
   loop_core core (
       .REF_CLK(REF_CLK), .RESETB(RESETB), .TC(TC), .TF(TF), .CNT(CNT),
@@ -180,6 +182,7 @@ module loop_bench (
     after_load = 0;
     held = 0;
     total = 0;
+    signed_total = 0;
     DONE = 1'b0;
   end
 
@@ -193,21 +196,28 @@ module loop_bench (
       after_load = 0;
       held = 0;
       total = 0;
+      signed_total = 0;
     end else begin
       after_load = after_load + 1;
       if (after_load >= 2) begin
         size = phase_error;
+        readings[held % 256] = size;
+        signed_total = signed_total + size;
         if (size < 0) size = -size;
         sizes[held % 256] = size;
         total = total + size;
         held = held + 1;
-        if (held > @HOLD@) total = total - sizes[(held - 1 - @HOLD@) % 256];
+        if (held > @HOLD@) begin
+          total = total - sizes[(held - 1 - @HOLD@) % 256];
+          signed_total = signed_total - readings[(held - 1 - @HOLD@) % 256];
+        end
       end
     end
   end
 
   always @(negedge REF_CLK)
-    if (@HOLD@ > 0 && held >= @HOLD@ && total <= @HOLD@ * @WINDOW@) DONE <= 1'b1;
+    if (@HOLD@ > 0 && held >= @HOLD@ && total <= @HOLD@ * @WINDOW@
+        && 4 * signed_total <= @HOLD@ * @WINDOW@ && 4 * signed_total >= -@HOLD@ * @WINDOW@) DONE <= 1'b1;
 endmodule
 }
     foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN} {
