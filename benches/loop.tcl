@@ -319,7 +319,8 @@ note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [forma
 # SETTLING RUN
 # The tracking state at N = 20 with DIV about 3 Tc late: phi0 puts DIV's first edge there. The
 # divider's delay is added to the fitted oscillator's edge, less the two buffers that drive
-# the TDC. The run stops once the logic's readings have held within 0.25 Tc for 20 cycles.
+# the TDC. The run stops at the wrapper's DONE: the last 20 readings within 0.25 Tc on the
+# mean of their size, and balanced.
 set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
 set settling_phi0 [expr {fmod($fref * ($first_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
