@@ -36,6 +36,27 @@ proc python {args} {
     return $text
 }
 
+# At most ADPLL_JOBS ngspice processes of this bench at once (3 when it is unset): start
+# queues a deck until one ends, and alone runs a library call that starts one process itself.
+if {![info exists ::env(ADPLL_JOBS)]} { set spice::jobs 3 }
+set running 0
+proc start {deck} {
+    while {$::running >= $spice::jobs} { vwait ::running }
+    incr ::running
+    set spice::background($deck) 1
+    spice::launch $deck [list apply {{deck} { set spice::background($deck) 0; incr ::running -1 }} $deck]
+}
+proc alone {script} {
+    while {$::running >= $spice::jobs} { vwait ::running }
+    incr ::running
+    set jobs $spice::jobs
+    set spice::jobs 1
+    set failed [catch {uplevel 1 $script} result options]
+    set spice::jobs $jobs
+    incr ::running -1
+    return -options $options $result
+}
+
 proc elapsed {} {
     return [format %.1f [expr {([clock milliseconds] - $::started) / 60000.0}]]
 }
@@ -120,14 +141,11 @@ proc offsets {low high count tc} {
 # the band search: the band whose mid code is nearest N * fref, in the oscillator bench's deck,
 # then the slope buffers' ramps at every code, in the fine bench's deck.
 set target [expr {1.0 / ($divide * $fref)}]
-spice::start [calibration trim_low [lrepeat 8 0] 3 {0 0}]
-spice::start [calibration trim_high [lrepeat 8 15] 3 {0 0}]
+start [calibration trim_low [lrepeat 8 0] 3 {0 0}]
+start [calibration trim_high [lrepeat 8 15] 3 {0 0}]
 set points {}
 for {set band 0} {$band < 32} {incr band} { lappend points [list $band 128] }
-set jobs $spice::jobs
-set spice::jobs 1
-set periods [dco::periods $points -seed $seed -name loop_bands]
-set spice::jobs $jobs
+set periods [alone {dco::periods $points -seed $seed -name loop_bands}]
 set band 0
 set best 1
 for {set b 0} {$b < 32} {incr b} {
@@ -135,7 +153,7 @@ for {set b 0} {$b < 32} {incr b} {
     if {$miss < $best} { set best $miss; set band $b }
 }
 note "band $band is nearest N * fref at mid code in the oscillator bench's deck ([format %.1f [expr {[lindex $periods $band] * 1e12}]] ps)"
-set ramps [fine::ramps $seed]
+set ramps [alone {fine::ramps $seed}]
 
 # OSCILLATOR FIT ON CLOCK_CORE
 # The fine codes are stepped by the bench through the logic's output cells in the loop's own
@@ -161,7 +179,7 @@ set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $fi
 set fit_wave [file join $dir oscillator.dat]
 append body "\n.control\nrun\nwrdata $fit_wave v(xclock.DCO) v(DIV)\n.endc"
 set fit_deck [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-spice::start $fit_deck
+start $fit_deck
 
 spice::finish [file join $dir trim_low.sp]
 spice::finish [file join $dir trim_high.sp]
@@ -190,7 +208,7 @@ proc sweep_start {name code dts xtrtol} {
         set share {}
         for {set k $part} {$k < [llength $dts]} {incr k 2} { lappend share [lindex $dts $k] }
         set deck [calibration ${name}_$part $trims $code $share $xtrtol]
-        spice::start $deck
+        start $deck
         lappend decks $deck
     }
     return $decks
@@ -227,7 +245,9 @@ proc sweep_finish {decks name code dts xtrtol} {
         }
         set side [expr {$low_ok ? "late" : ($high_ok ? "early" : "early and late")}]
         note "the $name sweep widens ($widening of $widenings): $count more offsets on the $side side"
-        spice::run [list [calibration ${name}_w$widening $trims $code $more $xtrtol]]
+        set deck [calibration ${name}_w$widening $trims $code $more $xtrtol]
+        start $deck
+        spice::finish $deck
         lappend parts --sweep [file join $dir ${name}_w$widening.logic] [file join $dir ${name}_w$widening.dts]
     }
     set out [file join $dir $name.json]
@@ -295,7 +315,7 @@ set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
 set core_rstb [expr {max($core_en + 2e-9, $wanted - $cycles_guess * $period_guess - $divider_delay)}]
 set place_stop [expr {$wanted + 1.5e-9}]
 set place_deck [core_deck core_place $place_words $core_edge 100 $core_en $core_rstb $place_stop]
-spice::start $place_deck
+start $place_deck
 
 lassign [sweep_finish $narrow_decks fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
 note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc"
@@ -331,7 +351,7 @@ set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] pulse $fi
 set wave_settling [file join $dir settling.dat]
 append body "\n.control\nstop when v(done) > [expr {$vdd / 2}]\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
 set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-spice::start $settling_deck
+start $settling_deck
 spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g}} \
     $tc $divide $alpha $vdd $first_edge $lock_offset]\n
 
@@ -359,7 +379,8 @@ if {$shift > 3e-9 || $shift < -3.5e-9} {
     set edge [expr {$core_edge + $shift}]
     set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles) / $fref + 1e-9}]
     set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
-    spice::run [list $core_deck]
+    start $core_deck
+    spice::finish $core_deck
     set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
         --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
         --preset-period $preset_period} core]
