@@ -318,6 +318,8 @@ set place_deck [core_deck core_place $place_words $core_edge 100 $core_en $core_
 start $place_deck
 
 lassign [sweep_finish $narrow_decks fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
+# the narrow sweep's taps, at trtol 1, give the Tc that the look-up and the figures use
+set tc [expr {[spice::value $cal_text tc_ps] * 1e-12}]
 note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc"
 
 # PRESETS
