@@ -371,7 +371,9 @@ set place_period [spice::value $place period]
 set core_code [spice::value $place fine_code]
 note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
     at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code]"
+# the preset's mean period, from the placing run: N * Tref less what the fraction leaves
 set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
+note "ten-cycle preset: mean period [format %.3f [expr {$preset_period * 1e12}]] ps against [format %.3f [expr {$target * 1e12}]] ps"
 if {$shift > 3e-9 || $shift < -3.5e-9} {
     # the REF-timed controls would cross the DCO's start or time zero
     set core_failed 1

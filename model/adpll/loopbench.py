@@ -344,7 +344,8 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node. Measurements start at the first REF
     edge after the load (the source's 50 % points are first_edge + 100 ps + k / fref). From
     the waveform, DIV - REF less lock_offset must shrink, and the mean CLK_OUT period after the
-    first correction must move from preset_period (the placing run's) against the first error.
+    first correction must move from preset_period (the preset's mean period, from the placing
+    run) against the first error.
     In the logic, the first correction must move the code against the first reading, and the
     last reading must be no larger than the first. Counts come from CNT and from CLK_OUT's
     rises between REF_CLK's rises.
