@@ -1,7 +1,3 @@
-# The loop bench: presets from this corner's block measurements (mismatch on at one named
-# seed), the settling run with a fitted oscillator and divider, and ten reference cycles on
-# transistors alone, started in lock with CLK_EN high into 1 pF.
-
 set here [file dirname [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib loop_decks.tcl]

@@ -1,7 +1,3 @@
-# Clock-domain bench helpers shared by the div, count and out_buf benches: the kit's cell
-# netlist, the DCO-like clock source, a reference source, the DCO's measured range, and
-# instances of the blocks that load DIV, tied as the benches need.
-
 if {![namespace exists ::spice]} {
     source [file join [file dirname [info script]] spice.tcl]
 }

@@ -1,6 +1,3 @@
-# Pieces of the closed-loop decks: the logic in Icarus through d_cosim, its bridges and
-# sc_hd buffers, tie cells for static codes, the reference source and the fitted oscillator.
-
 namespace eval loop {
     variable cells /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
     if {[info exists ::env(PDK_ROOT)]} {

@@ -1,7 +1,3 @@
-# Deck writing, parallel ngspice runs and measure parsing for the command benches.
-# A bench runs inside signoff's run folder ($SIGNOFF_DIR) and reads the corner's header and the
-# cells' netlist from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable jobs 2

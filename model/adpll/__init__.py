@@ -1,1 +1,0 @@
-"""Phase-domain model and measurements of the fabric clock ADPLL."""

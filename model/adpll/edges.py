@@ -1,5 +1,3 @@
-"""Clock-domain checks on ngspice waveforms: divide ratio, latched counts, runts and edge times."""
-
 import argparse
 import sys
 

@@ -1,5 +1,3 @@
-"""Lock judgement of a loop run: phase error per reference cycle, DCO counts, settling."""
-
 import numpy as np
 
 from .waves import MeasureError

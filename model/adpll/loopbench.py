@@ -1,5 +1,3 @@
-"""Figures of the loop bench's runs: the logic's log, the waveforms, lock and agreement."""
-
 import argparse
 import json
 import pathlib

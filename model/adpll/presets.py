@@ -1,5 +1,3 @@
-"""Loop presets for loop_core: fixed-point words, and the oscillator fit they start from."""
-
 import math
 
 import numpy as np

@@ -1,15 +1,9 @@
-"""Two-step TDC decode, bit-exact with rtl/tdc_decode.sv.
-
-The phase error is an integer in units of one 64th of the mean coarse step (a nominal bin
-weighs 64), positive when DIV comes later than lock (the middle of bin 5).
-"""
-
 from collections import namedtuple
 
 BINS = 8
 TAPS = BINS + 1
 ARBITERS = 16
-NOMINAL_WEIGHT = 64
+NOMINAL_WEIGHT = 64  # errors in 64ths of the mean coarse step, as rtl/tdc_decode.sv; DIV late is positive
 LOCK_BIN = 5
 ERROR_BITS = 12
 ERROR_MAX = (1 << (ERROR_BITS - 1)) - 1

@@ -1,5 +1,3 @@
-"""Edge times, periods and frequency from ngspice waveforms."""
-
 import numpy as np
 
 

@@ -1,11 +1,9 @@
-"""Discrete-time loop: e[k+1] = e[k] - alpha * u[k-1], u = e + beta * sum(e) with the sum
-including the current error, one reference cycle of latency."""
-
 import numpy as np
 from scipy.optimize import brentq
 
 FREF = 50e6
 BETA = 1.0 / 32
+# e[k+1] = e[k] - alpha * u[k-1], u = e + beta * sum(e), the sum including the current error
 
 
 class LoopError(ValueError):

@@ -13,22 +13,21 @@ SystemVerilog for sky130_fd_sc_hd, and the phase-domain model is Python (NumPy, 
 
 The sign-off tool `signoff` is needed to run the project's checks; it is part of the machine
 image, not of this repository. Only its last line `SIGNOFF PASS` means signed off. Today the
-run ends `SIGNOFF OPEN`: the loop locks in its settling run at the typical corner, but the
-ten-cycle run on transistors does not yet start inside the TDC's window, and every row, cell and fault not yet met or built is listed in
-[signoff/pending](signoff/pending) with its reason.
+run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is listed in
+[signoff/pending](signoff/pending) with its reason, and CI prints that list.
 
 ```
  REF_IN -50R-> ref_buf --REF_CLK-----------------------------------> logic (REF_CLK, both edges)
                  |                                                   ^ TC[9] TF[16] CNT[6]
                  v START                                             | (read at REF fall)
    tdc_coarse: 8 stages, taps 0..8 --> tap_sel --> half stage --> slope_buf --> 16 arbiters --> retime
-        | 9 SAFFs sample DIV           ^ SEL (REF fall)                  ^             ^ CLKR (TAP8 +
-        |                              |                                 |               replica slope)
+        | 9 SAFFs sample DIV           ^ SEL, CTRIM                      ^             ^ CLKR, CLKRB (TAP8 +
+        | (matched DIV splitter)       |                                 |               replica slope, splitter)
         |                  DIV --> tap_sel replica --------------> slope_buf
         |                              ^
- logic -BAND[5] FT[15] FB[4] EN-> dco -+--> div_tspc (/N, 40-60 % duty) --> DIV
-        (REF rise)                     +--> dco_count (6-bit, latched at retimed REF) --> CNT
-                                       +--> out_buf (CLK_EN gate, tapered) --> CLK_OUT (1 pF)
+ logic -SPEED BAND[5] FT[15] FB[4] EN-> dco -+--> div_tspc (/N, restart from REF retimed) --> DIV
+                                             +--> dco_count (6-bit, latched at retimed REF) --> CNT
+                                             +--> out_buf (CLK_EN gate, tapered) --> CLK_OUT (1 pF)
 ```
 
 ## Results

@@ -194,9 +194,51 @@ went in. Entries are grouped by block, in the order they were met.
 - **The whole-PLL subcircuit ran unpowered.** ngspice 45 loses the connection of every
   subcircuit port past the hundredth, silently; the PLL's wiring level had 112, so VDD reached
   no block. The wiring level is now two subcircuits, tdc_core (73 ports) and clock_core (43).
-- **The ten-cycle run started with DIV early of the window.** The short placing run gives
-  the first DIV edge and the loaded DCO's period; the bench then moves the fine code to
-  N * Tref and the DCO's start so that DIV lands one Tc after lock. DIV came more than 0.6 ns
-  earlier than placed, so every reading saturated early. The count was 20 in every cycle and
-  the code moved the right way, but the error could not shrink within ten cycles. Not found
-  yet; lock_tt stays pending.
+- **The ten-cycle run started with DIV early of the window.** The placing run and the
+  ten-cycle run used different fine codes (199 against 182, as LOAD floors the fine code), which
+  moved the DCO's start by about 40 ps and flipped the divider's restart race (see the divider's
+  notes). The two runs now share every code, the DCO's start and the divider's release; only REF
+  and the controls timed from it move. The run now starts 0.19 to 0.20 Tc late of lock.
+- **TDC readings off the waveform by 0.19 to 0.23 Tc rms in the settling run.** The loop decks
+  ran at `xtrtol = 7`; the sweep's counts rose and fell along a rising offset (8, 7, 4, 4, 5, 9,
+  12, 5, 13) where each arbiter must flip once. At xtrtol 1 each flips once, and the readings
+  follow the waveform within 0.022 Tc rms at tt and 0.053 Tc at slow. The run takes about twice
+  as long.
+- **ngspice ran two threads a deck.** Its default is two, and `set num_threads=1` inside a
+  `.control` block comes too late. ngspice now starts in the deck's folder, where a `.spiceinit`
+  sets one thread.
+- **The settling run stopped inside a wide fine step** (tt). Near lock the look-up steps from
+  -0.13 Tc (count 6) to +0.09 Tc (count 7); the readings sat at -0.13 Tc while the waveform's
+  error was -0.18 to -0.29 Tc, and the rule of 20 readings within 0.25 Tc stopped the run one
+  cycle after the waveform entered the window. The run now stops when the mean of the last 20
+  readings' size is within 0.25 Tc and their signed mean within 0.0625 Tc.
+- **A straight-line oscillator fit left 0.58 ps at its points.** The fit is now a quadratic
+  through four codes, taken by its tangent at N * Tref (0.12 ps).
+- **Deck load time grows faster than the device count** (300 transistors 4.9 s, 1200 transistors
+  41 s); a core deck takes 2.5 to 5.7 minutes and 2.8 GB before its first time point.
+- **At slow the ten-cycle run's CLK_OUT period drifted after the DCO's start** (+0.10 to
+  +0.21 ps above 1 ns, against 999.97 ps in the placing run), hiding a correction of about
+  0.1 ps, so the waveform's sign check failed. Open: a longer warm-up before the placing run, or
+  a period check against the logic's codes.
+- **The closed-loop runs cost 45 to 55 minutes and 100 to 112 CPU-minutes a corner** (at slow:
+  settling 38.5, ten-cycle 28.5, placing 8.0, narrow sweeps 15.4, fit 5.6, wide sweeps 8.3, trims
+  5.7, ramps and band 2.1). The sign-off run holds them to tt; make loop-corners runs slow and
+  fast.
+
+## Fine TDC bench
+
+- **A run without the full conversion was another die.** It drove TAP8 from an ideal source, so
+  it had one instance fewer, and the kit draws mismatch in netlist order: every later device got
+  another draw (the DIVF path 27 ps slower, other arbiters flipping first). Every run of a
+  sample now has the same instances.
+- **Refine offsets written in the wrong coordinates.** They came back as fitted, measured
+  offsets but were used as planned ones, about 15 ps off; they are mapped back through the fit.
+- **"Arbiter 13 does not flip inside the sweep"** (tt, sample 5). The survey predicted other
+  codes from code 3 before code 3 bracketed every arbiter; code 3 now widens first.
+- **Chasing predicted codes cascaded** to 7 runs (tt sample 1 went to codes 3, 4 and 6). Two
+  codes now, and one neighbour at most.
+- **Over 2 CPU-minutes a sample where a second slope code is needed.** A short conversion costs
+  4 to 5 CPU-s (about 130 accepted and 40 rejected time points at trtol 1), and a sample that
+  resolves two codes costs 2 to 4 minutes. Open.
+- **The span stops following the ramp on one die** (slow, sample 7): 1.00, 1.14 and 1.13 Tc at
+  slope codes 3, 6 and 7, though the ramp triples from code 0 to 7. Open (pending list).
