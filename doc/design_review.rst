@@ -163,8 +163,7 @@ Built loop
      - ``div`` bench: nine releases, N = 12 to 20, REF's phase stepped over one DCO cycle with
        one lead in the old window; every first count is N and the first DIV rise lies
        -0.62 to +0.34 DCO periods from N periods after the REF rise at tt, slow and
-       fast. Open at slow and -40 C: one release of nine comes 5 DCO periods early
-       (failure notes).
+       fast. Open at slow and -40 C: one release of nine comes 5 DCO periods early (failure notes); open in the loop: the loop bench's placing run predates the new restart and stops with no DIV rise in its window.
    * - B2
      - The ten-cycle run used another fine code than its placing run (199 against 182), which
        moved the DCO's start by 40 ps and flipped the divider's race.
@@ -172,7 +171,7 @@ Built loop
      - The placing run and the ten-cycle run share every code, the DCO's start and the
        divider's release; only REF and the controls timed from it move. The run starts
        about 0.2 Tc off lock and prints ``start_error_tc``.
-     - ``loop`` bench: the ten-cycle run started 0.19 Tc (tt) and 0.20 Tc (slow) late of lock;
+     - ``loop`` bench outside CI, before the divider's new restart reached the loop decks: the ten-cycle run started 0.19 Tc (tt) and 0.20 Tc (slow) late of lock;
        ``tests/test_loopbench.py`` (``place``, ``shift``).
    * - B3
      - The deck runner's close blocked on an ngspice started with ``-o``, so parallel decks
@@ -199,8 +198,7 @@ Built loop
      - The loop decks ran at ``xtrtol = 7``, under which an arbiter could flip more than once
        along a rising offset. The narrow sweep that sets the look-up and the settling
        run now run at xtrtol 1.
-     - Project row ``tdc_error``: 0.022 Tc at tt and 0.053 Tc at slow (``loop`` bench, seed
-       11); slow and fast are pending with the closed-loop runs.
+     - Project row ``tdc_error``: 0.022 Tc at tt and 0.053 Tc at slow (``loop`` bench outside CI, seed 11, before the divider's new restart reached the loop decks); pending.
    * - B6
      - The DCO reaches 1.156 GHz at slow with 4 to 5 fF of wire on ring nodes that run along
        a 255-unit bank; foot and head at minimum length; rise 1.3 to 1.4 times fall.
@@ -225,7 +223,7 @@ Built loop
      - The oscillator is fitted on clock_core's own deck (same draw and load as the loop's
        transistor decks), through four codes with a quadratic's tangent at N * fref; the
        settling run's divider adds the measured divider delay.
-     - ``loop`` bench notes: fit residual 0.12 ps at tt and slow.
+     - ``loop`` bench notes: fit residual 0.12 to 0.14 ps at tt and slow.
    * - B9
      - Bridged logic inputs are unloaded.
      - low
@@ -236,7 +234,7 @@ Built loop
        from 993 to 1013 ps.
      - medium
      - Core decks at a 20 ps largest step (57 to 60 points a DCO cycle), trtol 1.
-     - ``loop`` bench: the ten-cycle run's CLK_OUT at 1.000 GHz (tt).
+     - ``loop`` bench outside CI: the ten-cycle run's CLK_OUT at 1.000 GHz (tt).
    * - B11
      - The lock decision and placement code have no tests; ``count_ok`` would read N with the
        loop open and ``sign_ok`` reads only the logic's words.

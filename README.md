@@ -32,65 +32,79 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-Each figure is the worst over the runs named. The dco, fine_tdc and coarse_tdc figures come
-from a whole `signoff run signoff/adpll.toml` on a clean clone; the loop figures come from
-`signoff sim signoff/adpll.toml loop --corner tt` after the loop bench's last change (the
-whole run before it stopped in the loop bench on an unset variable). Schematic means the hand-written
-netlists with junction areas and estimated wire loads; no block is drawn yet, so nothing is
-from an extracted layout. Rows marked pending are listed in signoff/pending with their reason.
+Each figure is the worst over the runs named, all from one `signoff run signoff/adpll.toml`
+(`make test`) on a clean clone of this revision. Schematic means the hand-written netlists with
+junction areas and estimated wire loads; no block is drawn yet, so nothing is from an extracted
+layout. Rows marked pending are listed in signoff/pending with their reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| range_low | f_min at most 0.6 GHz | 0.534 GHz (fast) | schematic | `dco` bench, tt, slow, fast |
-| range_high | f_max at least 1.0 GHz | 1.156 GHz (slow) | schematic | `dco` bench, tt, slow, fast |
-| band_overlap | at least 30 % | 38.4 % (slow) | schematic | `dco` bench, tt, slow, fast |
-| fine_step | at most 15 ps | 11.64 ps (slow, sample 5) | schematic | `fine_tdc` bench, 8 samples at each corner |
-| fine_span | at least 1.2 Tc | 1.35 Tc (fast, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
-| coarse_dnl | at most 0.2 Tc | pending: 0.021 Tc worst of the 11 draws that pass; the bench stops in 13 of 24 draws on a falling-edge misread | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
-| coarse_dnl_raw | reported | 0.052 Tc worst of the draws that pass | model on schematic stage delays | `coarse_tdc` bench |
-| bandwidth | 1 to 4 MHz | pending: model bench not built (z-domain model: 1.93 MHz at alpha 0.15) | model | - |
-| phase_margin | at least 50 deg | pending: model bench not built (z-domain model: 65.5 deg at alpha 0.15) | model | - |
+| range_low | f_min at most 0.6 GHz | 0.472 GHz (fast) | schematic | `dco` bench, tt, slow, fast |
+| range_high | f_max at least 1.0 GHz | 1.291 GHz (slow) | schematic | `dco` bench, tt, slow, fast |
+| band_overlap | at least 30 % | 49.9 % (tt) | schematic | `dco` bench, tt, slow, fast |
+| fine_step | at most 15 ps | 12.02 ps (slow, sample 7) | schematic | `fine_tdc` bench, 8 samples at each corner |
+| fine_span | at least 1.2 Tc | pending: 1.098 Tc (slow, sample 2); the other 23 draws 1.29 Tc or more | schematic | `fine_tdc` bench, 8 samples at each corner |
+| coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| coarse_dnl_raw | reported | 0.097 Tc (slow, sample 5) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| bandwidth | 1 to 4 MHz | pending: model bench not built (z-domain model: 1.93 MHz at alpha 0.15, one cycle of latency) | model | - |
+| phase_margin | at least 50 deg | pending: model bench not built (z-domain model: 65.5 deg at alpha 0.15, one cycle of latency) | model | - |
 | jitter | at most 15 ps rms | pending: model bench not built | model | - |
 | relock | at most 4 us | pending: standby and relock not built | model | - |
-| lock_tt | locked | pending: the settling run locks (settled in 48 cycles from a 2.91 Tc step, the last 20 cycles within 12.7 ps where 0.25 Tc is 20.5 ps, every count 20); the ten-cycle run counts 20 every cycle and moves the fine code the right way, but starts with DIV early of the window and stays saturated, so `loop.locked` is 0 | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
-| lock | locked at every corner | pending: the closed-loop runs are held to tt in this cut | - | - |
-| agreement | at most 20 % | 6.9 % at tt; pending for slow and fast | model against the settling run | `loop` bench, tt |
-| power | at most 20 mW | pending: 7.78 mW from the transistors of the ten-cycle run at 0.996 GHz into 1 pF (`power_analog_mw`); the logic's share from the flow is not built | schematic | `loop` bench, tt |
+| lock_tt | locked | pending: the loop bench stops in its placing run, where the divider's new restart from retimed REF gives no DIV rise inside the run's window. Before that restart reached the loop decks, the ten-cycle run counted 20 each cycle and corrected with the right sign in the logic and the waveform from 0.19 Tc late of lock, and the settling run stopped inside a wide fine step (stop rule mended since) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 (earlier figures: the same bench outside CI) |
+| lock | locked at every corner | pending: held to tt in the sign-off run for its run cost (45 to 55 minutes a corner); at slow, outside CI and before the divider's restart, the settling run locked (59 cycles from a 2.94 Tc step, final error 13.3 ps) and the ten-cycle run's waveform sign check failed on a drifting CLK_OUT period; fast not run to its end | as lock_tt | `make loop-corners` |
+| agreement | at most 20 % | pending: 5.9 % at tt and 4.7 % at slow, outside CI before the divider's restart | model against the settling run | `loop` bench |
+| tdc_error (project) | at most 0.1 Tc rms | pending: 0.022 Tc at tt and 0.053 Tc at slow, outside CI before the divider's restart | schematic TDC in the settling run | `loop` bench |
+| power | at most 20 mW | pending: 7.78 mW from the ten-cycle run's transistors at 1.000 GHz into 1 pF (`power_analog_mw`), outside CI; the logic's share from the flow is not built | schematic | `loop` bench, tt |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | pending: not built | - | - |
 | route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built | - | - |
-| fine_cover_low (project) | at most -0.5 Tc | pending: -0.23 Tc (fast, sample 1) | schematic | `fine_tdc` bench |
-| fine_cover_high (project) | at least 0.5 Tc | 0.566 Tc (fast, sample 4) | schematic | `fine_tdc` bench |
+| fine_cover_low (project) | at most -0.5 Tc | -0.524 Tc (slow, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
+| fine_cover_high (project) | at least 0.5 Tc | 0.574 Tc (slow, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
+
+The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
+of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The crossings
+run so far are in signoff/pending (crossings): the dco bench at slow and -40 C gives an overlap
+of 42.3 % and at fast, 125 C and 1.71 V it passes; the divider misses one release phase of nine
+at slow and -40 C.
 
 ## How the loop works
 
 REF_CLK starts a measurement on its rising edge. Its edge runs down the coarse line, and nine
-sense-amplifier flip-flops on taps 0 to 8 sample DIV; only rising patterns are codes. Lock sits
-in the middle of bin 5, with DIV 4.5 coarse steps (Tc, 80 ps at tt) after REF. The tap selector
-picks the tap at the start of the bin that the previous code predicted and adds half a stage,
-so the 16 arbiters of the fine stage measure a residue about the middle of that bin. The logic
-reads TC, TF and CNT and moves SEL on REF's falling edge, and changes the DCO codes on the
-rising edge, one reference cycle of latency. The error is e = (s - 5) Tc + r, with s the bin
-that SEL held during the measurement and r the fine residue from a 17-entry look-up; DIV late
-gives e > 0, which lowers the DCO's fine load. The loop filter is proportional-integral with
-its integrator in fine-code units, and a first-order sigma-delta dithers the 4 fractional bits
-into the fine LSB.
+sense-amplifier flip-flops on taps 0 to 8 sample DIV, which enters the line through a matched
+splitter like START's; only rising patterns are codes. Lock sits in the middle of bin 5, with
+DIV 4.5 coarse steps (Tc, 80 ps at tt) after REF. The tap selector picks the tap at the start of
+the bin that the previous code predicted and adds half a stage, so the 16 arbiters of the fine
+stage measure a residue about the middle of that bin; a centring trim on both selector paths
+(CTRIM, sign and 4 bits of about 0.06 Tc) moves the arbiters' centre onto it. The logic reads TC,
+TF and CNT and moves SEL on REF's falling edge, and changes the DCO codes on the rising edge, one
+reference cycle of latency. The error is e = (s - 5) Tc + r, with s the bin that SEL held during
+the measurement and r the fine residue from a 17-entry look-up; DIV late gives e > 0, which
+lowers the DCO's fine load. The loop filter is proportional-integral with its integrator in
+fine-code units, and a first-order sigma-delta dithers the 4 fractional bits into the fine LSB.
+
+The DCO has two ranges: SPEED high switches a second foot and head into each stage, and its
+range holds 1.0 GHz at every corner; SPEED low reaches the bottom at fast. The divider restarts
+from REF retimed into the DCO domain by two flops, so its first DIV edge comes within one DCO
+period of one reference period after the releasing REF edge, whatever the phase.
 
 The fine stage works only through mismatch. The loop bench therefore switches the kit's
 mismatch on at one named seed (11), and runs the code-density calibration in the same netlist
-as the loop: DIV steps evenly through the window with SEL held on bin 5, the stage delays set
-the trims and bin weights, and the histogram of fine counts gives the look-up.
+as the loop: DIV steps through the window with SEL held on bin 5, the stage delays set the trims
+and bin weights, and the histogram of fine counts gives the look-up. The oscillator is fitted
+on clock_core's own deck, so its draw and load are the loop's.
 
 ## Plots
 
 Both are generated, by the make targets named, and committed with their generator.
 
 - [docs/plots/dco_tuning.png](docs/plots/dco_tuning.png): the DCO's tuning curves over every
-  band and fine code at tt, slow and fast, from the schematic (`make dco-plot`, the `dco` bench).
+  band word (both SPEED ranges) and the fine code at tt, slow and fast, from the schematic
+  (`make dco-plot`, the `dco` bench).
 - [docs/plots/lock_tt.png](docs/plots/lock_tt.png): the settling run's phase error per
   reference cycle after a step of about 3 Tc, beside the TDC's own readings and the z-domain
-  model's step response (`make lock-plot`, the `loop` bench at tt, seed 11). The TDC, the
-  reference buffer and the logic are the schematic; the DCO and divider are fitted to the DCO
-  bench.
+  model's step response (`make lock-plot`, the `loop` bench at tt, seed 11). It was drawn from
+  the first loop's settling run and not redrawn since, because the loop bench now stops in its
+  placing run. The TDC, the reference buffer and the logic are the schematic; the DCO and
+  divider were fitted to the DCO bench.
 
 ## Using it
 
@@ -99,12 +113,19 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 
 | command | what it does |
 |---|---|
-| `make` | compiles and lints the logic, then runs the main job: the loop bench at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), printing its figures |
+| `make` | compiles and lints the logic, then runs the main job: the loop bench at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), showing its notes with elapsed minutes while it runs and its figures at the end |
 | `make test` | the test command: pytest over every measurement, model and logic bench, then `signoff run signoff/adpll.toml` whole |
 
 `.ci/run` installs the Python packages of `requirements.txt` and the Debian packages it uses,
-then runs `make test`. `make bench-NAME CORNER=slow` runs one block bench at one corner, and
-`make dco-plot` redraws the tuning curves.
+then runs `make test`. `make bench-NAME CORNER=slow` runs one block bench at one corner.
+Longer runs, outside CI, with their results recorded here:
+
+| command | what it runs |
+|---|---|
+| `make loop-corners` | the loop bench at slow and fast, which the sign-off run holds to tt |
+| `make loop-seeds` | the loop bench at tt at mismatch seeds 5, 17 and 29 |
+| `make div-ratio` | the div bench at tt over N = 20 and 15 (the div_ratio fault's command) |
+| `make dco-plot`, `make lock-plot` | the tuning and lock plots |
 
 ## Layout
 
@@ -116,27 +137,35 @@ then runs `make test`. `make bench-NAME CORNER=slow` runs one block bench at one
 | model/adpll/ | measurements, calibration, decode and z-domain loop model (Python) |
 | tests/ | pytest cases, the logic's unit benches (tests/rtl), planted faults (tests/faults) |
 | signoff/ | the locked limits, the configuration with benches and faults, and the pending list |
-| docs/ | failures met, the review table, plots |
-| doc/ | the design review of the plan |
+| docs/ | failures met and plots |
+| doc/ | the design review table |
 
 ## Run cost
 
-Measured in the CI run of this revision on 8 cores (`signoff run -j 8`), as the wall time of
-each bench run; a run uses one ngspice process unless the table says otherwise.
+Measured in a CI run of this revision (`bash .ci/run` on a clean clone with an empty HOME, 8
+cores, `signoff run -j 8`): 48.0 minutes in all, of which pytest 1.4, the specification's rows
+40.2 and the div_ratio fault 6.2, and 212 CPU-minutes (user and system time of the whole run).
+Wall minutes of a run are from its first file to its log's end; ngspice minutes are the
+elapsed times that ngspice reports, summed over a run's decks.
 
-| bench | runs | wall minutes a run | sum of run minutes |
-|---|---|---|---|
-| dco | 3 corners, 2 ngspice processes each | 2.5 to 3.9 | 9 |
-| fine_tdc | 24 (8 samples at 3 corners) | 3.9 to 11.8 | 191 |
-| coarse_tdc | 24 (8 samples at 3 corners) | 3.3 to 4.1 | 87 |
-| loop | 1 at tt, up to 3 ngspice processes (the settling run beside the ten-cycle runs) | 44 | 44 |
-| loop at slow and fast | stops at once: the closed-loop runs are held to tt | 0 | 0 |
-| div (the planted fault's own test) | 2 at tt, 2 processes | about 3 | 6 |
+| bench | runs | wall minutes a run | ngspice minutes a run | sum of wall minutes |
+|---|---|---|---|---|
+| fine_tdc | 24 (8 samples at 3 corners), up to 2 ngspice processes | 2.7 to 5.9 | 2.6 to 5.7 | 98 |
+| coarse_tdc | 24 (8 samples at 3 corners) | 2.1 to 3.4 | - | 66 |
+| dco | 3 corners | 2.7 to 4.6 | - | 10 |
+| loop at tt | 1, up to 3 ngspice processes | 19.7 (stopped in its placing run) | - | 20 |
+| loop at slow and fast | stops at once: held to tt | 0 | 0 | 0 |
+| div_ratio fault (`make div-ratio`, clean and with the fault) | 2 at tt | about 3 | - | 6 |
 
-The loop bench starts only once a worker is free of the fine and coarse samples, about 30
-minutes into the run, so the whole `signoff run` takes about 100 minutes against the
-aim of 30 and the bound of 120. The closed-loop runs at slow and fast would add two more
-loop benches in parallel; they wait for a cheaper settling run.
+The run stays within 45 minutes only because the loop bench stopped early. signoff runs the
+rows in the order of the locked limits, so the loop bench starts only once the 48 fine and
+coarse samples have been taken (20.5 minutes into the rows here), and a whole loop bench takes
+about 45 minutes at tt: with it, the run would take about 70 minutes, inside CI's 120 but over
+the project's 45, and its CPU-minutes would rise to about 280. The fine bench is over its 2
+CPU-minutes a sample wherever a second slope code is needed, and the coarse bench over its 1.5
+when all 8 cores are busy (1.3 to 1.5 with the machine half loaded). Shortening the loop bench
+(its settling run at xtrtol 1 takes 20 to 25 s a reference cycle, its ten-cycle run 28 CPU-minutes)
+is the open part of this budget.
 
 ## References
 
