@@ -39,8 +39,12 @@ proc spice::header {{seed ""}} {
     if {![regsub -line {^\.option seed=\d+} $text ".option seed=$seed" text]} {
         error "the header has no .option seed line"
     }
+    # Written once a run: a deck already running reads this file, and rewriting it under that
+    # ngspice broke its netlist ("too few nodes") when decks started side by side.
     set path [file join [spice::dir] header_mm$seed.spice]
-    spice::spit $path $text
+    if {[file exists $path] && [spice::slurp $path] eq $text} { return $path }
+    spice::spit $path.part $text
+    file rename -force $path.part $path
     return $path
 }
 

@@ -204,6 +204,11 @@ went in. Entries are grouped by block, in the order they were met.
   12, 5, 13) where each arbiter must flip once. At xtrtol 1 each flips once, and the readings
   follow the waveform within 0.022 Tc rms at tt and 0.053 Tc at slow. The run takes about twice
   as long.
+- **A loop deck read a header being rewritten.** Each deck with a mismatch seed rewrote the
+  run's copy of the corner header, so once decks ran side by side a later deck could truncate
+  the file under an ngspice still reading it ("too few nodes" in the kit's cells, no simulation
+  run); it stopped one run of the loop bench at tt in its stage-delay decks. The copy is now
+  written once a run, through a temporary file and a rename.
 - **ngspice ran two threads a deck.** Its default is two, and `set num_threads=1` inside a
   `.control` block comes too late. ngspice now starts in the deck's folder, where a `.spiceinit`
   sets one thread.
