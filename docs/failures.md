@@ -207,8 +207,9 @@ went in. Entries are grouped by block, in the order they were met.
 - **A loop deck read a header being rewritten.** Each deck with a mismatch seed rewrote the
   run's copy of the corner header, so once decks ran side by side a later deck could truncate
   the file under an ngspice still reading it ("too few nodes" in the kit's cells, no simulation
-  run); it stopped one run of the loop bench at tt in its stage-delay decks. The copy is now
-  written once a run, through a temporary file and a rename.
+  run); that is the likeliest cause of one run of the loop bench at tt that stopped in its
+  stage-delay decks. The copy is now written once a run, through a temporary file and a
+  rename, and the next run passed those decks with the same trims as before.
 - **ngspice ran two threads a deck.** Its default is two, and `set num_threads=1` inside a
   `.control` block comes too late. ngspice now starts in the deck's folder, where a `.spiceinit`
   sets one thread.
