@@ -32,8 +32,10 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-Each figure is the worst over the runs named, all from one `signoff run signoff/adpll.toml`
-(`make test`) on a clean clone of this revision. Schematic means the hand-written netlists with
+Each figure is the worst over the runs named. The dco, fine_tdc and coarse_tdc figures come
+from one `signoff run signoff/adpll.toml` (`make test`) on a clean clone of this revision; the
+loop bench stopped there, and its rows give its earlier figures from runs of the same bench
+outside CI. Schematic means the hand-written netlists with
 junction areas and estimated wire loads; no block is drawn yet, so nothing is from an extracted
 layout. Rows marked pending are listed in signoff/pending with their reason.
 
