@@ -165,7 +165,7 @@ coarse samples have been taken (20.5 minutes into the rows here), and a whole lo
 about 45 minutes at tt: with it, the run would take about 70 minutes, inside CI's 120 but over
 the project's 45, and its CPU-minutes would rise to about 280. The fine bench is over its 2
 CPU-minutes a sample wherever a second slope code is needed, and the coarse bench over its 1.5
-when all 8 cores are busy (1.3 to 1.5 with the machine half loaded). Shortening the loop bench
+in this run (1.3 to 1.5 in the bench's own runs with 1 ngspice process). Shortening the loop bench
 (its settling run at xtrtol 1 takes 20 to 25 s a reference cycle, its ten-cycle run 28 CPU-minutes)
 is the open part of this budget.
 
