@@ -15,6 +15,17 @@ SWEEP_COLUMNS = ["reff", "divf", "clkr", "rampref", "rampdiv"] + \
     [f"tf{i}" for i in range(ARBITERS)] + [f"won{i}" for i in range(ARBITERS)]
 
 
+def checked_bits(dt, bits, least):
+    """Offsets and arbiter bits of at least least conversions, as arrays, or MeasureError."""
+    dt = np.asarray(dt, float)
+    bits = np.asarray(bits)
+    if dt.ndim != 1 or dt.size < least or bits.shape != (dt.size, ARBITERS):
+        raise MeasureError(f"need at least {least} conversions of {ARBITERS} bits, got dt {dt.shape}, bits {bits.shape}")
+    if not np.all(np.isfinite(dt)) or not np.isin(bits, (0, 1)).all():
+        raise MeasureError("offsets must be finite and bits 0 or 1")
+    return dt, bits
+
+
 def thresholds(dt, bits):
     """Flip point of each arbiter from offsets dt (one per conversion) and bits[conversion, arbiter].
 
@@ -23,12 +34,7 @@ def thresholds(dt, bits):
     midpoint between the last 0 and the first 1; a ragged one gives the same count-based
     estimate (offset of the first conversion, plus one step for every 0, less half a step).
     """
-    dt = np.asarray(dt, float)
-    bits = np.asarray(bits)
-    if dt.ndim != 1 or dt.size < 4 or bits.shape != (dt.size, ARBITERS):
-        raise MeasureError(f"need at least 4 conversions of {ARBITERS} bits, got dt {dt.shape}, bits {bits.shape}")
-    if not np.all(np.isfinite(dt)) or not np.isin(bits, (0, 1)).all():
-        raise MeasureError("offsets must be finite and bits 0 or 1")
+    dt, bits = checked_bits(dt, bits, 4)
     index = np.arange(dt.size)
     step, first = np.polyfit(index, dt, 1)
     if step <= 0 or np.max(np.abs(dt - (first + step * index))) > 0.4 * step:
@@ -416,12 +422,7 @@ def brackets(dt, bits):
     conversions sorted by offset, the arbiter reads 0 in the first z of them, and the threshold
     is the midpoint of offsets z - 1 and z (on an even grid, the estimate of thresholds()).
     Returns (thresholds, bracket widths). The lowest offset must read 0 and the highest 1."""
-    dt = np.asarray(dt, float)
-    bits = np.asarray(bits)
-    if dt.ndim != 1 or dt.size < 2 or bits.shape != (dt.size, ARBITERS):
-        raise MeasureError(f"need at least 2 conversions of {ARBITERS} bits, got dt {dt.shape}, bits {bits.shape}")
-    if not np.all(np.isfinite(dt)) or not np.isin(bits, (0, 1)).all():
-        raise MeasureError("offsets must be finite and bits 0 or 1")
+    dt, bits = checked_bits(dt, bits, 2)
     order = np.argsort(dt)
     dt, bits = dt[order], bits[order].astype(int)
     if np.any(np.diff(dt) <= 0):
