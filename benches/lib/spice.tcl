@@ -135,7 +135,7 @@ proc spice::check {text log} {
         error "ngspice failed on $deck: $failed($deck) (see $log)"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|could not find a valid modelname} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|no such command|could not find a valid modelname} $line]} {
             error "ngspice: [string trim $line] (see $log)"
         }
         if {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!|^\s*(\w+)\s*=\s*failed} $line]} {
@@ -183,4 +183,101 @@ proc spice::finish {deck} {
     if {![info exists background($deck)]} { error "spice::finish: $deck was not started" }
     while {$background($deck)} { vwait spice::background($deck) }
     return [spice::log $deck]
+}
+
+# SESSIONS
+# One ngspice process that loads a deck once and then runs what the bench sends, analysis after
+# analysis: the netlist is expanded once (about 20 s for the fine stage's 800 devices, 100 s for
+# the TDC's 1900, growing faster than the device count), and the kit's mismatch is drawn once,
+# so every analysis of a session sees the same devices. Between analyses the bench alters
+# sources (alter @vname[pwl] = [ ... ]). Everything the process prints goes to NAME.log.
+proc spice::session {deck} {
+    variable session
+    if {[info exists session($deck,pipe)]} { error "a session on $deck is open already" }
+    set folder [file dirname $deck]
+    if {![file exists [file join $folder .spiceinit]]} { spice::spit [file join $folder .spiceinit] "set num_threads=1\n" }
+    set here [pwd]
+    cd $folder
+    set failed [catch {open [list |ngspice -i $deck 2>@1] r+} pipe]
+    cd $here
+    if {$failed} { error "ngspice did not start on $deck: $pipe" }
+    fconfigure $pipe -blocking 0 -translation binary -buffering line
+    set session($deck,pipe) $pipe
+    set session($deck,text) ""
+    set session($deck,log) [open [file rootname $deck].log w]
+    set session($deck,count) 0
+    set session($deck,reply) ""
+    set session($deck,waiting) ""
+    set session($deck,eof) 0
+    fileevent $pipe readable [list spice::heard $deck]
+    spice::ask $deck "set noaskquit"
+    return $deck
+}
+
+proc spice::heard {deck} {
+    variable session
+    set pipe $session($deck,pipe)
+    set text [read $pipe]
+    puts -nonewline $session($deck,log) $text
+    flush $session($deck,log)
+    append session($deck,text) $text
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set session($deck,eof) 1
+        set session($deck,reply) eof
+        return
+    }
+    set marker $session($deck,waiting)
+    if {$marker ne "" && [regexp -line -indices "^$marker\\s*$" $session($deck,text) where]} {
+        set session($deck,reply) [string range $session($deck,text) 0 [expr {[lindex $where 0] - 1}]]
+        set session($deck,text) [string range $session($deck,text) [expr {[lindex $where 1] + 1}] end]
+        set session($deck,waiting) ""
+    }
+}
+
+# Send commands (one a line) to a session; spice::reply waits for what they printed.
+proc spice::send {deck commands} {
+    variable session
+    if {$session($deck,eof)} { error "the ngspice session on $deck has ended" }
+    if {$session($deck,waiting) ne ""} { error "spice::send: $deck still owes a reply" }
+    set marker "@@reply[incr session($deck,count)]@@"
+    set session($deck,waiting) $marker
+    set session($deck,reply) ""
+    puts $session($deck,pipe) [string trim $commands]
+    puts $session($deck,pipe) "echo $marker"
+    flush $session($deck,pipe)
+}
+
+# The checked text that the last commands printed. An ngspice error or an ended process stops
+# the bench.
+proc spice::reply {deck} {
+    variable session
+    while {$session($deck,waiting) ne "" && !$session($deck,eof)} { vwait spice::session($deck,reply) }
+    if {$session($deck,waiting) ne ""} {
+        error "the ngspice session on $deck ended before it answered (see [file rootname $deck].log)"
+    }
+    set text $session($deck,reply)
+    spice::check $text [file rootname $deck].log
+    return $text
+}
+
+proc spice::ask {deck commands} {
+    spice::send $deck $commands
+    return [spice::reply $deck]
+}
+
+# End a session: quit, and the process must exit cleanly.
+proc spice::close_session {deck} {
+    variable session
+    set pipe $session($deck,pipe)
+    if {!$session($deck,eof)} {
+        puts $pipe quit
+        flush $pipe
+        while {!$session($deck,eof)} { vwait spice::session($deck,reply) }
+    }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    close $session($deck,log)
+    array unset session $deck,*
+    if {$failed} { error "ngspice failed on $deck: $message (see [file rootname $deck].log)" }
 }
