@@ -162,13 +162,15 @@ set ramps [alone {fine::ramps $seed}]
 # OSCILLATOR FIT ON CLOCK_CORE
 # The fine codes are stepped by the bench through the logic's output cells in the loop's own
 # core deck, so the fit has clock_core's draw and load (the TDC's trims and slope there do not
-# reach clock_core). The divider leaves reset in the first code and gives its delay after the
-# DCO's edge. Each code holds for 8 periods of N * fref; a quadratic through the four gives the
-# code at N * fref and its tangent.
+# reach clock_core). The divider's reset rises a period after the DCO starts, REF's first rise
+# releases it, and its first DIV rise gives the divider's delay after the DCO's edge. Each code
+# holds for 8 periods of N * fref; a quadratic through the four gives the code at N * fref and
+# its tangent.
 set fit_codes {40 100 160 220}
 set fit_hold [expr {8 * $target}]
 set fit_en 3e-9
-set fit_release 5e-9
+set fit_release 4e-9
+set fit_ref 8e-9
 set schedule [list 0 [loop::dco_levels $band [lindex $fit_codes 0]]]
 set starts {}
 set stops {}
@@ -179,7 +181,7 @@ foreach code $fit_codes index {0 1 2 3} {
     lappend stops [expr {$at + $fit_hold}]
 }
 set fit_stop [lindex $stops end]
-set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $first_edge $fit_en $fit_release $fit_stop]
+set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $fit_ref $fit_en $fit_release $fit_stop]
 set fit_wave [file join $dir oscillator.dat]
 append body "\n.control\nrun\nwrdata $fit_wave v(xclock.DCO) v(DIV)\n.endc"
 set fit_deck [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
@@ -282,27 +284,26 @@ set narrow_decks [sweep_start fine_slope$slope $slope $dts $tdc_xtrtol]
 # THE OSCILLATOR'S FIT
 spice::finish $fit_deck
 set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
-    --codes [join $fit_codes ,] --release $fit_release --target $target]
+    --codes [join $fit_codes ,] --release $fit_ref --target $target]
 set t0 [spice::value $fit t0]
 set kt [spice::value $fit kt]
 set fit_code [spice::value $fit code]
 set divider_delay [spice::value $fit divider_delay]
-set latency [spice::value $fit latency]
-set first_period [spice::value $fit period_first]
 if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format %.1f $fit_code] in band $band, too near the band's ends" }
 note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f $fit_code], [format %.4f [expr {$kt * 1e12}]] ps per code there\
     (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
 
 # PLACING RUN
 # The ten-cycle run's deck with LOAD held over every edge, the whole fine code that the load
-# applies, and the same trims, slope, DCO start and divider release. REF edge 2 must find DIV
-# 0.2 Tc late of lock; the first guess comes from the fit run's latency, and the ten-cycle run
-# then moves the REF source, RESETB and LOAD by what this run shows.
+# applies, and the same trims, slope, DCO start and divider reset. The divider's reset rises
+# midway between REF edges 0 and 1, so REF edge 1 releases it (retimed by the DCO) in both
+# runs, and DIV's first rise comes near REF edge 2, which must find it 0.2 Tc late of lock. The
+# ten-cycle run moves the REF source, RESETB and LOAD by what this run shows; DIV stays where
+# it was as long as the releasing REF edge keeps to the same DCO period, which the tooth
+# margin checks.
 set core_edge 5e-9
 set core_en [expr {$core_edge + 4e-9}]
 set whole_code [expr {int(floor($fit_code))}]
-set period_guess [expr {$t0 + $kt * $whole_code}]
-set cycles_guess [expr {($latency - $divider_delay) / $first_period}]
 proc core_deck {name words edge edges en rstb stop} {
     global trims slope divide dir seed
     set vvp [logic_build $name $words]
@@ -316,7 +317,7 @@ set place_words [dict merge $hold_words [list BAND "5'd$band" FINE "12'd[expr {1
 # lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
 set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
 set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
-set core_rstb [expr {max($core_en + 2e-9, $wanted - $cycles_guess * $period_guess - $divider_delay)}]
+set core_rstb [expr {$core_edge + 0.5 / $fref}]
 set place_stop [expr {$wanted + 1.5e-9}]
 set place_deck [core_deck core_place $place_words $core_edge 100 $core_en $core_rstb $place_stop]
 start $place_deck
@@ -369,7 +370,7 @@ spice::finish $place_deck
 set core_lock [expr {$lock_offset + $div_delay}]
 set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
     --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
-    --code $whole_code --kt $kt --divide $divide]
+    --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
 set shift [spice::value $place shift]
 set place_period [spice::value $place period]
 set core_code [spice::value $place fine_code]
@@ -378,10 +379,14 @@ note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div]
 # the preset's mean period, from the placing run: N * Tref less what the fraction leaves
 set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
 note "ten-cycle preset: mean period [format %.3f [expr {$preset_period * 1e12}]] ps against [format %.3f [expr {$target * 1e12}]] ps"
-if {$shift > 3e-9 || $shift < -3.5e-9} {
-    # the REF-timed controls would cross the DCO's start or time zero
+set tooth [spice::value $place tooth_margin]
+note "the releasing REF edge sits [format %.0f [expr {[spice::value $place capture_phase] * 1e12}]] ps before the DCO's capturing rise;\
+    moved, [format %.2f $tooth] of a period from the nearer rise"
+if {$tooth < 0.15} {
+    # within 0.15 of a period the retiming flops could take the next or the last DCO rise
     set core_failed 1
-    set core "the placing run puts DIV [format %.2f [expr {$shift * 1e9}]] ns from its aim, beyond what the REF-timed controls allow"
+    set core "the placing run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
+        edge within [format %.2f $tooth] of a DCO period of a capturing rise, where DIV would move by a whole period"
 } else {
     set core_words [presets --fine-code $core_code]
     set edge [expr {$core_edge + $shift}]

@@ -299,16 +299,41 @@ def core_wave(path, t, ref_rises, div_rises, clock_rises, current=-5e-3, dco_ris
     return path
 
 
-def test_place_reads_the_first_div_edge_and_the_period(tmp_path):
+def test_place_reads_the_first_div_edge_the_period_and_the_capture_phase(tmp_path):
     t = np.arange(0, 50e-9, 2e-12)
     clock = clock_edges(10.3e-9, 50e-9, lambda at: 1.003e-9)
-    path = core_wave(tmp_path / "place.dat", t, np.array([6.3e-9, 26.3e-9, 46.3e-9]), np.array([46.9e-9]), clock)
-    result = loopbench.place(path, 1.8, after=13e-9)
+    # DIV high from the start (held in reset) rises first at 46.9 ns; REF's rise at 26.3 ns
+    # releases the divider, and the DCO's next rise comes 0.3 * 1.003 ns... later
+    path = core_wave(tmp_path / "place.dat", t, np.array([6.3e-9, 26.3e-9, 46.3e-9]), np.array([0.0, 46.9e-9]), clock)
+    result = loopbench.place(path, 1.8, after=13e-9, released_after=15e-9)
     assert result["first_div"] == pytest.approx(46.9e-9, abs=2e-12)
     assert result["period"] == pytest.approx(1.003e-9, rel=1e-4)
+    first = clock[clock > 26.3e-9][0]
+    assert result["capture_phase"] == pytest.approx(first - 26.3e-9, abs=3e-12)
+    # released after the REF rise at 6.3 ns instead: the DCO had not started, its first rise
+    # after that REF rise is the DCO's first
+    early = loopbench.place(path, 1.8, after=13e-9, released_after=1e-9)
+    assert early["capture_phase"] == pytest.approx(10.3e-9 - 6.3e-9, abs=3e-12)
     empty = core_wave(tmp_path / "none.dat", t, np.array([6.3e-9]), np.array([]), clock)
     with pytest.raises(MeasureError):
-        loopbench.place(empty, 1.8, after=13e-9)
+        loopbench.place(empty, 1.8, after=13e-9, released_after=15e-9)
+    with pytest.raises(MeasureError):
+        loopbench.place(path, 1.8, after=13e-9, released_after=47e-9)
+
+
+def test_tooth_margin_follows_the_ref_shift():
+    period = 1e-9
+    # REF moved 100 ps later: the capture phase shrinks from 400 to 300 ps
+    assert loopbench.tooth_margin(400e-12, 100e-12, period) == pytest.approx(0.3)
+    # moved 100 ps earlier: 500 ps, the middle of the period
+    assert loopbench.tooth_margin(400e-12, -100e-12, period) == pytest.approx(0.5)
+    # 850 ps is 0.15 from the next rise
+    assert loopbench.tooth_margin(400e-12, -450e-12, period) == pytest.approx(0.15)
+    # past a rise either way: no margin
+    assert loopbench.tooth_margin(400e-12, 450e-12, period) == 0.0
+    assert loopbench.tooth_margin(400e-12, -700e-12, period) == 0.0
+    with pytest.raises(MeasureError):
+        loopbench.tooth_margin(400e-12, 0.0, 0.0)
 
 
 def test_shift_moves_ref_with_a_late_div():

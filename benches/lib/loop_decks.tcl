@@ -294,7 +294,10 @@ proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop tmax
         default { error "load is pulse or hold, not $load" }
     }
     lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
-    lappend lines [loop::analysis $stop $tmax $xtrtol]
+    # The operating point of the TDC decks fails gmin stepping (4500 iterations, a minute) and
+    # then converges by source stepping; gminsteps=0 goes there at once (1800 iterations). The
+    # core decks' source stepping fails, so they keep ngspice's own order.
+    lappend lines [loop::analysis $stop $tmax $xtrtol gminsteps=0]
     return [join $lines \n]
 }
 

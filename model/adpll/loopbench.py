@@ -301,21 +301,47 @@ def oscillator(wave, vdd, segments, release, skip=2, least=4):
             "latency": float(divs[0] - release)}
 
 
-def place(wave, vdd, after):
-    """The first DIV edge and the oscillator's period in the placing run.
+def place(wave, vdd, after, released_after):
+    """The first DIV edge, the oscillator's period and the release's capture phase in the
+    placing run.
 
     wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node, as the ten-cycle run
-    writes them; the period is the mean over the DCO's rises from after (s) to the end.
+    writes them; the period is the mean over the DCO's rises from after (s) to the end, and
+    DIV's first rise is the first after after. The divider leaves reset at the first REF_CLK
+    rise after released_after (s), retimed by the DCO's rises; the capture phase is the first
+    DCO rise after that REF_CLK rise, less the REF_CLK rise.
     """
     t, (ref, div, clock, current, dco) = waves.load(wave, columns=5)
-    edges = waves.crossings(t, div, vdd / 2, "rise")
+    level = vdd / 2
+    edges = waves.crossings(t, div, level, "rise")
+    edges = edges[edges > after]
     if edges.size < 1:
         raise MeasureError("the divider gave no rising edge in the placing run")
-    rises = waves.crossings(t, dco, vdd / 2, "rise")
-    rises = rises[rises > after]
-    if rises.size < 9:
-        raise MeasureError(f"{rises.size} DCO edges after {after:.4g} s in the placing run, 9 needed")
-    return {"first_div": float(edges[0]), "period": float((rises[-1] - rises[0]) / (rises.size - 1))}
+    rises = waves.crossings(t, dco, level, "rise")
+    counted = rises[rises > after]
+    if counted.size < 9:
+        raise MeasureError(f"{counted.size} DCO edges after {after:.4g} s in the placing run, 9 needed")
+    refs = waves.crossings(t, ref, level, "rise")
+    refs = refs[refs > released_after]
+    if refs.size < 1:
+        raise MeasureError(f"no REF_CLK rise after {released_after:.4g} s releases the divider")
+    captured = rises[rises > refs[0]]
+    if captured.size < 1:
+        raise MeasureError("no DCO rise after the releasing REF_CLK rise")
+    return {"first_div": float(edges[0]), "period": float((counted[-1] - counted[0]) / (counted.size - 1)),
+            "capture_phase": float(captured[0] - refs[0])}
+
+
+def tooth_margin(capture_phase, shift, period):
+    """Where the releasing REF edge sits between the DCO's rises once REF moves by shift (s),
+    as the nearer distance to a rise in periods (0 to 0.5). Near 0 the ten-cycle run's release
+    could be taken by the next or the last DCO rise, and DIV would move by a whole period."""
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    phase = (capture_phase - shift) / period
+    if not 0 < phase <= 1:
+        return 0.0
+    return float(min(phase, 1 - phase))
 
 
 def shift(first_div, edge, first_edge, lock_offset, offset):
@@ -496,6 +522,7 @@ def main(argv=None):
     placing.add_argument("--wave", required=True)
     placing.add_argument("--vdd", type=float, required=True)
     placing.add_argument("--after", type=float, required=True)
+    placing.add_argument("--released-after", type=float, required=True)
     placing.add_argument("--edge", type=int, required=True)
     placing.add_argument("--first-edge", type=float, required=True)
     placing.add_argument("--lock-offset", type=float, required=True)
@@ -563,9 +590,11 @@ def main(argv=None):
             figures = {"t0": t0, "kt": kt, "code": code, "fit_worst_ps": worst * 1e12, "period_first": result["periods"][0],
                        "divider_delay": result["divider_delay"], "latency": result["latency"]}
         elif args.command == "place":
-            result = place(args.wave, args.vdd, args.after)
-            figures = {"first_div": result["first_div"], "period": result["period"],
-                       "shift": shift(result["first_div"], args.edge, args.first_edge, args.lock_offset, args.offset),
+            result = place(args.wave, args.vdd, args.after, args.released_after)
+            moved = shift(result["first_div"], args.edge, args.first_edge, args.lock_offset, args.offset)
+            figures = {"first_div": result["first_div"], "period": result["period"], "shift": moved,
+                       "capture_phase": result["capture_phase"],
+                       "tooth_margin": tooth_margin(result["capture_phase"], moved, result["period"]),
                        "fine_code": preset_code(result["period"], args.code, 1 / (args.divide * FREF), args.kt)}
         elif args.command == "transistors":
             figures = transistors(args.log, args.wave, args.vdd, args.tc, args.divide, args.cycles,
