@@ -27,11 +27,13 @@ set first 3
 set coarse 8
 set runs_max 4
 set runs {}
+# Every run is an analysis in one ngspice session on the stage deck, which is written with the
+# first run's sources: the netlist is expanded and the kit's mismatch drawn once a sample.
+set stage ""
 proc stage_run {plan} {
-    global seed tc runs
-    set name fine_stage[expr {[llength $runs] / 2}]
-    lassign [fine::stage_deck $name $seed $tc $plan] deck planfile wave
-    spice::run [list $deck]
+    global seed tc runs stage
+    if {$stage eq ""} { set stage [spice::session [fine::stage_deck fine_stage $seed $tc $plan]] }
+    lassign [fine::stage_run $stage fine_stage[expr {[llength $runs] / 2}] $tc $plan] planfile wave
     lappend runs $wave $planfile
 }
 proc survey {args} {
@@ -85,6 +87,8 @@ if {$code != $first} {
         set code [fine::choose [expr {$tc * 1e12}] $spans]
     }
 }
+spice::ask $stage "rusage all"
+spice::close_session $stage
 set pairs {}
 foreach {wave planfile} $runs { lappend pairs --run $wave $planfile }
 if {[catch {exec python3 -m adpll.fine stage {*}$pairs --vdd [spice::vdd] --tc [expr {$tc * 1e12}] --code $code 2>@1} text]} {

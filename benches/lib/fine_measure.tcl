@@ -237,18 +237,19 @@ namespace eval fine {
 
 proc fine::ns {seconds} { return [format %.6e $seconds] }
 
-proc fine::stage_source {name times highs} {
+# Points of a pulse source rising at each of times and high for the matching highs.
+proc fine::pulse_points {times highs} {
     set vdd [spice::vdd]
     set points [list 0 0]
     foreach t $times high $highs {
         lappend points [fine::ns $t] 0 [fine::ns [expr {$t + 100e-12}]] $vdd
         lappend points [fine::ns [expr {$t + $high}]] $vdd [fine::ns [expr {$t + $high + 100e-12}]] 0
     }
-    return "V$name s$name 0 pwl([join $points { }])"
+    return $points
 }
 
-# A code bit that holds conversion k's value from 1 ns before it starts.
-proc fine::stage_bit {name bit values starts} {
+# Points of a code bit that holds conversion k's value from 1 ns before it starts.
+proc fine::bit_points {bit values starts} {
     set vdd [spice::vdd]
     set level [expr {(([lindex $values 0] >> $bit) & 1) * $vdd}]
     set points [list 0 $level]
@@ -259,19 +260,19 @@ proc fine::stage_bit {name bit values starts} {
         lappend points [fine::ns $t] $level [fine::ns [expr {$t + 0.1e-9}]] $next
         set level $next
     }
-    return "V$name $name 0 pwl([join $points { }])"
+    return $points
 }
 
-# plan: list of {kind slope ctrim dt} (dt: DIV after the middle of bin 5, s). Writes the
-# deck NAME and its plan file; returns {deck plan wave}.
-proc fine::stage_deck {name seed tc plan} {
+# The sources of one run. plan: list of {kind slope ctrim dt} (dt: DIV after the middle of
+# bin 5, s). Returns a dict: sources (source name -> PWL points, in netlist order; TAP8's
+# source holds 0 in a run without a full conversion), stop (s) and rows (the plan file's).
+proc fine::stage_plan {tc plan} {
     variable full_period
     variable full_high
     variable full_div_fall
     variable short_period
     variable short_high
     variable short_div_fall
-    set vdd [spice::vdd]
     set t 2e-9
     set starts {}
     set taps {}
@@ -304,47 +305,75 @@ proc fine::stage_deck {name seed tc plan} {
         lappend ctrims $ctrim
         lappend rows "$kind $slope $ctrim [format %.4f [expr {$dt * 1e12}]]"
     }
+    set sources [dict create tap [fine::pulse_points $taps $tap_highs]]
+    if {[llength $eights]} {
+        dict set sources eight [fine::pulse_points $eights $eight_highs]
+    } else {
+        dict set sources eight {0 0}
+    }
+    dict set sources div [fine::pulse_points $divs $div_highs]
+    for {set bit 0} {$bit < 3} {incr bit} { dict set sources slope$bit [fine::bit_points $bit $slopes $starts] }
+    for {set bit 0} {$bit < 5} {incr bit} { dict set sources ctrim$bit [fine::bit_points $bit $ctrims $starts] }
+    return [dict create sources $sources stop $t rows $rows]
+}
+
+# The stage deck of a sample, its sources set for plan: tap_sel and tdc_fine as in tdc_core,
+# loaded as there. Every run of a sample is an analysis of this one netlist, with its sources
+# altered (fine::stage_run), so the kit's mismatch is drawn once in it.
+proc fine::stage_deck {name seed tc plan} {
+    set vdd [spice::vdd]
+    set sources [dict get [fine::stage_plan $tc $plan] sources]
+    set pwl [dict create]
+    dict for {key points} $sources { dict set pwl $key "pwl([join $points { }])" }
+    set tf {}
+    for {set i 0} {$i < 16} {incr i} { lappend tf TF$i }
+    set lines [list [fine::cells] "Vdd vdd 0 $vdd"]
+    lappend lines "Vtap stap 0 [dict get $pwl tap]" "Rtap stap rtap 100" \
+        "Xtap1 rtap 0 0 vdd vdd ntap sky130_fd_sc_hd__inv_2" "Xtap2 ntap TAP4 vdd 0 coarse_tap"
+    # The kit draws each device's mismatch in netlist order: every instance stays in every run,
+    # TAP8's driver too when a run holds it low.
+    lappend lines "Veight seight 0 [dict get $pwl eight]" "Reight seight reight 100" \
+        "Xeight1 reight 0 0 vdd vdd neight sky130_fd_sc_hd__inv_2" "Xeight2 neight TAP8 vdd 0 coarse_tap"
+    lappend lines "Vdiv sdiv 0 [dict get $pwl div]" "Rdiv sdiv rdiv 100" \
+        "Xdiv1 rdiv 0 0 vdd vdd ndiv sky130_fd_sc_hd__inv_2" "Xdiv2 ndiv DIV vdd 0 coarse_tap" \
+        "Cw_div DIV 0 4f $ as in clock_core"
+    foreach i {0 1 2 3 5 6 7} { lappend lines "Vtap$i TAP$i 0 0" }
+    for {set i 0} {$i < 8} {incr i} { lappend lines "Vsel$i SEL$i 0 [expr {$i == 4 ? $vdd : 0}]" }
+    # slope and centring codes from ideal sources, which step between conversions
+    for {set bit 0} {$bit < 3} {incr bit} { lappend lines "VSLOPE$bit SLOPE$bit 0 [dict get $pwl slope$bit]" }
+    for {set bit 0} {$bit < 5} {incr bit} { lappend lines "VCTRIM$bit CTRIM$bit 0 [dict get $pwl ctrim$bit]" }
+    lappend lines "xtapsel TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7\
+        CTRIM0 CTRIM1 CTRIM2 CTRIM3 CTRIM4 DIV REFF DIVF vdd 0 tap_sel"
+    lappend lines "xfine REFF DIVF TAP8 SLOPE0 SLOPE1 SLOPE2 [join $tf { }] vdd 0 tdc_fine"
+    lappend lines "Cw_reff REFF 0 2f $ as in tdc_core" "Cw_divf DIVF 0 2f $ as in tdc_core"
+    for {set i 0} {$i < 16} {incr i} { lappend lines "Xload$i TF$i 0 0 vdd vdd load$i sky130_fd_sc_hd__inv_1" }
+    lappend lines ".option method=trap reltol=1e-3 trtol=1 klu" ".control" "set num_threads=1" \
+        "set wr_singlescale" ".endc"
+    return [spice::deck $name [join $lines \n] {*}[fine::seed_option $seed]]
+}
+
+# One run of plan in the open session on deck: its sources altered, a transient over its
+# conversions, the waves written to NAME.dat and the plan to NAME.plan. Returns {plan wave}.
+proc fine::stage_run {deck name tc plan} {
+    set state [fine::stage_plan $tc $plan]
+    set wave [file join [spice::dir] $name.dat]
+    set planfile [file join [spice::dir] $name.plan]
+    file delete $wave
+    spice::spit $planfile [join [dict get $state rows] \n]\n
     set tf {}
     set won {}
     for {set i 0} {$i < 16} {incr i} {
         lappend tf TF$i
         lappend won v(xfine.won$i)
     }
-    set lines [list [fine::cells] "Vdd vdd 0 $vdd"]
-    lappend lines [fine::stage_source tap $taps $tap_highs] "Rtap stap rtap 100" \
-        "Xtap1 rtap 0 0 vdd vdd ntap sky130_fd_sc_hd__inv_2" "Xtap2 ntap TAP4 vdd 0 coarse_tap"
-    # Every run of a sample has the same instances in the same order, whatever its plan: the
-    # kit draws each device's mismatch in netlist order, so one instance fewer (an ideal TAP8 in
-    # a run without a full conversion) would give every later device another draw.
-    if {[llength $eights]} {
-        lappend lines [fine::stage_source eight $eights $eight_highs]
-    } else {
-        lappend lines "Veight seight 0 0"
-    }
-    lappend lines "Reight seight reight 100" \
-        "Xeight1 reight 0 0 vdd vdd neight sky130_fd_sc_hd__inv_2" "Xeight2 neight TAP8 vdd 0 coarse_tap"
-    lappend lines [fine::stage_source div $divs $div_highs] "Rdiv sdiv rdiv 100" \
-        "Xdiv1 rdiv 0 0 vdd vdd ndiv sky130_fd_sc_hd__inv_2" "Xdiv2 ndiv DIV vdd 0 coarse_tap" \
-        "Cw_div DIV 0 4f $ as in clock_core"
-    foreach i {0 1 2 3 5 6 7} { lappend lines "Vtap$i TAP$i 0 0" }
-    for {set i 0} {$i < 8} {incr i} { lappend lines "Vsel$i SEL$i 0 [expr {$i == 4 ? $vdd : 0}]" }
-    for {set bit 0} {$bit < 3} {incr bit} { lappend lines [fine::stage_bit SLOPE$bit $bit $slopes $starts] }
-    for {set bit 0} {$bit < 5} {incr bit} { lappend lines [fine::stage_bit CTRIM$bit $bit $ctrims $starts] }
-    lappend lines "xtapsel TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7\
-        CTRIM0 CTRIM1 CTRIM2 CTRIM3 CTRIM4 DIV REFF DIVF vdd 0 tap_sel"
-    lappend lines "xfine REFF DIVF TAP8 SLOPE0 SLOPE1 SLOPE2 [join $tf { }] vdd 0 tdc_fine"
-    lappend lines "Cw_reff REFF 0 2f $ as in tdc_core" "Cw_divf DIVF 0 2f $ as in tdc_core"
-    for {set i 0} {$i < 16} {incr i} { lappend lines "Xload$i TF$i 0 0 vdd vdd load$i sky130_fd_sc_hd__inv_1" }
-    set wave [file join [spice::dir] $name.dat]
-    set planfile [file join [spice::dir] $name.plan]
-    file delete $wave
-    spice::spit $planfile [join $rows \n]\n
-    lappend lines ".option method=trap reltol=1e-3 trtol=1 klu" ".control" "set num_threads=1" \
-        "tran 10p [fine::ns $t] 0 200p" "set wr_singlescale" \
+    set lines {}
+    dict for {key points} [dict get $state sources] { lappend lines "alter @v$key\[pwl\] = \[ [join $points { }] \]" }
+    lappend lines "tran 10p [fine::ns [dict get $state stop]] 0 200p" \
         "wrdata $wave v(TAP4) v(DIV) v(REFF) v(DIVF) v(xfine.rampref) v(xfine.rampdiv) v(xfine.clkr) v(xfine.clkrb) [join $tf { }] [join $won { }]" \
-        "rusage all" ".endc"
-    set deck [spice::deck $name [join $lines \n] {*}[fine::seed_option $seed]]
-    return [list $deck $planfile $wave]
+        "destroy all"
+    spice::ask $deck [join $lines \n]
+    if {![file exists $wave]} { error "the run $name wrote no $wave" }
+    return [list $planfile $wave]
 }
 
 # The coarse step where the taps are loaded as built: TAP0..7 by the selector's inputs (SEL on
