@@ -73,7 +73,7 @@ def sample_log(landed=(0.0, 0.1, -0.1, 0.05), words=EXPECTED, late=None, drop=No
 def read(log, tmp_path):
     path = tmp_path / "sample.log"
     path.write_text(log)
-    script = (f"set coarse::first {FIRST}\nset coarse::period {PERIOD}\nset coarse::high 2.5e-9\n"
+    script = (f"set coarse::sample_first {FIRST}\nset coarse::sample_period {PERIOD}\nset coarse::high 2.5e-9\n"
               f"set handle [open {path}]\nset d [coarse::read_sample [read $handle]]\n"
               "foreach key {rows words landed split spread} { puts \"$key [dict get $d $key]\" }\n")
     return tcl(script)

@@ -9,6 +9,13 @@ namespace eval coarse {
     variable first 0.5e-9
     variable high 2.5e-9
     variable step 10p
+    # the sample deck's own cycles (coarse::sample), START high for high as above: the deck
+    # starts from its operating point, so START rises early; a falling edge runs the line as
+    # fast as a rising one, so each sampler has period - high (1 ns) between its tap's fall and
+    # its next rise to precharge, and its word is read again at the end of that window. At the
+    # slow corner this moves the stage delays by up to 0.02 ps from 4.5 ns cycles.
+    variable sample_first 0.2e-9
+    variable sample_period 3.5e-9
     # the four sampled cases: DIV rising mid-bin 1, 5 and 8, and falling mid-bin 3, with the
     # words TC0..8 they must give (a falling edge in the window reads as the falling word)
     variable cases {{rise 1} {rise 5} {rise 8} {fall 3}}
@@ -60,10 +67,10 @@ proc coarse::driver {name steps net {first inv_2} {second inv_4}} {
 }
 
 # START as REF_CLK: rises at the start of each of count cycles; the logic's clock load beside it.
-proc coarse::start_driver {count} {
-    variable period
-    variable first
+proc coarse::start_driver {count {first ""} {period ""}} {
     variable high
+    if {$first eq ""} { set first $coarse::first }
+    if {$period eq ""} { set period $coarse::period }
     set steps {{0 0}}
     for {set k 0} {$k < $count} {incr k} {
         set t [expr {$first + $k * $period}]
@@ -74,10 +81,10 @@ proc coarse::start_driver {count} {
 
 # The steps of TRIM bit n for a list of trim words (8 codes each), one word a cycle; a word
 # takes over 0.5 ns after START falls in the cycle before its own.
-proc coarse::trim_steps {words n} {
-    variable period
-    variable first
+proc coarse::trim_steps {words n {first ""} {period ""}} {
     variable high
+    if {$first eq ""} { set first $coarse::first }
+    if {$period eq ""} { set period $coarse::period }
     set stage [expr {$n / 4}]
     set bit [expr {$n % 4}]
     set steps {}
@@ -96,9 +103,9 @@ proc coarse::trim_steps {words n} {
 
 # TRIM0..31 from ideal sources: the bits are static while the line is measured, so their
 # edges don't matter, and 64 kit inverters less make the deck cheaper.
-proc coarse::trim_drivers {words} {
+proc coarse::trim_drivers {words {first ""} {period ""}} {
     set lines {}
-    for {set n 0} {$n < 32} {incr n} { lappend lines "Vtrim$n TRIM$n 0 [coarse::pwl [coarse::trim_steps $words $n]]" }
+    for {set n 0} {$n < 32} {incr n} { lappend lines "Vtrim$n TRIM$n 0 [coarse::pwl [coarse::trim_steps $words $n $first $period]]" }
     return [join $lines \n]
 }
 
@@ -246,8 +253,8 @@ proc coarse::sel_drivers {sel} {
     return [join $lines \n]
 }
 
-proc coarse::deck_head {} {
-    return [join [list ".include [coarse::cells]" ".option method=trap reltol=1e-3 klu" "Vvdd vdd 0 [spice::vdd]"] \n]
+proc coarse::deck_head {{options ""}} {
+    return [join [list ".include [coarse::cells]" [string trim ".option method=trap reltol=1e-3 klu $options"] "Vvdd vdd 0 [spice::vdd]"] \n]
 }
 
 # Stops the bench unless a cycle's taps (seconds after its START source edge) all rise within
@@ -303,22 +310,26 @@ proc coarse::delays {taps} {
 }
 
 # The bench's one deck a sample, two transients in one ngspice run, so the models load once.
-# The first times the taps at trim 0 and at trim 15 on every stage (one cycle each), with a
-# DIV pulse between the two cycles to time the DIV driver on both edges. The second holds
+# bypass=1 leaves devices whose voltages have not moved unevaluated, and only the nets read are
+# saved. The first times the taps at trim 0 and at trim 15 on every stage (one cycle each), with
+# a DIV pulse between the two cycles to time the DIV driver on both edges. The second holds
 # trim 8 on every stage and samples the four cases, DIV placed mid-bin from the first run's
 # taps interpolated to trim 8; its own taps give the trim-8 row (the mean of its four
 # cycles) and judge where DIV landed.
 # Returns a dict: rows (tap times at trims 0, 8 and 15, seconds after START's source edge),
-# words (TC0..8 of each case, read with START high and again just before the next cycle; a
-# word that changes between them stops the bench), landed (where DIV crossed VDD/2 in each
+# words (TC0..8 of each case, read with START high and again as each sampler ends its
+# precharge, just before its tap rises in the next cycle; a word that changes between them
+# stops the bench), landed (where DIV crossed VDD/2 in each
 # case, in bins from mid-bin), split (the DIVP and DIVN crossing after DIV's, ps, each case),
 # spread (the trim-8 tap times' largest spread over the four cycles, ps).
 proc coarse::sample {seed {name coarse_sample}} {
-    variable period
-    variable first
+    variable sample_period
+    variable sample_first
     variable high
     variable step
     variable cases
+    set first $sample_first
+    set period $sample_period
     set vdd [spice::vdd]
     set half [expr {$vdd / 2}]
     set mid_code 8
@@ -326,12 +337,12 @@ proc coarse::sample {seed {name coarse_sample}} {
     # first run
     set low_word [lrepeat 8 0]
     set top_word [lrepeat 8 $top_code]
-    set div_edge [expr {$first + $period - 1.2e-9}]
+    set div_edge [expr {$first + $high + ($period - $high - 0.5e-9) / 2}]
     set div_back [expr {$div_edge + 0.5e-9}]
     set stop_a [expr {$first + $period + $high - 0.3e-9}]
-    set lines [list [coarse::deck_head] [coarse::start_driver [llength $cases]] [coarse::trim_drivers [list $low_word $top_word]] \
+    set lines [list [coarse::deck_head bypass=1] [coarse::start_driver [llength $cases] $first $period] [coarse::trim_drivers [list $low_word $top_word] $first $period] \
         [coarse::driver div [list {0 0} [list $div_edge 1] [list $div_back 0]] DIV] [coarse::line] [coarse::sel_held 0] ".control" \
-        "tran $step [coarse::ns $stop_a]"]
+        "save [join [coarse::bits TAP 9]] [join [coarse::bits TC 9]] DIV xline.divp xline.divn" "tran $step [coarse::ns $stop_a]"]
     for {set k 0} {$k < 2} {incr k} {
         for {set i 0} {$i < 9} {incr i} { lappend lines "meas tran a${i}_$k when v(TAP$i)=$half rise=[expr {$k + 1}]" }
     }
@@ -354,7 +365,8 @@ proc coarse::sample {seed {name coarse_sample}} {
             lappend points "\$&place$k" 0 "\$&placed$k" $vdd [coarse::ns [expr {$cycle + $high - 0.3e-9}]] $vdd \
                 [coarse::ns [expr {$cycle + $high - 0.2e-9}]] 0
         } elseif {$edge eq "fall"} {
-            lappend points [coarse::ns [expr {$cycle - 1e-9}]] 0 [coarse::ns [expr {$cycle - 0.9e-9}]] $vdd \
+            set rise [expr {$cycle - ($period - $high) / 2}]
+            lappend points [coarse::ns $rise] 0 [coarse::ns [expr {$rise + 100e-12}]] $vdd \
                 "\$&place$k" $vdd "\$&placed$k" 0
         } else {
             error "a DIV edge is rise or fall, not $edge"
@@ -366,10 +378,15 @@ proc coarse::sample {seed {name coarse_sample}} {
         set level [expr {(($mid_code >> ($n % 4)) & 1) * $vdd}]
         lappend lines "alter @vtrim$n\[pwl\] = \[ 0 $level 1n $level \]"
     }
-    # second run
+    # TCi is read again at the end of sampler i's precharge, 0.1 ns before TAPi would rise in
+    # the next cycle (trim-8 estimate), so every sampler has precharged under the held word
     set count [llength $cases]
-    set stop_b [expr {$first + $count * $period}]
-    lappend lines "tran $step [coarse::ns $stop_b]"
+    for {set k 0} {$k < $count} {incr k} {
+        set next [coarse::ns [expr {$first + ($k + 1) * $period - 0.1e-9}]]
+        for {set i 0} {$i < 9} {incr i} { lappend lines "let late_at = $next + est$i" "set late${i}_$k = \$&late_at" }
+    }
+    # second run, to the last of those readings
+    lappend lines "let stop_b = [coarse::ns [expr {$first + $count * $period}]] + est8" "tran $step \$&stop_b"
     set rises 0
     set falls 0
     for {set k 0} {$k < $count} {incr k} {
@@ -377,7 +394,7 @@ proc coarse::sample {seed {name coarse_sample}} {
         for {set i 0} {$i < 9} {incr i} {
             lappend lines "meas tran b${i}_$k when v(TAP$i)=$half rise=[expr {$k + 1}]" \
                 "meas tran held${i}_$k find v(TC$i) at=[coarse::ns [expr {$cycle + $high - 0.1e-9}]]" \
-                "meas tran late${i}_$k find v(TC$i) at=[coarse::ns [expr {$cycle + $period - 0.1e-9}]]"
+                "meas tran late${i}_$k find v(TC$i) at=\$late${i}_$k"
         }
         if {[lindex $cases $k 0] eq "rise"} {
             incr rises
@@ -398,9 +415,11 @@ proc coarse::sample {seed {name coarse_sample}} {
 
 # The dict of coarse::sample from its deck's log text.
 proc coarse::read_sample {log} {
-    variable period
-    variable first
+    variable sample_period
+    variable sample_first
     variable cases
+    set first $sample_first
+    set period $sample_period
     set vdd [spice::vdd]
     set count [llength $cases]
     set rows {}
