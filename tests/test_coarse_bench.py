@@ -181,3 +181,67 @@ def test_missing_subcircuit_or_netlist_stops(tmp_path):
     assert code != 0 and "no subcircuit tap_sel" in err
     code, _, err = tcl("puts [coarse::selector]", tmp_path / "absent.spice")
     assert code != 0
+
+
+# THE SAMPLE DECK
+
+def sample_deck(tmp_path, period=None):
+    """The sample deck's text as coarse::sample writes it (ngspice is not run)."""
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environment = dict(os.environ, SIGNOFF_VDD=str(VDD), SIGNOFF_NETLIST=str(CASES / "coarse_ports.spice"),
+                       SIGNOFF_HEADER=str(header), SIGNOFF_DIR=str(tmp_path), PDK_ROOT=str(tmp_path))
+    script = (f"source {LIBRARY / 'spice.tcl'}\nsource {LIBRARY / 'coarse_measure.tcl'}\n"
+              + (f"set coarse::sample_period {period}\n" if period else "")
+              + "proc spice::run {decks} { puts [spice::slurp [lindex $decks 0]]; exit 0 }\n"
+              "coarse::sample {}\n")
+    result = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.splitlines()
+
+
+def ns(text):
+    assert text.endswith("n"), text
+    return float(text[:-1]) * 1e-9
+
+
+def test_each_word_is_read_again_as_its_sampler_ends_its_precharge(tmp_path):
+    for period in (3.5e-9, 4.5e-9):
+        lines = sample_deck(tmp_path, period)
+        first = 0.2e-9
+        for k in range(4):
+            for i in range(9):
+                name = f"late{i}_{k}"
+                where = lines.index(f"set {name} = $&late_at")
+                # 0.1 ns before tap i's trim-8 time in the next cycle, tap i's own estimate
+                start, plus = lines[where - 1].split(" = ")[1].split(" + ")
+                assert plus == f"est{i}"
+                assert ns(start) == pytest.approx(first + (k + 1) * period - 0.1e-9, abs=1e-15)
+                assert f"meas tran {name} find v(TC{i}) at=${name}" in lines
+                assert lines.index(f"meas tran {name} find v(TC{i}) at=${name}") > lines.index("tran 10p $&stop_b")
+        # the second run ends 0.1 ns after the last of them
+        start, plus = [line for line in lines if line.startswith("let stop_b = ")][0].split(" = ")[1].split(" + ")
+        assert plus == "est8" and ns(start) == pytest.approx(first + 4 * period, abs=1e-15)
+
+
+def test_falling_case_rises_between_start_fall_and_its_own_cycle(tmp_path):
+    lines = sample_deck(tmp_path)
+    period, first, high = 3.5e-9, 0.2e-9, 2.5e-9
+    points = [line for line in lines if line.startswith("alter @vdiv[pwl]")][0]
+    points = points.split("[", 2)[2].rstrip(" ]").split()
+    times = points[0::2]
+    # the falling case is the fourth: DIV rises (0 to VDD) before it is placed at mid-bin 3
+    where = times.index("$&place3")
+    rise = ns(times[where - 2])
+    assert points[2 * (where - 2) + 1] == "0" and float(points[2 * (where - 1) + 1]) == VDD
+    assert first + 2 * period + high < rise < first + 3 * period
+    # the rising cases fall back while START is still high
+    assert times.index("$&place0") < times.index("$&place1") < times.index("$&place2") < where
+
+
+def test_sample_deck_options_and_saved_nets(tmp_path):
+    lines = sample_deck(tmp_path)
+    assert ".option method=trap reltol=1e-3 klu bypass=1" in lines
+    saved = [line for line in lines if line.startswith("save ")][0].split()[1:]
+    for net in [f"TAP{i}" for i in range(9)] + [f"TC{i}" for i in range(9)] + ["DIV", "xline.divp", "xline.divn"]:
+        assert net in saved
