@@ -208,7 +208,7 @@ def ns(text):
 def test_each_word_is_read_again_as_its_sampler_ends_its_precharge(tmp_path):
     for period in (3.5e-9, 4.5e-9):
         lines = sample_deck(tmp_path, period)
-        first = 0.2e-9
+        first = 0.5e-9
         for k in range(4):
             for i in range(9):
                 name = f"late{i}_{k}"
@@ -226,7 +226,7 @@ def test_each_word_is_read_again_as_its_sampler_ends_its_precharge(tmp_path):
 
 def test_falling_case_rises_between_start_fall_and_its_own_cycle(tmp_path):
     lines = sample_deck(tmp_path)
-    period, first, high = 3.5e-9, 0.2e-9, 2.5e-9
+    period, first, high = 3.5e-9, 0.5e-9, 2.5e-9
     points = [line for line in lines if line.startswith("alter @vdiv[pwl]")][0]
     points = points.split("[", 2)[2].rstrip(" ]").split()
     times = points[0::2]

@@ -9,12 +9,12 @@ namespace eval coarse {
     variable first 0.5e-9
     variable high 2.5e-9
     variable step 10p
-    # the sample deck's own cycles (coarse::sample), START high for high as above: the deck
-    # starts from its operating point, so START rises early; a falling edge runs the line as
-    # fast as a rising one, so each sampler has period - high (1 ns) between its tap's fall and
-    # its next rise to precharge, and its word is read again at the end of that window. At the
-    # slow corner this moves the stage delays by up to 0.02 ps from 4.5 ns cycles.
-    variable sample_first 0.2e-9
+    # the sample deck's own cycles (coarse::sample), START high for high as above. A falling
+    # edge runs the line as fast as a rising one, so each sampler has period - high (1 ns)
+    # between its tap's fall and its next rise to precharge, and its word is read again at the
+    # end of that window. START's first edge stays at 0.5 ns: at 0.2 ns the first case's TAP1
+    # moved by 0.3 ps at the fast corner.
+    variable sample_first 0.5e-9
     variable sample_period 3.5e-9
     # the four sampled cases: DIV rising mid-bin 1, 5 and 8, and falling mid-bin 3, with the
     # words TC0..8 they must give (a falling edge in the window reads as the falling word)
