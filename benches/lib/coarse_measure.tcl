@@ -310,7 +310,7 @@ proc coarse::delays {taps} {
 }
 
 # The bench's one deck a sample, two transients in one ngspice run, so the models load once.
-# bypass=1 leaves devices whose voltages have not moved unevaluated, and only the nets read are
+# bypass=1 skips re-evaluating devices whose voltages have barely moved, and only the nets read are
 # saved. The first times the taps at trim 0 and at trim 15 on every stage (one cycle each), with
 # a DIV pulse between the two cycles to time the DIV driver on both edges. The second holds
 # trim 8 on every stage and samples the four cases, DIV placed mid-bin from the first run's
