@@ -9,6 +9,9 @@ CORNER   ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
 SEEDS    ?= 5 17 29
+# reference cycles of the loop bench's settling run outside the sign-off run (its own is 26,
+# and it leaves out the ten-cycle run)
+SETTLING ?= 110
 NOTES     = build/loop-$(CORNER).notes
 
 .PHONY: all loop loop-corners loop-seeds test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot clean
@@ -20,7 +23,7 @@ all: rtl loop
 # its notes to $(NOTES), which is followed here while it runs.
 loop:
 	@mkdir -p build && : > $(NOTES)
-	@ADPLL_NOTES=$(CURDIR)/$(NOTES) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) & run=$$!; \
+	@ADPLL_NOTES=$(CURDIR)/$(NOTES) ADPLL_SETTLING_CYCLES=$(SETTLING) ADPLL_TEN_CYCLES=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) & run=$$!; \
 	  tail -n +1 -f --pid=$$run $(NOTES) >&2 & \
 	  wait $$run; status=$$?; wait; exit $$status
 
@@ -72,7 +75,7 @@ dco-plot:
 	  build/signoff/adpll.sim.dco/spec/dco/fast/tuning.csv
 
 lock-plot:
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	ADPLL_SETTLING_CYCLES=$(SETTLING) ADPLL_TEN_CYCLES=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m adpll.loopbench plot docs/plots/lock_tt.png --run build/signoff/adpll.sim.loop/spec/loop/tt \
 	  --title "Settling run at tt, seed 11: schematic TDC and logic, fitted DCO and divider (make lock-plot)"
 

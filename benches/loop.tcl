@@ -14,7 +14,17 @@ set divide 20
 set alpha 0.15
 set step_tc 3.0
 set hold 20
-set settling_limit 110
+# The settling run's length in reference cycles, and whether the ten-cycle run runs: the
+# sign-off run's are set by its run budget (RUN COST below); make loop and make loop-corners
+# give ADPLL_SETTLING_CYCLES=110 and ADPLL_TEN_CYCLES=1.
+set settling_limit 26
+if {[info exists ::env(ADPLL_SETTLING_CYCLES)]} { set settling_limit $::env(ADPLL_SETTLING_CYCLES) }
+if {![string is integer -strict $settling_limit] || $settling_limit < 24} {
+    error "ADPLL_SETTLING_CYCLES must be a whole number of 24 or more (the load, a step and 20 held cycles), not $settling_limit"
+}
+set ten_cycles 0
+if {[info exists ::env(ADPLL_TEN_CYCLES)]} { set ten_cycles $::env(ADPLL_TEN_CYCLES) }
+if {$ten_cycles ni {0 1}} { error "ADPLL_TEN_CYCLES is 0 or 1, not $ten_cycles" }
 set transistor_cycles 10
 set load_edges 2
 set start_offset_tc 0.2
@@ -28,8 +38,14 @@ set dir [spice::dir]
 set started [clock milliseconds]
 
 # RUN COST
-# The closed-loop runs take 45 to 55 minutes of wall time a corner, so the sign-off run holds
-# them to the typical corner; ADPLL_LOOP_CORNERS=1 (make loop-corners) runs slow and fast.
+# The whole sign-off run must end within 45 minutes on 8 cores, and it starts this bench only
+# after the fine and coarse samples, about 11 minutes in. Calibration takes about 10 minutes
+# here, a settling cycle of the TDC on transistors about 24 s, and the ten-cycle run about 20
+# minutes, while the model's response to a 3 Tc step first holds the lock window for 20 cycles
+# after about 65. The sign-off run therefore runs the calibration, the fit, the placing run and
+# 26 settling cycles, which can't show lock; make loop runs the settling run to 110 cycles and
+# the ten-cycle run, and its result is recorded. The closed-loop runs are held to the typical
+# corner; ADPLL_LOOP_CORNERS=1 (make loop-corners) runs slow and fast.
 if {[spice::corner] ne "tt" && ![info exists ::env(ADPLL_LOOP_CORNERS)]} {
     puts stderr "the closed-loop runs are held to the typical corner in the sign-off run (45 to 55 minutes a corner); make loop-corners runs [spice::corner]"
     exit 1
@@ -92,17 +108,13 @@ proc sweep_pwl {dts} {
 }
 
 # The logic for one run, its log named after the run.
-proc logic_build {name words {hold 0}} {
+proc logic_build {name words {hold 0} {window 16}} {
     set wrapper [file join [spice::dir] $name.sv]
     set vvp [file join [spice::dir] $name.vvp]
-    loop::wrapper $wrapper [file join [spice::dir] $name.logic] $words $hold
+    loop::wrapper $wrapper [file join [spice::dir] $name.logic] $words $hold $window
     loop::compile $wrapper $vvp
     return $vvp
 }
-
-# Mid-code placeholder words for runs that hold the load.
-set hold_words {WEIGHTS 64'h4040404040404040 LOOKUP 136'h0 KP 16'd1 KI 16'd1 BAND 5'd0 FINE 12'd2048
-    INTEGRATOR 12'd2048 BIN 4'd5 CLK_EN 1'b0}
 
 # Offsets are counted from lock's first guess, DIV 4.5 stages of 80 ps after the reference.
 set base [expr {100e-12 + 4.5 * 80e-12}]
@@ -112,19 +124,31 @@ set phi0 [expr {fmod($fref * ($first_edge + $base), 1.0)}]
 set tdc_tmax 1e-9
 set tdc_xtrtol 1
 
-# The deck of a run with SEL held on bin 5 and DIV stepped by dts (one offset a REF edge).
-proc calibration {name trims slope dts {xtrtol ""}} {
-    global first_edge fref divide phi0 dir hold_words tdc_tmax tdc_xtrtol
-    if {$xtrtol eq ""} { set xtrtol $tdc_xtrtol }
-    set vvp [logic_build $name $hold_words]
+# CALIBRATION SESSIONS
+# Two ngspice processes, a and b, each load the calibration deck once (the expansion of the
+# TDC's 1900 devices costs about 100 s) and run the calibration one sweep after another, SEL
+# held on bin 5 and DIV stepped by dts (one offset a REF edge). Both draw the same devices as
+# every other deck here, tdc_core being the first subcircuit of each.
+proc session_open {name} {
+    global dir first_edge divide phi0 seed
+    while {$::running >= $spice::jobs} { vwait ::running }
+    incr ::running
+    set deck [spice::deck $name ".include $loop::cells\n[loop::calibration_body $first_edge $divide $phi0]" -seed $seed \
+        -include {analog/adpll_core.spice}]
+    return [spice::session $deck]
+}
+proc session_close {session} {
+    spice::close_session $session
+    incr ::running -1
+}
+proc calibration {session name trims slope dts {trtol ""}} {
+    global first_edge fref dir tdc_tmax tdc_xtrtol
+    if {$trtol eq ""} { set trtol $tdc_xtrtol }
+    set levels [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0] [loop::word SEL 8 16]]
     set stop [expr {$first_edge + ([llength $dts] + 0.6) / $fref}]
-    set body [loop::tdc_body $vvp $trims $slope [list swept [sweep_pwl $dts]] hold $first_edge $divide $phi0 $stop \
-        $tdc_tmax $xtrtol]
-    set wave [file join $dir $name.dat]
-    set nodes [concat [lmap tap [loop::bits TAP 9] {string cat xtdc. $tap}] DIV div_ideal]
-    append body "\n.control\nrun\nwrdata $wave [join [lmap node $nodes {string cat v( $node )}] { }]\n.endc"
     spice::spit [file join $dir $name.dts] [join $dts \n]\n
-    return [spice::deck $name ".include $loop::cells\n$body" -seed $::seed -include {analog/adpll_core.spice}]
+    spice::send $session [loop::calibration_run $levels [sweep_pwl $dts] $stop $tdc_tmax $trtol \
+        [file join $dir $name.dat] [file join $dir $name.words.dat]]
 }
 
 proc measure_taps {name} {
@@ -145,8 +169,10 @@ proc offsets {low high count tc} {
 # the band search: the band whose mid code is nearest N * fref, in the oscillator bench's deck,
 # then the slope buffers' ramps at every code, in the fine bench's deck.
 set target [expr {1.0 / ($divide * $fref)}]
-start [calibration trim_low [lrepeat 8 0] 3 {0 0}]
-start [calibration trim_high [lrepeat 8 15] 3 {0 0}]
+set session_a [session_open calibration_a]
+set session_b [session_open calibration_b]
+calibration $session_a trim_low [lrepeat 8 0] 3 {0 0}
+calibration $session_b trim_high [lrepeat 8 15] 3 {0 0}
 set points {}
 for {set band 0} {$band < 32} {incr band} { lappend points [list [expr {32 + $band}] 128] }
 set periods [alone {dco::periods $points -seed $seed -name loop_bands}]
@@ -181,14 +207,17 @@ foreach code $fit_codes index {0 1 2 3} {
     lappend stops [expr {$at + $fit_hold}]
 }
 set fit_stop [lindex $stops end]
+# The fit and then the placing run share one session on this deck: its code pins, DCO enable,
+# divider reset and REF source are sources that the placing run alters.
 set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $fit_ref $fit_en $fit_release $fit_stop]
 set fit_wave [file join $dir oscillator.dat]
-append body "\n.control\nrun\nwrdata $fit_wave v(xclock.DCO) v(DIV)\n.endc"
-set fit_deck [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-start $fit_deck
+while {$::running >= $spice::jobs} { vwait ::running }
+incr ::running
+set core_session [spice::session [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
+spice::send $core_session "run\nwrdata $fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
 
-spice::finish [file join $dir trim_low.sp]
-spice::finish [file join $dir trim_high.sp]
+spice::reply $session_a
+spice::reply $session_b
 lassign [measure_taps trim_low] low_json low_text
 lassign [measure_taps trim_high] high_json high_text
 set text [python trims --low $low_json --high $high_json]
@@ -205,33 +234,37 @@ note "trims $trims from stage delays at trims 0 and 15; bin 5's middle near [for
 # code whose span is nearest 1.5 Tc, and a narrow sweep at that code gives the look-up. Each
 # sweep widens, on the grid it started, until the fine word runs from 0 to 16 and TC4 and
 # TC5 flip inside it.
-# A sweep is dealt out over two decks side by side, every other offset to each; the first
-# deck's taps give the stage delays.
-proc sweep_start {name code dts xtrtol} {
-    global trims
-    set decks {}
-    foreach part {0 1} {
+# A sweep and each widening are dealt out over the two sessions, every other offset to each;
+# the first part's taps give the stage delays.
+proc sweep_send {name code dts trtol} {
+    global trims session_a session_b
+    set parts {}
+    foreach part {0 1} session [list $session_a $session_b] {
         set share {}
         for {set k $part} {$k < [llength $dts]} {incr k 2} { lappend share [lindex $dts $k] }
-        set deck [calibration ${name}_$part $trims $code $share $xtrtol]
-        start $deck
-        lappend decks $deck
+        if {[llength $share] == 0} { continue }
+        calibration $session ${name}_$part $trims $code $share $trtol
+        lappend parts $session ${name}_$part
     }
-    return $decks
+    return $parts
 }
-proc sweep_finish {decks name code dts xtrtol} {
-    global trims dir widenings tc_rough
+proc sweep_wait {sent} {
+    global dir
     set parts {}
-    foreach deck $decks {
-        spice::finish $deck
-        set part [file rootname [file tail $deck]]
-        lappend parts --sweep [file join $dir $part.logic] [file join $dir $part.dts]
+    foreach {session part} $sent {
+        spice::reply $session
+        lappend parts --sweep [file join $dir $part.words.dat] [file join $dir $part.dts]
     }
+    return $parts
+}
+proc sweep_finish {sent name code dts trtol} {
+    global dir widenings tc_rough vdd
+    set parts [sweep_wait $sent]
     set step [expr {([lindex $dts end] - [lindex $dts 0]) / ([llength $dts] - 1)}]
     set low [lindex $dts 0]
     set high [lindex $dts end]
     for {set widening 1} {1} {incr widening} {
-        set ends [python ends {*}$parts]
+        set ends [python ends --vdd $vdd {*}$parts]
         set low_ok [spice::value $ends low_ok]
         set high_ok [spice::value $ends high_ok]
         if {$low_ok && $high_ok} { break }
@@ -251,18 +284,15 @@ proc sweep_finish {decks name code dts xtrtol} {
         }
         set side [expr {$low_ok ? "late" : ($high_ok ? "early" : "early and late")}]
         note "the $name sweep widens ($widening of $widenings): $count more offsets on the $side side"
-        set deck [calibration ${name}_w$widening $trims $code $more $xtrtol]
-        start $deck
-        spice::finish $deck
-        lappend parts --sweep [file join $dir ${name}_w$widening.logic] [file join $dir ${name}_w$widening.dts]
+        lappend parts {*}[sweep_wait [sweep_send ${name}_w$widening $code $more $trtol]]
     }
     set out [file join $dir $name.json]
     lassign [measure_taps ${name}_0] taps_json
-    return [list $out [python calibrate --taps $taps_json --out $out {*}$parts]]
+    return [list $out [python calibrate --taps $taps_json --out $out --vdd $vdd {*}$parts]]
 }
 set dts [lmap dt [offsets -2.0 3.0 $wide_cycles $tc_rough] {expr {$dt + $rough}}]
-set wide_decks [sweep_start fine_wide 3 $dts 7]
-lassign [sweep_finish $wide_decks fine_wide 3 $dts 7] wide_json wide_text
+set wide_sent [sweep_send fine_wide 3 $dts 7]
+lassign [sweep_finish $wide_sent fine_wide 3 $dts 7] wide_json wide_text
 set tc [expr {[spice::value $wide_text tc_ps] * 1e-12}]
 set span3 [expr {[spice::value $wide_text span_tc] * $tc * 1e12}]
 set slope [fine::choose [expr {$tc * 1e12}] [fine::predicted [dict create 3 [dict create span_ps $span3]] $ramps]]
@@ -279,10 +309,10 @@ note "wide sweep: Tc [format %.1f [expr {$tc * 1e12}]] ps, span [format %.2f [sp
 
 # NARROW SWEEP, beside the oscillator's fit and then the placing run
 set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
-set narrow_decks [sweep_start fine_slope$slope $slope $dts $tdc_xtrtol]
+set narrow_sent [sweep_send fine_slope$slope $slope $dts $tdc_xtrtol]
 
 # THE OSCILLATOR'S FIT
-spice::finish $fit_deck
+spice::reply $core_session
 set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
     --codes [join $fit_codes ,] --release $fit_ref --target $target]
 set t0 [spice::value $fit t0]
@@ -294,8 +324,11 @@ note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f
     (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
 
 # PLACING RUN
-# The ten-cycle run's deck with LOAD held over every edge, the whole fine code that the load
-# applies, and the same trims, slope, DCO start and divider reset. The divider's reset rises
+# In the fit's session: the whole fine code that the ten-cycle run's load applies, on the
+# same code pins' buffers, with the same trims, slope, DCO start and divider reset and the
+# REF source at the ten-cycle run's first guess; tdc_core and clock_core draw the same devices
+# as in the ten-cycle run's deck, and the codes are static when the DCO starts in both. The
+# divider's reset rises
 # midway between REF edges 0 and 1, so REF edge 1 releases it (retimed by the DCO) in both
 # runs, and DIV's first rise comes near REF edge 2, which must find it 0.2 Tc late of lock. The
 # ten-cycle run moves the REF source, RESETB and LOAD by what this run shows; DIV stays where
@@ -312,17 +345,28 @@ proc core_deck {name words edge edges en rstb stop} {
     append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
     return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
 }
-set place_words [dict merge $hold_words [list BAND "5'd$band" FINE "12'd[expr {16 * $whole_code}]" \
-    INTEGRATOR "12'd[expr {16 * $whole_code}]" CLK_EN 1'b1]]
 # lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
 set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
 set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
 set core_rstb [expr {$core_edge + 0.5 / $fref}]
 set place_stop [expr {$wanted + 1.5e-9}]
-set place_deck [core_deck core_place $place_words $core_edge 100 $core_en $core_rstb $place_stop]
-start $place_deck
+set commands {}
+dict for {node level} [loop::dco_levels $band $whole_code] {
+    set value [expr {$level ? $vdd : 0}]
+    lappend commands "alter @v_$node\[pwl\] = \[ 0 $value 1 $value \]"
+}
+lappend commands "alter @vref\[pulse\] = \[ 0 $vdd $core_edge 200p 200p [expr {0.5 / $fref - 200e-12}] [expr {1.0 / $fref}] \]"
+foreach {node at} [list EN $core_en DIV_RSTB $core_rstb] {
+    lappend commands "alter @v_$node\[pwl\] = \[ 0 0 $at 0 [expr {$at + 100e-12}] $vdd \]"
+}
+lappend commands "tran 5p $place_stop 0 [expr {1.0 / ($divide * $fref * 50)}]"
+lappend commands "wrdata [file join $dir core_place.dat] v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)"
+lappend commands "destroy all"
+spice::send $core_session [join $commands \n]
 
-lassign [sweep_finish $narrow_decks fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
+lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
+session_close $session_a
+session_close $session_b
 # the narrow sweep's taps, at trtol 1, give the Tc that the look-up and the figures use
 set tc [expr {[spice::value $cal_text tc_ps] * 1e-12}]
 note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc"
@@ -335,25 +379,26 @@ proc presets {args} {
     set words {}
     foreach line [split [python presets --calibration $cal_json --t0 $t0 --kt $kt --divide $divide --alpha $alpha --band $band {*}$args] \n] {
         if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
-        if {[regexp {^(fine_code|kp) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
+        if {[regexp {^(fine_code|kp|lock_window) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
     }
     if {[dict size $words] != 9} { error "presets gave [dict size $words] words, expected 9" }
     return $words
 }
 set words [presets]
-note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha"
+note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha;\
+    the settling run stops after $hold readings in a row within [expr {int($preset(lock_window))}] 64ths of Tc"
 
 # SETTLING RUN
 # The tracking state at N = 20 with DIV about 3 Tc late: phi0 puts DIV's first edge there. The
 # divider's delay is added to the fitted oscillator's edge, less the two buffers that drive
-# the TDC. The run stops at the wrapper's DONE: the last 20 readings within 0.25 Tc on the
-# mean of their size, and balanced.
+# the TDC. The run stops at the wrapper's DONE: 20 readings in a row that only counts held
+# within 0.25 Tc of lock give.
 set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
 set settling_phi0 [expr {fmod($fref * ($first_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
-set vvp [logic_build settling $words $hold]
+set vvp [logic_build settling $words $hold $preset(lock_window)]
 set stop [expr {$first_edge + ($settling_limit + 0.6) / $fref}]
-set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] pulse $first_edge $divide $settling_phi0 $stop \
+set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $first_edge $divide $settling_phi0 $stop \
     $tdc_tmax $tdc_xtrtol]
 set wave_settling [file join $dir settling.dat]
 append body "\n.control\nstop when v(done) > [expr {$vdd / 2}]\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
@@ -366,7 +411,9 @@ spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "
 # Moved by the placing run's shift: the REF source, RESETB and LOAD; the codes, the DCO's
 # start and the divider's release stay. The fine code carries the fraction that puts the mean
 # period at N * Tref on the placing run's measured period; the load applies its whole part.
-spice::finish $place_deck
+spice::reply $core_session
+spice::close_session $core_session
+incr ::running -1
 set core_lock [expr {$lock_offset + $div_delay}]
 set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
     --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
@@ -387,6 +434,9 @@ if {$tooth < 0.15} {
     set core_failed 1
     set core "the placing run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
         edge within [format %.2f $tooth] of a DCO period of a capturing rise, where DIV would move by a whole period"
+} elseif {!$ten_cycles} {
+    set core_failed 1
+    set core "the ten-cycle run is left to make loop by the sign-off run's budget (ADPLL_TEN_CYCLES unset)"
 } else {
     set core_words [presets --fine-code $core_code]
     set edge [expr {$core_edge + $shift}]
@@ -434,6 +484,8 @@ note "ten-cycle run figures: count_ok sign_ok sign_logic_ok sign_wave_ok start_e
     last_error_tc period_shift_ps power_analog_mw clk_out_ghz"
 spice::figure locked $locked
 spice::figure seed $seed
+spice::figure settling_limit $settling_limit
+spice::figure ten_cycle_run $ten_cycles
 spice::figure fine_span_tc [spice::value $cal_text span_tc]
 spice::figure slope_code $slope
 spice::figure tc_ps [expr {$tc * 1e12}]

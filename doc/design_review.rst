@@ -172,7 +172,11 @@ Built loop
        divider's release; only REF and the controls timed from it move. The run starts
        about 0.2 Tc off lock and prints ``start_error_tc``.
      - ``loop`` bench outside CI, before the divider's new restart reached the loop decks: the ten-cycle run started 0.19 Tc (tt) and 0.20 Tc (slow) late of lock;
-       ``tests/test_loopbench.py`` (``place``, ``shift``).
+       ``tests/test_loopbench.py`` (``place``, ``shift``, ``tooth_margin``). With the
+       restart released by retimed REF, DIV moves with REF unless the releasing REF edge
+       crosses a DCO rise: the placing run prints the capture phase and the ten-cycle run
+       needs 0.15 of a period of margin. Open: at tt the restart puts DIV 1.33 ns before its
+       locked place, out of reach of any shift (P2).
    * - B3
      - The deck runner's close blocked on an ngspice started with ``-o``, so parallel decks
        ran one after another (12 minutes lost in the loop bench).
@@ -186,11 +190,15 @@ Built loop
      - high
      - Deck runner fixed (B3); coarse bench in one ngspice run a sample; fine bench resolves
        only the lowest and highest thresholds, adding conversions where they are not yet
-       bracketed; loop bench listed first, its sweeps over two decks side by side, its
-       settling run stopped once held. The closed-loop runs still take 45 to 55 minutes
-       a corner, so the sign-off run holds them to tt.
-     - The run-cost table of the README. Open: the loop bench over its 25 minutes a corner, the
-       fine bench over 2 CPU-minutes a sample where a second slope code is needed.
+       bracketed, in one ngspice session a sample; the loop bench's calibration in two
+       sessions from power-up, its fit and placing run in a third, its settling run stopped
+       after 20 readings in a row within a window set from the calibration. A session loads
+       the deck once: the kit's FET expansion costs 20 s for 800 devices and 100 s for 1900.
+     - The run-cost table of the README. Open: the whole loop (calibration about 10 minutes,
+       a settling cycle about 24 s, 65 cycles or more to show lock, the ten-cycle run about 20
+       minutes) does not fit the 45-minute run, so the sign-off run gives the settling run 26
+       cycles and leaves the ten-cycle run to ``make loop``; the fine bench at 1.5 to 3.1
+       CPU-minutes a sample.
    * - B5
      - In the noiseless settling run the TDC's readings differ from the waveform's DIV - REF
        by 0.19 to 0.23 Tc rms over the locked cycles.

@@ -59,8 +59,9 @@ def test_trims_bring_stages_to_the_mean():
 
 
 def test_presets_sign_and_fine_code():
-    calibration = {"tc": TC, "delays": [TC] * 8,
-                   "lookup": list(np.linspace(-0.8, 0.9, 17) * TC)}
+    lookup = np.linspace(-0.8, 0.9, 17) * TC
+    shares = np.concatenate(([lookup[0] - 0.05 * TC], 0.5 * (lookup[:-1] + lookup[1:]), [lookup[-1] + 0.05 * TC]))
+    calibration = {"tc": TC, "delays": [TC] * 8, "lookup": list(lookup), "shares": list(shares)}
     # T = 0.9 ns + 0.5 ps * F: N * Tref = 20 ns needs F = 200
     result = loopbench.loop_presets(calibration, 0.9e-9, 0.5e-12, 20, 0.15, 6)
     assert result["fine_code"] == pytest.approx(200.0)
@@ -72,24 +73,104 @@ def test_presets_sign_and_fine_code():
         loopbench.loop_presets(calibration, 0.999e-9, 0.5e-12, 20, 0.15, 6)
 
 
+def test_lock_window_trusts_counts_held_inside():
+    # counts 0.1 Tc apart with the middle on count 8: shares bound each count halfway between
+    values = (np.arange(17) - 8) * 0.1
+    shares = np.concatenate(([values[0] - 0.05], 0.5 * (values[:-1] + values[1:]), [values[-1] + 0.05])) * TC
+    words = [int(round(64 * value)) for value in values]
+    # counts 6..10 (words -13..13) lie within 0.25 Tc; count 11 (0.3, word 19) reaches past it
+    assert loopbench.lock_window(words, shares, TC) == 18
+    # one wide step: count 9's share runs to 0.32 Tc, so only words below its 6 are trusted
+    wide = shares.copy()
+    wide[10], wide[11] = 0.32 * TC, 0.36 * TC
+    assert loopbench.lock_window(words, wide, TC) == 5
+    # the same on the early side: count 7's share from -0.32 Tc
+    early = shares.copy()
+    early[7], early[6] = -0.32 * TC, -0.36 * TC
+    assert loopbench.lock_window(words, early, TC) == 5
+    # no count inside: the middle count's share alone is 0.6 Tc wide
+    lone = shares.copy()
+    lone[8], lone[9] = -0.3 * TC, 0.3 * TC
+    with pytest.raises(MeasureError):
+        loopbench.lock_window(words, lone, TC)
+    with pytest.raises(MeasureError):
+        loopbench.lock_window(words[:16], shares, TC)
+
+
 def test_flip_of_a_falling_bit():
     dts = np.arange(10) * 10e-12
     levels = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0]
     assert loopbench.flip(dts, levels, falling=True) == pytest.approx(35e-12)
 
 
-def sweep_log(tmp_path, dts, thresholds, tc_edges, name="sweep.log"):
-    """A calibration sweep: DIV at dts, arbiters at thresholds, TC4 and TC5 flipping at tc_edges.
-
-    Returns [(log, dts)], as calibrate takes it.
-    """
-    lines = [log_line(0, load=1)]
-    for index, dt in enumerate(dts, 1):
+def sweep_words(dts, thresholds, tc_edges):
+    """Records of a calibration sweep: DIV at dts, arbiters at thresholds, TC4 and TC5 flipping
+    at tc_edges."""
+    records = []
+    for dt in dts:
         # TC[8:0], most significant first: DIV before the late taps, after the early ones
         tc = "111" + str(int(dt < tc_edges[1])) + str(int(dt < tc_edges[0])) + "0000"
         tf = "".join(str(int(dt > threshold)) for threshold in reversed(thresholds))
-        lines.append(log_line(index, load=1, tc=tc, tf=tf))
-    return [(write_log(tmp_path / name, lines), np.asarray(dts))]
+        records.append({"tc": tc, "tf": tf})
+    return records
+
+
+def sweep_log(tmp_path, dts, thresholds, tc_edges, name="sweep.log"):
+    """[(records, dts)] of one sweep, as calibrate takes it."""
+    return [(sweep_words(dts, thresholds, tc_edges), np.asarray(dts))]
+
+
+def sweep_wave(path, records, vdd=1.8, first_edge=2e-9, glitch=False):
+    """A calibration run's waveform: REF_CLK high for 10 ns from each rise, and each word's bits
+    set 1.5 ns after its REF rise and held until the next conversion's."""
+    cycles = len(records)
+    t = np.arange(0, first_edge + cycles * 20e-9 + 5e-9, 50e-12)
+    rises = first_edge + 100e-12 + np.arange(cycles) * 20e-9
+    ref = pulses(t, rises, 10e-9, vdd)
+    columns = [t, ref]
+    for bit in range(9 + 16):
+        level = np.zeros_like(t)
+        for k, record in enumerate(records):
+            word = record["tc"][::-1] + record["tf"][::-1]
+            value = int(word[bit])
+            if glitch and k == 0 and bit == 9:
+                value = 1 - value
+            level = np.where(t >= rises[k] + 1.5e-9, value * vdd, level)
+        columns += [t, level]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+    return str(path)
+
+
+def test_sampled_records_read_each_word_at_ref_fall(tmp_path):
+    thresholds = np.linspace(-75e-12, 75e-12, 16)
+    dts = np.array([-100e-12, -30e-12, 0.0, 45e-12, 100e-12])
+    records = sweep_words(dts, thresholds, (-40e-12, 40e-12))
+    wave = sweep_wave(tmp_path / "run.dat", records)
+    assert loopbench.sampled_records(wave, 1.8, dts.size) == records
+    # TF0 (bit 9 of the columns) of the first word read, not the next word's
+    assert records[0]["tf"] == "0" * 16
+    flipped = loopbench.sampled_records(sweep_wave(tmp_path / "g.dat", records, glitch=True), 1.8, dts.size)
+    assert flipped[0]["tf"] == "0" * 15 + "1" and flipped[1:] == records[1:]
+    with pytest.raises(MeasureError):
+        loopbench.sampled_records(wave, 1.8, dts.size + 1)
+    garbled = tmp_path / "bad.dat"
+    garbled.write_text("0 1 2\n")
+    with pytest.raises(MeasureError):
+        loopbench.sampled_records(str(garbled), 1.8, 1)
+    with pytest.raises(MeasureError):
+        loopbench.sampled_records(str(tmp_path / "missing.dat"), 1.8, 1)
+
+
+def test_sampled_parts_pair_waves_with_offsets(tmp_path):
+    thresholds = np.linspace(-75e-12, 75e-12, 16)
+    dts = np.linspace(-120e-12, 120e-12, 9)
+    records = sweep_words(dts, thresholds, (-40e-12, 40e-12))
+    wave = sweep_wave(tmp_path / "run.dat", records)
+    offsets = tmp_path / "run.dts"
+    offsets.write_text("\n".join(f"{dt:.6e}" for dt in dts) + "\n")
+    (read, read_dts), = loopbench.sampled_parts([(wave, str(offsets))], 1.8)
+    assert read == records
+    assert read_dts == pytest.approx(dts)
 
 
 def test_code_density_calibration(tmp_path):
@@ -219,12 +300,12 @@ def test_sweep_offsets_read_and_garbled_fail(tmp_path):
         loopbench.read_dts(tmp_path / "missing.dts")
 
 
-def test_sweep_with_too_few_log_lines_fails(tmp_path):
+def test_sweep_with_too_few_words_fails(tmp_path):
     thresholds = np.linspace(-75e-12, 75e-12, 16)
     dts = np.linspace(-120e-12, 120e-12, 49)
-    (log, _), = sweep_log(tmp_path, dts[:20], thresholds, (-40e-12, 40e-12))
+    (records, _), = sweep_log(tmp_path, dts[:20], thresholds, (-40e-12, 40e-12))
     with pytest.raises(MeasureError):
-        loopbench.calibrate([(log, dts)])
+        loopbench.calibrate([(records, dts)])
 
 
 # TDC READING ERROR

@@ -137,11 +137,10 @@ proc loop::divider_edges {n phi0 {lag 0}} {
 
 # The wrapper module that d_cosim runs: loop_core with the presets as constants, a log line
 # each REF rise (the error read at the fall before, and the code about to be replaced), and
-# DONE, the bench's stop flag, high from the REF fall after the last HOLD readings have a mean
-# size of WINDOW or less, as the lock detector judges it, and a signed mean within a quarter of
-# that (HOLD 0 never raises it). The signed mean waits for the loop to balance: where the fine
-# look-up has a wide step near lock, a reading held inside the window can sit on an error
-# outside it, and the integrator is still moving.
+# DONE, the bench's stop flag, high from the REF fall after HOLD readings in a row of size
+# WINDOW or less (HOLD 0 never raises it). WINDOW is the largest reading that only counts held
+# within the lock window give (loopbench lock_window), so the run stops once the errors have
+# stayed in the lock window for HOLD cycles.
 proc loop::wrapper {path log presets {hold 0} {window 16}} {
     set body {`timescale 1ps/1ps
 module loop_bench (
@@ -161,9 +160,7 @@ module loop_bench (
   logic signed [11:0] phase_error;
   logic [5:0] count_difference;
   logic [11:0] code;
-  integer log, cycle, after_load, held, total, signed_total, size;
-  integer sizes [0:255];
-  integer readings [0:255];
+  integer log, cycle, after_load, held, size;
 
   loop_core core (
       .REF_CLK(REF_CLK), .RESETB(RESETB), .TC(TC), .TF(TF), .CNT(CNT),
@@ -178,8 +175,6 @@ module loop_bench (
     cycle = 0;
     after_load = 0;
     held = 0;
-    total = 0;
-    signed_total = 0;
     DONE = 1'b0;
   end
 
@@ -192,29 +187,19 @@ module loop_bench (
     if (LOAD) begin
       after_load = 0;
       held = 0;
-      total = 0;
-      signed_total = 0;
     end else begin
       after_load = after_load + 1;
       if (after_load >= 2) begin
         size = phase_error;
-        readings[held % 256] = size;
-        signed_total = signed_total + size;
         if (size < 0) size = -size;
-        sizes[held % 256] = size;
-        total = total + size;
-        held = held + 1;
-        if (held > @HOLD@) begin
-          total = total - sizes[(held - 1 - @HOLD@) % 256];
-          signed_total = signed_total - readings[(held - 1 - @HOLD@) % 256];
-        end
+        if (size <= @WINDOW@) held = held + 1;
+        else held = 0;
       end
     end
   end
 
   always @(negedge REF_CLK)
-    if (@HOLD@ > 0 && held >= @HOLD@ && total <= @HOLD@ * @WINDOW@
-        && 4 * signed_total <= @HOLD@ * @WINDOW@ && 4 * signed_total >= -@HOLD@ * @WINDOW@) DONE <= 1'b1;
+    if (@HOLD@ > 0 && held >= @HOLD@) DONE <= 1'b1;
 endmodule
 }
     foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN} {
@@ -266,39 +251,72 @@ proc loop::supplies {} {
     return [join [list "* SUPPLIES" "vdd VDD VSS $vdd" "vddl VDDL VSS $vdd" "vss VSS 0 0"] \n]
 }
 
-# The decks of the TDC loop: ref_buf, tdc_coarse, tap_sel and tdc_fine as transistors, the
-# logic in Icarus, and a DIV made from a phase node. Every deck of a corner has the same devices
-# in the same order, so one mismatch seed draws the same devices in each of them; only sources
-# change. phase is {fitted T0 KT LAG} (the settling run's oscillator and divider) or {swept PWL}
-# (a source holding the DIV offset in DCO cycles); load is {pulse} (the tracking state once)
-# or {hold}.
-proc loop::tdc_body {vvp trims slope phase load first_edge divide phi0 stop tmax xtrtol} {
+# The settling run's deck: ref_buf, tdc_coarse, tap_sel and tdc_fine as transistors, the logic
+# in Icarus, and a DIV made from the fitted oscillator's phase (phase is {fitted T0 KT LAG}).
+# tdc_core is the first subcircuit of every deck of a corner, so one mismatch seed draws the
+# same devices in each of them. LOAD loads the tracking state at the first REF rise.
+proc loop::tdc_body {vvp trims slope phase first_edge divide phi0 stop tmax xtrtol} {
     set lines [list [loop::supplies] [loop::reference $first_edge]]
     lappend lines [loop::tdc_core]
     lappend lines "Cw_div DIV VSS 4f"
-    set lag 0
-    switch -- [lindex $phase 0] {
-        fitted {
-            lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1e-9}]]
-            set lag [lindex $phase 3]
-        }
-        swept { lappend lines "* SWEPT DIV OFFSET" "vphase phd VSS pwl([lindex $phase 1])" }
-        default { error "phase is fitted or swept, not [lindex $phase 0]" }
-    }
+    if {[lindex $phase 0] ne "fitted"} { error "the settling run's phase is {fitted T0 KT LAG}, not $phase" }
+    lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1e-9}]]
+    set lag [lindex $phase 3]
     lappend lines [loop::divider_edges $divide $phi0 $lag]
     lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0] [loop::word CNT 6 0]]]
     lappend lines [loop::reset 1e-9]
-    switch -- $load {
-        pulse { lappend lines [loop::load_pulse $first_edge 1] }
-        hold { lappend lines [loop::step LOAD 0.5e-9] }
-        default { error "load is pulse or hold, not $load" }
-    }
+    lappend lines [loop::load_pulse $first_edge 1]
     lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
     # The operating point of the TDC decks fails gmin stepping (4500 iterations, a minute) and
     # then converges by source stepping; gminsteps=0 goes there at once (1800 iterations). The
     # core decks' source stepping fails, so they keep ngspice's own order.
     lappend lines [loop::analysis $stop $tmax $xtrtol gminsteps=0]
     return [join $lines \n]
+}
+
+# The calibration session's deck: ref_buf and the TDC as in tdc_body (tdc_core first, so it
+# draws the same devices), DIV from the swept phase, and no logic. The code pins hold a DC
+# level through a run and are altered between runs; SEL holds bin 5 as the logic's hold words
+# do. Each TC and TF net carries the sc_hd inv_1 input that the logic puts there, and the
+# words are read from the waveform at REF's fall, where loop_core registers them. With no
+# XSPICE device in the deck, ngspice keeps trtol as given: 1, as the TDC needs. Each run gives
+# its own tran, from power-up (uic): the operating point of this deck converged by source
+# stepping at trims 0 but not at the calibrated trims, and ngspice's fallback took minutes;
+# the supplies start at their level, the nodes at 0 V, and the TDC settles within the 2 ns
+# before REF's first rise (TAP4 at that rise within 0.2 ps of a run from the operating point).
+proc loop::calibration_body {first_edge divide phi0} {
+    set lines [list [loop::supplies] [loop::reference $first_edge]]
+    lappend lines [loop::tdc_core]
+    lappend lines "Cw_div DIV VSS 4f"
+    lappend lines "* SWEPT DIV OFFSET, altered before each run" "vphase phd VSS pwl(0 0 1 0)"
+    lappend lines [loop::divider_edges $divide $phi0 0]
+    lappend lines "* CODE PINS, a level a run"
+    foreach node [concat [loop::bits TRIM 32] [loop::bits SLOPE 3] [loop::bits CTRIM 5] [loop::bits SEL 8]] {
+        lappend lines "v_$node $node VSS dc 0"
+    }
+    lappend lines "* THE LOGIC'S INPUT CELLS"
+    foreach node [concat [loop::bits TC 9] [loop::bits TF 16]] {
+        lappend lines "xinput_$node $node VSS VSS VDDL VDDL input_$node sky130_fd_sc_hd__inv_1"
+    }
+    lappend lines ".option klu trtol=1 method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5"
+    return [join $lines \n]
+}
+
+# The commands of one calibration run in a session: the code pins' levels (a dict node ->
+# 0 or 1), the swept phase's PWL, the transient, and the waves (the taps, DIV and its ideal
+# edge in WAVE; REF_CLK, TC and TF in WORDS). trtol 7 only for a run that finds a range.
+proc loop::calibration_run {levels pwl stop tmax trtol wave words} {
+    set vdd [spice::vdd]
+    set commands [list "option trtol=$trtol"]
+    dict for {node level} $levels {
+        lappend commands "alter v_$node dc = [expr {$level ? $vdd : 0}]"
+    }
+    lappend commands "alter @vphase\[pwl\] = \[ $pwl \]"
+    lappend commands "tran 5p $stop 0 $tmax uic"
+    lappend commands "wrdata $wave [join [lmap node [concat [lmap tap [loop::bits TAP 9] {string cat xtdc. $tap}] DIV div_ideal] {string cat v( $node )}] { }]"
+    lappend commands "wrdata $words [join [lmap node [concat REF_CLK [loop::bits TC 9] [loop::bits TF 16]] {string cat v( $node )}] { }]"
+    lappend commands "destroy all"
+    return [join $commands \n]
 }
 
 # LOAD high over the first EDGES REF rises and the fall after the last, low before the next rise.

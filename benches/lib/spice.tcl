@@ -210,7 +210,9 @@ proc spice::session {deck} {
     set session($deck,waiting) ""
     set session($deck,eof) 0
     fileevent $pipe readable [list spice::heard $deck]
-    spice::ask $deck "set noaskquit"
+    # the first reply holds the load's output too; no wait here, so sessions load side by side
+    puts $pipe "set noaskquit"
+    flush $pipe
     return $deck
 }
 

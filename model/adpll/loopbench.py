@@ -205,26 +205,52 @@ def read_dts(path):
     return values
 
 
-def sweep_records(parts):
-    """Offsets and log records of one or more sweeps of the same deck, merged in offset order.
+def sampled_records(wave, vdd, count):
+    """The TDC's words of a calibration run, read from its waveform where the logic reads them.
 
-    parts is a list of (log, dts): each log's first line is the load, and line k + 1 holds
-    the measurement at offset dts[k]. SEL must stay on bin 5 throughout.
+    wave holds v(REF_CLK), TC0..TC8 and TF0..TF15. The words of the conversion at REF rise k
+    are read at REF_CLK's fall k, as loop_core registers them, and given as the logic's log
+    gives them: TC and TF as bit strings, most significant first. count conversions must be
+    there.
+    """
+    t, signals = waves.load(wave, columns=1 + tdc.TAPS + fine.ARBITERS)
+    level = vdd / 2
+    falls = waves.crossings(t, signals[0], level, "fall")
+    if falls.size < count:
+        raise MeasureError(f"{falls.size} REF_CLK falls in {wave}, {count} conversions needed")
+    records = []
+    for at in falls[:count]:
+        bits = [int(np.interp(at, t, signal) > level) for signal in signals[1:]]
+        tc, tf = bits[:tdc.TAPS], bits[tdc.TAPS:]
+        records.append({"tc": "".join(str(bit) for bit in reversed(tc)),
+                        "tf": "".join(str(bit) for bit in reversed(tf))})
+    return records
+
+
+def sweep_records(parts):
+    """Offsets and records of one or more sweeps of the same deck, merged in offset order.
+
+    parts is a list of (records, dts): record k holds the words read at offset dts[k].
     """
     dts, measured = [], []
-    for log, offsets in parts:
-        records = read_log(log)
+    for records, offsets in parts:
         offsets = np.asarray(offsets, float)
-        if len(records) < offsets.size + 1:
-            raise MeasureError(f"{len(records)} log lines for {offsets.size} measurements in {log}")
-        part = records[1:offsets.size + 1]
-        if any(record["sel"] != "00010000" for record in part):
-            raise MeasureError(f"SEL left bin 5 during the calibration run {log}")
+        if len(records) != offsets.size:
+            raise MeasureError(f"{len(records)} conversions for {offsets.size} offsets")
         dts.extend(offsets)
-        measured.extend(part)
+        measured.extend(records)
     dts = np.asarray(dts, float)
     order = np.argsort(dts, kind="stable")
     return dts[order], [measured[index] for index in order]
+
+
+def sampled_parts(sweeps, vdd):
+    """(records, dts) of each (wave, dts file) pair of a calibration run."""
+    parts = []
+    for wave, path in sweeps:
+        dts = read_dts(path)
+        parts.append((sampled_records(wave, vdd, dts.size), dts))
+    return parts
 
 
 def sweep_ends(parts):
@@ -264,7 +290,7 @@ def calibrate(parts):
     lookup = fine.density_lookup(histogram, low, high) - middle
     reach_low = dts[np.flatnonzero(counts > 0)[0] - 1]
     reach_high = dts[np.flatnonzero(counts < fine.ARBITERS)[-1] + 1]
-    return {"middle": float(middle), "lookup": lookup.tolist(),
+    return {"middle": float(middle), "lookup": lookup.tolist(), "shares": (edges - middle).tolist(),
             "cover_low": float(edges[1] - middle), "cover_high": float(edges[fine.ARBITERS] - middle),
             "reach_low": float(reach_low - middle), "reach_high": float(reach_high - middle),
             "step": float(step)}
@@ -443,6 +469,29 @@ def trims_for(low, high):
     return [int(trim) for trim in trims]
 
 
+def lock_window(words, shares, tc, window=lockcheck.WINDOW_TC):
+    """The largest reading (64ths of Tc) from which the settling run may take the error to lie
+    within +/- window * Tc.
+
+    words is the fine look-up in 64ths of Tc, shares the offsets from the middle of bin 5 that
+    bound each count's share of the code-density sweep (count c from shares[c] to shares[c + 1]).
+    A count whose share reaches outside the window can't be trusted; the window is one 64th
+    less than the smallest such count's reading, so that a reading within it comes from a count
+    held inside.
+    """
+    words = np.asarray(words, int)
+    shares = np.asarray(shares, float)
+    if tc <= 0 or words.shape != (fine.ARBITERS + 1,) or shares.shape != (fine.ARBITERS + 2,):
+        raise MeasureError("need 17 look-up words, 18 share bounds and a positive Tc")
+    outside = (shares[:-1] < -window * tc) | (shares[1:] > window * tc)
+    if not np.any(outside):
+        raise MeasureError("every count's share lies within the lock window: the sweep is too narrow")
+    trusted = int(np.min(np.abs(words[outside]))) - 1
+    if trusted < 0 or not np.any(np.abs(words[~outside]) <= trusted):
+        raise MeasureError(f"no count of the fine look-up lies within +/- {window} Tc: {words.tolist()}")
+    return trusted
+
+
 def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
     """Words for loop_core from the calibration and the oscillator fit T = t0 + kt * F.
 
@@ -461,7 +510,8 @@ def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
     tdc.check_presets(words["weights"], words["lookup"])
     if any(later < earlier for earlier, later in zip(words["lookup"], words["lookup"][1:])):
         raise MeasureError(f"the fine look-up falls with the count: {words['lookup']}")
-    return {"verilog": presets.verilog(words), "fine_code": fine_code, "kp": kp, **words}
+    window = lock_window(words["lookup"], calibration["shares"], tc)
+    return {"verilog": presets.verilog(words), "fine_code": fine_code, "kp": kp, "lock_window": window, **words}
 
 
 def floats(text):
@@ -496,9 +546,11 @@ def main(argv=None):
     cal = commands.add_parser("calibrate")
     cal.add_argument("--taps", required=True, help="the taps output of the same run")
     cal.add_argument("--out", required=True)
-    cal.add_argument("--sweep", nargs=2, action="append", required=True, metavar=("LOG", "DTS"))
+    cal.add_argument("--sweep", nargs=2, action="append", required=True, metavar=("WAVE", "DTS"))
+    cal.add_argument("--vdd", type=float, required=True)
     ends = commands.add_parser("ends", help="whether a sweep reaches both ends")
-    ends.add_argument("--sweep", nargs=2, action="append", required=True, metavar=("LOG", "DTS"))
+    ends.add_argument("--sweep", nargs=2, action="append", required=True, metavar=("WAVE", "DTS"))
+    ends.add_argument("--vdd", type=float, required=True)
     pre = commands.add_parser("presets")
     pre.add_argument("--calibration", required=True)
     pre.add_argument("--t0", type=float, required=True)
@@ -560,7 +612,7 @@ def main(argv=None):
         elif args.command == "calibrate":
             with open(args.taps) as handle:
                 result = json.load(handle)
-            result |= calibrate([(log, read_dts(dts)) for log, dts in args.sweep])
+            result |= calibrate(sampled_parts(args.sweep, args.vdd))
             with open(args.out, "w") as handle:
                 json.dump(result, handle)
             figures = {"tc_ps": result["tc"] * 1e12, "middle_ps": result["middle"] * 1e12,
@@ -570,14 +622,14 @@ def main(argv=None):
                        "cover_high_tc": result["cover_high"] / result["tc"],
                        "reach_low_ps": result["reach_low"] * 1e12, "reach_high_ps": result["reach_high"] * 1e12}
         elif args.command == "ends":
-            figures = sweep_ends([(log, read_dts(dts)) for log, dts in args.sweep])
+            figures = sweep_ends(sampled_parts(args.sweep, args.vdd))
         elif args.command == "presets":
             with open(args.calibration) as handle:
                 calibration = json.load(handle)
             result = loop_presets(calibration, args.t0, args.kt, args.divide, args.alpha, args.band, args.fine_code)
             for name, value in result["verilog"].items():
                 print(f"word {name} {value}")
-            figures = {"fine_code": result["fine_code"], "kp": result["kp"]}
+            figures = {"fine_code": result["fine_code"], "kp": result["kp"], "lock_window": result["lock_window"]}
         elif args.command == "trims":
             with open(args.low) as one, open(args.high) as other:
                 trims = trims_for(json.load(one)["delays"], json.load(other)["delays"])

@@ -216,8 +216,9 @@ went in. Entries are grouped by block, in the order they were met.
 - **The settling run stopped inside a wide fine step** (tt). Near lock the look-up steps from
   -0.13 Tc (count 6) to +0.09 Tc (count 7); the readings sat at -0.13 Tc while the waveform's
   error was -0.18 to -0.29 Tc, and the rule of 20 readings within 0.25 Tc stopped the run one
-  cycle after the waveform entered the window. The run now stops when the mean of the last 20
-  readings' size is within 0.25 Tc and their signed mean within 0.0625 Tc.
+  cycle after the waveform entered the window. The run then stopped on the mean of the last 20
+  readings' size and their signed mean, which waits too long (below); it now stops on a window
+  of readings set from the calibration.
 - **A straight-line oscillator fit left 0.58 ps at its points.** The fit is now a quadratic
   through four codes, taken by its tangent at N * Tref (0.12 ps).
 - **Deck load time grows faster than the device count** (300 transistors 4.9 s, 1200 transistors
@@ -230,6 +231,46 @@ went in. Entries are grouped by block, in the order they were met.
   settling 38.5, ten-cycle 28.5, placing 8.0, narrow sweeps 15.4, fit 5.6, wide sweeps 8.3, trims
   5.7, ramps and band 2.1). The sign-off run holds them to tt; make loop-corners runs slow and
   fast.
+- **Every deck paid minutes before its first time point.** ngspice's expansion of the kit's FET
+  subcircuits (each instance copies the binned model cards) grows faster than the device count:
+  6 s for 400 FETs, 24 s for 800, 80 s for 1600, 94 to 110 s for the TDC decks' 1900 devices,
+  and parsing adds a quarter again; the TDC decks' operating point then failed gmin stepping
+  (4500 iterations, a minute) before source stepping converged. The calibration now runs in two
+  sessions (one ngspice process each, the deck loaded once, the sweeps run one after another
+  with the code pins and the swept phase altered between them), the fit and the placing run share
+  one, and the settling deck goes straight to source stepping (gminsteps=0).
+- **gminsteps=0 stalled the core decks.** Their source stepping fails too, and ngspice's last
+  fallback (a transient from zero) ran 17 CPU-minutes without reaching the placing run's first
+  time point; the core decks keep ngspice's own order (true gmin stepping converges).
+- **A session's second sweep stalled in its operating point.** The calibration deck's source
+  stepping converged at trims 0 and failed at the calibrated trims, and the fallback took
+  minutes a run. The calibration runs now start from power-up (uic): the supplies at their
+  level, the nodes at 0 V, 2 ns before REF's first rise; TAP4 at that rise came within 0.2 ps of
+  the run from the operating point.
+- **The logic can't run twice in one ngspice process.** A second analysis with d_cosim did not
+  restart Icarus (its initial block ran once, the outputs stayed at 0) and quit then hung, so
+  the calibration sessions drop the logic: SEL is held by a source, TC and TF keep the logic's
+  input cells, and the words are read from the waveform at REF's fall, where loop_core
+  registers them. The settling and ten-cycle runs keep the logic, one deck each.
+- **Bypass and HSPICE mode did not pay.** With bypass=1 the TDC deck's source stepping failed,
+  and its transient was no faster; `ngbehavior=hsa` prunes the unused model cards (expansion
+  eight times faster) but deals the mismatch draws to other devices, ran the transient 1.7
+  times slower, and its operating point failed on the TDC deck.
+- **The settling run's stop rule waited for a balanced mean.** From a 3 Tc step the model's
+  error undershoots to -0.41 Tc and returns with the integrator's slow tail (-0.25 Tc at cycle
+  44), so a signed mean within 0.0625 Tc over 20 cycles comes near cycle 90, 25 cycles after the
+  errors hold the lock window. The run now stops after 20 readings in a row within a window set
+  from the calibration: one 64th of Tc below the smallest reading of any count whose share of
+  the sweep reaches outside +/- 0.25 Tc, so a reading within it comes from a count held inside
+  the lock window (14 64ths at tt, seed 11).
+- **The divider's new restart put DIV 1.33 ns before its locked place** (tt, seed 11: the first
+  DIV rise 0.44 ns before the REF source's next 50 % point, lock at +0.875 ns). Released by REF
+  retimed by two flops with its first count N - 1 cycles from the capturing DCO rise, the first
+  DIV rise lies p + 0.49 ns - T after the REF edge (p the capture phase, T = 1 ns), -0.51 to
+  +0.49 ns over release phases: the lock window (-4.5 to +3.5 Tc about lock) is out of reach by
+  moving REF, and the placing run's tooth check stops the ten-cycle run. Open: a first count one
+  cycle longer (+0.49 to +1.49 ns) holds the locked place at every release phase (design review
+  P2).
 
 ## Fine TDC bench
 
