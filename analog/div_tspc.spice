@@ -1,9 +1,11 @@
 .subckt div_tspc CLK REF N0 N1 N2 N3 N4 RSTB DIV VDD VSS
 * DIV_RSTB low holds the divider with DIV high. The logic raises it at a REF fall; the next REF
 * rise, retimed by two flops, releases it (a REF rise less than three DCO cycles before DIV_RSTB
-* rises may release it instead). The first high stretch is three cycles short, so the
-* first DIV rise comes N - 1 cycles after the DCO edge that took REF, and on every later cycle
-* of N. N is read while the divider is held and latched at the release (N = 12 to 20).
+* rises may release it instead). The first high stretch is two cycles short, the two flops'
+* latency, so the first DIV rise comes N cycles after the DCO edge that took REF: at lock, 0 to 1
+* DCO period plus the clock-to-DIV delay after the next REF edge, within one DCO period of DIV's
+* locked place (4.5 Tc after REF at the TDC) at any release phase. Every later cycle is N. N is
+* read while the divider is held and latched at the release (N = 12 to 20).
 
 * CLOCK BUFFER
 Xclk1 CLK clock_b VDD VSS div_tspc_inv wn=1 wp=2.4 ; fanout 4 to the second stage, a light DCO load
@@ -35,17 +37,14 @@ Xq3 N3 run_b run m2 m2_b VDD VSS div_tspc_latch ; minimum, static
 Xq4 N4 run_b run m3 m3_b VDD VSS div_tspc_latch ; minimum, static
 
 * LOAD VALUE
-* V = m while running, m - 3 while held (the release loads m - 3 for the first high stretch);
-* V_k = m_k xor (run_b and borrow into bit k); static, it settles within the three cycles
-Xb1 m1_b m0_b b1_b VDD VSS div_tspc_nor2 ; the one nor2 size: static; b1_b = m1 and m0, no borrow past bit 1
-Xa1 run m0_b a1 VDD VSS div_tspc_nor2 ; the one nor2 size: static
-Xa1i a1 a1_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
-Xa2 run b1_b a2 VDD VSS div_tspc_nor2 ; the one nor2 size: static
+* V = m while running, m - 2 while held (the release loads m - 2 for the first high stretch);
+* V_k = m_k xor (run_b and borrow into bit k), with bit 0 m0 and the borrow into bit 1 run_b;
+* static, it settles within the m - 2 cycles before the next load
+Xa2 run m1 a2 VDD VSS div_tspc_nor2 ; the one nor2 size: static; a2 = run_b and m1_b, the borrow into bit 2
 Xa2i a2 a2_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
-Xa3 run m2 b1_b a3 VDD VSS div_tspc_nor3 ; the one nor3 size: static
+Xa3 run m1 m2 a3 VDD VSS div_tspc_nor3 ; the one nor3 size: static; a3 = run_b and m1_b and m2_b
 Xa3i a3 a3_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: static
-Xv0 run m0_b run_b m0 v0 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
-Xv1 m1 a1 m1_b a1_b v1 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
+Xv1 m1 run_b m1_b run v1 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static; v1 = m1 xor run_b
 Xv2 m2 a2 m2_b a2_b v2 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
 Xv3 m3 a3 m3_b a3_b v3 VDD VSS div_tspc_aoi22 ; the one aoi22 size: static
 
@@ -96,7 +95,7 @@ Cw_load load VSS 2f ; wire estimate
 Cw_loadb loadb VSS 2f ; wire estimate
 
 * next state, inverted into the flops
-Xn0 load v0 loadb c0b nx0 VDD VSS div_tspc_aoi22 ; one flop input
+Xn0 load m0 loadb c0b nx0 VDD VSS div_tspc_aoi22 ; one flop input; bit 0 loads m0 (V0 = m0)
 Xn1 load v1 loadb d1 nx1 VDD VSS div_tspc_aoi22 ; one flop input
 Xn2 load v2 loadb d2 nx2 VDD VSS div_tspc_aoi22 ; one flop input
 Xn3 load v3 loadb d3 nx3 VDD VSS div_tspc_aoi22 ; one flop input

@@ -112,8 +112,13 @@ if {[llength $ratios] == 9} {
 } else {
     puts "note: N = $ratios only; the REF phases over one clock cycle are judged by the whole bench"
 }
-if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise lies more than one clock period from N clock periods after its REF rise" }
-if {[spice::value $text first_ok] != 1} { lappend bad "wrong divide ratio: a first DIV rise comes at another count than N from the clock rise that took REF" }
+# The design puts the first DIV rise N clock periods after the clock rise that took REF, at
+# every release phase: N + 1 clock rises from that one on, and the clock rise that raises DIV
+# 0 to 1 period (a quarter period more either side for the first flop's sampling instant)
+# after N periods from the REF rise; at lock that is 0 to 1 DCO period plus the clock-to-DIV
+# delay after the next REF edge, around DIV's locked place.
+if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise is raised by a clock rise outside -0.25 to 1.25 clock periods after N periods from its REF rise" }
+if {[spice::value $text first_ok] != 1} { lappend bad "wrong first count: a first DIV rise comes at another count than N periods after the clock rise that took REF" }
 if {[spice::value $text ratio_ok] != 1} { lappend bad "wrong divide ratio: a DIV period after the first rise counts other than N" }
 if {[llength $bad] > 0} {
     puts "restart_ok = 0"
@@ -127,6 +132,9 @@ spice::figure clock_ghz [expr {$frequency / 1e9}]
 # the first DIV rise less N clock periods after its REF rise, in clock periods
 spice::figure first_offset_min [spice::value $text offset_min]
 spice::figure first_offset_max [spice::value $text offset_max]
+# the same less each run's clock-to-DIV delay: the clock rise that raises it
+spice::figure first_capture_min [spice::value $text capture_min]
+spice::figure first_capture_max [spice::value $text capture_max]
 # from the clock rise before it to the first DIV rise, mean over the runs
 spice::figure clk_to_div_ps [spice::value $text clk_to_div_ps]
 spice::figure duty_min_pct [spice::value $text duty_min_pct]

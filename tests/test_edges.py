@@ -188,6 +188,7 @@ def test_periods_command_line_picks_both_extremes_in_either_order(tmp_path, caps
 
 
 PERIOD = 0.5e-9
+RUNS = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
 
 
 def restart_waves(t, runs, delay=100e-12):
@@ -196,7 +197,7 @@ def restart_waves(t, runs, delay=100e-12):
     Each run is (release, ref_rise, ratio, slip): DIV_RSTB rises at release and falls at the
     next run's release less 3 periods; the first flop falls at the first clock rise after
     ref_rise; DIV, high while held, falls after the shortened first stretch and rises delay
-    after the clock rise ratio - 1 + slip periods after the taking rise, then divides by ratio.
+    after the clock rise ratio + slip periods after the taking rise, then divides by ratio.
     """
     clk = clock(t, PERIOD)
     ref_times, ref_levels = [], [0.0]
@@ -212,7 +213,7 @@ def restart_waves(t, runs, delay=100e-12):
         take = np.ceil(ref_rise / PERIOD) * PERIOD
         sa_times += [take + 20e-12, take + 4 * PERIOD]
         sa_levels += [0.0, VDD]
-        first = take + (ratio - 1 + slip) * PERIOD + delay
+        first = take + (ratio + slip) * PERIOD + delay
         high = (ratio + 1) // 2
         div_times += [first - (ratio // 2) * PERIOD, first, first + high * PERIOD,
                       first + ratio * PERIOD, end]
@@ -224,17 +225,18 @@ def restart_waves(t, runs, delay=100e-12):
 
 def test_restart_known_answer():
     t = np.arange(0, 60e-9, STEP)
-    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
-    result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+    result = edges.restart(t, *restart_waves(t, RUNS), VDD / 2, [12, 13, 14], periods_after=1)
     assert result["period"] == pytest.approx(PERIOD, rel=1e-3)
     got = result["runs"]
-    assert [run["first_count"] for run in got] == [12, 13, 14]
+    # N periods from the taking rise: N + 1 clock rises, that rise included
+    assert [run["first_count"] for run in got] == [13, 14, 15]
     assert [run["counts"] for run in got] == [[12], [13], [14]]
     # leads: 2.5 - 2.43, 22.0 - 21.71, 42.0 - 41.55 ns, less the 10 ps to mid-ramp
     assert [run["lead"] for run in got] == pytest.approx([60e-12, 280e-12, 440e-12], abs=2e-12)
-    # first rise at take + (N - 1) T + 100 ps (+10 ps to mid-ramp): offset = (lead - T + 110 ps) / T
-    for run in got:
-        assert run["offset"] == pytest.approx((run["lead"] - PERIOD + 110e-12) / PERIOD, abs=0.01)
+    # first rise at take + N T + 100 ps (+10 ps to mid-ramp): offset = (lead + 110 ps) / T,
+    # and the capture, less the delay, is the lead alone
+    assert [run["offset"] for run in got] == pytest.approx([0.34, 0.78, 1.10], abs=0.01)
+    assert [run["capture"] for run in got] == pytest.approx([0.12, 0.56, 0.88], abs=0.01)
     assert got[1]["shares"][0] == pytest.approx(7 / 13, abs=0.003)
     summary = edges.restart_summary(result)
     assert summary["first_ok"] == summary["window_ok"] == summary["ratio_ok"] == 1
@@ -244,24 +246,46 @@ def test_restart_known_answer():
     assert summary["duty_max"] == pytest.approx(7 / 13, abs=0.003)
 
 
-def test_restart_slips_fail_both_ways():
+def test_restart_count_off_by_one_fails_both_ways():
     t = np.arange(0, 60e-9, STEP)
-    for slip in (-2, 1):
-        runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, slip), (40.0e-9, 41.55e-9, 14, 0)]
+    for slip in (-1, 1):
+        runs = list(RUNS)
+        runs[1] = RUNS[1][:3] + (slip,)
         result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
-        assert result["runs"][1]["first_count"] == 13 + slip
-        assert edges.restart_summary(result)["first_ok"] == 0
-    # one period late stays inside the window, so only the count shows it
-    assert edges.restart_summary(result)["window_ok"] == 1
-    # two periods early lies outside it
-    runs = [(1.0e-9, 2.43e-9, 12, -2), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+        assert result["runs"][1]["first_count"] == 14 + slip
+        assert result["runs"][1]["capture"] == pytest.approx(0.56 + slip, abs=0.01)
+        summary = edges.restart_summary(result)
+        assert summary["first_ok"] == 0
+        # the lead of 0.56 periods puts either slip outside -0.25 to 1.25
+        assert summary["window_ok"] == 0
+    # a period late after a short lead stays inside the window, so only the count shows it
+    runs = [RUNS[0][:3] + (1,)] + RUNS[1:]
+    summary = edges.restart_summary(edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], 1))
+    assert summary["first_ok"] == 0 and summary["window_ok"] == 1
+    # the earlier design's first rise, N - 1 periods after the take, fails the count it now
+    # has, and passes when judged by the count it had
+    runs = [run[:3] + (-1,) for run in RUNS]
     result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
-    assert edges.restart_summary(result)["window_ok"] == 0
+    assert edges.restart_summary(result)["first_ok"] == 0
+    assert edges.restart_summary(result, extra=0)["first_ok"] == 1
+
+
+def test_restart_offsets_picked_in_either_order():
+    t = np.arange(0, 60e-9, STEP)
+    # the same leads, 60, 280 and 440 ps, in the opposite order of runs
+    backwards = [(1.0e-9, 2.05e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.93e-9, 14, 0)]
+    for runs in (RUNS, backwards):
+        result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
+        summary = edges.restart_summary(result)
+        assert summary["offset_min"] == pytest.approx(0.34, abs=0.01)
+        assert summary["offset_max"] == pytest.approx(1.10, abs=0.01)
+        assert summary["capture_min"] == pytest.approx(0.12, abs=0.01)
+        assert summary["capture_max"] == pytest.approx(0.88, abs=0.01)
 
 
 def test_restart_wrong_ratio_and_coverage():
     t = np.arange(0, 60e-9, STEP)
-    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
+    runs = list(RUNS)
     result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 15], periods_after=1)
     summary = edges.restart_summary(result)
     assert summary["ratio_ok"] == 0 and "duty_min" not in summary
@@ -272,10 +296,9 @@ def test_restart_wrong_ratio_and_coverage():
     assert summary["in_window"] == 1
 
 
-def test_restart_missing_runs_and_edges_fail(tmp_path):
+def test_restart_missing_runs_and_edges_fail(tmp_path, capsys):
     t = np.arange(0, 60e-9, STEP)
-    runs = [(1.0e-9, 2.43e-9, 12, 0), (20.0e-9, 21.71e-9, 13, 0), (40.0e-9, 41.55e-9, 14, 0)]
-    waves = restart_waves(t, runs)
+    waves = restart_waves(t, RUNS)
     with pytest.raises(MeasureError):
         edges.restart(t, *waves, VDD / 2, [12, 13], periods_after=1)
     # a stuck output is a wrong ratio, not an error
@@ -293,6 +316,16 @@ def test_restart_missing_runs_and_edges_fail(tmp_path):
     path = tmp_path / "four.dat"
     np.savetxt(path, np.column_stack([t, waves[0], t, waves[1], t, waves[2], t, waves[3]]))
     assert edges.main(["restart", "--ratios", "12", "13", "14", "--vdd", "1.8", str(path)]) == 1
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0 0 0 0 0 0 0 0 0\n1e-9 1.8 1e-9 x 1e-9 0 1e-9 1.8 1e-9 1.8\n")
+    assert edges.main(["restart", "--ratios", "12", "--vdd", "1.8", str(garbled)]) == 1
+    assert edges.main(["restart", "--ratios", "12", "--vdd", "1.8", str(tmp_path / "missing.dat")]) == 1
+    whole = tmp_path / "five.dat"
+    np.savetxt(whole, np.column_stack([c for wave in waves for c in (t, wave)]))
+    assert edges.main(["restart", "--ratios", "12", "13", "14", "--periods", "1", "--vdd", "1.8", str(whole)]) == 0
+    text = capsys.readouterr().out
+    assert "first_ok = 1" in text and "window_ok = 1" in text
+    assert "capture_min = 0.12" in text and "capture_max = 0.88" in text
 
 
 def test_latched_count_slack_takes_one_count_not_two():

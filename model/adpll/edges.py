@@ -26,12 +26,14 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
     A run starts where rstb rises; its releasing edge is the first ref rise after that. taken is
     the divider's first retiming flop, which falls on the clock rise that takes ref high; that
     rise starts the count. For each run: lead (from the releasing ref rise to the next clock
-    rise), first_count (clock rises from the taking rise to the first output rise, that rise
-    included), offset (first output rise - ref rise - ratio clock periods, in clock periods), and
-    the clock rises and high share of each of periods_after whole output periods that follow,
-    all before rstb falls again. A run with no output rise has first_count 0 and offset nan, and
-    a period not seen counts 0. Raises MeasureError where a run has no reference edge or no
-    take of it to judge.
+    rise), first_count (clock rises before the first output rise, from the taking rise on, that
+    rise included), offset (first output rise - ref rise - ratio clock periods, in clock
+    periods), delay (first output rise less the clock rise before it), capture (offset less
+    delay: the clock rise that raises the first output, less ratio clock periods, after the ref
+    rise, in clock periods), and the clock rises and high share of each of periods_after whole
+    output periods that follow, all before rstb falls again. A run with no output rise has
+    first_count 0 and offset, delay and capture nan, and a period not seen counts 0. Raises
+    MeasureError where a run has no reference edge or no take of it to judge.
     """
     clock_rises = crossings(t, clock, level, "rise")
     if clock_rises.size < 3:
@@ -62,12 +64,14 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
             raise MeasureError(f"no clock rise around the reference rise at {edge:g}")
         rises = out_rises[(out_rises > edge) & (out_rises < end)]
         run = {"ratio": ratio, "lead": float(after[0] - edge), "first_count": 0,
-               "offset": float("nan"), "delay": float("nan"), "counts": [], "shares": []}
+               "offset": float("nan"), "delay": float("nan"), "capture": float("nan"),
+               "counts": [], "shares": []}
         if rises.size:
             first = rises[0]
             run["first_count"] = int(np.count_nonzero((clock_rises >= before[-1]) & (clock_rises < first)))
             run["delay"] = float(first - clock_rises[clock_rises < first][-1])
             run["offset"] = float((first - edge - ratio * period) / period)
+            run["capture"] = run["offset"] - run["delay"] / period
         # a divider that is stuck or slow leaves periods unseen: a count of 0, never an error
         for k in range(periods_after):
             if k + 1 < rises.size:
@@ -82,13 +86,24 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
     return {"period": period, "runs": runs}
 
 
-def restart_summary(result, window=(80e-12, 170e-12)):
+# The divider's first DIV rise comes ratio clock periods after the clock rise that took REF:
+# ratio + 1 clock rises from that rise on, which the first count holds at every release phase.
+FIRST_COUNT_EXTRA = 1
+# The clock rise that raises the first DIV lies 0 to 1 clock period after ratio periods from its
+# REF rise (the taking rise follows REF within a period); the window widens that by a quarter
+# period either side for the first retiming flop's sampling instant, which lags the clock pin.
+CAPTURE_WINDOW = (-0.25, 1.25)
+
+
+def restart_summary(result, window=(80e-12, 170e-12), extra=FIRST_COUNT_EXTRA, capture=CAPTURE_WINDOW):
     """Verdicts on restart(): ok, first counts, offsets, leads and their coverage of a cycle.
 
-    first_ok: every first count equals its ratio; window_ok: every |offset| is at most one
-    clock period; ratio_ok: every later period counts its ratio with one fall inside; gap: the
-    widest gap between leads around one clock cycle, in periods; in_window: a lead lies within
-    window (seconds before the clock rise).
+    first_ok: every first count equals its ratio + extra, the same at every release phase;
+    window_ok: every capture lies within capture (periods), so the first rise sits where the
+    design puts it against its REF rise; ratio_ok: every later period counts its ratio with one
+    fall inside; gap: the widest gap between leads around one clock cycle, in periods;
+    in_window: a lead lies within window (seconds before the clock rise). A run with no output
+    rise fails first_ok and window_ok.
     """
     runs = result["runs"]
     period = result["period"]
@@ -96,12 +111,15 @@ def restart_summary(result, window=(80e-12, 170e-12)):
     gaps = [b - a for a, b in zip(leads, leads[1:])] + [leads[0] + period - leads[-1]]
     shares = [s for run in runs for s in run["shares"]]
     delays = [run["delay"] for run in runs if run["delay"] == run["delay"]]
-    first_ok = all(run["first_count"] == run["ratio"] for run in runs)
-    window_ok = all(abs(run["offset"]) <= 1.0 for run in runs)  # False for a nan offset
+    first_ok = all(run["first_count"] == run["ratio"] + extra for run in runs)
+    # False for a nan capture
+    window_ok = all(capture[0] <= run["capture"] <= capture[1] for run in runs)
     ratio_ok = all(c == run["ratio"] for run in runs for c in run["counts"]) and all(s == s for s in shares)
     summary = {"first_ok": int(first_ok), "window_ok": int(window_ok), "ratio_ok": int(ratio_ok),
                "offset_min": float(np.nanmin([run["offset"] for run in runs] + [np.inf])),
                "offset_max": float(np.nanmax([run["offset"] for run in runs] + [-np.inf])),
+               "capture_min": float(np.nanmin([run["capture"] for run in runs] + [np.inf])),
+               "capture_max": float(np.nanmax([run["capture"] for run in runs] + [-np.inf])),
                "gap": max(gaps) / period,
                "in_window": int(any(window[0] <= lead <= window[1] for lead in leads)),
                "delay": float(np.mean(delays)) if delays else float("nan")}
@@ -256,7 +274,7 @@ def main(argv=None):
             result = restart(t, *signals, level, args.ratios, args.periods)
             for index, run in enumerate(result["runs"]):
                 print(f"run {index}: N {run['ratio']} lead {1e12 * run['lead']:.1f} ps first count "
-                      f"{run['first_count']} offset {run['offset']:+.3f} periods counts "
+                      f"{run['first_count']} offset {run['offset']:+.3f} capture {run['capture']:+.3f} periods counts "
                       + " ".join(str(c) for c in run["counts"])
                       + " duty " + " ".join(f"{100 * s:.2f}" for s in run["shares"]))
             summary = restart_summary(result)
@@ -265,6 +283,8 @@ def main(argv=None):
                 print(f"{key} = {summary[key]}")
             print(f"offset_min = {summary['offset_min']:.4f}")
             print(f"offset_max = {summary['offset_max']:.4f}")
+            print(f"capture_min = {summary['capture_min']:.4f}")
+            print(f"capture_max = {summary['capture_max']:.4f}")
             print(f"lead_gap = {summary['gap']:.4f}")
             if summary["delay"] == summary["delay"]:
                 print(f"clk_to_div_ps = {1e12 * summary['delay']:.2f}")
