@@ -114,10 +114,10 @@ if {[llength $ratios] == 9} {
 }
 # The design puts the first DIV rise N clock periods after the clock rise that took REF, at
 # every release phase: N + 1 clock rises from that one on, and the clock rise that raises DIV
-# 0 to 1 period (a quarter period more either side for the first flop's sampling instant)
-# after N periods from the REF rise; at lock that is 0 to 1 DCO period plus the clock-to-DIV
-# delay after the next REF edge, around DIV's locked place.
-if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise is raised by a clock rise outside -0.25 to 1.25 clock periods after N periods from its REF rise" }
+# 0 to 1 period after N periods from the REF rise (edges.py widens it to -0.5 to 1.25 for the
+# first flop's sampling instant); at lock that is 0 to 1 DCO period plus the clock-to-DIV delay
+# after the next REF edge, around DIV's locked place.
+if {[spice::value $text window_ok] != 1} { lappend bad "a first DIV rise is raised by a clock rise outside -0.5 to 1.25 clock periods after N periods from its REF rise" }
 if {[spice::value $text first_ok] != 1} { lappend bad "wrong first count: a first DIV rise comes at another count than N periods after the clock rise that took REF" }
 if {[spice::value $text ratio_ok] != 1} { lappend bad "wrong divide ratio: a DIV period after the first rise counts other than N" }
 if {[llength $bad] > 0} {

@@ -248,20 +248,18 @@ def test_restart_known_answer():
 
 def test_restart_count_off_by_one_fails_both_ways():
     t = np.arange(0, 60e-9, STEP)
-    for slip in (-1, 1):
+    for index, slip, window_ok in ((0, -1, 0), (1, 1, 0), (1, -1, 1), (0, 1, 1)):
         runs = list(RUNS)
-        runs[1] = RUNS[1][:3] + (slip,)
+        runs[index] = RUNS[index][:3] + (slip,)
         result = edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], periods_after=1)
-        assert result["runs"][1]["first_count"] == 14 + slip
-        assert result["runs"][1]["capture"] == pytest.approx(0.56 + slip, abs=0.01)
+        assert result["runs"][index]["first_count"] == 13 + index + slip
+        # leads of 0.12 and 0.56 periods
+        assert result["runs"][index]["capture"] == pytest.approx([0.12, 0.56][index] + slip, abs=0.01)
         summary = edges.restart_summary(result)
         assert summary["first_ok"] == 0
-        # the lead of 0.56 periods puts either slip outside -0.25 to 1.25
-        assert summary["window_ok"] == 0
-    # a period late after a short lead stays inside the window, so only the count shows it
-    runs = [RUNS[0][:3] + (1,)] + RUNS[1:]
-    summary = edges.restart_summary(edges.restart(t, *restart_waves(t, runs), VDD / 2, [12, 13, 14], 1))
-    assert summary["first_ok"] == 0 and summary["window_ok"] == 1
+        # -0.88 and 1.56 lie outside -0.5 to 1.25; -0.44 and 1.12 inside, where only the count
+        # shows the slip
+        assert summary["window_ok"] == window_ok
     # the earlier design's first rise, N - 1 periods after the take, fails the count it now
     # has, and passes when judged by the count it had
     runs = [run[:3] + (-1,) for run in RUNS]

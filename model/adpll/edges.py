@@ -90,9 +90,11 @@ def restart(t, clock, ref, rstb, out, taken, level, ratios, periods_after=0):
 # ratio + 1 clock rises from that rise on, which the first count holds at every release phase.
 FIRST_COUNT_EXTRA = 1
 # The clock rise that raises the first DIV lies 0 to 1 clock period after ratio periods from its
-# REF rise (the taking rise follows REF within a period); the window widens that by a quarter
-# period either side for the first retiming flop's sampling instant, which lags the clock pin.
-CAPTURE_WINDOW = (-0.25, 1.25)
+# REF rise (the taking rise follows REF within a period). The first retiming flop samples after
+# the divider's clock buffer, so a REF rise shortly after a clock rise is taken by that rise
+# (0.22 period after it at slow and -40 C in the div bench): the window reaches half a period
+# before, and a quarter period after for a late resolve.
+CAPTURE_WINDOW = (-0.5, 1.25)
 
 
 def restart_summary(result, window=(80e-12, 170e-12), extra=FIRST_COUNT_EXTRA, capture=CAPTURE_WINDOW):
