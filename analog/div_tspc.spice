@@ -20,13 +20,12 @@ Xsc sb clock sc VDD VSS div_tspc_flop ; sb one cycle late, for the edge
 Xgo sb sc go_b VDD VSS div_tspc_nand2 ; default nand: one gate input
 
 * RUN FLAG
-* run is set by go while RSTB is high, and held until RSTB falls; rd is its next value. The load
-* follows run, so a release that reaches rd late is taken on one clock rise or the next, whole
+* run is set by go while RSTB is high, and held until RSTB falls; rd is its next value
 Xrb run run_b VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: ten latch gates and two gate inputs, switches once a release
 Xx run_b go_b x VDD VSS div_tspc_nand2 ; default nand: x = run or go, one gate input
 Xrd x RSTB rd_b VDD VSS div_tspc_nand2 ; default nand: one flop and one inverter
-Xrdi rd_b rd VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
-Xfr rd_b clock run VDD VSS div_tspc_flop ; run, registered: the one flop that takes the release, about 25 fF of gates
+Xrdi rd_b rd VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: two gate inputs
+Xfr rd_b clock run VDD VSS div_tspc_flop ; run, registered
 Xg rd run g_b VDD VSS div_tspc_nand2 ; default nand: one gate input, switches once a release
 
 * RATIO LATCHES
@@ -78,21 +77,19 @@ Xd3 c3 b3 c3b b3b d3 VDD VSS div_tspc_aoi22 ; one gate input
 
 * TERMINAL COUNT, ONE CYCLE EARLY
 * the count before the last (2, or 1 when the high half of an odd N takes its extra cycle) is
-* registered as the load, so load comes from a flop through one gate and three gates lie
-* between it and the counter flops
+* registered as the load, so load comes straight from a flop and three gates lie between it
+* and the counter flops; while held (rd low) the load stays on
 Xe1 q0 t eb VDD VSS div_tspc_nand2 ; default nand: two loads
 Xe2 eb e VDD VSS div_tspc_inv wn=0.5 wp=1.2 ; small: one gate input
 Xu c1 c0 c1b c0b u VDD VSS div_tspc_aoi22 ; one gate input
 Xv c0 eb c0b e v VDD VSS div_tspc_aoi22 ; one gate input
 Xpb u v preb VDD VSS div_tspc_nand2 ; default nand: one gate input
-Xln c3 c2 preb load_next VDD VSS div_tspc_nor3 ; the one nor3 size: one flop input
+Xln c3 c2 preb rd load_next VDD VSS div_tspc_oai31 ; 3-stack pull-up sized as the old nor3
 Xfl load_next clock load_q VDD VSS div_tspc_flop ; load, registered (load_q is its complement)
 Cw_load_q load_q VSS 1f ; wire estimate
 
-* load and loadb from the registered count and the run flag: held (run low) the load stays
-* on, and it goes off on the clock rise that raises run, so the counter, the half flag and the
-* load value all take the release from the one flop that registers it
-Xl1 load_q run load VDD VSS div_tspc_nand2 wn=3.2 wp=2.4 ; the old inverter's drive (1.6 n, 2.4 p), n stack doubled
+* load and loadb from the one registered signal
+Xl1 load_q load VDD VSS div_tspc_inv wn=1.6 wp=2.4 ; five gate inputs and loadb's stage
 Xl2 load loadb VDD VSS div_tspc_inv wn=1.2 wp=2.8 ; five gate inputs
 Cw_load load VSS 2f ; wire estimate
 Cw_loadb loadb VSS 2f ; wire estimate
@@ -194,6 +191,18 @@ X3 Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps
 X4 n1 A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three pfets
 X5 n2 B n1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three pfets
 X6 Y C n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three pfets
+.ends
+
+* Y = not ((A or B or C) and D)
+.subckt div_tspc_oai31 A B C D Y VDD VSS
+X1 Y D n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two
+X2 n1 A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two
+X3 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two
+X4 n1 C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; stack of two
+X5 n2 A VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three pfets
+X6 n3 B n2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three pfets
+X7 Y C n3 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; stack of three pfets
+X8 Y D VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the load while held, not timed
 .ends
 
 * Y = not (A and B or C and D)
