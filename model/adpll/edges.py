@@ -92,8 +92,9 @@ FIRST_COUNT_EXTRA = 1
 # The clock rise that raises the first DIV lies 0 to 1 clock period after ratio periods from its
 # REF rise (the taking rise follows REF within a period). The first retiming flop samples after
 # the divider's clock buffer, so a REF rise shortly after a clock rise is taken by that rise
-# (0.22 period after it at slow and -40 C in the div bench): the window reaches half a period
-# before, and a quarter period after for a late resolve.
+# (in the div bench, 94 ps or 0.19 period after it at tt, 159 ps or 0.23 at slow, 91 ps or
+# 0.25 at fast): the window reaches half a period before, and a quarter period after for a
+# late resolve.
 CAPTURE_WINDOW = (-0.5, 1.25)
 
 
