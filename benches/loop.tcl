@@ -427,13 +427,13 @@ note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div]
 set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
 note "ten-cycle preset: mean period [format %.3f [expr {$preset_period * 1e12}]] ps against [format %.3f [expr {$target * 1e12}]] ps"
 set tooth [spice::value $place tooth_margin]
-note "the releasing REF edge sits [format %.0f [expr {[spice::value $place capture_phase] * 1e12}]] ps before the DCO's capturing rise;\
-    moved, [format %.2f $tooth] of a period from the nearer rise"
+note "the DCO rise that took the releasing REF edge came [format %.0f [expr {[spice::value $place capture_phase] * 1e12}]] ps after it;\
+    with REF moved, [format %.2f $tooth] of a period from either end of that rise's span"
 if {$tooth < 0.15} {
     # within 0.15 of a period the retiming flops could take the next or the last DCO rise
     set core_failed 1
     set core "the placing run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
-        edge within [format %.2f $tooth] of a DCO period of a capturing rise, where DIV would move by a whole period"
+        edge within [format %.2f $tooth] of a DCO period of the end of its taking rise's span, where DIV would move by a whole period"
 } elseif {!$ten_cycles} {
     set core_failed 1
     set core "the ten-cycle run is left to make loop by the sign-off run's budget (ADPLL_TEN_CYCLES unset)"

@@ -383,36 +383,40 @@ def core_wave(path, t, ref_rises, div_rises, clock_rises, current=-5e-3, dco_ris
 def test_place_reads_the_first_div_edge_the_period_and_the_capture_phase(tmp_path):
     t = np.arange(0, 50e-9, 2e-12)
     clock = clock_edges(10.3e-9, 50e-9, lambda at: 1.003e-9)
-    # DIV high from the start (held in reset) rises first at 46.9 ns; REF's rise at 26.3 ns
-    # releases the divider, and the DCO's next rise comes 0.3 * 1.003 ns... later
+    # REF's rise at 26.3 ns releases the divider; the DCO rise that took it is the one 20 rises
+    # before the rise that raised DIV's first edge, 0.3 ns before DIV
+    raised = clock[clock < 46.9e-9][-1]
+    taken = clock[clock < 46.9e-9][-21]
     path = core_wave(tmp_path / "place.dat", t, np.array([6.3e-9, 26.3e-9, 46.3e-9]), np.array([0.0, 46.9e-9]), clock)
-    result = loopbench.place(path, 1.8, after=13e-9, released_after=15e-9)
+    result = loopbench.place(path, 1.8, after=13e-9, released_after=15e-9, divide=20)
     assert result["first_div"] == pytest.approx(46.9e-9, abs=2e-12)
     assert result["period"] == pytest.approx(1.003e-9, rel=1e-4)
-    first = clock[clock > 26.3e-9][0]
-    assert result["capture_phase"] == pytest.approx(first - 26.3e-9, abs=3e-12)
-    # released after the REF rise at 6.3 ns instead: the DCO had not started, its first rise
-    # after that REF rise is the DCO's first
-    early = loopbench.place(path, 1.8, after=13e-9, released_after=1e-9)
-    assert early["capture_phase"] == pytest.approx(10.3e-9 - 6.3e-9, abs=3e-12)
+    assert result["capture_phase"] == pytest.approx(taken - 26.3e-9, abs=3e-12)
+    assert raised - taken == pytest.approx(20 * 1.003e-9, rel=1e-6)
+    # counted at N = 19, the taking rise is one later: a count off by one moves the phase a period
+    other = loopbench.place(path, 1.8, after=13e-9, released_after=15e-9, divide=19)
+    assert other["capture_phase"] - result["capture_phase"] == pytest.approx(1.003e-9, abs=3e-12)
     empty = core_wave(tmp_path / "none.dat", t, np.array([6.3e-9]), np.array([]), clock)
     with pytest.raises(MeasureError):
-        loopbench.place(empty, 1.8, after=13e-9, released_after=15e-9)
+        loopbench.place(empty, 1.8, after=13e-9, released_after=15e-9, divide=20)
     with pytest.raises(MeasureError):
-        loopbench.place(path, 1.8, after=13e-9, released_after=47e-9)
+        loopbench.place(path, 1.8, after=13e-9, released_after=47e-9, divide=20)
+    with pytest.raises(MeasureError):
+        loopbench.place(path, 1.8, after=13e-9, released_after=15e-9, divide=40)
 
 
 def test_tooth_margin_follows_the_ref_shift():
     period = 1e-9
-    # REF moved 100 ps later: the capture phase shrinks from 400 to 300 ps
-    assert loopbench.tooth_margin(400e-12, 100e-12, period) == pytest.approx(0.3)
-    # moved 100 ps earlier: 500 ps, the middle of the period
-    assert loopbench.tooth_margin(400e-12, -100e-12, period) == pytest.approx(0.5)
-    # 850 ps is 0.15 from the next rise
-    assert loopbench.tooth_margin(400e-12, -450e-12, period) == pytest.approx(0.15)
-    # past a rise either way: no margin
-    assert loopbench.tooth_margin(400e-12, 450e-12, period) == 0.0
-    assert loopbench.tooth_margin(400e-12, -700e-12, period) == 0.0
+    # the taking rise 400 ps after REF; REF moved 100 ps later: 300 ps, 0.39 from the early end
+    # (lag 0.09) and 0.46 from the late one (lag 0.24)
+    assert loopbench.tooth_margin(400e-12, 100e-12, period) == pytest.approx(0.39)
+    # moved 200 ps earlier: 600 ps, 0.16 from the late end
+    assert loopbench.tooth_margin(400e-12, -200e-12, period) == pytest.approx(0.16)
+    # a rise 50 ps before REF still takes it within the lag
+    assert loopbench.tooth_margin(-50e-12, 0.0, period) == pytest.approx(0.04)
+    # past either end: no margin
+    assert loopbench.tooth_margin(400e-12, 500e-12, period) == 0.0
+    assert loopbench.tooth_margin(400e-12, -400e-12, period) == 0.0
     with pytest.raises(MeasureError):
         loopbench.tooth_margin(400e-12, 0.0, 0.0)
 

@@ -327,15 +327,23 @@ def oscillator(wave, vdd, segments, release, skip=2, least=4):
             "latency": float(divs[0] - release)}
 
 
-def place(wave, vdd, after, released_after):
+# The divider's first retiming flop samples REF after its clock pin's DCO rise by 0.09 to 0.24 of
+# a period over the corners (div bench, restart runs): a REF rise up to that lag after a DCO
+# rise is still taken by it.
+LAG_MIN = 0.09
+LAG_MAX = 0.24
+
+
+def place(wave, vdd, after, released_after, divide):
     """The first DIV edge, the oscillator's period and the release's capture phase in the
     placing run.
 
     wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node, as the ten-cycle run
     writes them; the period is the mean over the DCO's rises from after (s) to the end, and
     DIV's first rise is the first after after. The divider leaves reset at the first REF_CLK
-    rise after released_after (s), retimed by the DCO's rises; the capture phase is the first
-    DCO rise after that REF_CLK rise, less the REF_CLK rise.
+    rise after released_after (s); the DCO rise that took it is the one divide rises before the
+    rise that raised DIV's first edge, and the capture phase is that rise less the REF_CLK rise
+    (negative where the rise came first, within the flop's lag).
     """
     t, (ref, div, clock, current, dco) = waves.load(wave, columns=5)
     level = vdd / 2
@@ -351,23 +359,26 @@ def place(wave, vdd, after, released_after):
     refs = refs[refs > released_after]
     if refs.size < 1:
         raise MeasureError(f"no REF_CLK rise after {released_after:.4g} s releases the divider")
-    captured = rises[rises > refs[0]]
-    if captured.size < 1:
-        raise MeasureError("no DCO rise after the releasing REF_CLK rise")
+    before = np.flatnonzero(rises < edges[0])
+    if before.size <= divide:
+        raise MeasureError(f"fewer than {divide + 1} DCO rises before DIV's first rise")
+    taken = rises[before[-1] - divide]
     return {"first_div": float(edges[0]), "period": float((counted[-1] - counted[0]) / (counted.size - 1)),
-            "capture_phase": float(captured[0] - refs[0])}
+            "capture_phase": float(taken - refs[0])}
 
 
 def tooth_margin(capture_phase, shift, period):
-    """Where the releasing REF edge sits between the DCO's rises once REF moves by shift (s),
-    as the nearer distance to a rise in periods (0 to 0.5). Near 0 the ten-cycle run's release
-    could be taken by the next or the last DCO rise, and DIV would move by a whole period."""
+    """How far the releasing REF edge sits from the edges of the span in which the same DCO rise
+    takes it, once REF moves by shift (s), in periods, for any lag of the flop from LAG_MIN to
+    LAG_MAX. That rise takes REF while it lies between (1 - lag) of a period before the rise
+    and lag after; near either end, the ten-cycle run's release could be taken by the next or
+    the last rise, and DIV would move by a whole period. Zero outside."""
     if period <= 0:
         raise MeasureError("the period must be positive")
     phase = (capture_phase - shift) / period
-    if not 0 < phase <= 1:
-        return 0.0
-    return float(min(phase, 1 - phase))
+    early = phase + LAG_MIN
+    late = 1 - LAG_MAX - phase
+    return float(max(0.0, min(early, late)))
 
 
 def shift(first_div, edge, first_edge, lock_offset, offset):
@@ -642,7 +653,7 @@ def main(argv=None):
             figures = {"t0": t0, "kt": kt, "code": code, "fit_worst_ps": worst * 1e12, "period_first": result["periods"][0],
                        "divider_delay": result["divider_delay"], "latency": result["latency"]}
         elif args.command == "place":
-            result = place(args.wave, args.vdd, args.after, args.released_after)
+            result = place(args.wave, args.vdd, args.after, args.released_after, args.divide)
             moved = shift(result["first_div"], args.edge, args.first_edge, args.lock_offset, args.offset)
             figures = {"first_div": result["first_div"], "period": result["period"], "shift": moved,
                        "capture_phase": result["capture_phase"],
