@@ -60,9 +60,10 @@ bench-%:
 	$(SIGNOFF) sim $(CONFIG) $* --corner $(CORNER)
 
 # DIVIDE-RATIO CHECK: the div bench at tt over two of its releases (N = 20 and 15, every N bit
-# set in one of them), as the div_ratio fault's command
+# set in one of them), at a 2 GHz clock (1.1 times the DCO's top at tt is 2.0 GHz) without
+# measuring the DCO's range, as the div_ratio fault's command
 div-ratio:
-	DIV_RATIOS="20 15" $(SIGNOFF) sim $(CONFIG) div --corner tt
+	DIV_RATIOS="20 15" DIV_CLOCK_GHZ=2.0 $(SIGNOFF) sim $(CONFIG) div --corner tt
 
 # PLOTS (committed PNGs; generated here)
 plots: dco-plot lock-plot

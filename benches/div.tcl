@@ -7,9 +7,18 @@ source [file join [file dirname [info script]] lib clock.tcl]
 # 80 to 170 ps; N's pins move to the next run's ratio during each run, which the divider must
 # not take. REF keeps its period of N clock periods, so its later rises come while running.
 set vdd [spice::vdd]
-set range [clock::dco_range]
-set top [dict get $range top]
-set frequency [expr {1.1 * $top}]
+# The divide-ratio check (make div-ratio) names its clock with DIV_CLOCK_GHZ and skips the DCO's
+# range: it judges the counts and the restart, not the divider's speed.
+if {[info exists ::env(DIV_CLOCK_GHZ)]} {
+    set given $::env(DIV_CLOCK_GHZ)
+    if {![string is double -strict $given] || $given < 0.3 || $given > 3.0} { error "DIV_CLOCK_GHZ must be 0.3 to 3.0, not '$given'" }
+    set top ""
+    set frequency [expr {$given * 1e9}]
+} else {
+    set range [clock::dco_range]
+    set top [dict get $range top]
+    set frequency [expr {1.1 * $top}]
+}
 set period [expr {1.0 / $frequency}]
 set ratios {12 13 14 15 16 17 18 19 20}
 # A shorter run for the divide-ratio check: DIV_RATIOS names some of the ratios, which keep
@@ -127,7 +136,7 @@ if {[llength $bad] > 0} {
     exit 1
 }
 spice::figure restart_ok 1
-spice::figure top_ghz [expr {$top / 1e9}]
+if {$top ne ""} { spice::figure top_ghz [expr {$top / 1e9}] }
 spice::figure clock_ghz [expr {$frequency / 1e9}]
 # the first DIV rise less N clock periods after its REF rise, in clock periods
 spice::figure first_offset_min [spice::value $text offset_min]

@@ -158,12 +158,13 @@ Built loop
        DIV edge comes one or two DCO cycles early (1.95 ns at tt).
      - high
      - REF retimed into the DCO domain by two flops sets a registered run flag; load and loadb
-       come from one flop; the first stretch is N/2 - 3, shortened by the retiming; N is
-       latched only while the divider is held.
+       come from one flop; the first stretch is N/2 - 2, so the first DIV rise comes N DCO
+       periods after the rise that took REF (P2); N is latched only while the divider is held.
      - ``div`` bench: nine releases, N = 12 to 20, REF's phase stepped over one DCO cycle with
-       one lead in the old window; every first count is N and the first DIV rise lies
-       -0.62 to +0.34 DCO periods from N periods after the REF rise at tt, slow and
-       fast. Open at slow and -40 C: one release of nine comes 5 DCO periods early (failure notes); open in the loop: the loop bench's placing run predates the new restart and stops with no DIV rise in its window.
+       one lead in the old window; every first count is N + 1 from the rise that took REF, and
+       that rise lies -0.19 to +0.70 (tt), -0.23 to +0.66 (slow) and -0.25 to +0.64 (fast)
+       periods after the REF rise; ``tests/test_edges.py`` (restart cases). Open at slow and
+       -40 C: the counter miscounts at the bench's 1.918 GHz in all nine runs (failure notes).
    * - B2
      - The ten-cycle run used another fine code than its placing run (199 against 182), which
        moved the DCO's start by 40 ps and flipped the divider's race.
@@ -331,9 +332,14 @@ Revised plan
      - A divider restart through a synchroniser puts the first DIV rise 12 to 14 DCO cycles
        late, 90 to 130 Tc from lock; relock at fast takes up to 5.3 us.
      - high
-     - As B1: the first DIV edge comes within one DCO period of one reference period after the
-       releasing REF edge.
-     - ``div`` bench, as B1.
+     - The first high stretch loads N/2 - 2, so the first DIV rise comes N DCO periods after
+       the rise that took REF: within one DCO period of its locked place at every release
+       phase. With N/2 - 3 (the first build of B1's fix) the loop bench's placing run at tt
+       found DIV 1.33 ns before its locked place, out of reach of any shift of REF.
+     - ``div`` bench, as B1; with the div, ref_buf and coarse benches' delays the first DIV rise
+       lies within 0.54 (tt), 0.81 (slow) and 0.63 (fast) of a period of its locked place at
+       every phase (1.5 to 1.8 before). The loop bench's placing run prints it with the tooth
+       margin (``tests/test_loopbench.py``: ``place``, ``tooth_margin``).
    * - P3
      - A signed 16-cycle mean crosses zero mid-transient (cycle 20 of a 3 Tc step, e =
        -0.38 Tc) and flags lock early.

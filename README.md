@@ -85,14 +85,18 @@ fine-code units, and a first-order sigma-delta dithers the 4 fractional bits int
 
 The DCO has two ranges: SPEED high switches a second foot and head into each stage, and its
 range holds 1.0 GHz at every corner; SPEED low reaches the bottom at fast. The divider restarts
-from REF retimed into the DCO domain by two flops, so its first DIV edge comes within one DCO
-period of one reference period after the releasing REF edge, whatever the phase.
+from REF retimed into the DCO domain by two flops, and its first DIV edge comes N DCO periods
+after the rise that took REF: within one DCO period of its locked place, whatever the phase.
 
 The fine stage works only through mismatch. The loop bench therefore switches the kit's
 mismatch on at one named seed (11), and runs the code-density calibration in the same netlist
 as the loop: DIV steps through the window with SEL held on bin 5, the stage delays set the trims
 and bin weights, and the histogram of fine counts gives the look-up. The oscillator is fitted
-on clock_core's own deck, so its draw and load are the loop's.
+on clock_core's own deck, so its draw and load are the loop's. The calibration runs in two
+ngspice sessions side by side (each loads the TDC's deck once and runs sweep after sweep), and
+the fit and the placing run share a third. The settling run stops after 20 readings in a row
+within a window set from the calibration, so that each reading comes from a fine count held
+within 0.25 Tc of lock.
 
 ## Plots
 
@@ -104,9 +108,8 @@ Both are generated, by the make targets named, and committed with their generato
 - [docs/plots/lock_tt.png](docs/plots/lock_tt.png): the settling run's phase error per
   reference cycle after a step of about 3 Tc, beside the TDC's own readings and the z-domain
   model's step response (`make lock-plot`, the `loop` bench at tt, seed 11). It was drawn from
-  the first loop's settling run and not redrawn since, because the loop bench now stops in its
-  placing run. The TDC, the reference buffer and the logic are the schematic; the DCO and
-  divider were fitted to the DCO bench.
+  the first loop's settling run and not redrawn since. The TDC, the reference buffer and the
+  logic are the schematic; the DCO and divider were fitted to the DCO bench.
 
 ## Using it
 
@@ -115,7 +118,7 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 
 | command | what it does |
 |---|---|
-| `make` | compiles and lints the logic, then runs the main job: the loop bench at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt`), showing its notes with elapsed minutes while it runs and its figures at the end |
+| `make` | compiles and lints the logic, then runs the main job: the whole loop bench at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt` with a settling run of 110 cycles and the ten-cycle run), showing its notes with elapsed minutes while it runs and its figures at the end |
 | `make test` | the test command: pytest over every measurement, model and logic bench, then `signoff run signoff/adpll.toml` whole |
 
 `.ci/run` installs the Python packages of `requirements.txt` and the Debian packages it uses,
@@ -124,7 +127,8 @@ Longer runs, outside CI, with their results recorded here:
 
 | command | what it runs |
 |---|---|
-| `make loop-corners` | the loop bench at slow and fast, which the sign-off run holds to tt |
+| `make loop` | the main job alone: the whole loop bench at tt (the sign-off run gives it 26 settling cycles and no ten-cycle run) |
+| `make loop-corners` | the whole loop bench at slow and fast, which the sign-off run holds to tt |
 | `make loop-seeds` | the loop bench at tt at mismatch seeds 5, 17 and 29 |
 | `make div-ratio` | the div bench at tt over N = 20 and 15 (the div_ratio fault's command) |
 | `make dco-plot`, `make lock-plot` | the tuning and lock plots |

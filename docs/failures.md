@@ -75,7 +75,7 @@ went in. Entries are grouped by block, in the order they were met.
   first DIV edge came one or two DCO cycles early (1.95 ns at tt in a core deck), which is why
   the ten-cycle run started outside the window. REF is now retimed by two flops into a
   registered run flag, load and loadb come from one flop, the first stretch is N/2 - 3 to
-  absorb the retiming, and N is latched only while the divider is held.
+  absorb the retiming (N/2 - 2 since, below), and N is latched only while the divider is held.
 - **A DIV retimed on the falling edge comes too late.** It arrives half a DCO period plus
   358 ps after the rise (1.8 GHz, tt), beyond one DCO period at some release phases. DIV is now
   retimed on the rising edge from the half flag's next value.
@@ -93,6 +93,21 @@ went in. Entries are grouped by block, in the order they were met.
   further on, missed it, so the first DIV rise came 5 DCO periods early. Eight other phases
   pass there, and all nine at tt, slow and fast. A third synchroniser flop with the release
   registered, or a resolving static first flop, is the fix to try.
+- **The first DIV rise came more than one DCO period early of lock.** With a first stretch of
+  N/2 - 3 the first rise came N - 1 cycles after the DCO edge that took REF: in the loop's
+  placing run at tt, 0.44 ns before the next REF point against a locked place of +0.875 ns, and
+  no release phase could reach the lock window. The stretch is now N/2 - 2: the first rise comes
+  N cycles after that edge, +0.34 to +1.39 ns from the next REF point at tt, within 0.54 of a
+  period of lock at every phase (0.81 at slow and 0.63 at fast by the div, ref_buf and coarse
+  benches' delays).
+- **A load gated by the run flag made slow and -40 C worse.** A nand2 of the load flop and the
+  run flag in place of the load inverter, so that one clock rise takes the release in both,
+  gave wrong counts from the first run at 1.918 GHz. Reverted.
+- **The divider doesn't count at slow and -40 C at the bench's clock (open).** At 1.918 GHz
+  (1.1 times the DCO's 1.744 GHz top there) the divider miscounts in all nine runs, with the
+  first stretch of N/2 - 3 and of N/2 - 2 alike, and odd N gives no second rise: the counter
+  runs out of speed there (the earlier note on one release phase was written at 1.65 GHz). The
+  counter's path needs speeding up before the release race can be judged there.
 
 ## Coarse TDC
 
@@ -122,6 +137,17 @@ went in. Entries are grouped by block, in the order they were met.
   5.4 ps and was not kept.
 - **Falling case placed with the rising driver delay.** DIV landed 0.22 to 0.27 bins late; the
   DIV driver is now timed on both edges.
+- **Coarse bench at 1.6 to 2.2 CPU-minutes a sample on a loaded machine.** Every step sat at the
+  10 ps maximum over 25.7 ns of transient, about half of it idle, after about 40 s of expansion
+  and parsing. 3.5 ns cycles in the sample deck, bypass=1 and only the read nets saved bring
+  the time points from 2721 to about 2330, 18 to 22 % less CPU in paired runs; stage delays
+  move by 0.035 ps at most, and the calibration's trim word moved in 4 of 24 draws that sat on
+  a deadband edge (dnl_cal within 0.005 of before).
+- **One reading "just before the next cycle" checked late samplers before they precharged.**
+  With shorter cycles it would come before TAP5..8 fell at slow; each TCi is now read 0.1 ns
+  before its own tap rises again.
+- **A coarser step moved the stage delays.** trtol 1 with a 20 to 200 ps maximum step put the
+  taps 1.6 to 2.4 ps off; a 15 ps fixed step moved stage delays by 0.49 ps. Not kept.
 - **Stage 8 reads long with the loads as built.** TAP8 drives the CLKR predriver (2.94 um of
   gate) where TAP0..7 drive a selector input (1.42 um), so stage 8 calibrates to trim 6 or 7 in
   every draw. Open: a matching dummy load on TAP0..7, or a CLKR input as small as a selector
@@ -286,6 +312,13 @@ went in. Entries are grouped by block, in the order they were met.
   codes now, and one neighbour at most.
 - **Over 2 CPU-minutes a sample where a second slope code is needed.** A short conversion costs
   4 to 5 CPU-s (about 130 accepted and 40 rejected time points at trtol 1), and a sample that
-  resolves two codes costs 2 to 4 minutes. Open.
+  resolves two codes costs 2 to 4 minutes. A sample's stage runs now share one ngspice session
+  (the netlist expanded once, the sources altered between runs; every wave byte-identical to
+  the deck-a-run bench's over the 24 draws), 1.5 to 3.1 CPU-minutes a sample. Open.
+- **bypass=1 moved the fine stage's edges** by up to 2.1 ps, flipped one arbiter bit at slow
+  sample 2 and moved its span from 1.0981 to 1.0940 Tc. Not used.
+- **CPU minutes depend on the machine's load.** The same Tc deck took 28 to 44 CPU-s, and one
+  analysis 12.6 s in one run and 22 s in another, with 5 to 10 runs on 8 cores; costs are
+  compared in runs started side by side.
 - **The span stops following the ramp on one die** (slow, sample 7): 1.00, 1.14 and 1.13 Tc at
   slope codes 3, 6 and 7, though the ramp triples from code 0 to 7. Open (pending list).
