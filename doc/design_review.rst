@@ -176,8 +176,11 @@ Built loop
        ``tests/test_loopbench.py`` (``place``, ``shift``, ``tooth_margin``). With the
        restart released by retimed REF, DIV moves with REF unless the releasing REF edge
        crosses a DCO rise: the placing run prints the capture phase and the ten-cycle run
-       needs 0.15 of a period of margin. Open: at tt the restart puts DIV 1.33 ns before its
-       locked place, out of reach of any shift (P2).
+       needs 0.15 of a period of margin. With the divider's first count lengthened (P2) the
+       sign-off run's placing run moves REF 337 ps with 0.34 of a period of margin (tt). Open:
+       the fit and placing run's deck has no XSPICE device and ran at ngspice's default trtol
+       of 7, and make loop's ten-cycle run read its first error at -0.94 Tc where +0.2 Tc was
+       aimed (failure notes).
    * - B3
      - The deck runner's close blocked on an ngspice started with ``-o``, so parallel decks
        ran one after another (12 minutes lost in the loop bench).

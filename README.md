@@ -32,12 +32,12 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-Each figure is the worst over the runs named. The dco, fine_tdc and coarse_tdc figures come
-from one `signoff run signoff/adpll.toml` (`make test`) on a clean clone of this revision; the
-loop bench stopped there, and its rows give its earlier figures from runs of the same bench
-outside CI. Schematic means the hand-written netlists with
-junction areas and estimated wire loads; no block is drawn yet, so nothing is from an extracted
-layout. Rows marked pending are listed in signoff/pending with their reason.
+Each figure is the worst over the runs named. The dco, fine_tdc, coarse_tdc and loop figures
+come from one `signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone
+of this revision with an empty HOME); figures marked make loop come from the whole loop bench
+at tt outside CI (`make loop`). Schematic means the hand-written netlists with junction areas
+and estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Rows
+marked pending are listed in signoff/pending with their reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -47,26 +47,29 @@ layout. Rows marked pending are listed in signoff/pending with their reason.
 | fine_step | at most 15 ps | 12.02 ps (slow, sample 7) | schematic | `fine_tdc` bench, 8 samples at each corner |
 | fine_span | at least 1.2 Tc | pending: 1.098 Tc (slow, sample 2); the other 23 draws 1.29 Tc or more | schematic | `fine_tdc` bench, 8 samples at each corner |
 | coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
-| coarse_dnl_raw | reported | 0.097 Tc (slow, sample 5) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| coarse_dnl_raw | reported | 0.097 Tc | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
 | bandwidth | 1 to 4 MHz | pending: model bench not built (z-domain model: 1.93 MHz at alpha 0.15, one cycle of latency) | model | - |
 | phase_margin | at least 50 deg | pending: model bench not built (z-domain model: 65.5 deg at alpha 0.15, one cycle of latency) | model | - |
 | jitter | at most 15 ps rms | pending: model bench not built | model | - |
 | relock | at most 4 us | pending: standby and relock not built | model | - |
-| lock_tt | locked | pending: the loop bench stops in its placing run, where the divider's new restart from retimed REF gives no DIV rise inside the run's window. Before that restart reached the loop decks, the ten-cycle run counted 20 each cycle and corrected with the right sign in the logic and the waveform from 0.19 Tc late of lock, and the settling run stopped inside a wide fine step (stop rule mended since) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11 (earlier figures: the same bench outside CI) |
-| lock | locked at every corner | pending: held to tt in the sign-off run for its run cost (45 to 55 minutes a corner); at slow, outside CI and before the divider's restart, the settling run locked (59 cycles from a 2.94 Tc step, final error 13.3 ps) and the ten-cycle run's waveform sign check failed on a drifting CLK_OUT period; fast not run to its end | as lock_tt | `make loop-corners` |
-| agreement | at most 20 % | pending: 5.9 % at tt and 4.7 % at slow, outside CI before the divider's restart | model against the settling run | `loop` bench |
-| tdc_error (project) | at most 0.1 Tc rms | pending: 0.022 Tc at tt and 0.053 Tc at slow, outside CI before the divider's restart | schematic TDC in the settling run | `loop` bench |
-| power | at most 20 mW | pending: 7.78 mW from the ten-cycle run's transistors at 1.000 GHz into 1 pF (`power_analog_mw`), outside CI; the logic's share from the flow is not built | schematic | `loop` bench, tt |
+| lock_tt | locked | pending: the sign-off run gives the settling run 26 cycles (step 3.00 Tc, every count 20, not yet in the lock window) and leaves the ten-cycle run to make loop. make loop at tt: settled in 37 cycles and held 20 (57 run, final error 19.2 ps, counts 20); the ten-cycle run counted 20 each cycle and corrected with the right sign in the logic and the waveform, but started 0.995 Tc early of lock (0.5 Tc allowed): its placing ran at trtol 7 | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
+| lock | locked at every corner | pending: held to tt in the sign-off run for its run cost; slow and fast not run with this revision | as lock_tt | `make loop-corners` |
+| agreement | at most 20 % | pending (slow and fast not run): 9.5 % at tt over the 26 settling cycles, and over make loop's 57 | model against the settling run | `loop` bench, tt |
+| tdc_error (project) | at most 0.1 Tc rms | pending: 0.155 Tc at tt over the sign-off run's last 20 settling cycles, still in the step's tail; 0.013 Tc over make loop's locked cycles | schematic TDC in the settling run | `loop` bench, tt |
+| power | at most 20 mW | pending: 8.88 mW from the transistors of make loop's ten-cycle run at 0.9996 GHz into 1 pF (`power_analog_mw`); the logic's share from the flow is not built | schematic | make loop, tt |
 | logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | pending: not built | - | - |
 | route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built | - | - |
 | fine_cover_low (project) | at most -0.5 Tc | -0.524 Tc (slow, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
 | fine_cover_high (project) | at least 0.5 Tc | 0.574 Tc (slow, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
 
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
-of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The crossings
-run so far are in signoff/pending (crossings): the dco bench at slow and -40 C gives an overlap
-of 42.3 % and at fast, 125 C and 1.71 V it passes; the divider misses one release phase of nine
-at slow and -40 C.
+of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). In the sign-off
+run's loop bench the divider's first DIV rise, N DCO periods after the rise that took REF, came
+0.34 of a period inside its span once REF moved 337 ps onto lock (tt). The div bench
+(`make bench-div`, outside CI) gives a first count of N + 1 from the rise that took REF at
+every release phase at tt, slow and fast. The crossings run so far are in signoff/pending
+(crossings): the dco bench passes at slow and -40 C (overlap 42.3 %) and at fast, 125 C and
+1.71 V; the divider miscounts at slow and -40 C at the bench's 1.918 GHz.
 
 ## How the loop works
 
@@ -149,29 +152,31 @@ Longer runs, outside CI, with their results recorded here:
 ## Run cost
 
 Measured in a CI run of this revision (`bash .ci/run` on a clean clone with an empty HOME, 8
-cores, `signoff run -j 8`): 48.0 minutes in all, of which pytest 1.4, the specification's rows
-40.2 and the div_ratio fault 6.2, and 212 CPU-minutes (user and system time of the whole run).
-Wall minutes of a run are from its first file to its log's end; ngspice minutes are the
-elapsed times that ngspice reports, summed over a run's decks.
+cores, `signoff run -j 8`): 43.8 minutes in all, of which pytest 0.8, the specification's rows
+40.2 and the div_ratio fault 2.6, and 154 CPU-minutes (user and system time of the whole run).
+A `make loop` run of the loop bench (one ngspice process, then two) shared the machine for the
+last 30 minutes of it. Wall minutes of a run are from its first file to its log's end.
 
-| bench | runs | wall minutes a run | ngspice minutes a run | sum of wall minutes |
-|---|---|---|---|---|
-| fine_tdc | 24 (8 samples at 3 corners), up to 2 ngspice processes | 2.7 to 5.9 | 2.6 to 5.7 | 98 |
-| coarse_tdc | 24 (8 samples at 3 corners) | 2.1 to 3.4 | - | 66 |
-| dco | 3 corners | 2.7 to 4.6 | - | 10 |
-| loop at tt | 1, up to 3 ngspice processes | 19.7 (stopped in its placing run) | - | 20 |
-| loop at slow and fast | stops at once: held to tt | 0 | 0 | 0 |
-| div_ratio fault (`make div-ratio`, clean and with the fault) | 2 at tt | about 3 | - | 6 |
+| bench | runs | wall minutes a run | sum of wall minutes |
+|---|---|---|---|
+| fine_tdc | 24 (8 samples at 3 corners), one ngspice session a sample for its stage runs | 1.7 to 2.9 | 55 |
+| coarse_tdc | 24 (8 samples at 3 corners), one ngspice run a sample | 1.4 to 2.4 | 45 |
+| dco | 3 corners | 1.3 to 2.3 | 5 |
+| loop at tt | 1, up to 3 ngspice processes: calibration in two sessions (12.9 minutes), fit and placing run in a third, 26 settling cycles | 28.3 | 28 |
+| loop at slow and fast | stops at once: held to tt | 0 | 0 |
+| div_ratio fault (`make div-ratio`, clean and with the fault) | 2 at tt | about 1.3 | 2.6 |
 
-The run stays within 45 minutes only because the loop bench stopped early. signoff runs the
-rows in the order of the locked limits, so the loop bench starts only once the 48 fine and
-coarse samples have been taken (20.5 minutes into the rows here), and a whole loop bench takes
-about 45 minutes at tt: with it, the run would take about 70 minutes, inside CI's 120 but over
-the project's 45, and its CPU-minutes would rise to about 280. The fine bench is over its 2
-CPU-minutes a sample wherever a second slope code is needed, and the coarse bench over its 1.5
-in this run (1.3 to 1.5 in the bench's own runs with 1 ngspice process). Shortening the loop bench
-(its settling run at xtrtol 1 takes 20 to 25 s a reference cycle, its ten-cycle run 28 CPU-minutes)
-is the open part of this budget.
+signoff runs the rows in the order of the locked limits, so the loop bench starts only once the
+fine and coarse samples have been dealt out (13 minutes into the rows here). A whole loop bench
+does not fit the 45-minute run: calibration takes about 13 minutes, a settling cycle of the TDC
+on transistors about 24 s, the model's response to a 3 Tc step holds the lock window for 20
+cycles only after about 60 (57 in make loop), and the ten-cycle run takes about 20 minutes
+beside it; make loop at tt took 45.9 minutes on a machine shared with this CI run. The sign-off run therefore
+gives the settling run 26 cycles and leaves the ten-cycle run to make loop, and lock_tt, lock
+and power stay pending. The fine bench is at 1.7 to 2.9 CPU-minutes a sample against 2 asked,
+the coarse bench at 1.4 to 2.4 against 1.5 (the CPU time of the same deck grows by half with
+the machine's load); each deck's fixed cost is the kit's FET expansion (about 20 s for 800
+devices, 100 s for the TDC's 1900).
 
 ## References
 

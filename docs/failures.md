@@ -296,7 +296,13 @@ went in. Entries are grouped by block, in the order they were met.
   +0.49 ns over release phases: the lock window (-4.5 to +3.5 Tc about lock) is out of reach by
   moving REF, and the placing run's tooth check stops the ten-cycle run. Open: a first count one
   cycle longer (+0.49 to +1.49 ns) holds the locked place at every release phase (design review
-  P2).
+  P2). With it the placing run puts DIV 337 ps early of its aim, and REF's move leaves 0.34 of a
+  period of margin.
+- **The fit and the placing run ran at trtol 7 (open).** Their deck has no XSPICE device, so
+  `xtrtol=1` sets nothing there and ngspice keeps its default trtol of 7, while the ten-cycle
+  run's deck, with the logic's bridges, runs at 1. In make loop at tt the ten-cycle run then read
+  its first error at -0.94 Tc (bin 4) where the placing run aimed at +0.2 Tc. Fix to run: trtol
+  1 given in every core deck's options.
 
 ## Fine TDC bench
 
