@@ -34,8 +34,9 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 Each figure is the worst over the runs named. The dco, fine_tdc, coarse_tdc and loop figures
 come from one `signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone
-of this revision with an empty HOME); figures marked make loop come from the whole loop bench
-at tt outside CI (`make loop`). Schematic means the hand-written netlists with junction areas
+of revision a072d9a with an empty HOME; later revisions change only this file, the pending list
+and the notes); figures marked make loop come from the whole loop bench at tt outside CI
+(`make loop` on the same revision). Schematic means the hand-written netlists with junction areas
 and estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Rows
 marked pending are listed in signoff/pending with their reason.
 
@@ -151,7 +152,7 @@ Longer runs, outside CI, with their results recorded here:
 
 ## Run cost
 
-Measured in a CI run of this revision (`bash .ci/run` on a clean clone with an empty HOME, 8
+Measured in a CI run of revision a072d9a (`bash .ci/run` on a clean clone with an empty HOME, 8
 cores, `signoff run -j 8`): 43.8 minutes in all, of which pytest 0.8, the specification's rows
 40.2 and the div_ratio fault 2.6, and 154 CPU-minutes (user and system time of the whole run).
 A `make loop` run of the loop bench (one ngspice process, then two) shared the machine for the
