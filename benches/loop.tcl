@@ -47,7 +47,7 @@ set started [clock milliseconds]
 # the ten-cycle run, and its result is recorded. The closed-loop runs are held to the typical
 # corner; ADPLL_LOOP_CORNERS=1 (make loop-corners) runs slow and fast.
 if {[spice::corner] ne "tt" && ![info exists ::env(ADPLL_LOOP_CORNERS)]} {
-    puts stderr "the closed-loop runs are held to the typical corner in the sign-off run (45 to 55 minutes a corner); make loop-corners runs [spice::corner]"
+    puts stderr "the closed-loop runs are held to the typical corner in the sign-off run by its run budget; make loop-corners runs [spice::corner]"
     exit 1
 }
 
@@ -57,18 +57,21 @@ proc python {args} {
 }
 
 # At most ADPLL_JOBS ngspice processes of this bench at once (3 when it is unset): start
-# queues a deck until one ends, and alone runs a library call that starts one process itself.
+# queues a deck until one ends, alone runs a library call that starts one process itself, and
+# a session holds its place from session_open to session_close.
 if {![info exists ::env(ADPLL_JOBS)]} { set spice::jobs 3 }
 set running 0
-proc start {deck} {
+proc take_place {} {
     while {$::running >= $spice::jobs} { vwait ::running }
     incr ::running
+}
+proc start {deck} {
+    take_place
     set spice::background($deck) 1
     spice::launch $deck [list apply {{deck} { set spice::background($deck) 0; incr ::running -1 }} $deck]
 }
 proc alone {script} {
-    while {$::running >= $spice::jobs} { vwait ::running }
-    incr ::running
+    take_place
     set jobs $spice::jobs
     set spice::jobs 1
     set failed [catch {uplevel 1 $script} result options]
@@ -129,13 +132,10 @@ set tdc_xtrtol 1
 # TDC's 1900 devices costs about 100 s) and run the calibration one sweep after another, SEL
 # held on bin 5 and DIV stepped by dts (one offset a REF edge). Both draw the same devices as
 # every other deck here, tdc_core being the first subcircuit of each.
-proc session_open {name} {
-    global dir first_edge divide phi0 seed
-    while {$::running >= $spice::jobs} { vwait ::running }
-    incr ::running
-    set deck [spice::deck $name ".include $loop::cells\n[loop::calibration_body $first_edge $divide $phi0]" -seed $seed \
-        -include {analog/adpll_core.spice}]
-    return [spice::session $deck]
+proc session_open {name body} {
+    global seed
+    take_place
+    return [spice::session [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
 }
 proc session_close {session} {
     spice::close_session $session
@@ -169,8 +169,8 @@ proc offsets {low high count tc} {
 # the band search: the band whose mid code is nearest N * fref, in the oscillator bench's deck,
 # then the slope buffers' ramps at every code, in the fine bench's deck.
 set target [expr {1.0 / ($divide * $fref)}]
-set session_a [session_open calibration_a]
-set session_b [session_open calibration_b]
+set session_a [session_open calibration_a [loop::calibration_body $first_edge $divide $phi0]]
+set session_b [session_open calibration_b [loop::calibration_body $first_edge $divide $phi0]]
 calibration $session_a trim_low [lrepeat 8 0] 3 {0 0}
 calibration $session_b trim_high [lrepeat 8 15] 3 {0 0}
 set points {}
@@ -211,9 +211,7 @@ set fit_stop [lindex $stops end]
 # divider reset and REF source are sources that the placing run alters.
 set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $fit_ref $fit_en $fit_release $fit_stop]
 set fit_wave [file join $dir oscillator.dat]
-while {$::running >= $spice::jobs} { vwait ::running }
-incr ::running
-set core_session [spice::session [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
+set core_session [session_open oscillator $body]
 spice::send $core_session "run\nwrdata $fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
 
 spice::reply $session_a
@@ -325,12 +323,11 @@ note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f
 
 # PLACING RUN
 # In the fit's session: the whole fine code that the ten-cycle run's load applies, on the
-# same code pins' buffers, with the same trims, slope, DCO start and divider reset and the
-# REF source at the ten-cycle run's first guess; tdc_core and clock_core draw the same devices
-# as in the ten-cycle run's deck, and the codes are static when the DCO starts in both. The
-# divider's reset rises
-# midway between REF edges 0 and 1, so REF edge 1 releases it (retimed by the DCO) in both
-# runs, and DIV's first rise comes near REF edge 2, which must find it 0.2 Tc late of lock. The
+# same code pins' buffers, with the same DCO start and divider reset and the REF source at the
+# ten-cycle run's first guess; the TDC keeps the fit's trims and slope, which do not reach
+# clock_core. tdc_core and clock_core draw the same devices as in the ten-cycle run's deck, and
+# the codes are static when the DCO starts in both. The divider's reset rises midway between
+# REF edges 0 and 1, so REF edge 1 releases it (retimed by the DCO) in both runs, and DIV's first rise comes near REF edge 2, which must find it 0.2 Tc late of lock. The
 # ten-cycle run moves the REF source, RESETB and LOAD by what this run shows; DIV stays where
 # it was as long as the releasing REF edge keeps to the same DCO period, which the tooth
 # margin checks.
@@ -412,8 +409,7 @@ spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "
 # start and the divider's release stay. The fine code carries the fraction that puts the mean
 # period at N * Tref on the placing run's measured period; the load applies its whole part.
 spice::reply $core_session
-spice::close_session $core_session
-incr ::running -1
+session_close $core_session
 set core_lock [expr {$lock_offset + $div_delay}]
 set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
     --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \

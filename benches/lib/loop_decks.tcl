@@ -242,8 +242,12 @@ proc loop::trim_ties {trims} {
 # The bridges make ngspice drop trtol to 1; xtrtol sets it for the whole deck. tmax is the
 # largest time step; options are added to the deck's.
 proc loop::analysis {stop tmax {xtrtol 1} {options ""}} {
-    return [join [list ".option klu xtrtol=$xtrtol method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 $options" \
-        ".tran 5p $stop 0 $tmax"] \n]
+    return [join [list [loop::options "xtrtol=$xtrtol $options"] ".tran 5p $stop 0 $tmax"] \n]
+}
+
+# The solver and tolerances of every loop deck, with a deck's own options after them.
+proc loop::options {own} {
+    return ".option klu method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 $own"
 }
 
 proc loop::supplies {} {
@@ -298,7 +302,7 @@ proc loop::calibration_body {first_edge divide phi0} {
     foreach node [concat [loop::bits TC 9] [loop::bits TF 16]] {
         lappend lines "xinput_$node $node VSS VSS VDDL VDDL input_$node sky130_fd_sc_hd__inv_1"
     }
-    lappend lines ".option klu trtol=1 method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5"
+    lappend lines [loop::options trtol=1]
     return [join $lines \n]
 }
 
