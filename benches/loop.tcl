@@ -39,12 +39,12 @@ set started [clock milliseconds]
 
 # RUN COST
 # The whole sign-off run must end within 45 minutes on 8 cores, and it starts this bench only
-# after the fine and coarse samples, about 11 minutes in. Calibration takes about 10 minutes
+# after the fine and coarse samples, about 15 minutes in. Calibration takes 11 to 13 minutes
 # here, a settling cycle of the TDC on transistors about 24 s, and the ten-cycle run about 20
 # minutes, while the model's response to a 3 Tc step first holds the lock window for 20 cycles
-# after about 65. The sign-off run therefore runs the calibration, the fit, the placing run and
-# 26 settling cycles, which can't show lock; make loop runs the settling run to 110 cycles and
-# the ten-cycle run, and its result is recorded. The closed-loop runs are held to the typical
+# after about 65. The sign-off run therefore runs the calibration, the fit and 26 settling
+# cycles, which can't show lock; make loop runs the settling run to 110 cycles, the placing run
+# and the ten-cycle run, and its result is recorded. The closed-loop runs are held to the typical
 # corner; ADPLL_LOOP_CORNERS=1 (make loop-corners) runs slow and fast.
 if {[spice::corner] ne "tt" && ![info exists ::env(ADPLL_LOOP_CORNERS)]} {
     puts stderr "the closed-loop runs are held to the typical corner in the sign-off run by its run budget; make loop-corners runs [spice::corner]"
@@ -359,7 +359,12 @@ foreach {node at} [list EN $core_en DIV_RSTB $core_rstb] {
 lappend commands "tran 5p $place_stop 0 [expr {1.0 / ($divide * $fref * 50)}]"
 lappend commands "wrdata [file join $dir core_place.dat] v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)"
 lappend commands "destroy all"
-spice::send $core_session [join $commands \n]
+# the sign-off run leaves out the ten-cycle run (RUN COST), and with it the placing run
+if {$ten_cycles} {
+    spice::send $core_session [join $commands \n]
+} else {
+    session_close $core_session
+}
 
 lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
 session_close $session_a
@@ -408,43 +413,45 @@ spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "
 # Moved by the placing run's shift: the REF source, RESETB and LOAD; the codes, the DCO's
 # start and the divider's release stay. The fine code carries the fraction that puts the mean
 # period at N * Tref on the placing run's measured period; the load applies its whole part.
-spice::reply $core_session
-session_close $core_session
-set core_lock [expr {$lock_offset + $div_delay}]
-set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
-    --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
-    --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
-set shift [spice::value $place shift]
-set place_period [spice::value $place period]
-set core_code [spice::value $place fine_code]
-note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
-    at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code]"
-# the preset's mean period, from the placing run: N * Tref less what the fraction leaves
-set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
-note "ten-cycle preset: mean period [format %.3f [expr {$preset_period * 1e12}]] ps against [format %.3f [expr {$target * 1e12}]] ps"
-set tooth [spice::value $place tooth_margin]
-note "the DCO rise that took the releasing REF edge came [format %.0f [expr {[spice::value $place capture_phase] * 1e12}]] ps after it;\
-    with REF moved, [format %.2f $tooth] of a period from either end of that rise's span"
-if {$tooth < 0.15} {
-    # within 0.15 of a period the retiming flops could take the next or the last DCO rise
+if {!$ten_cycles} {
     set core_failed 1
-    set core "the placing run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
-        edge within [format %.2f $tooth] of a DCO period of the end of its taking rise's span, where DIV would move by a whole period"
-} elseif {!$ten_cycles} {
-    set core_failed 1
-    set core "the ten-cycle run is left to make loop by the sign-off run's budget (ADPLL_TEN_CYCLES unset)"
+    set core "the ten-cycle run and its placing run are left to make loop by the sign-off run's budget (ADPLL_TEN_CYCLES unset)"
 } else {
-    set core_words [presets --fine-code $core_code]
-    set edge [expr {$core_edge + $shift}]
-    set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles) / $fref + 1e-9}]
-    set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
-    start $core_deck
-    spice::finish $core_deck
-    set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
-        --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
-        --preset-period $preset_period} core]
+    spice::reply $core_session
+    session_close $core_session
+    set core_lock [expr {$lock_offset + $div_delay}]
+    set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
+        --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
+        --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
+    set shift [spice::value $place shift]
+    set place_period [spice::value $place period]
+    set core_code [spice::value $place fine_code]
+    note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
+        at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code]"
+    # the preset's mean period, from the placing run: N * Tref less what the fraction leaves
+    set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
+    note "ten-cycle preset: mean period [format %.3f [expr {$preset_period * 1e12}]] ps against [format %.3f [expr {$target * 1e12}]] ps"
+    set tooth [spice::value $place tooth_margin]
+    note "the DCO rise that took the releasing REF edge came [format %.0f [expr {[spice::value $place capture_phase] * 1e12}]] ps after it;\
+        with REF moved, [format %.2f $tooth] of a period from either end of that rise's span"
+    if {$tooth < 0.15} {
+        # within 0.15 of a period the retiming flops could take the next or the last DCO rise
+        set core_failed 1
+        set core "the placing run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
+            edge within [format %.2f $tooth] of a DCO period of the end of its taking rise's span, where DIV would move by a whole period"
+    } else {
+        set core_words [presets --fine-code $core_code]
+        set edge [expr {$core_edge + $shift}]
+        set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles) / $fref + 1e-9}]
+        set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
+        start $core_deck
+        spice::finish $core_deck
+        set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
+            --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
+            --preset-period $preset_period} core]
+    }
+    note "ten-cycle run done"
 }
-note "ten-cycle run done"
 
 spice::finish $settling_deck
 set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \

@@ -239,10 +239,11 @@ proc loop::trim_ties {trims} {
     return $renamed
 }
 
-# The bridges make ngspice drop trtol to 1; xtrtol sets it for the whole deck. tmax is the
-# largest time step; options are added to the deck's.
+# The bridges make ngspice drop trtol to 1, and xtrtol sets it for a deck with them; a deck
+# with no XSPICE device (the fit and placing deck) keeps trtol, whose default is 7, so both
+# are given. tmax is the largest time step; options are added to the deck's.
 proc loop::analysis {stop tmax {xtrtol 1} {options ""}} {
-    return [join [list [loop::options "xtrtol=$xtrtol $options"] ".tran 5p $stop 0 $tmax"] \n]
+    return [join [list [loop::options "trtol=$xtrtol xtrtol=$xtrtol $options"] ".tran 5p $stop 0 $tmax"] \n]
 }
 
 # The solver and tolerances of every loop deck, with a deck's own options after them.
