@@ -14,7 +14,7 @@ SEEDS    ?= 5 17 29
 SETTLING ?= 110
 NOTES     = build/loop-$(CORNER).notes
 
-.PHONY: all loop loop-corners loop-seeds test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot clean
+.PHONY: all loop loop-corners loop-seeds crossings test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot clean
 
 # MAIN JOB: the locked loop at the typical corner
 all: rtl loop
@@ -41,6 +41,21 @@ loop-seeds:
 	  ADPLL_SEED=$$seed $(MAKE) --no-print-directory loop CORNER=tt > build/loop-seeds/seed$$seed.txt 2>&1; \
 	  echo "exit $$?"; grep -E "^ *(locked|settled|settle_cycles|tdc_error_tc|model_error_pct|count_ok|sign_ok|start_error_tc|wall_minutes) " \
 	    build/loop-seeds/seed$$seed.txt || true; \
+	done
+
+# RECORDED SWEEPS: the block benches at the specification's crossings of process, supply and
+# temperature: slow silicon at -40 C, and fast silicon at 125 C and 1.71 V. Each run's output
+# is in build/crossings; a bench that fails is recorded, and the sweep goes on.
+CROSSING_BENCHES ?= dco div count
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  for case in "slow temp=-40" "fast temp=125 vdd=1.71"; do \
+	    set -- $$case; corner=$$1; shift; at=""; name=$$bench-$$corner; \
+	    for point in $$@; do at="$$at --at $$point"; name=$$name-$${point%%=*}$${point#*=}; done; \
+	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner $$at --out build/crossings/$$name > build/crossings/$$name.txt 2>&1; \
+	    echo "$$name: exit $$?"; \
+	  done; \
 	done
 
 # TESTS: measurements and logic, then the whole sign-off run
