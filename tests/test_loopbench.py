@@ -588,6 +588,25 @@ def test_stage_delays_follow_the_taps_in_both_orders(tmp_path):
         loopbench.stage_delays(t, taps[:8], 1.8)
 
 
+def test_taps_leave_out_a_power_up_flick_and_no_later_one(tmp_path):
+    # a run from power-up (uic): TAP7 flicks high at 0.18 ns, before REF's first edge at 2 ns
+    delays = np.array([78, 80, 82, 79, 81, 90, 76, 74]) * 1e-12
+    path = taps_file(tmp_path, delays)
+    data = np.loadtxt(path)
+    t = data[:, 0]
+    flick = (t > 0.17e-9) & (t < 0.22e-9)
+    data[flick, 15] = 1.8
+    np.savetxt(path, data, fmt="%.6e")
+    result = loopbench.taps(path, 1.8, 2e-9)
+    assert result["delays"] == pytest.approx(list(delays), abs=0.5e-12)
+    # the same flick 13 ns after REF's first edge, while TAP7 is low, is an extra edge, which fails
+    late = (t > 15.17e-9) & (t < 15.22e-9)
+    data[late, 15] = 1.8
+    np.savetxt(path, data, fmt="%.6e")
+    with pytest.raises(MeasureError):
+        loopbench.taps(path, 1.8, 2e-9)
+
+
 def test_taps_of_a_garbled_file_fail(tmp_path):
     path = tmp_path / "taps.dat"
     path.write_text("0 0 0 0\n1e-9 x 1e-9 1\n")

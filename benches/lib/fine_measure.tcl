@@ -81,12 +81,8 @@ proc fine::body {dts codes leads file} {
         lappend divs [expr {$t + [lindex $dts $k]}]
         lappend taps [expr {$t + [lindex $leads $k]}]
     }
-    set tf {}
-    set won {}
-    for {set i 0} {$i < 16} {incr i} {
-        lappend tf TF$i
-        lappend won v(Xfine.won$i)
-    }
+    set tf [fine::each TF%s]
+    set won [fine::each v(Xfine.won%s)]
     set lines [list [fine::cells] "Vdd vdd 0 $vdd"]
     lappend lines [fine::driver ref [fine::pwl $refs [expr {$period / 2}]] REFF]
     # DIV falls 2 ns before REF, as with the divider's duty near 40 %
@@ -237,6 +233,13 @@ namespace eval fine {
 
 proc fine::ns {seconds} { return [format %.6e $seconds] }
 
+# NAME0 .. NAME15, one for each arbiter, as in TEXT (with %s for the index) when given.
+proc fine::each {text} {
+    set list {}
+    for {set i 0} {$i < 16} {incr i} { lappend list [format $text $i] }
+    return $list
+}
+
 # Points of a pulse source rising at each of times and high for the matching highs.
 proc fine::pulse_points {times highs} {
     set vdd [spice::vdd]
@@ -325,8 +328,7 @@ proc fine::stage_deck {name seed tc plan} {
     set sources [dict get [fine::stage_plan $tc $plan] sources]
     set pwl [dict create]
     dict for {key points} $sources { dict set pwl $key "pwl([join $points { }])" }
-    set tf {}
-    for {set i 0} {$i < 16} {incr i} { lappend tf TF$i }
+    set tf [fine::each TF%s]
     set lines [list [fine::cells] "Vdd vdd 0 $vdd"]
     lappend lines "Vtap stap 0 [dict get $pwl tap]" "Rtap stap rtap 100" \
         "Xtap1 rtap 0 0 vdd vdd ntap sky130_fd_sc_hd__inv_2" "Xtap2 ntap TAP4 vdd 0 coarse_tap"
@@ -360,12 +362,8 @@ proc fine::stage_run {deck name tc plan} {
     set planfile [file join [spice::dir] $name.plan]
     file delete $wave
     spice::spit $planfile [join [dict get $state rows] \n]\n
-    set tf {}
-    set won {}
-    for {set i 0} {$i < 16} {incr i} {
-        lappend tf TF$i
-        lappend won v(xfine.won$i)
-    }
+    set tf [fine::each TF%s]
+    set won [fine::each v(xfine.won%s)]
     set lines {}
     dict for {key points} [dict get $state sources] { lappend lines "alter @v$key\[pwl\] = \[ [join $points { }] \]" }
     lappend lines "tran 10p [fine::ns [dict get $state stop]] 0 200p" \

@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from . import fine, lockcheck, presets, tdc, waves, zloop
+from .edges import word
 from .waves import MeasureError
 
 FREF = 50e6
@@ -149,11 +150,17 @@ def plot(out, log, wave, tc, divide, alpha, vdd, first_edge, lock_offset, title)
     figure.savefig(out)
 
 
-def stage_delays(t, taps, vdd):
-    """Mean delay of each of the eight stages from the tap waveforms, over every REF edge."""
+def stage_delays(t, taps, vdd, after=None):
+    """Mean delay of each of the eight stages from the tap waveforms, over every REF edge.
+
+    Rises before after (s), where given, are left out: a run started from power-up (uic) can
+    flick a tap before the reference's first edge.
+    """
     if len(taps) != tdc.TAPS:
         raise MeasureError(f"need {tdc.TAPS} tap waveforms")
     edges = [waves.crossings(t, tap, vdd / 2, "rise") for tap in taps]
+    if after is not None:
+        edges = [edge[edge > after] for edge in edges]
     count = min(edge.size for edge in edges)
     if count == 0 or max(edge.size for edge in edges) != count:
         raise MeasureError("the taps do not all show the same REF edges")
@@ -176,14 +183,15 @@ def taps(wave, vdd, first_edge):
 
     wave holds the nine taps, DIV and the divider's ideal edge. tap_middle is the mean of TAP4
     and TAP5 after the REF source's 50 % point (first_edge + 100 ps + k / fref); div_delay is
-    DIV after its ideal edge.
+    DIV after its ideal edge. Tap rises before first_edge are the power-up's, and left out.
     """
     t, signals = waves.load(wave, columns=tdc.TAPS + 2)
     tap_waves, div, ideal = signals[:tdc.TAPS], signals[-2], signals[-1]
-    delays = stage_delays(t, tap_waves, vdd)
+    delays = stage_delays(t, tap_waves, vdd, after=first_edge)
     level = vdd / 2
     tap4 = waves.crossings(t, tap_waves[4], level, "rise")
     tap5 = waves.crossings(t, tap_waves[5], level, "rise")
+    tap4, tap5 = tap4[tap4 > first_edge], tap5[tap5 > first_edge]
     sources = first_edge + 100e-12 + np.arange(tap4.size) / FREF
     div_edges = waves.crossings(t, div, level, "rise")
     ideal_edges = waves.crossings(t, ideal, level, "rise")
@@ -218,13 +226,11 @@ def sampled_records(wave, vdd, count):
     falls = waves.crossings(t, signals[0], level, "fall")
     if falls.size < count:
         raise MeasureError(f"{falls.size} REF_CLK falls in {wave}, {count} conversions needed")
-    records = []
-    for at in falls[:count]:
-        bits = [int(np.interp(at, t, signal) > level) for signal in signals[1:]]
-        tc, tf = bits[:tdc.TAPS], bits[tdc.TAPS:]
-        records.append({"tc": "".join(str(bit) for bit in reversed(tc)),
-                        "tf": "".join(str(bit) for bit in reversed(tf))})
-    return records
+    at = falls[:count]
+    tc = word(t, signals[1:1 + tdc.TAPS], level, at)
+    tf = word(t, signals[1 + tdc.TAPS:], level, at)
+    return [{"tc": format(int(c), f"0{tdc.TAPS}b"), "tf": format(int(f), f"0{fine.ARBITERS}b")}
+            for c, f in zip(tc, tf)]
 
 
 def sweep_records(parts):
