@@ -197,7 +197,7 @@ set fit_hold [expr {8 * $target}]
 set fit_en 3e-9
 set fit_release 4e-9
 set fit_ref 8e-9
-set schedule [list 0 [loop::dco_levels $band [lindex $fit_codes 0]]]
+set schedule [list 0 [dict merge [loop::dco_levels $band [lindex $fit_codes 0]] {CLK_EN 1}]]
 set starts {}
 set stops {}
 foreach code $fit_codes index {0 1 2 3} {
@@ -327,12 +327,13 @@ note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f
 # ten-cycle run's first guess; the TDC keeps the fit's trims and slope, which do not reach
 # clock_core. tdc_core and clock_core draw the same devices as in the ten-cycle run's deck, and
 # the codes are static when the DCO starts in both. The divider's reset rises midway between
-# REF edges 0 and 1, so REF edge 1 releases it (retimed by the DCO) in both runs, and DIV's first rise comes near REF edge 2, which must find it 0.2 Tc late of lock. The
-# ten-cycle run moves the REF source, RESETB and LOAD by what this run shows; DIV stays where
-# it was as long as the releasing REF edge keeps to the same DCO period, which the tooth
-# margin checks.
+# REF edges 0 and 1, the DCO starts 5 ns later, and REF edge 1 releases the divider (retimed
+# by the DCO) in both runs, so DIV's first rise comes near REF edge 2, which must find it
+# 0.2 Tc late of lock. The ten-cycle run moves the REF source, RESETB and LOAD by what this
+# run shows; DIV stays where it was as long as the releasing REF edge keeps to the same DCO
+# period, which the tooth margin checks.
 set core_edge 5e-9
-set core_en [expr {$core_edge + 4e-9}]
+set core_en [expr {$core_edge + 15e-9}]
 set whole_code [expr {int(floor($fit_code))}]
 proc core_deck {name words edge edges en rstb stop} {
     global trims slope divide dir seed
@@ -347,10 +348,20 @@ set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::va
 set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
 set core_rstb [expr {$core_edge + 0.5 / $fref}]
 set place_stop [expr {$wanted + 1.5e-9}]
+# The logic's outputs before the DCO starts, as the ten-cycle run's deck drives them: every
+# bridged output low at the operating point (the registers are unknown there), the reset codes
+# (band 0, fine code 128, CLK_EN low: loop_core and loop_filter) once RESETB falls at 0.3 ns,
+# and the loaded codes with CLK_EN high from REF's first rise (the source's 50 % point and
+# about 0.2 ns of ref_buf). A band unit switched in, or a fine line, kicks the stopped ring's
+# held node, which recovers over nanoseconds, so the DCO's first edge after EN moves with this
+# history (75 ps at tt when the placing run held the loaded codes from the start and the DCO
+# started 4 ns after the load).
+set history [list 0 [dict merge [loop::dco_levels 0 0] {CLK_EN 0}] \
+    0.3e-9 [dict merge [loop::dco_levels 0 128] {CLK_EN 0}] \
+    [expr {$core_edge + 300e-12}] [dict merge [loop::dco_levels $band $whole_code] {CLK_EN 1}]]
 set commands {}
-dict for {node level} [loop::dco_levels $band $whole_code] {
-    set value [expr {$level ? $vdd : 0}]
-    lappend commands "alter @v_$node\[pwl\] = \[ 0 $value 1 $value \]"
+dict for {node points} [loop::schedule_points $history 20e-12] {
+    lappend commands "alter @v_$node\[pwl\] = \[ $points \]"
 }
 lappend commands "alter @vref\[pulse\] = \[ 0 $vdd $core_edge 200p 200p [expr {0.5 / $fref - 200e-12}] [expr {1.0 / $fref}] \]"
 foreach {node at} [list EN $core_en DIV_RSTB $core_rstb] {

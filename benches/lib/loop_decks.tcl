@@ -334,9 +334,9 @@ proc loop::load_pulse {first_edge edges} {
         "xbuf_LOAD s_LOAD VSS VSS VDDL VDDL LOAD sky130_fd_sc_hd__buf_2"] \n]
 }
 
-# Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
-# outputs: times and levels {t0 {node level ...} t1 {...} ...}, 100 ps edges.
-proc loop::scheduled {schedule} {
+# PWL points of code pins over a schedule {t0 {node level ...} t1 {...} ...}: a dict node ->
+# {time volts ...}, each change taking EDGE seconds.
+proc loop::schedule_points {schedule {edge 100e-12}} {
     set vdd [spice::vdd]
     set points [dict create]
     set previous [dict create]
@@ -346,13 +346,19 @@ proc loop::scheduled {schedule} {
             if {![dict exists $points $node]} {
                 dict set points $node [list 0 $value]
             } elseif {[dict get $previous $node] != $value} {
-                dict lappend points $node $at [dict get $previous $node] [expr {$at + 100e-12}] $value
+                dict lappend points $node $at [dict get $previous $node] [expr {$at + $edge}] $value
             }
             dict set previous $node $value
         }
     }
+    return $points
+}
+
+# Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
+# outputs, 100 ps edges.
+proc loop::scheduled {schedule} {
     set lines [list "* SCHEDULED CODES"]
-    dict for {node list} $points {
+    dict for {node list} [loop::schedule_points $schedule] {
         lappend lines "v_$node s_$node VSS pwl($list)"
         lappend lines "xbuf_$node s_$node VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
     }
@@ -372,9 +378,9 @@ proc loop::dco_levels {band code} {
 # The whole PLL on transistors: tdc_core and clock_core first, so every core deck draws them
 # alike, then the 1 pF spine on CLK_OUT, the divide ratio and trims on tie cells. codes is
 # {logic VVP RESET_AT LOAD_EDGES} (the logic in Icarus, reset until RESET_AT, LOAD over the
-# first LOAD_EDGES REF rises) or {scheduled SCHEDULE} (the DCO's code pins from the bench, SEL
-# on bin 5 and CLK_EN high on ties). The DCO starts at EN_AT and the divider leaves reset at
-# RSTB_AT; neither is timed from REF.
+# first LOAD_EDGES REF rises) or {scheduled SCHEDULE} (the DCO's code pins and CLK_EN from the
+# bench, SEL on bin 5 on ties). The DCO starts at EN_AT and the divider leaves reset at RSTB_AT;
+# neither is timed from REF.
 proc loop::core_body {codes trims slope divide first_edge en_at rstb_at stop} {
     variable fref
     set lines [list [loop::supplies] [loop::reference $first_edge]]
@@ -396,7 +402,7 @@ proc loop::core_body {codes trims slope divide first_edge en_at rstb_at stop} {
             lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
         }
         scheduled {
-            lappend lines [loop::ties [dict merge $ties [loop::word SEL 8 16] [dict create CLK_EN 1]]]
+            lappend lines [loop::ties [dict merge $ties [loop::word SEL 8 16]]]
             lappend lines [loop::step EN $en_at]
             lappend lines [loop::step DIV_RSTB $rstb_at]
             lappend lines [loop::scheduled [lindex $codes 1]]

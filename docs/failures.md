@@ -108,6 +108,13 @@ went in. Entries are grouped by block, in the order they were met.
   first stretch of N/2 - 3 and of N/2 - 2 alike, and odd N gives no second rise: the counter
   runs out of speed there (the earlier note on one release phase was written at 1.65 GHz). The
   counter's path needs speeding up before the release race can be judged there.
+- **The counter doesn't count at slow and -40 C at the bench's top clock either (open).** `make
+  crossings` (revision 0e1e76e): at 1.918 GHz dco_count's differences read 55, 7, 56, 7 where
+  39 or 40 were due; at the DCO's bottom there (0.350 GHz) it counts right. At fast, 125 C and
+  1.71 V both the divider (every release within one DCO period, duty 50.3 to 54.3 %) and the
+  counter (1.709 GHz and 0.312 GHz) pass. Both TSPC counters run out of speed between the
+  DCO's top there (1.744 GHz) and 1.1 times it; the band search must not rely on CNT in the top
+  bands at slow and cold until they are sped up.
 
 ## Coarse TDC
 
