@@ -356,23 +356,27 @@ set place_stop [expr {$wanted + 1.5e-9}]
 # held node, which recovers over nanoseconds, so the DCO's first edge after EN moves with this
 # history (75 ps at tt when the placing run held the loaded codes from the start and the DCO
 # started 4 ns after the load).
-set history [list 0 [dict merge [loop::dco_levels 0 0] {CLK_EN 0}] \
-    0.3e-9 [dict merge [loop::dco_levels 0 128] {CLK_EN 0}] \
-    [expr {$core_edge + 300e-12}] [dict merge [loop::dco_levels $band $whole_code] {CLK_EN 1}]]
-set commands {}
-dict for {node points} [loop::schedule_points $history 20e-12] {
-    lappend commands "alter @v_$node\[pwl\] = \[ $points \]"
+proc placing_run {code} {
+    global band core_edge core_en core_rstb fref vdd place_stop divide dir
+    set history [list 0 [dict merge [loop::dco_levels 0 0] {CLK_EN 0}] \
+        0.3e-9 [dict merge [loop::dco_levels 0 128] {CLK_EN 0}] \
+        [expr {$core_edge + 300e-12}] [dict merge [loop::dco_levels $band $code] {CLK_EN 1}]]
+    set commands {}
+    dict for {node points} [loop::schedule_points $history 20e-12] {
+        lappend commands "alter @v_$node\[pwl\] = \[ $points \]"
+    }
+    lappend commands "alter @vref\[pulse\] = \[ 0 $vdd $core_edge 200p 200p [expr {0.5 / $fref - 200e-12}] [expr {1.0 / $fref}] \]"
+    foreach {node at} [list EN $core_en DIV_RSTB $core_rstb] {
+        lappend commands "alter @v_$node\[pwl\] = \[ 0 0 $at 0 [expr {$at + 100e-12}] $vdd \]"
+    }
+    lappend commands "tran 5p $place_stop 0 [expr {1.0 / ($divide * $fref * 50)}]"
+    lappend commands "wrdata [file join $dir core_place.dat] v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)"
+    lappend commands "destroy all"
+    return [join $commands \n]
 }
-lappend commands "alter @vref\[pulse\] = \[ 0 $vdd $core_edge 200p 200p [expr {0.5 / $fref - 200e-12}] [expr {1.0 / $fref}] \]"
-foreach {node at} [list EN $core_en DIV_RSTB $core_rstb] {
-    lappend commands "alter @v_$node\[pwl\] = \[ 0 0 $at 0 [expr {$at + 100e-12}] $vdd \]"
-}
-lappend commands "tran 5p $place_stop 0 [expr {1.0 / ($divide * $fref * 50)}]"
-lappend commands "wrdata [file join $dir core_place.dat] v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)"
-lappend commands "destroy all"
 # the sign-off run leaves out the ten-cycle run (RUN COST), and with it the placing run
 if {$ten_cycles} {
-    spice::send $core_session [join $commands \n]
+    spice::send $core_session [placing_run $whole_code]
 } else {
     session_close $core_session
 }
@@ -428,12 +432,23 @@ if {!$ten_cycles} {
     set core_failed 1
     set core "the ten-cycle run and its placing run are left to make loop by the sign-off run's budget (ADPLL_TEN_CYCLES unset)"
 } else {
-    spice::reply $core_session
-    session_close $core_session
+    # The load takes the whole code, and the fraction only adds to it, so the period at the
+    # whole code must not be longer than N * Tref, nor a code shorter. Where the placing run
+    # shows otherwise (the fit is a quadratic over the whole bank), it runs again at the whole
+    # code that it asks for, at most twice.
     set core_lock [expr {$lock_offset + $div_delay}]
-    set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
-        --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
-        --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
+    for {set placing 1} {1} {incr placing} {
+        spice::reply $core_session
+        set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
+            --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
+            --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
+        set asked [expr {int(floor([spice::value $place wanted_code]))}]
+        if {$asked == $whole_code || $placing > 2} { break }
+        note "placing run $placing: period [format %.2f [expr {[spice::value $place period] * 1e12}]] ps at code $whole_code asks for code $asked; run again"
+        set whole_code $asked
+        spice::send $core_session [placing_run $whole_code]
+    }
+    session_close $core_session
     set shift [spice::value $place shift]
     set place_period [spice::value $place period]
     set core_code [spice::value $place fine_code]

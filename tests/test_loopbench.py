@@ -429,6 +429,14 @@ def test_shift_moves_ref_with_a_late_div():
     assert loopbench.shift(aim - 30e-12, 2, 6e-9, lock, -16e-12) == pytest.approx(2e-12)
 
 
+def test_wanted_code_follows_the_period_both_ways():
+    # 0.36 ps a code: 0.72 ps too long asks for two codes less, 0.36 ps too short for one more
+    assert loopbench.wanted_code(1.00072e-9, 150, 1e-9, 0.36e-12) == pytest.approx(148.0)
+    assert loopbench.wanted_code(0.99964e-9, 150, 1e-9, 0.36e-12) == pytest.approx(151.0)
+    with pytest.raises(MeasureError):
+        loopbench.wanted_code(1e-9, 150, 1e-9, 0.0)
+
+
 def test_preset_code_stays_within_the_loaded_code():
     # 1.0001 ns at code 150, 0.36 ps a code: 1 ns needs 0.28 codes less, so 150 is kept
     assert loopbench.preset_code(1.0001e-9, 150, 1e-9, 0.36e-12) == pytest.approx(150.0)

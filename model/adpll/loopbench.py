@@ -394,14 +394,18 @@ def shift(first_div, edge, first_edge, lock_offset, offset):
     return first_div - (first_edge + 100e-12 + edge / FREF + lock_offset + offset)
 
 
-def preset_code(period, code, target, kt):
+def wanted_code(period, code, target, kt):
     """Fine code (with fraction) that puts the mean period at target, from the period measured
-    at the whole code the load applies; kept within that code's LSB, since the load takes the
-    floor and the placing run must run the same code."""
+    at code: a longer period than target asks for a lower code (the period grows with it)."""
     if kt <= 0 or period <= 0:
         raise MeasureError("period and slope must be positive")
-    wanted = code + (target - period) / kt
-    return float(min(max(wanted, code), code + 15 / 16))
+    return float(code + (target - period) / kt)
+
+
+def preset_code(period, code, target, kt):
+    """wanted_code kept within the LSB of the whole code the load applies, since the load takes
+    the floor and the placing run must run the same code."""
+    return float(min(max(wanted_code(period, code, target, kt), code), code + 15 / 16))
 
 
 def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, preset_period):
@@ -664,7 +668,8 @@ def main(argv=None):
             figures = {"first_div": result["first_div"], "period": result["period"], "shift": moved,
                        "capture_phase": result["capture_phase"],
                        "tooth_margin": tooth_margin(result["capture_phase"], moved, result["period"]),
-                       "fine_code": preset_code(result["period"], args.code, 1 / (args.divide * FREF), args.kt)}
+                       "fine_code": preset_code(result["period"], args.code, 1 / (args.divide * FREF), args.kt),
+                       "wanted_code": wanted_code(result["period"], args.code, 1 / (args.divide * FREF), args.kt)}
         elif args.command == "transistors":
             figures = transistors(args.log, args.wave, args.vdd, args.tc, args.divide, args.cycles,
                                   args.first_edge, args.lock_offset, args.preset_period)

@@ -305,11 +305,26 @@ went in. Entries are grouped by block, in the order they were met.
   cycle longer (+0.49 to +1.49 ns) holds the locked place at every release phase (design review
   P2). With it the placing run puts DIV 337 ps early of its aim, and REF's move leaves 0.34 of a
   period of margin.
-- **The fit and the placing run ran at trtol 7 (open).** Their deck has no XSPICE device, so
-  `xtrtol=1` sets nothing there and ngspice keeps its default trtol of 7, while the ten-cycle
-  run's deck, with the logic's bridges, runs at 1. In make loop at tt the ten-cycle run then read
-  its first error at -0.94 Tc (bin 4) where the placing run aimed at +0.2 Tc. Fix to run: trtol
-  1 given in every core deck's options.
+- **The fit and the placing run ran at trtol 7.** Their deck has no XSPICE device, so
+  `xtrtol=1` set nothing there and ngspice kept its default trtol of 7, while the ten-cycle
+  run's deck, with the logic's bridges, ran at 1. Both are now given. At tt the fit moved from
+  fine code 170.00 to 171.20, but the ten-cycle run still started 0.889 Tc early of lock (make
+  loop, revision 7a61808): trtol was not what moved it (next note).
+- **The ten-cycle run started 0.9 to 1.0 Tc early of where its placing run put it** (tt). The
+  ten-cycle run's DCO made its first edge after EN 75 ps earlier than the placing run's. In the
+  ten-cycle run the logic's outputs are low at the operating point, take the reset codes when
+  RESETB falls and the loaded band and fine code at REF's first rise, 4 ns before EN; the
+  placing run held the loaded codes from the start. A band unit switched in, and each fine line,
+  kicks ring1, which the stopped ring holds only through one small pfet, and the node recovers
+  over many nanoseconds: in a deck of the DCO alone at tt, the same history moved the first
+  edge after EN by 86 ps with EN 4 ns after the load and by 24 ps with EN 15 ns after it. The
+  placing run now drives the code pins and CLK_EN through the ten-cycle run's history, and the
+  DCO starts 15 ns after REF's first edge in both runs. In the product the codes are kept
+  through standby, so the wake sees no such load.
+- **A power-up flick read as a REF edge** (slow). The calibration runs start from power-up
+  (uic), and TAP7 rose and fell between 0.18 and 0.22 ns, before REF's first edge, so the stage
+  delays found one edge more on one tap and the bench stopped. Rises before REF's first edge are
+  now left out.
 
 ## Fine TDC bench
 
