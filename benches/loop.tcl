@@ -59,7 +59,10 @@ proc python {args} {
 # At most ADPLL_JOBS ngspice processes of this bench at once (3 when it is unset): start
 # queues a deck until one ends, alone runs a library call that starts one process itself, and
 # a session holds its place from session_open to session_close.
+# The two calibration sessions hold their places while the band search and the ramps run
+# beside them, so fewer than 3 would wait for ever.
 if {![info exists ::env(ADPLL_JOBS)]} { set spice::jobs 3 }
+if {$spice::jobs < 3} { error "the loop bench needs ADPLL_JOBS of 3 or more (the two calibration sessions and one deck beside them), not $spice::jobs" }
 set running 0
 proc take_place {} {
     while {$::running >= $spice::jobs} { vwait ::running }
