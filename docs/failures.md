@@ -321,6 +321,9 @@ went in. Entries are grouped by block, in the order they were met.
   placing run now drives the code pins and CLK_EN through the ten-cycle run's history, and the
   DCO starts 15 ns after REF's first edge in both runs. In the product the codes are kept
   through standby, so the wake sees no such load.
+- **The loop bench waited for ever with two parallel decks.** Run with ADPLL_JOBS=2, the two
+  calibration sessions held both places and the band search waited behind them. The bench now
+  stops at once below 3.
 - **A power-up flick read as a REF edge** (slow). The calibration runs start from power-up
   (uic), and TAP7 rose and fell between 0.18 and 0.22 ns, before REF's first edge, so the stage
   delays found one edge more on one tap and the bench stopped. Rises before REF's first edge are
