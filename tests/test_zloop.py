@@ -14,6 +14,76 @@ def test_plan_table(alpha, bandwidth, margin):
     assert zloop.phase_margin(alpha) == pytest.approx(margin, rel=0.02)
 
 
+# The architecture's loop budget (beta 1/32, 50 MHz): latency 1.5 cycles, and 1 cycle in brackets.
+BUDGET = [(1.5, 0.105, 1.40e6, 61.8), (1.5, 0.12, 1.63e6, 61.9), (1.5, 0.15, 2.19e6, 61.0),
+          (1.5, 0.195, 3.26e6, 58.3), (1.0, 0.105, 1.30e6, 65.0), (1.0, 0.12, 1.49e6, 65.5),
+          (1.0, 0.15, 1.93e6, 65.5), (1.0, 0.195, 2.73e6, 64.1)]
+
+
+@pytest.mark.parametrize("latency, alpha, bandwidth, margin", BUDGET)
+def test_loop_budget_table(latency, alpha, bandwidth, margin):
+    # within the table's rounding: 0.01 MHz and 0.1 degree
+    assert zloop.bandwidth(alpha, latency=latency) == pytest.approx(bandwidth, abs=0.005e6)
+    assert zloop.phase_margin(alpha, latency=latency) == pytest.approx(margin, abs=0.05)
+
+
+def test_default_latency_is_one_cycle():
+    assert zloop.bandwidth(0.15) == zloop.bandwidth(0.15, latency=1.0)
+    assert np.allclose(zloop.step_response(0.15, 3.0, 50), zloop.step_response(0.15, 3.0, 50, latency=1))
+    assert np.sort_complex(zloop.poles(0.15)).size == 3
+
+
+def test_more_latency_widens_and_costs_margin():
+    assert zloop.bandwidth(0.15, latency=2.0) > zloop.bandwidth(0.15, latency=1.5) > zloop.bandwidth(0.15)
+    assert zloop.phase_margin(0.15, latency=2.0) < zloop.phase_margin(0.15, latency=1.5) < zloop.phase_margin(0.15)
+
+
+def test_half_cycle_latency_moves_half_a_code_first():
+    # the code from e[0] holds from cycle 1.5: cycle 1 to 2 sees half of it
+    alpha, beta = 0.15, zloop.BETA
+    first = 1.0 + beta
+    one = zloop.step_response(alpha, 1.0, 4, latency=1.0)
+    half = zloop.step_response(alpha, 1.0, 4, latency=1.5)
+    assert one[1] == half[1] == 1.0
+    assert one[2] == pytest.approx(1.0 - alpha * first)
+    assert half[2] == pytest.approx(1.0 - 0.5 * alpha * first)
+    two = zloop.step_response(alpha, 1.0, 4, latency=2.0)
+    assert two[2] == 1.0 and two[3] == pytest.approx(1.0 - alpha * first)
+
+
+def test_half_cycle_step_response_matches_its_sampled_loop():
+    alpha, latency = 0.15, 1.5
+    error = zloop.step_response(alpha, 1.0, 4096, latency=latency)
+    spectrum = np.fft.rfft(np.diff(np.concatenate([[0.0], error])))
+    f = np.fft.rfftfreq(4096, 1 / zloop.FREF)[1:200]
+    loop = zloop.sampled_open_loop(alpha, f, latency=latency)
+    assert np.allclose(spectrum[1:200], 1 / (1 + loop), atol=1e-6)
+    # and the budget's z^-1.5 is within 2 % of it in bandwidth
+    grid = np.geomspace(1e5, 20e6, 40000)
+    sampled = np.abs(1 - 1 / (1 + zloop.sampled_open_loop(alpha, grid, latency=latency)))
+    assert grid[np.argmax(sampled < np.sqrt(0.5))] == pytest.approx(
+        zloop.bandwidth(alpha, latency=latency), rel=0.02)
+
+
+def test_stability_bound_falls_with_latency():
+    # the sampled loop's poles: stable at 0.7 with 1.5 cycles, unstable at 0.85 (1 cycle: up to 1)
+    assert np.max(np.abs(zloop.poles(0.7, latency=1.5))) < 1
+    assert np.max(np.abs(zloop.poles(0.85, latency=1.5))) > 1
+    assert np.max(np.abs(zloop.poles(0.85, latency=1.0))) < 1
+    with pytest.raises(zloop.LoopError):
+        zloop.bandwidth(0.85, latency=1.5)
+    assert np.max(np.abs(zloop.poles(0.55, latency=2.0))) < 1
+    assert np.max(np.abs(zloop.poles(0.65, latency=2.0))) > 1
+
+
+@pytest.mark.parametrize("latency", [0.5, -1.0, float("nan")])
+def test_latency_below_a_cycle_fails(latency):
+    with pytest.raises(zloop.LoopError):
+        zloop.bandwidth(0.15, latency=latency)
+    with pytest.raises(zloop.LoopError):
+        zloop.step_response(0.15, 1.0, 10, latency=latency)
+
+
 def test_delayed_integrator_is_a_different_loop():
     # An integrator that sums only past errors gives 1.87 MHz at alpha 0.15; the table's 1.93 MHz
     # needs the current error in the sum.
