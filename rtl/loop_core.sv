@@ -1,4 +1,7 @@
-// Loop path of the PLL: TDC decode, tap selection and loop filter, clocked on both edges of REF_CLK.
+// Loop path of the PLL: tap selection, TDC decode, loop filter and lock detection, on REF_CLK's
+// falling edge. The words of the conversion at REF's rise are taken at the fall after it, with
+// SEL; decode and filter take the following full cycle, and the DCO codes change at the next
+// fall: 1.5 reference cycles from the measured edge to the new code.
 module loop_core (
     input  logic               REF_CLK,
     input  logic               RESETB,
@@ -10,99 +13,208 @@ module loop_core (
     input  logic [135:0]       LOOKUP,          // signed residue for fine count c at [8c +: 8]
     input  logic [15:0]        KP,              // fine LSB per error LSB, times 2^16
     input  logic [15:0]        KI,              // fine LSB per error LSB, times 2^20
+    input  logic [4:0]         DIVIDE,          // N, 12..20 (lock count 16 N)
+    // CONTROL
+    input  logic               RUN,             // 1: loop closed; 0: codes, integrator and SEL held
+    input  logic [1:0]         GEAR,            // 0 normal, 1 wide (both gains doubled); 2 and 3 as 1
     // TRACKING STATE
     input  logic               LOAD,
     input  logic [4:0]         LOAD_BAND,
     input  logic [11:0]        LOAD_FINE,       // 4 fractional bits
     input  logic [11:0]        LOAD_INTEGRATOR, // 4 fractional bits
     input  logic [3:0]         LOAD_BIN,        // selected bin s, 1..8
-    input  logic [1:0]         LOAD_GEAR,
+    input  logic [1:0]         LOAD_GEAR,       // kept until GEAR next changes
     input  logic               LOAD_CLK_EN,
     output logic [4:0]         BAND,
     output logic [14:0]        FT,
     output logic [3:0]         FB,
     output logic [7:0]         SEL,             // one-hot, SEL[s-1]
     output logic               CLK_EN,
-    output logic signed [11:0] PHASE_ERROR,
+    output logic signed [11:0] PHASE_ERROR,     // of the measurement that set the codes
     output logic [5:0]         COUNT_DIFFERENCE,
-    output logic [11:0]        CODE             // fine code before the sigma-delta, 4 fractional bits
+    output logic [11:0]        CODE,            // fine code before the sigma-delta, 4 fractional bits
+    output logic               LOCK,
+    output logic               LOCK_LOST,
+    output logic               TABLES_READY
 );
 
-  // DECODE
-  logic [3:0]         selected;
-  logic signed [11:0] decoded_error;
-  logic [3:0]         next_bin;
-  logic [3:0]         load_bin;
-  logic [5:0]         count_last;
+  // GEAR
+  // A load sets the gear with the tracking state, and it holds until GEAR moves.
+  logic [1:0] gear_input;
+  logic       wide;
 
-  tdc_decode decode (
-      .tc(TC),
-      .tf(TF),
-      .selected(selected),
-      .weights(WEIGHTS),
-      .lookup(LOOKUP),
-      .phase_error(decoded_error),
-      .coarse_bin(),
-      .code_valid(),
-      .fine_used(),
-      .next_bin(next_bin)
-  );
-
-  assign load_bin = (LOAD_BIN < 4'd1) ? 4'd1 : (LOAD_BIN > 4'd8) ? 4'd8 : LOAD_BIN;
-  assign SEL = 8'b1 << (selected - 4'd1);
-
-  // FALLING EDGE: READ THE TDC AND COUNTER, MOVE SEL
-  // TC, TF and CNT settle by 6 ns after REF rises and hold until the next rise, and SEL must
-  // not move near a measured edge, so everything on this side is taken on the falling edge.
   always_ff @(negedge REF_CLK or negedge RESETB) begin
     if (!RESETB) begin
-      selected <= 4'd5;
-      PHASE_ERROR <= '0;
-      count_last <= '0;
-      COUNT_DIFFERENCE <= '0;
+      gear_input <= '0;
+      wide <= 1'b0;
     end else begin
-      if (LOAD) begin
-        selected <= load_bin;
-        PHASE_ERROR <= '0;
-      end else begin
-        selected <= next_bin;
-        PHASE_ERROR <= decoded_error;
-      end
-      count_last <= CNT;
-      COUNT_DIFFERENCE <= CNT - count_last;
+      gear_input <= GEAR;
+      if (LOAD) wide <= |LOAD_GEAR;
+      else if (GEAR != gear_input) wide <= |GEAR;
     end
   end
 
-  // RISING EDGE: DCO CODES
-  logic [1:0] gear;
+  // TABLES
+  logic         gear_shift;
+  logic [149:0] offsets;
+  logic [135:0] lookup_used;
+  logic [4:0]   divide_used;
+  logic [319:0] code_middle;
+  logic [319:0] integral_middle;
+  logic [479:0] code_fine;
+  logic [479:0] integral_fine;
 
-  always_ff @(posedge REF_CLK or negedge RESETB) begin
+  loop_tables tables (
+      .clock(REF_CLK),
+      .resetb(RESETB),
+      .weights(WEIGHTS),
+      .lookup(LOOKUP),
+      .kp(KP),
+      .ki(KI),
+      .divide(DIVIDE),
+      .wide(wide),
+      .ready(TABLES_READY),
+      .gear_shift(gear_shift),
+      .offsets(offsets),
+      .lookup_used(lookup_used),
+      .divide_used(divide_used),
+      .code_middle(code_middle),
+      .integral_middle(integral_middle),
+      .code_fine(code_fine),
+      .integral_fine(integral_fine)
+  );
+
+  // FALLING EDGE: THE RAW WORDS AND SEL
+  // TC, TF and CNT settle by 7.3 ns after REF rises (TF at slow) and hold until the next rise;
+  // SEL moves here, from TC alone, so it never moves near a measured edge. The bin that SEL
+  // held during the measurement goes with the words.
+  logic [8:0]  tc_taken;
+  logic [15:0] tf_taken;
+  logic [5:0]  cnt_taken;
+  logic [5:0]  cnt_last;
+  logic [7:0]  sel_taken;
+  logic        taken;         // the words belong to a measurement of the running loop
+  logic        running;
+
+  assign running = RUN && TABLES_READY;
+
+  tap_select select (
+      .clock(REF_CLK),
+      .resetb(RESETB),
+      .tc(TC),
+      .run(RUN),
+      .load(LOAD),
+      .load_bin(LOAD_BIN),
+      .sel(SEL)
+  );
+
+  always_ff @(negedge REF_CLK or negedge RESETB) begin
     if (!RESETB) begin
-      BAND <= '0;
-      gear <= '0;
+      tc_taken <= '0;
+      tf_taken <= '0;
+      cnt_taken <= '0;
+      cnt_last <= '0;
+      sel_taken <= 8'b0001_0000;
+      taken <= 1'b0;
       CLK_EN <= 1'b0;
-    end else if (LOAD) begin
-      BAND <= LOAD_BAND;
-      gear <= LOAD_GEAR;
-      CLK_EN <= LOAD_CLK_EN;
+    end else begin
+      tc_taken <= TC;
+      tf_taken <= TF;
+      cnt_taken <= CNT;
+      cnt_last <= cnt_taken;
+      sel_taken <= SEL;
+      // the words taken at a load were measured with the old state; only RUN holds SEL
+      taken <= running && !LOAD;
+      if (LOAD) CLK_EN <= LOAD_CLK_EN;
     end
   end
+
+  // THE FOLLOWING CYCLE: DECODE AND FILTER
+  logic [3:0]         selected;
+  logic signed [11:0] decoded_error;
+  logic [3:0]         coarse_bin;
+  logic               fine_used;
+  logic [3:0]         middle_index;
+  logic [4:0]         fine_count;
+  logic               update;
+
+  always_comb begin
+    selected = 4'd0;
+    for (int j = 0; j < 8; j++) if (sel_taken[j]) selected = 4'(j + 1);
+  end
+
+  tdc_decode decode (
+      .tc(tc_taken),
+      .tf(tf_taken),
+      .selected(selected),
+      .offsets(offsets),
+      .lookup(lookup_used),
+      .phase_error(decoded_error),
+      .coarse_bin(coarse_bin),
+      .code_valid(),
+      .fine_used(fine_used),
+      .next_bin(),
+      .middle_index(middle_index),
+      .fine_count(fine_count)
+  );
+
+  // the filter steps only on words taken while the loop ran, and only while it still runs
+  assign update = taken && running && !LOAD;
 
   loop_filter filter (
       .clock(REF_CLK),
       .resetb(RESETB),
-      .phase_error(PHASE_ERROR),
-      .kp(KP),
-      .ki(KI),
-      .gear(gear),
+      .update(update),
+      .gear_shift(gear_shift),
+      .middle_index(middle_index),
+      .fine_count(fine_count),
+      .fine_used(fine_used),
+      .code_middle(code_middle),
+      .integral_middle(integral_middle),
+      .code_fine(code_fine),
+      .integral_fine(integral_fine),
       .load(LOAD),
+      .load_band(LOAD_BAND),
       .load_fine(LOAD_FINE),
       .load_integrator(LOAD_INTEGRATOR),
+      .band(BAND),
       .fine(),
       .ft(FT),
       .fb(FB),
       .code(CODE),
-      .integrator()
+      .integrator(),
+      .hop()
+  );
+
+  // ERROR, COUNT AND LOCK OF THE MEASUREMENT THAT SET THE CODES
+  logic       saturated;
+  logic       counted;
+
+  always_ff @(negedge REF_CLK or negedge RESETB) begin
+    if (!RESETB) begin
+      PHASE_ERROR <= '0;
+      COUNT_DIFFERENCE <= '0;
+      saturated <= 1'b0;
+      counted <= 1'b0;
+    end else begin
+      PHASE_ERROR <= update ? decoded_error : 12'sd0;
+      COUNT_DIFFERENCE <= cnt_taken - cnt_last;
+      saturated <= coarse_bin == 4'd0 || coarse_bin == 4'd9;
+      counted <= update;
+    end
+  end
+
+  lock_detect detect (
+      .clock(REF_CLK),
+      .resetb(RESETB),
+      .restart(!running || LOAD),
+      .sample(counted),
+      .error(PHASE_ERROR),
+      .saturated(saturated),
+      .count(COUNT_DIFFERENCE),
+      .divide(divide_used),
+      .lock(LOCK),
+      .lock_lost(LOCK_LOST)
   );
 
 endmodule

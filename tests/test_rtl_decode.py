@@ -15,17 +15,18 @@ LOOKUP = tdc.lookup_from_thresholds(THRESHOLDS, STEP)
 TAPS = [i * STEP for i in range(9)]
 
 
-def run_bench(tmp_path, vectors):
-    """Decodes (tc, tf, selected, weights, lookup) tuples in Icarus; returns the decoded tuples."""
+def run_bench(tmp_path, vectors, indices=False):
+    """Decodes (tc, tf, selected, weights, lookup) tuples in Icarus; returns the decoded tuples
+    and, with indices, the (middle index, fine count) that the filter's tables are read at."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
     lines = []
     for tc, tf, selected, weights, lookup in vectors:
-        packed_weights = sum(w << (8 * j) for j, w in enumerate(weights))
-        packed_lookup = sum((r & 0xFF) << (8 * c) for c, r in enumerate(lookup))
+        packed_offsets = tdc.pack(tdc.offsets(weights), 15)
+        packed_lookup = tdc.pack(lookup, 8)
         lines.append(f"{tdc.to_int(tc):x} {tdc.to_int(tf):x} {selected} "
-                     f"{packed_weights:x} {packed_lookup:x}")
+                     f"{packed_offsets:x} {packed_lookup:x}")
     path = tmp_path / "vectors.txt"
     path.write_text("\n".join(lines) + "\n")
     binary = tmp_path / "decode.vvp"
@@ -37,7 +38,10 @@ def run_bench(tmp_path, vectors):
     out = result.stdout.split("\n")
     decoded = [tuple(int(x) for x in line.split()[1:]) for line in out if line.startswith("decoded")]
     assert "done" in out and len(decoded) == len(vectors), result.stdout + result.stderr
-    return [tdc.Decoded(e, k, bool(v), bool(f), n) for e, k, v, f, n in decoded]
+    if indices:
+        return [tdc.Decoded(e, k, bool(v), bool(f), n) for e, k, v, f, n, _, _ in decoded], \
+            [(m, c) for *_, m, c in decoded]
+    return [tdc.Decoded(e, k, bool(v), bool(f), n) for e, k, v, f, n, _, _ in decoded]
 
 
 def measurement(delay, selected, weights=NOMINAL, lookup=LOOKUP):
@@ -117,10 +121,14 @@ def test_random_words_match_the_model(tmp_path):
         if generator.random() < 0.2:
             tf = [generator.choice([0, 1])] * 16
         vectors.append((tc, tf, generator.randint(1, 8), weights, lookup))
-    got = run_bench(tmp_path, vectors)
+    got, indices = run_bench(tmp_path, vectors, indices=True)
     expected = [tdc.decode(*vector) for vector in vectors]
     assert got == expected
     assert any(d.fine_used for d in got) and any(not d.valid for d in got)
+    # the tables are read at bin s with the fine count where the residue is used, else at bin k
+    for (tc, tf, selected, _, _), d, (middle, count) in zip(vectors, got, indices):
+        assert count == sum(tf)
+        assert middle == (selected if d.fine_used else d.coarse_bin)
 
 
 def test_garbled_vectors_fail(tmp_path):

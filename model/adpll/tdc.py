@@ -60,6 +60,17 @@ def middles(weights):
     return [-NOMINAL_WEIGHT] + inside + [2 * taps[BINS] + NOMINAL_WEIGHT]
 
 
+def offsets(weights):
+    """Twice each bin's middle less bin 5's, bins 0..9: the logic's table of bin offsets."""
+    middle = middles(weights)
+    return [m - middle[LOCK_BIN] for m in middle]
+
+
+def pack(values, bits):
+    """Two's-complement words packed with values[0] lowest."""
+    return sum((int(v) & ((1 << bits) - 1)) << (bits * i) for i, v in enumerate(values))
+
+
 def decode(tc, tf, selected, weights, lookup):
     """Phase error of one measurement.
 
