@@ -1,8 +1,8 @@
-SOURCES := tdc_decode.sv loop_filter.sv loop_core.sv
+SOURCES := tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.sv lock_detect.sv loop_core.sv
 TOP := loop_core
 BUILD := ../build/rtl
 
-.PHONY: all lint test clean
+.PHONY: all lint test timing clean
 
 all: lint test
 
@@ -15,7 +15,12 @@ lint: $(SOURCES)
 
 # UNIT BENCHES
 test: $(SOURCES)
-	cd .. && python3 -m pytest tests/test_rtl_decode.py tests/test_rtl_filter.py tests/test_rtl_core.py
+	cd .. && python3 -m pytest tests/test_rtl_*.py
+
+# TIMING ESTIMATE: Yosys to sky130_fd_sc_hd at ss_100C_1v60, OpenSTA with a 5 % derate (about
+# 4 CPU-minutes); fails on negative slack or a missing report
+timing: $(SOURCES) timing.sh
+	./timing.sh
 
 clean:
 	rm -rf $(BUILD)
