@@ -331,13 +331,15 @@ note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f
 # ten-cycle run moves the REF source, RESETB and LOAD by what this run shows; DIV stays where
 # it was as long as the releasing REF edge keeps to the same DCO period, which the tooth
 # margin checks.
-set core_edge 5e-9
+# REF's first edge leaves room for the logic's reset and table fill before it (loop::preroll)
+# and for the placing run's shift either way
+set core_edge 55e-9
 set core_en [expr {$core_edge + 4e-9}]
 set whole_code [expr {int(floor($fit_code))}]
 proc core_deck {name words edge edges en rstb stop} {
     global trims slope divide dir seed
     set vvp [logic_build $name $words]
-    set body [loop::core_body [list logic $vvp [expr {$edge - 1e-9}] $edges] $trims $slope $divide $edge $en $rstb $stop]
+    set body [loop::core_body [list logic $vvp $edges] $trims $slope $divide $edge $en $rstb $stop]
     set wave [file join $dir $name.dat]
     append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
     return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
@@ -383,7 +385,7 @@ proc presets {args} {
         if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
         if {[regexp {^(fine_code|kp|lock_window) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
     }
-    if {[dict size $words] != 9} { error "presets gave [dict size $words] words, expected 9" }
+    if {[dict size $words] != 10} { error "presets gave [dict size $words] words, expected 10" }
     return $words
 }
 set words [presets]
@@ -395,19 +397,22 @@ note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [forma
 # divider's delay is added to the fitted oscillator's edge, less the two buffers that drive
 # the TDC. The run stops at the wrapper's DONE: 20 readings in a row that only counts held
 # within 0.25 Tc of lock give.
+# REF's first edge comes 42 ns later than in the calibration decks, after the logic's reset and
+# the fill of its gain tables (loop::preroll); the TDC idles until then.
 set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
-set settling_phi0 [expr {fmod($fref * ($first_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
+set settling_edge [expr {$first_edge + 42e-9}]
+set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
 set vvp [logic_build settling $words $hold $preset(lock_window)]
-set stop [expr {$first_edge + ($settling_limit + 0.6) / $fref}]
-set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $first_edge $divide $settling_phi0 $stop \
+set stop [expr {$settling_edge + ($settling_limit + 0.6) / $fref}]
+set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
     $tdc_tmax $tdc_xtrtol]
 set wave_settling [file join $dir settling.dat]
 append body "\n.control\nstop when v(done) > [expr {$vdd / 2}]\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
 set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
 start $settling_deck
 spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g}} \
-    $tc $divide $alpha $vdd $first_edge $lock_offset]\n
+    $tc $divide $alpha $vdd $settling_edge $lock_offset]\n
 
 # TEN CYCLES ON TRANSISTORS
 # Moved by the placing run's shift: the REF source, RESETB and LOAD; the codes, the DCO's
@@ -455,7 +460,7 @@ if {!$ten_cycles} {
 
 spice::finish $settling_deck
 set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
-    --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset $lock_offset} settled]
+    --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset} settled]
 note "settling run done"
 
 # FIGURES

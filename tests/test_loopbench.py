@@ -9,8 +9,10 @@ from adpll.waves import MeasureError
 TC = 80e-12
 
 
-def log_line(cycle, load=0, error=0, code=3200, sel="00010000", tc="111100000", tf="0000000011111111", count=20, cnt=0):
-    return f"cycle {cycle} load {load} error {error} code {code} sel {sel} tc {tc} tf {tf} count {count} cnt {cnt}"
+def log_line(cycle, load=0, error=0, code=3200, sel="00010000", tc="111100000", tf="0000000011111111", count=20, cnt=0,
+             lock=0, lost=0, ready=1):
+    return (f"cycle {cycle} load {load} error {error} code {code} sel {sel} tc {tc} tf {tf} count {count} cnt {cnt}"
+            f" lock {lock} lost {lost} ready {ready}")
 
 
 def write_log(path, lines):
@@ -19,12 +21,26 @@ def write_log(path, lines):
 
 
 def test_log_reads_and_tracks_after_the_load(tmp_path):
-    lines = [log_line(0, load=1), log_line(1, load=1), log_line(2, error=128, code=3200),
-             log_line(3, error=64, code=3180), log_line(4, error=-10, code=3170)]
-    errors, codes = loopbench.tracked(loopbench.read_log(write_log(tmp_path / "a.log", lines)))
-    # the line of rise c holds the error measured at rise c - 1: the first after the load is at line 3
+    lines = [log_line(0, load=1), log_line(1, load=1), log_line(2, error=0, code=3200),
+             log_line(3, error=128, code=3200), log_line(4, error=64, code=3180), log_line(5, error=-10, code=3170)]
+    records = loopbench.read_log(write_log(tmp_path / "a.log", lines))
+    errors, codes = loopbench.tracked(records)
+    # the line of rise c holds the error measured at rise c - 2 and the code it set: the first
+    # measurement after the load (rise 2) is at line 4
     assert list(errors) == [64, -10]
     assert list(codes) == [3180, 3170]
+    assert records[0]["ready"] == 1 and records[0]["lock"] == 0
+
+
+def test_log_with_tables_not_ready_fails(tmp_path):
+    lines = [log_line(0, load=1), log_line(1, ready=0), log_line(2), log_line(3, error=64), log_line(4, error=3)]
+    with pytest.raises(MeasureError, match="tables"):
+        loopbench.tracked(loopbench.read_log(write_log(tmp_path / "a.log", lines)))
+    # before the load the tables may still fill
+    lines[0:2] = [log_line(0, ready=0), log_line(1, load=1)]
+    lines.append(log_line(5, error=-2))
+    errors, _ = loopbench.tracked(loopbench.read_log(write_log(tmp_path / "b.log", lines)))
+    assert list(errors) == [3, -2]
 
 
 def test_garbled_or_missing_log_fails(tmp_path):
@@ -38,9 +54,11 @@ def test_garbled_or_missing_log_fails(tmp_path):
 
 def test_agreement_of_a_model_response_is_zero_and_catches_a_gain_of_two():
     from adpll import zloop
-    run = zloop.step_response(0.15, 3.0, 40)
+    run = zloop.step_response(0.15, 3.0, 40, latency=1.5)
     assert loopbench.agreement_pct(run, 0.15) == pytest.approx(0.0, abs=1e-9)
-    assert loopbench.agreement_pct(zloop.step_response(0.30, 3.0, 40), 0.15) > 20
+    assert loopbench.agreement_pct(zloop.step_response(0.30, 3.0, 40, latency=1.5), 0.15) > 20
+    # the logic's latency is 1.5 cycles: a loop of one cycle's latency does not agree
+    assert loopbench.agreement_pct(zloop.step_response(0.15, 3.0, 40, latency=1.0), 0.15) > 5
     with pytest.raises(MeasureError):
         loopbench.agreement_pct([0.0, 0.0], 0.15)
 
@@ -223,7 +241,9 @@ def settling_files(tmp_path, errors, extra_cycle=None):
         phase = np.where(t > sources[extra_cycle] + 1e-9, 1.3, 0.3)
     wave = tmp_path / "settling.dat"
     np.savetxt(wave, np.column_stack([t, ref, t, phase, t, ideal]))
-    lines = [log_line(0, load=1)] + [log_line(k, error=int(round(64 * e / TC))) for k, e in enumerate(errors, 1)]
+    # the load at line 0, the reading of rise 1 at line 3
+    lines = [log_line(0, load=1), log_line(1), log_line(2)]
+    lines += [log_line(k, error=int(round(64 * e / TC))) for k, e in enumerate(errors, 3)]
     lines = lines[:cycles]
     log = write_log(tmp_path / "settling.log", lines)
     return log, str(wave), first_edge, lock_offset
@@ -231,7 +251,7 @@ def settling_files(tmp_path, errors, extra_cycle=None):
 
 def test_settling_of_a_model_loop_is_locked(tmp_path):
     from adpll import zloop
-    errors = zloop.step_response(0.15, 3.0, 66) * TC
+    errors = zloop.step_response(0.15, 3.0, 66, latency=1.5) * TC
     log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
     figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
     assert figures["settled"] == 1
@@ -243,7 +263,7 @@ def test_settling_of_a_model_loop_is_locked(tmp_path):
 
 def test_settling_with_a_slipped_cycle_is_not_locked(tmp_path):
     from adpll import zloop
-    errors = zloop.step_response(0.15, 3.0, 66) * TC
+    errors = zloop.step_response(0.15, 3.0, 66, latency=1.5) * TC
     log, wave, first_edge, lock_offset = settling_files(tmp_path, errors, extra_cycle=60)
     figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
     assert figures["settled"] == 0
@@ -252,7 +272,7 @@ def test_settling_with_a_slipped_cycle_is_not_locked(tmp_path):
 
 def test_settling_of_a_loop_with_twice_the_gain_misses_the_model(tmp_path):
     from adpll import zloop
-    errors = zloop.step_response(0.30, 3.0, 66) * TC
+    errors = zloop.step_response(0.30, 3.0, 66, latency=1.5) * TC
     log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
     figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
     assert figures["model_error_pct"] > 20
@@ -463,12 +483,13 @@ def ten_cycle_files(tmp_path, gaps, periods, codes, readings, words=None, drop_c
         clock = np.delete(clock, np.argmin(np.abs(clock - drop_clock)))
     wave = core_wave(tmp_path / "core.dat", t, ref_clk, divs, clock)
     if words is None:
-        words = [(7 + 20 * k) % 64 for k in range(cycles + 3)]
+        words = [(7 + 20 * k) % 64 for k in range(cycles + 4)]
     lines = [log_line(0, load=1, cnt=words[0]), log_line(1, load=1, cnt=words[1]),
-             log_line(2, code=codes[0], cnt=words[2])]
+             log_line(2, code=codes[0], cnt=words[2]), log_line(3, code=codes[0], cnt=words[3])]
     for k in range(cycles):
-        # the line of rise 3 + k holds the reading made at rise 2 + k and the code it replaces
-        lines.append(log_line(3 + k, error=readings[k], code=codes[k], cnt=words[3 + k]))
+        # the line of rise 4 + k holds the reading made at rise 2 + k and the code it set, which
+        # codes gives as the code before the next reading's correction
+        lines.append(log_line(4 + k, error=readings[k], code=codes[min(k + 1, cycles - 1)], cnt=words[4 + k]))
     return write_log(tmp_path / "core.logic", lines), str(wave)
 
 
@@ -528,7 +549,7 @@ def test_ten_cycles_wrong_count_in_the_counter_or_the_clock(tmp_path):
     codes = [3200 - 5 * k for k in range(10)]
     readings = [int(round(64 * g / TC)) for g in gaps]
     periods = [1e-9] + [0.9999e-9] * 9
-    words = [(7 + 20 * k) % 64 for k in range(13)]
+    words = [(7 + 20 * k) % 64 for k in range(14)]
     words[8] = (words[8] + 1) % 64
     assert run_ten(tmp_path, gaps, periods, codes, readings, words=words)["count_ok"] == 0
     missing = FIRST + 100e-12 + 5 / 50e6 + 5.5e-9

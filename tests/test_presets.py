@@ -30,13 +30,16 @@ def test_fit_line_and_its_sign():
 
 def test_verilog_literals():
     words = presets.verilog({"weights": [64] * 8, "lookup": [-8] + [0] * 16, "kp": 0.009375,
-                             "band": 9, "fine": 128.5})
+                             "band": 9, "fine": 128.5, "divide": 20})
     assert words["WEIGHTS"] == "64'h4040404040404040"
+    assert words["DIVIDE"] == "5'd20"
     assert words["LOOKUP"].endswith("f8")
     assert words["FINE"] == "12'd2056"
     assert words["BAND"] == "5'd9"
     with pytest.raises(MeasureError):
-        presets.verilog({"weights": [64] * 8, "lookup": [0] * 17, "kp": 0.01, "band": 1, "fine": 300})
+        presets.verilog({"weights": [64] * 8, "lookup": [0] * 17, "kp": 0.01, "band": 1, "fine": 300, "divide": 20})
+    with pytest.raises(MeasureError):
+        presets.verilog({"weights": [64] * 8, "lookup": [0] * 17, "kp": 0.01, "band": 1, "fine": 100, "divide": 21})
 
 
 def test_fit_tangent_finds_the_code_and_the_local_slope():

@@ -106,8 +106,8 @@ proc loop::step {node at} {
 
 # The settling run's oscillator: the fine code read from the logic's buffered FT and FB, the
 # period fitted to the oscillator bench (T = t0 + kt * F), and the phase against N * fref
-# integrated as DCO cycles on phd from START on, once the tracking state is loaded, so that
-# the logic's reset code does not move the phase before the step.
+# integrated as DCO cycles on phd from START on, once the tracking state is loaded (at REF's
+# first fall), so that the logic's reset code does not move the phase before the step.
 proc loop::fitted_phase {t0 kt n start} {
     variable fref
     set vdd [spice::vdd]
@@ -136,17 +136,25 @@ proc loop::divider_edges {n phi0 {lag 0}} {
 }
 
 # The wrapper module that d_cosim runs: loop_core with the presets as constants, a log line
-# each REF rise (the error read at the fall before, and the code about to be replaced), and
-# DONE, the bench's stop flag, high from the REF fall after HOLD readings in a row of size
-# WINDOW or less (HOLD 0 never raises it). WINDOW is the largest reading that only counts held
-# within the lock window give (loopbench lock_window), so the run stops once the errors have
-# stayed in the lock window for HOLD cycles.
+# each REF rise, and DONE, the bench's stop flag, high from the REF fall after HOLD readings in
+# a row of size WINDOW or less (HOLD 0 never raises it). WINDOW is the largest reading that only
+# counts held within the lock window give (loopbench lock_window), so the run stops once the
+# errors have stayed in the lock window for HOLD cycles.
+# loop_core takes a measurement's words at REF's fall and sets the codes at the next fall, so
+# the line of rise c holds the error measured at rise c - 2 and the code it set; the first two
+# lines after the load hold no measurement of the loaded state (the load clears the error, and
+# the words taken at the load's fall are dropped).
+# PRE is the bench's clock before REF's first edge: loop_core fills its gain tables from the
+# presets in 33 falls after reset, with the loop held, as the start-up sequence does during
+# calibration; PRE gives those falls in 40 ns instead of 33 reference cycles of the TDC on
+# transistors. It stays low from then on, and the log counts REF's rises alone.
 proc loop::wrapper {path log presets {hold 0} {window 16}} {
     set body {`timescale 1ps/1ps
 module loop_bench (
     input  logic        REF_CLK,
     input  logic        RESETB,
     input  logic        LOAD,
+    input  logic        PRE,
     input  logic [8:0]  TC,
     input  logic [15:0] TF,
     input  logic [5:0]  CNT,
@@ -160,15 +168,21 @@ module loop_bench (
   logic signed [11:0] phase_error;
   logic [5:0] count_difference;
   logic [11:0] code;
+  logic lock, lock_lost, tables_ready;
+  logic clock;
   integer log, cycle, after_load, held, size;
 
+  assign clock = REF_CLK | PRE;
+
   loop_core core (
-      .REF_CLK(REF_CLK), .RESETB(RESETB), .TC(TC), .TF(TF), .CNT(CNT),
-      .WEIGHTS(@WEIGHTS@), .LOOKUP(@LOOKUP@), .KP(@KP@), .KI(@KI@),
+      .REF_CLK(clock), .RESETB(RESETB), .TC(TC), .TF(TF), .CNT(CNT),
+      .WEIGHTS(@WEIGHTS@), .LOOKUP(@LOOKUP@), .KP(@KP@), .KI(@KI@), .DIVIDE(@DIVIDE@),
+      .RUN(1'b1), .GEAR(2'd0),
       .LOAD(LOAD), .LOAD_BAND(@BAND@), .LOAD_FINE(@FINE@), .LOAD_INTEGRATOR(@INTEGRATOR@),
       .LOAD_BIN(@BIN@), .LOAD_GEAR(2'd0), .LOAD_CLK_EN(@CLK_EN@),
       .BAND(BAND), .FT(FT), .FB(FB), .SEL(SEL), .CLK_EN(CLK_EN),
-      .PHASE_ERROR(phase_error), .COUNT_DIFFERENCE(count_difference), .CODE(code));
+      .PHASE_ERROR(phase_error), .COUNT_DIFFERENCE(count_difference), .CODE(code),
+      .LOCK(lock), .LOCK_LOST(lock_lost), .TABLES_READY(tables_ready));
 
   initial begin
     log = $fopen("@LOG@", "w");
@@ -179,17 +193,16 @@ module loop_bench (
   end
 
   always @(posedge REF_CLK) begin
-    $fdisplay(log, "cycle %0d load %0d error %0d code %0d sel %b tc %b tf %b count %0d cnt %0d",
-              cycle, LOAD, phase_error, code, SEL, TC, TF, count_difference, CNT);
+    $fdisplay(log, "cycle %0d load %0d error %0d code %0d sel %b tc %b tf %b count %0d cnt %0d lock %0d lost %0d ready %0d",
+              cycle, LOAD, phase_error, code, SEL, TC, TF, count_difference, CNT, lock, lock_lost, tables_ready);
     $fflush(log);
     cycle = cycle + 1;
-    // the first line after the load holds the error the load cleared
     if (LOAD) begin
       after_load = 0;
       held = 0;
     end else begin
       after_load = after_load + 1;
-      if (after_load >= 2) begin
+      if (after_load >= 3) begin
         size = phase_error;
         if (size < 0) size = -size;
         if (size <= @WINDOW@) held = held + 1;
@@ -202,7 +215,7 @@ module loop_bench (
     if (@HOLD@ > 0 && held >= @HOLD@) DONE <= 1'b1;
 endmodule
 }
-    foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN} {
+    foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN DIVIDE} {
         set body [string map [list @$key@ [dict get $presets $key]] $body]
     }
     set body [string map [list @LOG@ $log @HOLD@ $hold @WINDOW@ $window] $body]
@@ -215,7 +228,31 @@ proc loop::compile {wrapper vvp} {
     exec iverilog -g2012 -o $vvp $wrapper {*}[lsort [glob [file join $rtl *.sv]]] 2>@1
 }
 
-proc loop::ports_in {} { return {REF_CLK 1 RESETB 1 LOAD 1 TC 9 TF 16 CNT 6} }
+proc loop::ports_in {} { return {REF_CLK 1 RESETB 1 LOAD 1 PRE 1 TC 9 TF 16 CNT 6} }
+
+# The logic's reset ends at 1 ns in every deck with the logic; PRE then gives PREROLL_PULSES
+# pulses of 1 ns from 1.5 ns, and REF's first edge must come at PREROLL_END or later.
+namespace eval loop {
+    variable reset_end 1e-9
+    variable preroll_start 1.5e-9
+    variable preroll_pulses 40
+    variable preroll_end [expr {$preroll_start + $preroll_pulses * 1e-9 + 1e-9}]
+}
+
+# PRE: the pulses that fill the logic's gain tables, through an sc_hd buffer like every
+# bench stimulus.
+proc loop::preroll {} {
+    variable preroll_start
+    variable preroll_pulses
+    set vdd [spice::vdd]
+    set points [list 0 0]
+    for {set k 0} {$k < $preroll_pulses} {incr k} {
+        set rise [expr {$preroll_start + $k * 1e-9}]
+        lappend points $rise 0 [expr {$rise + 50e-12}] $vdd [expr {$rise + 500e-12}] $vdd [expr {$rise + 550e-12}] 0
+    }
+    return [join [list "v_PRE s_PRE VSS pwl([join $points { }])" \
+        "xbuf_PRE s_PRE VSS VSS VDDL VDDL PRE sky130_fd_sc_hd__buf_2"] \n]
+}
 proc loop::ports_out {} { return {BAND 5 FT 15 FB 4 SEL 8 CLK_EN 1} }
 
 # The reference buffer and the TDC, first in every deck.
@@ -261,15 +298,18 @@ proc loop::supplies {} {
 # tdc_core is the first subcircuit of every deck of a corner, so one mismatch seed draws the
 # same devices in each of them. LOAD loads the tracking state at the first REF rise.
 proc loop::tdc_body {vvp trims slope phase first_edge divide phi0 stop tmax xtrtol} {
+    if {$first_edge < $loop::preroll_end} { error "REF's first edge at $first_edge s comes before the logic's tables fill (by $loop::preroll_end s)" }
     set lines [list [loop::supplies] [loop::reference $first_edge]]
     lappend lines [loop::tdc_core]
     lappend lines "Cw_div DIV VSS 4f"
     if {[lindex $phase 0] ne "fitted"} { error "the settling run's phase is {fitted T0 KT LAG}, not $phase" }
-    lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1e-9}]]
+    # the load takes effect at REF's first fall; the oscillator's phase counts from just after it
+    lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 0.5 / $loop::fref + 1e-9}]]
     set lag [lindex $phase 3]
     lappend lines [loop::divider_edges $divide $phi0 $lag]
     lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0] [loop::word CNT 6 0]]]
-    lappend lines [loop::reset 1e-9]
+    lappend lines [loop::reset $loop::reset_end]
+    lappend lines [loop::preroll]
     lappend lines [loop::load_pulse $first_edge 1]
     lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
     # The operating point of the TDC decks fails gmin stepping (4500 iterations, a minute) and
@@ -371,8 +411,8 @@ proc loop::dco_levels {band code} {
 
 # The whole PLL on transistors: tdc_core and clock_core first, so every core deck draws them
 # alike, then the 1 pF spine on CLK_OUT, the divide ratio and trims on tie cells. codes is
-# {logic VVP RESET_AT LOAD_EDGES} (the logic in Icarus, reset until RESET_AT, LOAD over the
-# first LOAD_EDGES REF rises) or {scheduled SCHEDULE} (the DCO's code pins from the bench, SEL
+# {logic VVP LOAD_EDGES} (the logic in Icarus, reset and its tables filled before REF's first
+# edge, LOAD over the first LOAD_EDGES REF rises) or {scheduled SCHEDULE} (the DCO's code pins from the bench, SEL
 # on bin 5 and CLK_EN high on ties). The DCO starts at EN_AT and the divider leaves reset at
 # RSTB_AT; neither is timed from REF.
 proc loop::core_body {codes trims slope divide first_edge en_at rstb_at stop} {
@@ -387,11 +427,13 @@ proc loop::core_body {codes trims slope divide first_edge en_at rstb_at stop} {
         [dict create SPEED 1]]
     switch -- [lindex $codes 0] {
         logic {
-            lassign $codes - vvp reset_at edges
+            lassign $codes - vvp edges
+            if {$first_edge < $loop::preroll_end} { error "REF's first edge at $first_edge s comes before the logic's tables fill (by $loop::preroll_end s)" }
             lappend lines [loop::ties $ties]
             lappend lines [loop::step EN $en_at]
             lappend lines [loop::step DIV_RSTB $rstb_at]
-            lappend lines [loop::reset $reset_at]
+            lappend lines [loop::reset $loop::reset_end]
+            lappend lines [loop::preroll]
             lappend lines [loop::load_pulse $first_edge $edges]
             lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
         }

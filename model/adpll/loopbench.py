@@ -11,8 +11,12 @@ from .edges import word
 from .waves import MeasureError
 
 FREF = 50e6
+# loop_core takes a measurement's words at REF's fall after it and sets the codes at the next
+# fall: a code computed from the error of rise k holds from k + 1.5 to k + 2.5 cycles
+LATENCY = 1.5
 LINE = re.compile(
-    r"cycle (\d+) load ([01]) error (-?\d+) code (\d+) sel ([01]{8}) tc ([01]{9}) tf ([01]{16}) count (\d+) cnt (\d+)$")
+    r"cycle (\d+) load ([01]) error (-?\d+) code (\d+) sel ([01]{8}) tc ([01]{9}) tf ([01]{16}) count (\d+) cnt (\d+)"
+    r" lock ([01]) lost ([01]) ready ([01])$")
 
 
 def read_log(path):
@@ -26,9 +30,10 @@ def read_log(path):
         match = LINE.match(line.strip())
         if not match:
             raise MeasureError(f"{path}:{number}: not a log line: {line[:80]!r}")
-        cycle, load, error, code, sel, tc, tf, count, cnt = match.groups()
+        cycle, load, error, code, sel, tc, tf, count, cnt, lock, lost, ready = match.groups()
         records.append({"cycle": int(cycle), "load": int(load), "error": int(error), "code": int(code),
-                        "sel": sel, "tc": tc, "tf": tf, "count": int(count), "cnt": int(cnt)})
+                        "sel": sel, "tc": tc, "tf": tf, "count": int(count), "cnt": int(cnt),
+                        "lock": int(lock), "lost": int(lost), "ready": int(ready)})
     if not records:
         raise MeasureError(f"{path} is empty")
     if [record["cycle"] for record in records] != list(range(len(records))):
@@ -36,28 +41,43 @@ def read_log(path):
     return records
 
 
-def tracked(records):
-    """Errors (64ths of Tc) and codes (16ths of an LSB) of each measurement after the load.
+def tracked_start(records):
+    """Index of the line that holds the first measurement after the load.
 
-    The line of rise c holds the error measured at rise c - 1 and the code that rise c replaces.
+    The line of rise c holds the error measured at rise c - 2 (its words taken at the fall
+    after that rise and decoded over the next cycle) and the code that error set at the fall
+    before rise c. The load is taken at the fall after the last line with load 1, and the
+    measurement at the rise after it is the first of the loaded state. The gain tables must be
+    filled from the load on, or the loop was held.
     """
     loaded = [index for index, record in enumerate(records) if record["load"]]
     if not loaded:
         raise MeasureError("the log shows no load of the tracking state")
-    start = loaded[-1] + 2
+    start = loaded[-1] + 3
     if len(records) - start < 2:
         raise MeasureError("the log ends before the loop has run")
+    held = [record["cycle"] for record in records[loaded[-1]:] if not record["ready"]]
+    if held:
+        raise MeasureError(f"the logic's gain tables were not ready at the load or after it (cycle {held[0]})")
+    return start
+
+
+def tracked(records):
+    """Errors (64ths of Tc) of each measurement after the load, and the codes (16ths of an LSB)
+    that each of them set."""
+    start = tracked_start(records)
     errors = np.array([record["error"] for record in records[start:]])
     codes = np.array([record["code"] for record in records[start:]])
     return errors, codes
 
 
-def agreement_pct(errors, alpha, beta=zloop.BETA):
-    """Largest gap between the run's errors and the z-domain model's step response, as % of the step."""
+def agreement_pct(errors, alpha, beta=zloop.BETA, latency=LATENCY):
+    """Largest gap between the run's errors and the z-domain model's step response at the
+    logic's latency, as % of the step."""
     errors = np.asarray(errors, float)
     if errors.size < 2 or errors[0] == 0:
         raise MeasureError("the run must start with a non-zero step")
-    model = zloop.step_response(alpha, errors[0], errors.size, beta)
+    model = zloop.step_response(alpha, errors[0], errors.size, beta, latency=latency)
     return float(np.max(np.abs(errors - model)) / abs(errors[0]) * 100)
 
 
@@ -134,12 +154,12 @@ def plot(out, log, wave, tc, divide, alpha, vdd, first_edge, lock_offset, title)
 
     errors, counts, readings = settling_series(log, wave, divide, vdd, first_edge, lock_offset)
     cycles = np.arange(errors.size)
-    model = zloop.step_response(alpha, errors[0] / tc, errors.size)
+    model = zloop.step_response(alpha, errors[0] / tc, errors.size, latency=LATENCY)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=90)
     axes.plot(cycles, errors / tc, "o-", markersize=3, label="DIV edge (schematic, fitted DCO)")
     axes.plot(cycles[:readings.size], readings[:errors.size] / tdc.NOMINAL_WEIGHT, ".", color="grey",
               label="TDC reading")
-    axes.plot(cycles, model, "--", label=f"z-domain model, alpha {alpha}")
+    axes.plot(cycles, model, "--", label=f"z-domain model, alpha {alpha}, latency {LATENCY} cycles")
     axes.axhspan(-lockcheck.WINDOW_TC, lockcheck.WINDOW_TC, color="0.9")
     axes.set_xlabel("reference cycle after the load")
     axes.set_ylabel("phase error (Tc)")
@@ -411,8 +431,9 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node. Measurements start at the first REF
     edge after the load (the source's 50 % points are first_edge + 100 ps + k / fref). From
     the waveform, DIV - REF less lock_offset must shrink, and the mean CLK_OUT period after the
-    first correction must move from preset_period (the preset's mean period, from the placing
-    run) against the first error.
+    first correction (from REF_CLK's fall after the second edge, where the logic applies it)
+    must move from preset_period (the preset's mean period, from the placing run) against the
+    first error.
     In the logic, the first correction must move the code against the first reading, and the
     last reading must be no larger than the first. Counts come from CNT and from CLK_OUT's
     rises between REF_CLK's rises.
@@ -420,6 +441,7 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     records = read_log(log)
     loaded = max(index for index, record in enumerate(records) if record["load"])
     readings, codes = tracked(records)
+    before = records[tracked_start(records) - 1]["code"]
     if readings.size < cycles:
         raise MeasureError(f"{readings.size} measurements after the load, {cycles} needed")
     readings, codes = readings[:cycles], codes[:cycles]
@@ -436,10 +458,14 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     refs = waves.crossings(t, ref, level, "rise")
     if refs.size < first + cycles + 1:
         raise MeasureError(f"{refs.size} REF_CLK edges, {first + cycles + 1} needed")
+    falls = waves.crossings(t, ref, level, "fall")
+    falls = falls[falls > refs[first + 1]]
+    if falls.size == 0 or falls[0] > refs[first + 2]:
+        raise MeasureError("no REF_CLK fall after the second edge of the run")
     clock_edges = waves.crossings(t, clock, level, "rise")
     wave_counts = np.array([np.count_nonzero((clock_edges >= a) & (clock_edges < b))
                             for a, b in zip(refs[first:first + cycles], refs[first + 1:first + cycles + 1])])
-    corrected = clock_edges[(clock_edges >= refs[first + 1]) & (clock_edges < refs[first + cycles])]
+    corrected = clock_edges[(clock_edges >= falls[0]) & (clock_edges < refs[first + cycles])]
     if corrected.size < 3:
         raise MeasureError("CLK_OUT does not toggle")
     period = (corrected[-1] - corrected[0]) / (corrected.size - 1)
@@ -452,7 +478,7 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
 
     # the code the first reading sets against the one before it; a wide look-up step near lock
     # can hold the readings at one size, so they need only not grow
-    moved = int(codes[1]) - int(codes[0])
+    moved = int(codes[0]) - int(before)
     logic_ok = readings[0] != 0 and moved != 0 and np.sign(moved) == -np.sign(readings[0]) \
         and abs(readings[-1]) <= abs(readings[0])
     toward = gaps[0] != 0 and abs(gaps[-1]) < abs(gaps[0])
@@ -523,7 +549,8 @@ def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
     lookup = np.asarray(calibration["lookup"]) * tdc.NOMINAL_WEIGHT / tc
     words = {"weights": tdc.weights_from_delays(calibration["delays"]),
              "lookup": [int(round(value)) for value in np.clip(lookup, -128, 127)],
-             "kp": kp, "band": band, "fine": round(fine_code * presets.FRACTION) / presets.FRACTION}
+             "kp": kp, "band": band, "fine": round(fine_code * presets.FRACTION) / presets.FRACTION,
+             "divide": divide}
     tdc.check_presets(words["weights"], words["lookup"])
     if any(later < earlier for earlier, later in zip(words["lookup"], words["lookup"][1:])):
         raise MeasureError(f"the fine look-up falls with the count: {words['lookup']}")

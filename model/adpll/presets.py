@@ -26,6 +26,8 @@ def verilog(presets):
     fine = round(presets["fine"] * FRACTION)
     if not 0 <= fine < 4096:
         raise MeasureError(f"fine code {presets['fine']} is outside 0..255")
+    if not 12 <= presets["divide"] <= 20:
+        raise MeasureError(f"divide ratio {presets['divide']} is outside 12..20")
     kp_word, ki_word = gain_words(presets["kp"])
     return {
         "WEIGHTS": f"64'h{weights:016x}",
@@ -37,6 +39,7 @@ def verilog(presets):
         "INTEGRATOR": f"12'd{fine}",
         "BIN": f"4'd{presets.get('bin', 5)}",
         "CLK_EN": f"1'b{presets.get('clk_en', 1)}",
+        "DIVIDE": f"5'd{presets['divide']}",
     }
 
 
