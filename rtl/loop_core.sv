@@ -39,18 +39,27 @@ module loop_core (
 );
 
   // GEAR
-  // A load sets the gear with the tracking state, and it holds until GEAR moves.
+  // A load sets the gear with the tracking state, and it holds until GEAR moves. A change of
+  // GEAR moves the code into the integrator as the tables refill (loop_tables' gear_shift); a
+  // load sets the integrator itself, so a gear change that a load made does not.
   logic [1:0] gear_input;
   logic       wide;
+  logic       gear_loaded;
 
   always_ff @(negedge REF_CLK or negedge RESETB) begin
     if (!RESETB) begin
       gear_input <= '0;
       wide <= 1'b0;
+      gear_loaded <= 1'b0;
     end else begin
       gear_input <= GEAR;
-      if (LOAD) wide <= |LOAD_GEAR;
-      else if (GEAR != gear_input) wide <= |GEAR;
+      if (LOAD) begin
+        wide <= |LOAD_GEAR;
+        gear_loaded <= 1'b1;
+      end else if (GEAR != gear_input) begin
+        wide <= |GEAR;
+        gear_loaded <= 1'b0;
+      end
     end
   end
 
@@ -165,7 +174,7 @@ module loop_core (
       .clock(REF_CLK),
       .resetb(RESETB),
       .update(update),
-      .gear_shift(gear_shift),
+      .gear_shift(gear_shift && !gear_loaded),
       .middle_index(middle_index),
       .fine_count(fine_count),
       .fine_used(fine_used),

@@ -47,7 +47,7 @@ def run_bench(binary, delay, cycles, kp=KP, ki=KI, extra=()):
         words = line.split()
         if words and words[0] == "cycle":
             rows.append([float(w) for w in words[2:]])
-        elif words and words[0] in ("reset", "fill", "misplaced", "unknown"):
+        elif words and words[0] in ("reset", "fill", "misplaced", "unknown", "loaded"):
             fields[words[0]] = [int(w) if w.lstrip("-").isdigit() else w for w in words[1:]]
     assert len(rows) == cycles
     return fields, dict(zip(COLUMNS, np.array(rows).T))
@@ -142,6 +142,18 @@ def test_gear_shift_holds_the_codes_and_moves_none(binary):
         moved = abs(rows["code"][stop + 1] - rows["code"][stop]) / 16
         assert moved <= abs(rows["error"][stop + 1]) * 2 * KP / 2**16 + 1
     assert np.max(np.abs(rows["phase"][-20:])) < 0.25 * STEP
+
+
+def test_load_with_the_wide_gear_keeps_its_integrator(binary):
+    # a load sets the gear with the tracking state; the refill it starts holds the codes, and the
+    # integrator stays as loaded (a live gear change would move the code into it)
+    fields, rows = run_bench(binary, LOCK + 1.0, 60, extra=["+load_integrator=2136", "+load_gear=1"])
+    assert fields["loaded"] == [2056, 2136]
+    assert rows["ready"][0] == 0 and rows["ready"][FILL] == 1
+    assert np.all(rows["code"][:FILL] == 2056)
+    # the first update after the fill starts from the loaded integrator, 5 LSB above the code
+    moved = np.flatnonzero(np.diff(rows["code"]))
+    assert rows["code"][moved[0] + 1] >= 2136 - 8
 
 
 def test_run_low_holds_codes_and_sel(binary):

@@ -110,3 +110,18 @@ def test_bad_inputs_fail():
         tdc.lookup_from_thresholds([0.0] * 16, STEP)
     with pytest.raises(tdc.DecodeError):
         tdc.weights_from_delays([80e-12] * 7 + [-1e-12])
+
+
+def test_offsets_are_twice_the_middles_from_bin_five():
+    # nominal bins of 64: middles 64 apart, twice that from bin 5's, bins 0 and 9 outside the line
+    assert tdc.offsets([64] * 8) == [-640, -512, -384, -256, -128, 0, 128, 256, 384, 512]
+    # a wide bin 6 moves bins 7 to 9 out by its excess, twice, and bin 6 by half of it, twice
+    wide = tdc.offsets([64] * 5 + [96] + [64] * 2)
+    assert wide[6] == 128 + 32 and wide[7] == 256 + 64 and wide[4] == -128
+    with pytest.raises(tdc.DecodeError):
+        tdc.offsets([64] * 7)
+
+
+def test_pack_is_twos_complement_lowest_first():
+    assert tdc.pack([1, -1, 2], 8) == 0x02FF01
+    assert tdc.pack([-2], 15) == 0x7FFE

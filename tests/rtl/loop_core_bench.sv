@@ -98,6 +98,8 @@ module loop_core_bench;
     if (!$value$plusargs("drift=%f", drift)) drift = 0.0;   // DCO period offset, ps
     seed = 5;
     DIVIDE = 5'(divide);
+    if ($value$plusargs("load_integrator=%d", LOAD_INTEGRATOR)) ;
+    if ($value$plusargs("load_gear=%d", LOAD_GEAR)) ;
 
     // RESET, TABLE FILL AND LOAD
     // +skip_reset leaves RESETB high from the start, to show that unknown outputs are caught.
@@ -122,6 +124,7 @@ module loop_core_bench;
     CNT = 6'($rtoi($floor(cycles_run - divide + count_phase)));
     @(negedge REF_CLK);
     #1 LOAD = 1'b0;
+    $display("loaded %0d %0d", CODE, core.filter.integrator >> 17);
 
     // LOOP: cycle k's line shows the error measured at rise k, the codes after the fall that
     // follows it (the first fall), and the outputs after the second fall
