@@ -2,6 +2,17 @@
 // falling edge. The words of the conversion at REF's rise are taken at the fall after it, with
 // SEL; decode and filter take the following full cycle, and the DCO codes change at the next
 // fall: 1.5 reference cycles from the measured edge to the new code.
+//
+// Every output moves at REF's fall. After reset, and for 32 falls after any change of WEIGHTS,
+// LOOKUP, KP, KI, DIVIDE or the gear, TABLES_READY is low while the gain tables refill: the
+// filter holds its code and integrator (the sigma-delta keeps dithering the held code), SEL
+// still follows TC, and PHASE_ERROR reads 0. RUN low holds the code, integrator and SEL alike.
+// LOAD, taken at a fall, sets the tracking state; the words taken at that fall are dropped.
+// LOCK rises when the 16 latest measurements of the running loop have a mean |e| of at most
+// 0.25 Tc and their counts sum to 16 N +/- 1; it falls, with LOCK_LOST rising, when the mean
+// |e| passes 0.75 Tc or 4 coarse readings in a row lie outside the line. A hold or a load
+// empties the window and clears both flags; a loss empties it too, and LOCK_LOST stays high
+// until the next lock.
 module loop_core (
     input  logic               REF_CLK,
     input  logic               RESETB,
