@@ -1,4 +1,4 @@
-SOURCES := tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.sv lock_detect.sv loop_core.sv
+SOURCES := clock_gate.sv tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.sv lock_detect.sv loop_core.sv
 TOP := loop_core
 BUILD := ../build/rtl
 

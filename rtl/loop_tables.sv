@@ -94,7 +94,38 @@ module loop_tables (
   assign code_entry = (code_product > 36'(TABLE_MAX)) ? TABLE_MAX
                     : (code_product < 36'(TABLE_MIN)) ? TABLE_MIN : 32'(code_product);
 
+  // CONTROL, on REF's fall
   always_ff @(negedge clock or negedge resetb) begin
+    if (!resetb) begin
+      filled <= 1'b0;
+      filling <= 1'b0;
+      gear_shift <= 1'b0;
+      step <= '0;
+    end else begin
+      gear_shift <= changed && filled && wide != wide_used;
+      if (changed) begin
+        // a change while filling starts the fill again from the new presets
+        filled <= 1'b1;
+        filling <= 1'b1;
+        step <= '0;
+      end else if (filling) begin
+        if (step == 5'(LAST_STEP)) filling <= 1'b0;
+        else step <= step + 5'd1;
+      end
+    end
+  end
+
+  // PRESETS AND TABLES, on a gated clock: they move only at a change and while they fill, and
+  // the 2,000 registers would otherwise take every fall
+  logic gated;
+
+  clock_gate gate (
+      .clock(clock),
+      .enable(changed || filling),
+      .gated(gated)
+  );
+
+  always_ff @(negedge gated or negedge resetb) begin
     if (!resetb) begin
       weights_used <= '0;
       lookup_used <= '0;
@@ -102,10 +133,6 @@ module loop_tables (
       ki_used <= '0;
       divide_used <= '0;
       wide_used <= 1'b0;
-      filled <= 1'b0;
-      filling <= 1'b0;
-      gear_shift <= 1'b0;
-      step <= '0;
       value <= '0;
       value_entry <= '0;
       kp_product <= '0;
@@ -117,19 +144,13 @@ module loop_tables (
       code_fine <= '0;
       integral_fine <= '0;
     end else begin
-      gear_shift <= 1'b0;
       if (changed) begin
-        // a change while filling starts the fill again from the new presets
         weights_used <= weights;
         lookup_used <= lookup;
         kp_used <= kp;
         ki_used <= ki;
         divide_used <= divide;
         wide_used <= wide;
-        gear_shift <= filled && wide != wide_used;
-        filled <= 1'b1;
-        filling <= 1'b1;
-        step <= '0;
       end else if (filling) begin
         if (step < 5'(OFFSET_STEPS)) begin
           offsets[15*down_bin +: 15] <= down_next;
@@ -154,8 +175,6 @@ module loop_tables (
             integral_fine[32*(product_entry-10) +: 32] <= 32'(ki_product);
           end
         end
-        if (step == 5'(LAST_STEP)) filling <= 1'b0;
-        else step <= step + 5'd1;
       end
     end
   end

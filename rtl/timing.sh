@@ -9,7 +9,7 @@ here=$(cd "$(dirname "$0")" && pwd)
 build=${BUILD:-$here/../build/timing}
 pdk=${PDK_ROOT:-/opt/pdk}
 liberty=$pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-sources="tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.sv lock_detect.sv loop_core.sv"
+sources="clock_gate.sv tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.sv lock_detect.sv loop_core.sv"
 
 for tool in yosys sta; do
     command -v $tool > /dev/null || { echo "timing: $tool is not installed" >&2; exit 1; }
@@ -33,6 +33,7 @@ upsize -D $delay
 dnsize -D $delay
 stime -p
 EOF
+# The low-power isolation cells (lpflow) are left out: they belong to power-gated domains.
 # tap_select keeps its own level and is mapped for its own budget, the 2.7 ns between TC
 # settling and REF's fall: ABC sees no input arrival times, so a common target leaves the
 # select path's gates at their smallest sizes.
@@ -49,9 +50,9 @@ EOF
     read_slang --best-effort-hierarchy $sources
     setattr -mod -set keep_hierarchy 1 tap_select*
     synth -top loop_core -flatten -booth -noabc
-    dfflibmap -liberty $liberty
-    abc -liberty $liberty -D 600 -script $build/abc_select.script tap_select*
-    abc -liberty $liberty -D $delay -script $build/abc.script loop_core
+    dfflibmap -dont_use *lpflow* -liberty $liberty
+    abc -dont_use *lpflow* -liberty $liberty -D 600 -script $build/abc_select.script tap_select*
+    abc -dont_use *lpflow* -liberty $liberty -D $delay -script $build/abc.script loop_core
     hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
     opt_clean -purge
     stat -liberty $liberty
@@ -94,17 +95,22 @@ set_output_delay -clock ref -min 0.0 [all_outputs]
 # RESETB is asynchronous to REF; its release is synchronised in the outer logic.
 set_false_path -from [get_ports RESETB]
 
+# The clock gate's latch is open while REF is high: a path into it reads slack 0 when it
+# borrows from that half cycle, and the gate's own check (group "gated clock") follows it.
+set flops [all_registers -edge_triggered -data_pins]
 group_path -name tdc_inputs -from \$tdc
-group_path -name outer_inputs -from \$outer
-group_path -name loop -from [all_registers -clock_pins] -to [all_registers -data_pins]
+group_path -name outer_inputs -from \$outer -to \$flops
+group_path -name loop -from [all_registers -clock_pins] -to \$flops
 group_path -name outputs -to [all_outputs]
+set latches [get_cells -hierarchical -filter "ref_name =~ sky130_fd_sc_hd__dl*"]
+group_path -name gate_enable -to \$latches
 
 set failed 0
-foreach group {tdc_inputs outer_inputs loop outputs} {
+foreach group {tdc_inputs outer_inputs loop outputs gate_enable {gated clock}} {
     foreach {check kind} {max setup min hold} {
-        set paths [find_timing_paths -path_group \$group -path_delay \$check -group_path_count 1]
+        set paths [find_timing_paths -path_group [list \$group] -path_delay \$check -group_path_count 1]
         if {[llength \$paths] == 0} {
-            puts "\$kind \$group: no path"
+            puts "\$kind {\$group}: no path"
             set failed 1
             continue
         }
@@ -112,6 +118,12 @@ foreach group {tdc_inputs outer_inputs loop outputs} {
         puts [format "%-6s %-13s %8.3f ns" \$kind \$group \$slack]
         if {\$slack < 0} { set failed 1 }
     }
+}
+# every check, the clock gate's enable against the clock among them
+foreach {check kind} {max setup min hold} {
+    set slack [worst_slack -\$check]
+    puts [format "%-6s %-13s %8.3f ns" \$kind all \$slack]
+    if {\$slack < 0} { set failed 1 }
 }
 report_checks -path_delay max -group_path_count 1 -format full_clock_expanded -fields {fanout} -digits 3 > $build/paths.txt
 report_checks -path_delay min -group_path_count 1 -digits 3 >> $build/paths.txt

@@ -16,7 +16,7 @@ KP = 1117  # alpha 0.15: kp = 0.15 * (80 / 64) / (20 * 0.55) = 0.01705, times 2^
 KI = 559   # kp / 32, times 2^20
 THRESHOLDS = [(-0.7 + 1.4 * i / 15) * STEP for i in range(16)]
 FILL = 33  # falls from reset to the tables' first fill
-SOURCES = ["tap_select", "tdc_decode", "loop_tables", "loop_filter", "lock_detect", "loop_core"]
+SOURCES = ["clock_gate", "tap_select", "tdc_decode", "loop_tables", "loop_filter", "lock_detect", "loop_core"]
 COLUMNS = "phase fine error selected code count lock lost ready band gear".split()
 
 

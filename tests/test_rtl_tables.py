@@ -20,7 +20,7 @@ def run_bench(tmp_path, weights=WEIGHTS, lookup=LOOKUP, kp=KP, ki=KI, kp_next=KP
             pytest.fail(f"{tool} is not installed")
     binary = tmp_path / "tables.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/rtl/loop_tables_bench.sv"),
-                    str(ROOT / "rtl/loop_tables.sv")], check=True, capture_output=True, text=True)
+                    str(ROOT / "rtl/loop_tables.sv"), str(ROOT / "rtl/clock_gate.sv")], check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+weights={tdc.pack(weights, 8):x}",
                              f"+lookup={tdc.pack(lookup, 8):x}", f"+kp={kp}", f"+ki={ki}", f"+kp_next={kp_next}",
                              *extra], capture_output=True, text=True)
@@ -104,6 +104,6 @@ def test_missing_presets_fail(tmp_path):
             pytest.fail(f"{tool} is not installed")
     binary = tmp_path / "tables.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/rtl/loop_tables_bench.sv"),
-                    str(ROOT / "rtl/loop_tables.sv")], check=True, capture_output=True)
+                    str(ROOT / "rtl/loop_tables.sv"), str(ROOT / "rtl/clock_gate.sv")], check=True, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary), "+kp=1"], capture_output=True, text=True)
     assert result.returncode != 0 and "no +weights=" in result.stdout + result.stderr
