@@ -324,24 +324,31 @@ if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format 
 note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f $fit_code], [format %.4f [expr {$kt * 1e12}]] ps per code there\
     (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
 
+# The fit's session ends here: the placing run needs the logic, and so a deck of its own.
+spice::reply $core_session
+session_close $core_session
+
 # PLACING RUN
-# In the fit's session: the whole fine code that the ten-cycle run's load applies, on the
-# same code pins' buffers, with the same DCO start and divider reset and the REF source at the
-# ten-cycle run's first guess; the TDC keeps the fit's trims and slope, which do not reach
-# clock_core. tdc_core and clock_core draw the same devices as in the ten-cycle run's deck, and
-# the codes are static when the DCO starts in both. The divider's reset rises midway between
-# REF edges 0 and 1, the DCO starts 5 ns later, and REF edge 1 releases the divider (retimed
-# by the DCO) in both runs, so DIV's first rise comes near REF edge 2, which must find it
-# 0.2 Tc late of lock. The ten-cycle run moves the REF source, RESETB and LOAD by what this
-# run shows; DIV stays where it was as long as the releasing REF edge keeps to the same DCO
-# period, which the tooth margin checks.
-set core_edge 5e-9
+# A deck with the logic, as the ten-cycle run's: the whole fine code that the ten-cycle run's
+# load applies, the same DCO start and divider reset, and the REF source at the ten-cycle run's
+# first guess. The two decks differ only in the REF source and LOAD, which is timed from it,
+# so the DCO sees the same codes from the operating point on: a band or fine load while the
+# ring is stopped kicks its held node, which takes many nanoseconds to recover, and it moved
+# the DCO's first edge by 75 ps when the placing run held its codes from the start (failure
+# notes). The divider's reset rises midway between REF edges 0 and 1, the logic loads its
+# codes at REF's first fall, the DCO starts 5 ns later, and REF edge 1 releases the divider
+# (retimed by the DCO) in both runs, so DIV's first rise comes near REF edge 2, which must find
+# it 0.2 Tc late of lock. The ten-cycle run moves the REF source and LOAD by what this run
+# shows; DIV stays where it was as long as the releasing REF edge keeps to the same DCO period,
+# which the tooth margin checks. REF's first edge leaves room for the logic's reset and table
+# fill before it (loop::preroll) and for the placing run's shift either way.
+set core_edge 55e-9
 set core_en [expr {$core_edge + 15e-9}]
 set whole_code [expr {int(floor($fit_code))}]
 proc core_deck {name words edge edges en rstb stop} {
     global trims slope divide dir seed
     set vvp [logic_build $name $words]
-    set body [loop::core_body [list logic $vvp [expr {$edge - 1e-9}] $edges] $trims $slope $divide $edge $en $rstb $stop]
+    set body [loop::core_body [list logic $vvp $edges] $trims $slope $divide $edge $en $rstb $stop]
     set wave [file join $dir $name.dat]
     append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
     return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
@@ -351,37 +358,12 @@ set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::va
 set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
 set core_rstb [expr {$core_edge + 0.5 / $fref}]
 set place_stop [expr {$wanted + 1.5e-9}]
-# The logic's outputs before the DCO starts, as the ten-cycle run's deck drives them: every
-# bridged output low at the operating point (the registers are unknown there), the reset codes
-# (band 0, fine code 128, CLK_EN low: loop_core and loop_filter) once RESETB falls at 0.3 ns,
-# and the loaded codes with CLK_EN high from REF's first rise (the source's 50 % point and
-# about 0.2 ns of ref_buf). A band unit switched in, or a fine line, kicks the stopped ring's
-# held node, which recovers over nanoseconds, so the DCO's first edge after EN moves with this
-# history (75 ps at tt when the placing run held the loaded codes from the start and the DCO
-# started 4 ns after the load).
+# the placing run at a whole code, started once the presets are known (it runs the logic)
 proc placing_run {code} {
-    global band core_edge core_en core_rstb fref vdd place_stop divide dir
-    set history [list 0 [dict merge [loop::dco_levels 0 0] {CLK_EN 0}] \
-        0.3e-9 [dict merge [loop::dco_levels 0 128] {CLK_EN 0}] \
-        [expr {$core_edge + 300e-12}] [dict merge [loop::dco_levels $band $code] {CLK_EN 1}]]
-    set commands {}
-    dict for {node points} [loop::schedule_points $history 20e-12] {
-        lappend commands "alter @v_$node\[pwl\] = \[ $points \]"
-    }
-    lappend commands "alter @vref\[pulse\] = \[ 0 $vdd $core_edge 200p 200p [expr {0.5 / $fref - 200e-12}] [expr {1.0 / $fref}] \]"
-    foreach {node at} [list EN $core_en DIV_RSTB $core_rstb] {
-        lappend commands "alter @v_$node\[pwl\] = \[ 0 0 $at 0 [expr {$at + 100e-12}] $vdd \]"
-    }
-    lappend commands "tran 5p $place_stop 0 [expr {1.0 / ($divide * $fref * 50)}]"
-    lappend commands "wrdata [file join $dir core_place.dat] v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)"
-    lappend commands "destroy all"
-    return [join $commands \n]
-}
-# the sign-off run leaves out the ten-cycle run (RUN COST), and with it the placing run
-if {$ten_cycles} {
-    spice::send $core_session [placing_run $whole_code]
-} else {
-    session_close $core_session
+    global core_edge load_edges core_en core_rstb place_stop
+    set deck [core_deck core_place [presets --fine-code $code] $core_edge $load_edges $core_en $core_rstb $place_stop]
+    start $deck
+    return $deck
 }
 
 lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
@@ -401,7 +383,7 @@ proc presets {args} {
         if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
         if {[regexp {^(fine_code|kp|lock_window) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
     }
-    if {[dict size $words] != 9} { error "presets gave [dict size $words] words, expected 9" }
+    if {[dict size $words] != 10} { error "presets gave [dict size $words] words, expected 10" }
     return $words
 }
 set words [presets]
@@ -413,22 +395,27 @@ note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [forma
 # divider's delay is added to the fitted oscillator's edge, less the two buffers that drive
 # the TDC. The run stops at the wrapper's DONE: 20 readings in a row that only counts held
 # within 0.25 Tc of lock give.
+# REF's first edge comes 42 ns later than in the calibration decks, after the logic's reset and
+# the fill of its gain tables (loop::preroll); the TDC idles until then.
 set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
-set settling_phi0 [expr {fmod($fref * ($first_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
+set settling_edge [expr {$first_edge + 42e-9}]
+set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
 set vvp [logic_build settling $words $hold $preset(lock_window)]
-set stop [expr {$first_edge + ($settling_limit + 0.6) / $fref}]
-set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $first_edge $divide $settling_phi0 $stop \
+set stop [expr {$settling_edge + ($settling_limit + 0.6) / $fref}]
+set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
     $tdc_tmax $tdc_xtrtol]
 set wave_settling [file join $dir settling.dat]
 append body "\n.control\nstop when v(done) > [expr {$vdd / 2}]\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
 set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
 start $settling_deck
 spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g}} \
-    $tc $divide $alpha $vdd $first_edge $lock_offset]\n
+    $tc $divide $alpha $vdd $settling_edge $lock_offset]\n
+# the sign-off run leaves out the ten-cycle run (RUN COST), and with it the placing run
+if {$ten_cycles} { set place_deck [placing_run $whole_code] }
 
 # TEN CYCLES ON TRANSISTORS
-# Moved by the placing run's shift: the REF source, RESETB and LOAD; the codes, the DCO's
+# Moved by the placing run's shift: the REF source and LOAD; the codes, the DCO's
 # start and the divider's release stay. The fine code carries the fraction that puts the mean
 # period at N * Tref on the placing run's measured period; the load applies its whole part.
 if {!$ten_cycles} {
@@ -441,7 +428,7 @@ if {!$ten_cycles} {
     # code that it asks for, at most twice.
     set core_lock [expr {$lock_offset + $div_delay}]
     for {set placing 1} {1} {incr placing} {
-        spice::reply $core_session
+        spice::finish $place_deck
         set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
             --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
             --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
@@ -449,9 +436,8 @@ if {!$ten_cycles} {
         if {$asked == $whole_code || $placing > 2} { break }
         note "placing run $placing: period [format %.2f [expr {[spice::value $place period] * 1e12}]] ps at code $whole_code asks for code $asked; run again"
         set whole_code $asked
-        spice::send $core_session [placing_run $whole_code]
+        set place_deck [placing_run $whole_code]
     }
-    session_close $core_session
     set shift [spice::value $place shift]
     set place_period [spice::value $place period]
     set core_code [spice::value $place fine_code]
@@ -484,7 +470,7 @@ if {!$ten_cycles} {
 
 spice::finish $settling_deck
 set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
-    --alpha $alpha --vdd $vdd --first-edge $first_edge --lock-offset $lock_offset} settled]
+    --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset} settled]
 note "settling run done"
 
 # FIGURES
