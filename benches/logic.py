@@ -7,6 +7,7 @@ can't run, so that no figure comes from a bench that did not run.
 import json
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -96,7 +97,11 @@ def main():
         for check in case["checks"]:
             print(f"  {'ok  ' if check['ok'] else 'MISS'} {check['check']}: {check['detail']}")
         failures += not case["ok"]
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime + children.ru_utime + children.ru_stime
     print(f"wall_s = {time.time() - began:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknowns}")

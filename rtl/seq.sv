@@ -237,7 +237,8 @@ module seq (
                 phase <= CALIBRATE;
                 calibration_start <= 1'b1;
               end
-            end else if (loop_lock && !gear_wide) begin
+            end else if (loop_lock && !gear_wide && timer > 10'd24) begin
+              // The detector needs a full 16-cycle window after a load before its flag counts.
               phase <= LOCKED;
               clock_enable <= 1'b1;
             end else if (frequency_lost || timer == 10'(TRACK_TIMEOUT) || divide != divide_active) begin

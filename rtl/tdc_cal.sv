@@ -82,7 +82,20 @@ module tdc_cal (
   logic        pass_end;
   logic        counting;
 
-  assign turn = valid && (later ? coarse == 4'd9 : coarse == 4'd0);
+  // Saturation as the decode reads it: a pattern that is no code counts as early with five ones
+  // or more. Two readings in a row turn the sweep, so a lone bubble in the window does not.
+  logic early;
+  logic late;
+  logic beyond_last;
+
+  assign early = valid ? coarse == 4'd0 : ones >= 4'd5;
+  assign late = valid ? coarse == 4'd9 : ones < 4'd5;
+  assign turn = beyond_last && (later ? late : early);
+
+  always_ff @(posedge clock or negedge resetb) begin
+    if (!resetb) beyond_last <= 1'b0;
+    else beyond_last <= (later ? late : early) && !turn;
+  end
   assign pass_end = turn && collect && armed && (sweeps + 5'd1 == pass_sweeps);
   assign counting = collect && armed && !turn;
 

@@ -25,7 +25,7 @@ def run_bench(tmp_path, delay, cycles, extra=()):
     packed = sum((r & 0xFF) << (8 * c) for c, r in enumerate(lookup))
     binary = tmp_path / "core.vvp"
     sources = [ROOT / "tests/rtl/loop_core_bench.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_core_bench", "-o", str(binary)] + [str(s) for s in sources],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+delay={delay}", f"+cycles={cycles}",
                              f"+kp={KP}", f"+ki={KI}", f"+lookup={packed:x}", *extra],

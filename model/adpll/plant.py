@@ -123,6 +123,7 @@ class Plant:
         self.error_ps = 0.0
         self.lock_ps = 0.0
         self.taps = [0.0] * TAPS
+        self._delays = {}
 
     # DCO
     def dco_period(self, speed, band, fine):
@@ -134,9 +135,12 @@ class Plant:
 
     # TDC
     def stage_delays(self, trim):
-        codes = [(trim >> (4 * j)) & 15 for j in range(8)]
-        delays = self.figures.line.stage_delays(codes)
-        return [d * s for d, s in zip(delays, self.stage_scale)]
+        key = (trim, tuple(self.stage_scale))
+        if key not in self._delays:
+            codes = [(trim >> (4 * j)) & 15 for j in range(8)]
+            delays = self.figures.line.stage_delays(codes)
+            self._delays[key] = [float(d) * s for d, s in zip(delays, self.stage_scale)]
+        return self._delays[key]
 
     def spread_ps(self, slope):
         low, high = self.figures.spread_tc
@@ -201,12 +205,10 @@ class Plant:
             if self.div_level(rise + tap) and not (self.stuck_low >> j) & 1:
                 tc |= 1 << j
         zero = rise + taps[selected - 1] + f.half_stage_tc * f.coarse_step_ps
-        noise = f.arbiter_noise_tc * f.coarse_step_ps
+        noise = self.random.normal(0.0, f.arbiter_noise_tc * f.coarse_step_ps, ARBITERS).tolist()
         tf = 0
         for i, threshold in enumerate(self.thresholds(slope, ctrim)):
-            if noise > 0:
-                threshold += self.random.normal(0.0, noise)
-            if not self.div_level(zero + threshold):
+            if not self.div_level(zero + threshold + noise[i]):
                 tf |= 1 << i
 
         # COUNTER

@@ -1,6 +1,6 @@
 // Stand-in for the loop path with the ports that adpll_logic needs, used by the logic bench until the loop path has them.
 // It wraps the decode and filter of rtl/ with codes moved on REF's fall (1.5 cycles of latency),
-// a held loop while RUN is low or the tables refill, and a block-wise lock detector.
+// a held loop while RUN is low or the tables refill, and a lock detector over the last 16 cycles.
 `timescale 1ns / 1ps
 module loop_core (
     input  logic               REF_CLK,
@@ -154,56 +154,67 @@ module loop_core (
     end
   end
 
-  // LOCK DETECTOR, IN BLOCKS OF 16 CYCLES
+  // LOCK DETECTOR OVER THE LAST 16 CYCLES
   // Lock: mean |e| at most 0.25 Tc (16 LSB) and the counts summing to 16 N +/- 1. Loss: mean |e|
   // above 0.75 Tc, or the coarse code saturated 4 cycles running.
-  logic [3:0]  block_cycle;
+  logic [11:0] magnitudes [16];
+  logic [5:0]  counts [16];
   logic [15:0] error_sum;
   logic [10:0] count_sum;
+  logic [4:0]  filled;
   logic [2:0]  saturated_run;
   logic [11:0] magnitude;
   logic [10:0] count_target;
+  logic [15:0] error_next;
+  logic [10:0] count_next;
+  logic        good;
+  logic        bad;
 
   assign magnitude = PHASE_ERROR[11] ? 12'(-PHASE_ERROR) : 12'(PHASE_ERROR);
   assign count_target = 11'(DIVIDE) << 4;
+  assign error_next = error_sum + 16'(magnitude) - 16'(magnitudes[15]);
+  assign count_next = count_sum + 11'(COUNT_DIFFERENCE) - 11'(counts[15]);
+  assign good = filled == 5'd16 && error_next <= 16'd256 && count_next + 11'd1 >= count_target
+                && count_next <= count_target + 11'd1;
+  assign bad = (filled == 5'd16 && error_next > 16'd768) || (saturated && saturated_run == 3'd3);
 
   always_ff @(posedge REF_CLK or negedge RESETB) begin
     if (!RESETB) begin
-      block_cycle <= '0;
+      for (int i = 0; i < 16; i++) begin
+        magnitudes[i] <= '0;
+        counts[i] <= '0;
+      end
       error_sum <= '0;
       count_sum <= '0;
+      filled <= '0;
       saturated_run <= '0;
       LOCK <= 1'b0;
       LOCK_LOST <= 1'b0;
     end else if (!active || LOAD) begin
-      block_cycle <= '0;
+      for (int i = 0; i < 16; i++) begin
+        magnitudes[i] <= '0;
+        counts[i] <= '0;
+      end
       error_sum <= '0;
       count_sum <= '0;
+      filled <= '0;
       saturated_run <= '0;
       LOCK_LOST <= 1'b0;
       if (LOAD) LOCK <= 1'b0;
     end else begin
+      magnitudes[0] <= magnitude;
+      counts[0] <= COUNT_DIFFERENCE;
+      for (int i = 1; i < 16; i++) begin
+        magnitudes[i] <= magnitudes[i-1];
+        counts[i] <= counts[i-1];
+      end
+      error_sum <= error_next;
+      count_sum <= count_next;
+      if (filled != 5'd16) filled <= filled + 5'd1;
       saturated_run <= saturated ? ((saturated_run == 3'd4) ? 3'd4 : saturated_run + 3'd1) : 3'd0;
-      block_cycle <= block_cycle + 4'd1;
-      if (block_cycle == 4'd15) begin
-        error_sum <= '0;
-        count_sum <= '0;
-        if (error_sum + 16'(magnitude) <= 16'd256
-            && count_sum + 11'(COUNT_DIFFERENCE) + 11'd1 >= count_target
-            && count_sum + 11'(COUNT_DIFFERENCE) <= count_target + 11'd1)
-          LOCK <= 1'b1;
-        else if (error_sum + 16'(magnitude) > 16'd768)
-          LOCK <= 1'b0;
-        LOCK_LOST <= LOCK && (error_sum + 16'(magnitude) > 16'd768);
-      end else begin
-        error_sum <= error_sum + 16'(magnitude);
-        count_sum <= count_sum + 11'(COUNT_DIFFERENCE);
-        LOCK_LOST <= 1'b0;
-      end
-      if (saturated_run == 3'd3 && saturated) begin
-        LOCK <= 1'b0;
-        LOCK_LOST <= LOCK;
-      end
+      if (bad) LOCK <= 1'b0;
+      else if (good) LOCK <= 1'b1;
+      LOCK_LOST <= LOCK && bad;
     end
   end
 
