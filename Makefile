@@ -14,7 +14,7 @@ SEEDS    ?= 5 17 29
 SETTLING ?= 110
 NOTES     = build/loop-$(CORNER).notes
 
-.PHONY: all loop loop-corners loop-seeds crossings test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot clean
+.PHONY: all loop loop-corners loop-seeds crossings test pytest signoff rtl bench-% div-ratio logic-calibration plots dco-plot lock-plot clean
 
 # MAIN JOB: the locked loop at the typical corner
 all: rtl loop
@@ -79,6 +79,11 @@ bench-%:
 # measuring the DCO's range, as the div_ratio fault's command
 div-ratio:
 	DIV_RATIOS="20 15" DIV_CLOCK_GHZ=2.0 $(SIGNOFF) sim $(CONFIG) div --corner tt
+
+# LOGIC CALIBRATION CHECK: the logic bench's cold start at tt and its case with a stage 30 % slow,
+# failing on any miss, as the balanced_mean fault's command
+logic-calibration:
+	LOGIC_CASES=cold_start_n20_tt,stage_30pct_slow $(PYTHON) benches/logic.py --strict
 
 # PLOTS (committed PNGs; generated here)
 plots: dco-plot lock-plot

@@ -2,7 +2,8 @@
 
 Prints one line a case, then failures = N, cases = N and reset_unknowns = N. A case that fails
 counts in failures; nothing is skipped. Exits non-zero when a tool, the build or a case run
-can't run, so that no figure comes from a bench that did not run.
+can't run, so that no figure comes from a bench that did not run, and with --strict also when a
+case fails. LOGIC_CASES=name,name runs those cases alone.
 """
 import json
 import os
@@ -105,6 +106,8 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"reset_unknowns = {unknowns}")
+    if "--strict" in sys.argv[1:] and (failures or unknowns):
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -177,6 +177,8 @@ async def calibration_figures(bench, divide, results):
     lookup = [((lookup_word >> (8 * c)) & 255) for c in range(17)]
     lookup = [r - 256 if r > 127 else r for r in lookup]
 
+    rails = sum(1 for t in trims if t in (0, 15))
+    check(results, "at most one stage trimmed to a rail", rails <= 1, f"{rails} stages at code 0 or 15")
     free = [abs(d / tc - 1) for d, t in zip(delays, trims) if 0 < t < 15]
     check(results, "trimmed stages within 5 % of the mean", all(x <= 0.05 for x in free),
           f"worst {max(free, default=0) * 100:.1f} %, trims {trims}")
