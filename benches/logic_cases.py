@@ -485,8 +485,8 @@ async def logic_bench(dut):
         start_cycle = bench.cycle
         try:
             await body(bench, results)
-        except (CaseFailure, plant.PlantError, AssertionError) as error:
-            check(results, "case ran to its end", False, str(error))
+        except Exception as error:  # a crash is a failed case, and the next case still runs
+            check(results, "case ran to its end", False, f"{type(error).__name__}: {error}")
         ok = bool(results) and all(r[1] for r in results)
         summary.append({"case": name, "ok": ok, "cycles": bench.cycle - start_cycle,
                         "cpu_s": round(time.process_time() - began, 1),

@@ -105,7 +105,7 @@ module adpll_logic (
   logic        standby_divider_hold, standby_acknowledge, standby_woken;
   logic [3:0]  state;
   logic        open_loop, calibrating, calibrated, dco_enable, divider_run, clock_enable;
-  logic        locked, failed;
+  logic        locked, tracking, failed;
   logic [2:0]  fail_cause;
   logic [5:0]  word, held_word;
   logic [11:0] fine, held_fine;
@@ -147,6 +147,7 @@ module adpll_logic (
       .load_fine(load_fine),
       .locked(locked),
       .calibrated(calibrated),
+      .load_allowed(calibrated && tracking),
       .calibration_failed(failed),
       .standby_acknowledge(standby_acknowledge),
       .state(state),
@@ -223,6 +224,7 @@ module adpll_logic (
       .divider_run(divider_run),
       .clock_enable(clock_enable),
       .locked(locked),
+      .tracking(tracking),
       .failed(failed),
       .fail_cause(fail_cause)
   );

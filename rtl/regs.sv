@@ -25,6 +25,7 @@ module regs (
     // STATUS
     input  logic        locked,
     input  logic        calibrated,
+    input  logic        load_allowed,    // calibrated, and the loop tracking
     input  logic        calibration_failed,
     input  logic        standby_acknowledge,
     input  logic [3:0]  state,
@@ -91,7 +92,7 @@ module regs (
           CONTROL: begin
             enable <= write_data[0];
             recalibrate <= write_data[1] && enable && calibrated;
-            if (write_data[2] && !calibrated) errors[LOAD_REFUSED] <= 1'b1;
+            if (write_data[2] && !load_allowed) errors[LOAD_REFUSED] <= 1'b1;
             else load <= write_data[2];
           end
           DIVIDE: begin

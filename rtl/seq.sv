@@ -66,6 +66,7 @@ module seq (
     output logic        divider_run,   // DIV_RSTB
     output logic        clock_enable,
     output logic        locked,
+    output logic        tracking,      // the loop runs: the tracking-state load is taken
     output logic        failed,
     output logic [2:0]  fail_cause
 );
@@ -307,7 +308,7 @@ module seq (
         endcase
 
         // TRACKING-STATE LOAD COMMAND
-        if (load_request && calibrated && (phase == TRACK || phase == LOCKED || phase == RELOCK)) begin
+        if (load_request && calibrated && tracking) begin
           phase <= TRACK;
           prelock <= 1'b0;
           loaded <= 1'b1;
@@ -360,6 +361,7 @@ module seq (
   assign load_fine_out = held_fine;
   assign load_bin_out = loaded ? load_bin : 4'd5;
   assign locked = phase == LOCKED;
+  assign tracking = phase == TRACK || phase == LOCKED || phase == RELOCK;
   assign failed = phase == FAIL;
 
   // OPEN-LOOP CODES
