@@ -205,6 +205,12 @@ async def calibration_figures(bench, divide, results):
     check(results, "look-up within 0.1 Tc of the threshold midpoints", worst <= 0.1 * tc,
           f"{worst / tc:.3f} Tc")
 
+    ratio = await bench.read(TC_RATIO)
+    sweep = (await bench.read(CALIBRATION)) & 31
+    measured = ratio / 2**20 * f.reference_ps
+    check(results, "calibrated Tc within 5 % of the stages' mean", abs(measured / tc - 1) <= 0.05,
+          f"{measured:.1f} ps against {tc:.1f} ps (sweep step {sweep}/16 fine code)")
+
     kp = await bench.read(KP)
     fine_step = p.dco_period(bench.codes["SPEED"], 0, 1) - p.dco_period(bench.codes["SPEED"], 0, 0)
     alpha = kp / 2**16 * divide * fine_step / (tc / 64)
