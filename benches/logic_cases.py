@@ -231,7 +231,8 @@ async def case_cold_start(bench, results, divide, corner, **options):
     await bench.cycles(64)
     tracking_figures(bench, divide, results)
     check(results, "CLK_EN and CAL_DONE at lock", bench.codes["CLK_EN"] and bench.codes["CAL_DONE"],
-          f"CLK_EN {bench.codes['CLK_EN']} CAL_DONE {bench.codes['CAL_DONE']}")
+          f"CLK_EN {bench.codes['CLK_EN']} CAL_DONE {bench.codes['CAL_DONE']}, SPEED {bench.codes['SPEED']} "
+          f"BAND {bench.codes['BAND']} fine code {bench.internal('core.CODE') / 16:.1f}")
     return await calibration_figures(bench, divide, results)
 
 
