@@ -407,6 +407,33 @@ async def case_standby(bench, results):
         tracking_figures(bench, divide, results)
 
 
+async def case_band_hop(bench, results):
+    """Standby over a 40 C fall at fast: the fine code can't reach N fref, so the wake hops a band."""
+    require_lock(bench)
+    divide = 16
+    p = bench.plant
+    band = bench.codes["BAND"]
+    bench.dut.STBY_REQ.value = 1
+    await bench.cycles(20, until=lambda b: b.codes["STBY_ACK"])
+    await bench.cycles(50)
+    p.temperature -= 40.0
+    bench.dut.STBY_REQ.value = 0
+    fast_clock = 0
+    woke = 0
+    for woke in range(1, 601):
+        await bench.cycles(1)
+        if bench.codes["CLK_EN"] and abs(divide * p.period / p.figures.reference_ps - 1) > 0.01:
+            fast_clock += 1
+        if bench.codes["LOCK"] and bench.codes["CLK_EN"]:
+            break
+    check(results, "LOCK and CLK_EN after a band hop", bench.codes["LOCK"] and bench.codes["BAND"] != band,
+          f"{woke} cycles, band {band} to {bench.codes['BAND']}")
+    check(results, "CLK_EN never on a DCO more than 1 % off", fast_clock == 0, f"{fast_clock} cycles")
+    if bench.codes["LOCK"]:
+        await bench.cycles(64)
+        tracking_figures(bench, divide, results)
+
+
 async def case_divide_change(bench, results):
     """N from 20 to 16 while locked: clock gated, band search again, lock at 16 N fref."""
     require_lock(bench)
@@ -472,6 +499,7 @@ CASE_LIST = [
     ("twice_target_refused", case_harmonic),
     ("cold_start_n16_fast", lambda b, r: case_cold_start(b, r, 16, "fast")),
     ("jitter_budget_r1", case_jitter),
+    ("standby_band_hop_40c", case_band_hop),
     ("stage_30pct_slow", case_slow_stage),
     ("calibration_fails_no_hits", lambda b, r: case_calibration_fails(b, r, 1, stuck_low=1 << 3)),
     ("calibration_fails_no_span", lambda b, r: case_calibration_fails(b, r, 2, spread_scale=0.3)),

@@ -22,7 +22,7 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | calibration | tdc_cal | see below | about 22 000 to 28 000 |
 | gain, lock | seq, loop_core | KP from the calibrated Tc; divider restart, wide then normal gear, CLK_EN at LOCK | 100 to 150 |
 
-A cold start took 24 000 to 29 000 reference cycles (0.48 to 0.58 ms) in the logic bench.
+A cold start took 24 000 to 29 000 reference cycles (0.48 to 0.58 ms) in the logic bench. When a fall of 40 C at fast put N fref out of the fine code's reach, the wake hopped one band and reached LOCK and CLK_EN in 285 cycles.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
 is never taken for it. While tracking, the sequencer also sums the count over 16-cycle blocks:
