@@ -22,7 +22,7 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | calibration | tdc_cal | see below | about 22 000 to 28 000 |
 | gain, lock | seq, loop_core | KP from the calibrated Tc; divider restart, wide then normal gear, CLK_EN at LOCK | 100 to 150 |
 
-A cold start took 24 000 to 29 000 reference cycles (0.48 to 0.58 ms) in the logic bench. When a fall of 40 C at fast put N fref out of the fine code's reach, the wake hopped one band and reached LOCK and CLK_EN in 285 cycles.
+A cold start took 24 000 to 29 000 reference cycles (0.48 to 0.58 ms) in the logic bench.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
 is never taken for it. While tracking, the sequencer also sums the count over 16-cycle blocks:
@@ -69,7 +69,8 @@ gains are kept. On wake STBY_ACK falls, the DCO starts from its kept codes, the 
 counts 32 cycles and corrects the fine code (hopping a band if it runs out), the divider
 restarts from the retimed REF, the loop runs 64 cycles in the wide gear and then the normal
 one, and CLK_EN rises at LOCK. In the logic bench this took 155 cycles (3.1 us) after a 20 C
-drift of the plant's DCO.
+drift of the plant's DCO at tt. When a fall of 40 C at fast put N fref out of the fine code's
+reach, the wake hopped one band and reached LOCK and CLK_EN in 285 cycles.
 
 ## Registers
 
