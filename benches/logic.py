@@ -3,7 +3,8 @@
 Prints one line a case, then failures = N, cases = N and reset_unknowns = N. A case that fails
 counts in failures; nothing is skipped. Exits non-zero when a tool, the build or a case run
 can't run, so that no figure comes from a bench that did not run, and with --strict also when a
-case fails. LOGIC_CASES=name,name runs those cases alone.
+case fails. LOGIC_CASES=name,name runs those cases alone; LOGIC_SEED=n starts the plant's noise
+draws from another seed (1 in the sign-off run).
 """
 import json
 import os
@@ -81,8 +82,9 @@ def main():
     model = str(ROOT / "model")
     env = {"PYTHONPATH": os.pathsep.join([str(ROOT / "benches"), model, os.environ.get("PYTHONPATH", "")]),
            "LOGIC_SUMMARY": str(summary)}
-    if "LOGIC_CASES" in os.environ:
-        env["LOGIC_CASES"] = os.environ["LOGIC_CASES"]
+    for name in ("LOGIC_CASES", "LOGIC_SEED"):
+        if name in os.environ:
+            env[name] = os.environ[name]
     runner.test(hdl_toplevel="logic_bench_top", test_module="logic_cases", build_dir=str(work / "sim"),
                 test_dir=str(work), extra_env=env, log_file=str(work / "cases.log"),
                 results_xml=str(work / "results.xml"))

@@ -66,8 +66,11 @@ class Bench:
         await FallingEdge(self.dut.REF_CLK)
         await Timer(1, unit="ns")
 
-    async def reset(self, corner, seed=1, **options):
-        """RESETB low for 3 cycles with a fresh plant of that corner, then released."""
+    async def reset(self, corner, **options):
+        """RESETB low for 3 cycles with a fresh plant of that corner, then released.
+
+        The plant's noise draws start from LOGIC_SEED (1 unless set)."""
+        seed = int(os.environ.get("LOGIC_SEED", "1"))
         self.plant = plant.Plant(plant.Figures(CASES / f"plant_{corner}.toml"), seed=seed)
         for key, value in options.items():
             if not hasattr(self.plant, key):

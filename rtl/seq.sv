@@ -217,7 +217,8 @@ module seq (
 
           // The divider takes N while held and restarts from REF retimed into the DCO domain;
           // its first DIV edge comes a reference period later, within a DCO period of lock.
-          RESTART: if (timer == 10'd5) begin
+          // The load waits for the loop path's tables, which refill after a new KP.
+          RESTART: if (timer >= 10'd5 && tables_ready) begin
             phase <= LOAD;
             load <= 1'b1;
           end

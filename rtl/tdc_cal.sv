@@ -35,7 +35,8 @@ module tdc_cal (
   localparam int SLOPE_SWEEPS = 2;
   localparam int CENTRE_SWEEPS = 4;
   localparam int LOOKUP_SWEEPS = 16;
-  localparam int TRIM_PASSES = 12;
+  localparam int TRIM_PASSES = 8;
+  localparam int WEIGHT_RETRIMS = 2;
   localparam int TIMEOUT = 2047;
   localparam int SELECTED = 5;
 
@@ -131,6 +132,7 @@ module tdc_cal (
   // PASS STATE
   logic [3:0]         trims [1:8];
   logic [3:0]         trim_passes;
+  logic [1:0]         weight_retrims;
   logic [2:0]         best_slope;
   logic [15:0]        best_score;
   logic               best_within;
@@ -178,7 +180,12 @@ module tdc_cal (
                                                   : span_target - span_twice_eight;
   assign span_within = 20'(fine_total) * 20'd40 >= 20'(total) * 20'd6
                && 20'(fine_total) * 20'd40 <= 20'(total) * 20'd9;
-  assign dead_band = 16'(total >> 6);
+  // The first-order sigma-delta keeps DIV within one fine step's worth of its ramp (N dT, about
+  // 0.09 Tc at 1 GHz), so a sweep's count of a bin scatters by a few hits either side: about 5 %
+  // over a 2-sweep trim pass and 2 % over the 16-sweep weight pass. The trim passes move on a
+  // 1/64 dead band to come near fast; the weight pass moves a stage again only past 1/32, and
+  // is then repeated (at most twice), so the weights are measured at the final trims.
+  assign dead_band = (phase == WEIGHTS) ? 16'(total >> 5) : 16'(total >> 6);
 
   always_comb begin
     empty_bin = total == '0;
@@ -221,6 +228,7 @@ module tdc_cal (
       case (phase)
         TRIAL: start_pass = total >= 14'd8;
         TRIMS: start_pass = !empty_bin;
+        WEIGHTS: start_pass = !empty_bin && moving && weight_retrims != 2'(WEIGHT_RETRIMS);
         SLOPES: start_pass = !slope_final || ((score < best_score) ? span_within : best_within);
         CENTRE: start_pass = 1'b1;
         default: ;
@@ -245,6 +253,7 @@ module tdc_cal (
       low <= '0;
       high <= '0;
       trim_passes <= '0;
+      weight_retrims <= '0;
       best_slope <= '0;
       best_score <= '1;
       best_within <= 1'b0;
@@ -323,6 +332,7 @@ module tdc_cal (
           slope <= SLOPE_NOMINAL;
           trial <= '0;
           trim_passes <= '0;
+          weight_retrims <= '0;
           for (int j = 1; j <= 8; j++) trims[j] <= 4'd8;
         end
 
@@ -355,6 +365,12 @@ module tdc_cal (
           if (empty_bin) begin
             phase <= FAIL;
             fail_cause <= NO_HITS;
+          end else if (moving && weight_retrims != 2'(WEIGHT_RETRIMS)) begin
+            for (int j = 1; j <= 8; j++) begin
+              if (balance[j] > $signed({2'b0, dead_band}) && trims[j] != 4'd0) trims[j] <= trims[j] - 4'd1;
+              else if (balance[j] < -$signed({2'b0, dead_band}) && trims[j] != 4'd15) trims[j] <= trims[j] + 4'd1;
+            end
+            weight_retrims <= weight_retrims + 2'd1;
           end else begin
             job <= 5'd1;
             phase <= WEIGHT_DIVIDE;
