@@ -19,10 +19,10 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes; a band hop and a new count when the code runs out | 70 |
 | gain | freq_loop | KP = alpha (Tc / Tref) 512 N / dC, KI = KP / 2 | 35 |
 | lock, nominal presets | seq, loop_core | divider restart, the loop in the wide gear, then 64 cycles' mean fine code as the code of N fref | 260 |
-| calibration | tdc_cal | see below | about 22 000 to 28 000 |
+| calibration | tdc_cal | see below | about 23 000 to 35 000 |
 | gain, lock | seq, loop_core | KP from the calibrated Tc; divider restart, wide then normal gear, CLK_EN at LOCK | 100 to 150 |
 
-A cold start took 24 000 to 29 000 reference cycles (0.48 to 0.58 ms) in the logic bench.
+A cold start took 25 000 to 36 000 reference cycles (0.50 to 0.71 ms) in the logic bench.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
 is never taken for it. While tracking, the sequencer also sums the count over 16-cycle blocks:
@@ -39,15 +39,18 @@ so it lays evenly spaced hits over every bin. A pass is a set number of sweeps:
 | pass | sweeps | result |
 |---|---|---|
 | trial | 1 at 1 fine code a cycle | d = W / 16, about 32 hits a bin a sweep |
-| stage trims | 2 a pass, until no stage moves (at most 12 passes) | each stage one trim code toward the mean when its bin is more than 1/64 off it |
-| weights and Tc | 16 (about 512 hits a bin) | weight = 512 count / W; Tc / Tref = W d dC / (4 S N) |
+| stage trims | 2 a pass, until no stage moves (at most 8 passes) | each stage one trim code toward the mean when its bin is more than 1/64 off it |
+| weights and Tc | 16 (about 512 hits a bin), repeated at most twice | a stage more than 1/32 off the mean moves one trim code and the pass is repeated; then weight = 512 count / W and Tc / Tref = W d dC / (4 S N) |
 | slope code | 2 a code, codes 0 up | the code whose hits with 0 < TF < 16 give a span nearest 1.5 Tc, within 1.2 to 1.8 Tc |
 | centring | 4 a trial, binary search over -15 to +15 | the lowest trim whose hits with 0 < TF < 16 in bin 4 are not more than those in bin 6 |
 | look-up | 16 | residue of count c: 256 (2 cum(<c) + h(c) - F + reach in bin 6 - reach in bin 4) / W, in Tc / 64 |
 
 The stage trims use balanced-mean counters: a bin's counter rises by 7 on its own hit and falls
 by 1 on any other bin's hit, so it holds 8 count - W and its sign says whether the stage is
-slower than the mean.
+slower than the mean. The first-order sigma-delta keeps DIV within one fine step of period
+times N of its ramp (about 0.09 Tc at 1 GHz), so a bin's count scatters by about 5 % over a
+2-sweep pass and 2 % over 16 sweeps; the short passes bring the trims near, and the weight pass
+settles them.
 
 When calibration can't succeed, CAL_FAIL rises and the logic holds a safe state: DCO off,
 divider held, CLK_EN and LOCK low, CAL_DONE low. It leaves it on ENABLE low or reset.
