@@ -145,6 +145,18 @@ async def cold_start(bench, divide, corner, results, **options):
     return ran, bench.cycle - start
 
 
+async def held_lock(bench, divide, results, cycles=128):
+    """After LOCK: LOCK held and |e| within 1 Tc for 128 cycles, then the settled figures over the
+    last 64 of them."""
+    unlocked = bench.unlocked
+    await bench.cycles(cycles)
+    tc = bench.tc()
+    worst = max((abs(r[0]) for r in bench.recent(cycles) if not math.isnan(r[0])), default=math.inf) / tc
+    check(results, f"LOCK held and |e| within 1 Tc for {cycles} cycles after LOCK",
+          bench.unlocked == unlocked and worst <= 1.0, f"{bench.unlocked - unlocked} cycles unlocked, worst {worst:.3f} Tc")
+    tracking_figures(bench, divide, results)
+
+
 def tracking_figures(bench, divide, results, window=64, label=""):
     """Lock judged from the plant: phase error, count and period over the last cycles."""
     rows = bench.recent(window)
@@ -231,8 +243,7 @@ async def case_cold_start(bench, results, divide, corner, **options):
           f"{cycles} cycles ({cycles * REFERENCE_NS / 1e6:.2f} ms)")
     if not bench.codes["LOCK"]:
         return None
-    await bench.cycles(64)
-    tracking_figures(bench, divide, results)
+    await held_lock(bench, divide, results)
     check(results, "CLK_EN and CAL_DONE at lock", bench.codes["CLK_EN"] and bench.codes["CAL_DONE"],
           f"CLK_EN {bench.codes['CLK_EN']} CAL_DONE {bench.codes['CAL_DONE']}, SPEED {bench.codes['SPEED']} "
           f"BAND {bench.codes['BAND']} fine code {bench.internal('core.CODE') / 16:.1f}")
@@ -304,8 +315,7 @@ async def case_harmonic(bench, results):
     check(results, "no LOCK or CLK_EN at twice N fref", false_lock == 0, f"{false_lock} cycles")
     check(results, "relocked at N fref", bench.codes["LOCK"], f"LOCK {bench.codes['LOCK']}")
     if bench.codes["LOCK"]:
-        await bench.cycles(64)
-        tracking_figures(bench, divide, results)
+        await held_lock(bench, divide, results)
 
 
 async def case_counter_edge(bench, results):
@@ -374,8 +384,7 @@ async def case_step(bench, results):
     back = await bench.cycles(1000, until=lambda b: b.codes["LOCK"])
     check(results, "locked again", bench.codes["LOCK"] and lost is not None, f"after {back} more cycles")
     if bench.codes["LOCK"]:
-        await bench.cycles(64)
-        tracking_figures(bench, divide, results)
+        await held_lock(bench, divide, results)
 
 
 async def case_standby(bench, results):
@@ -406,8 +415,7 @@ async def case_standby(bench, results):
     check(results, "trims, slope and centring kept", kept == (bench.codes["TRIM"], bench.codes["SLOPE"],
                                                             bench.codes["CTRIM"]), "")
     if bench.codes["LOCK"]:
-        await bench.cycles(64)
-        tracking_figures(bench, divide, results)
+        await held_lock(bench, divide, results)
 
 
 async def case_band_hop(bench, results):
@@ -433,8 +441,7 @@ async def case_band_hop(bench, results):
           f"{woke} cycles, band {band} to {bench.codes['BAND']}")
     check(results, "CLK_EN never on a DCO more than 1 % off", fast_clock == 0, f"{fast_clock} cycles")
     if bench.codes["LOCK"]:
-        await bench.cycles(64)
-        tracking_figures(bench, divide, results)
+        await held_lock(bench, divide, results)
 
 
 async def case_divide_change(bench, results):
@@ -446,8 +453,7 @@ async def case_divide_change(bench, results):
     ran = await bench.cycles(3000, until=lambda b: b.codes["LOCK"] and b.codes["CLK_EN"])
     check(results, "locked at N = 16", bench.codes["LOCK"] and bench.codes["CAL_DONE"], f"after {ran} cycles")
     if bench.codes["LOCK"]:
-        await bench.cycles(64)
-        tracking_figures(bench, 16, results)
+        await held_lock(bench, 16, results)
         kp = await bench.read(KP)
         p = bench.plant
         fine_step = p.dco_period(bench.codes["SPEED"], 0, 1) - p.dco_period(bench.codes["SPEED"], 0, 0)
