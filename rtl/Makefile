@@ -2,16 +2,26 @@ SOURCES := clock_gate.sv tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.
 TOP := loop_core
 BUILD := ../build/rtl
 
-.PHONY: all lint test timing clean
+# The logic around the loop path, with the loop path itself
+LOGIC_SOURCES := divider.sv regs.sv band_search.sv freq_loop.sv tdc_cal.sv standby.sv seq.sv adpll_logic.sv
+LOGIC_ALL := $(LOGIC_SOURCES) $(SOURCES)
+
+.PHONY: all lint lint-logic test timing clean
 
 all: lint test
 
 # LINT
-lint: $(SOURCES)
+lint: lint-logic $(SOURCES)
 	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY --top-module $(TOP) $(SOURCES)
 	mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s $(TOP) -o $(BUILD)/$(TOP).vvp $(SOURCES)
 	yosys -q -p "read_slang $(SOURCES); hierarchy -check -top $(TOP); proc; check -assert"
+
+lint-logic: $(LOGIC_ALL)
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY -Wno-DECLFILENAME --top-module adpll_logic $(LOGIC_ALL)
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s adpll_logic -o $(BUILD)/adpll_logic.vvp $(LOGIC_ALL)
+	yosys -q -p "read_slang $(LOGIC_ALL); hierarchy -check -top adpll_logic; proc; check -assert"
 
 # UNIT BENCHES
 test: $(SOURCES)

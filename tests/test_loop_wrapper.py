@@ -41,7 +41,7 @@ def run(tmp_path_factory):
             pytest.fail(f"{tool} is not installed")
     binary = tmp_path / "bench.vvp"
     sources = [tmp_path / "wrapper.sv", ROOT / "tests/rtl/loop_bench_driver.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(s) for s in sources],
+    subprocess.run(["iverilog", "-g2012", "-s", "loop_bench_driver", "-o", str(binary)] + [str(s) for s in sources],
                    check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+reset_end={reset_end * 1e9}",
                              f"+preroll_start={preroll_start * 1e9}", f"+pulses={int(pulses)}",

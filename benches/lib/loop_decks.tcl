@@ -223,9 +223,10 @@ endmodule
 }
 
 # Compile loop_core with the wrapper for ivlng.
+# -s: rtl/ also holds the rest of the logic, whose top must not become a second root.
 proc loop::compile {wrapper vvp} {
     set rtl [file join $spice::root rtl]
-    exec iverilog -g2012 -o $vvp $wrapper {*}[lsort [glob [file join $rtl *.sv]]] 2>@1
+    exec iverilog -g2012 -s loop_bench -o $vvp $wrapper {*}[lsort [glob [file join $rtl *.sv]]] 2>@1
 }
 
 proc loop::ports_in {} { return {REF_CLK 1 RESETB 1 LOAD 1 PRE 1 TC 9 TF 16 CNT 6} }
