@@ -14,7 +14,7 @@ SEEDS    ?= 5 17 29
 SETTLING ?= 110
 NOTES     = build/loop-$(CORNER).notes
 
-.PHONY: all loop loop-corners loop-seeds crossings test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot clean
+.PHONY: all loop loop-corners loop-seeds crossings test pytest signoff rtl bench-% div-ratio plots dco-plot lock-plot phase-noise-plot clean
 
 # MAIN JOB: the locked loop at the typical corner
 all: rtl loop
@@ -81,7 +81,7 @@ div-ratio:
 	DIV_RATIOS="20 15" DIV_CLOCK_GHZ=2.0 $(SIGNOFF) sim $(CONFIG) div --corner tt
 
 # PLOTS (committed PNGs; generated here)
-plots: dco-plot lock-plot
+plots: dco-plot lock-plot phase-noise-plot
 
 dco-plot:
 	$(SIGNOFF) sim $(CONFIG) dco --corner tt,slow,fast
@@ -94,6 +94,13 @@ lock-plot:
 	ADPLL_SETTLING_CYCLES=$(SETTLING) ADPLL_TEN_CYCLES=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) -m adpll.loopbench plot docs/plots/lock_tt.png --run build/signoff/adpll.sim.loop/spec/loop/tt \
 	  --title "Settling run at tt, seed 11: schematic TDC and logic, fitted DCO and divider (make lock-plot)"
+
+# phase noise by source at 1.0 GHz from the model bench at tt (the model, fed by that run's block
+# measurements on the schematic with the kit's mismatch at seed 11)
+phase-noise-plot:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) -m adpll.modelbench plot build/signoff/adpll.sim.model/spec/model/tt/model.json docs/plots/phase_noise_tt.png \
+	  --title "Phase noise by source at 1.0 GHz, tt, seed 11: the model fed by the model bench's schematic runs (make phase-noise-plot)"
 
 clean:
 	rm -rf build
