@@ -100,7 +100,7 @@ lock-plot:
 phase-noise-plot:
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) -m adpll.modelbench plot build/signoff/adpll.sim.model/spec/model/tt/model.json docs/plots/phase_noise_tt.png \
-	  --title "Phase noise by source at 1.0 GHz, tt, seed 11: the model fed by the model bench's schematic runs (make phase-noise-plot)"
+	  --title "Phase noise by source at 1.0 GHz, tt, seed 11: the model fed by the model bench's schematic runs (make phase-noise-plot, revision $(shell git rev-parse --short HEAD))"
 
 clean:
 	rm -rf build

@@ -6,8 +6,9 @@ if {![namespace exists ::dco]} { source [file join [file dirname [info script]] 
 namespace eval model {
     # ring nodes of the dco, as the flattened netlist names them
     variable nodes {xdut.ring1 xdut.ring2 xdut.ring3}
-    # the ISF runs' tolerance: a kick's edge shift is read to about 0.02 ps
-    variable isf_reltol 1e-4
+    # the ISF runs' tolerance: at tt, 1e-3 and 1e-4 gave the same ISF within 2 % of its peak
+    # (rms within 0.3 %), and 1e-3 runs in four fifths of the time
+    variable isf_reltol 1e-3
     # offset frequencies of .noise (Hz): flicker and white are told apart by the kit's own
     # generator names, and three points give flicker's slope
     variable noise_points {dec 1 1e5 1e7}
@@ -35,7 +36,7 @@ proc model::ring_circuit {{held 0}} {
 }
 
 # The ISF session's deck at one code point {word code}: the code levels as sources from the
-# start, trap integration at a tight tolerance (an edge's shift is read to a few fs).
+# start, trap integration with a small absolute tolerance (a kick's edge shift is about 1 ps).
 proc model::isf_deck {name seed point} {
     set lines [model::ring_circuit]
     set vdd [spice::vdd]

@@ -361,7 +361,8 @@ def plot(path, data, title):
     axis.set_ylim(-170, -70)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="lower left")
-    axis.set_title(title, fontsize=8)
+    import textwrap
+    axis.set_title("\n".join(textwrap.wrap(title, 95)), fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
 
