@@ -97,8 +97,12 @@ lock-plot:
 
 # phase noise by source at 1.0 GHz from the model bench at tt (the model, fed by that run's block
 # measurements on the schematic with the kit's mismatch at seed 11)
+# signoff sim exits non-zero while the model bench's relock row is not built; the plot reads
+# the bench's model.json, which the bench writes only when its model has run, and the folder is
+# emptied at each run's start
 phase-noise-plot:
-	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	rm -f build/signoff/adpll.sim.model/spec/model/tt/model.json
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) -m adpll.modelbench plot build/signoff/adpll.sim.model/spec/model/tt/model.json docs/plots/phase_noise_tt.png \
 	  --title "Phase noise by source at 1.0 GHz, tt, seed 11: the model fed by the model bench's schematic runs (make phase-noise-plot, revision $(shell git rev-parse --short HEAD))"
 
