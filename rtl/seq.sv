@@ -73,7 +73,11 @@ module seq (
 
   localparam logic [2:0] NO_BAND = 3'd5;      // no band reaches N fref, or the DCO does not tune
   localparam int START_CYCLES = 8;
-  localparam int WIDE_CYCLES = 64;
+  localparam int WIDE_CYCLES = 48;
+  // A gear shift makes the loop path refill its tables (32 falls, codes held), which empties its
+  // lock window and clears LOCK within a few cycles; a LOCK read sooner is the one from before
+  // the shift, and one read later comes from a full window after the refill.
+  localparam int SHIFT_CYCLES = 8;
   localparam int PRELOCK_CYCLES = 192;
   localparam int AVERAGE_CYCLES = 64;
   localparam int TRACK_TIMEOUT = 1023;
@@ -239,8 +243,8 @@ module seq (
                 phase <= CALIBRATE;
                 calibration_start <= 1'b1;
               end
-            end else if (loop_lock && !gear_wide && timer > 10'd24) begin
-              // The detector needs a full 16-cycle window after a load before its flag counts.
+            end else if (loop_lock && !gear_wide && timer > 10'(WIDE_CYCLES + SHIFT_CYCLES)) begin
+              // not the LOCK from before the shift to normal gear
               phase <= LOCKED;
               clock_enable <= 1'b1;
             end else if (frequency_lost || timer == 10'(TRACK_TIMEOUT) || divide != divide_active) begin
@@ -281,7 +285,7 @@ module seq (
 
           RELOCK: begin
             if (timer == 10'd32) gear_wide <= 1'b0;
-            if (loop_lock && !gear_wide) phase <= LOCKED;
+            if (loop_lock && !gear_wide && timer > 10'(32 + SHIFT_CYCLES)) phase <= LOCKED;
             else if (frequency_lost || timer == 10'(TRACK_TIMEOUT) || divide != divide_active) begin
               phase <= START;
               timer <= 10'(START_CYCLES);
