@@ -387,8 +387,12 @@ proc presets {args} {
     return $words
 }
 set words [presets]
-note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha;\
-    the settling run stops after $hold readings in a row within [expr {int($preset(lock_window))}] 64ths of Tc"
+if {$preset(lock_window) < 0} {
+    set stop_rule "no count of the look-up is held inside the lock window, so the settling run runs to its limit"
+} else {
+    set stop_rule "the settling run stops after $hold readings in a row within [expr {int($preset(lock_window))}] 64ths of Tc"
+}
+note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha; $stop_rule"
 
 # SETTLING RUN
 # The tracking state at N = 20 with DIV about 3 Tc late: phi0 puts DIV's first edge there. The
@@ -401,7 +405,9 @@ set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
 set settling_edge [expr {$first_edge + 42e-9}]
 set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
-set vvp [logic_build settling $words $hold $preset(lock_window)]
+# a look-up with no count held inside the lock window can't show it: the run goes to its limit
+set stop_hold [expr {$preset(lock_window) < 0 ? 0 : $hold}]
+set vvp [logic_build settling $words $stop_hold $preset(lock_window)]
 set stop [expr {$settling_edge + ($settling_limit + 0.6) / $fref}]
 set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
     $tdc_tmax $tdc_xtrtol]

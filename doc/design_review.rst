@@ -74,8 +74,9 @@ Plan, first review
      - No counter for band search and gain; harmonic false lock.
      - high
      - dco_count gives a 6-bit count latched at retimed REF.
-     - ``count`` bench; the ten-cycle run checks CNT differences against N. The logic case at
-       twice the frequency is open (band search and lock detector).
+     - ``count`` bench; the ten-cycle run checks CNT differences against N. ``logic`` bench,
+       case twice_target_refused (slow, N = 12): held at 2 N fref for 51 cycles with no LOCK
+       or CLK_EN, then relocked at N; band search counts CNT and never takes 2 N.
    * - DR9
      - Tc from the hit rate is wrong (7 bins bounded, falling edges counted).
      - high
@@ -118,7 +119,8 @@ Plan, second review
      - high
      - The lock detector judges the mean of abs(e) over 16 cycles, with its own wider limit
        for loss of lock.
-     - open: lock detector and the logic bench's lock-hold case with the budgeted jitter.
+     - ``tests/test_rtl_lock.py`` (budgeted jitter holds lock); ``logic`` bench, case
+       jitter_budget_r1 (8.7 ps rms at fast, Tc 55 ps): LOCK held 3000 of 3000 cycles.
    * - R2
      - A few percent of mismatch between the REFF and DIVF slope buffers shifts all 16
        thresholds together; the span and step rows cannot see it.
@@ -138,8 +140,9 @@ Plan, second review
        16-cycle sum can read 16 N +/- 1 while locked, and LOCK is refused.
      - medium
      - The lock detector accepts 16 N +/- 1.
-     - open: lock detector and the logic bench's case with REF jittering across the
-       retiming edge.
+     - ``tests/test_rtl_lock.py`` (counts within one of 16 N) and ``tests/test_rtl_core.py``
+       (counter on its retiming edge keeps lock); ``logic`` bench, case counter_edge_r4: 370
+       of 999 counts off N, LOCK held every cycle.
 
 Built loop
 ----------
@@ -177,10 +180,13 @@ Built loop
        restart released by retimed REF, DIV moves with REF unless the releasing REF edge
        crosses a DCO rise: the placing run prints the capture phase and the ten-cycle run
        needs 0.15 of a period of margin. With the divider's first count lengthened (P2) the
-       sign-off run's placing run moves REF 337 ps with 0.34 of a period of margin (tt). Open:
-       the fit and placing run's deck has no XSPICE device and ran at ngspice's default trtol
-       of 7, and make loop's ten-cycle run read its first error at -0.94 Tc where +0.2 Tc was
-       aimed (failure notes).
+       sign-off run's placing run moves REF 337 ps with 0.34 of a period of margin (tt).
+       make loop at tt then started 0.889 Tc early (revision 7a61808): a band load while the
+       ring was stopped moved the DCO's first edge by 75 ps, as the placing run held its codes
+       from the start. With the placing run driving the logic's code history (revision
+       7be3885) it started 0.010 Tc from lock, 15 ps short of its aim. The placing run is
+       now a deck with the logic, as the ten-cycle run's (failure notes); open until a
+       make loop with it.
    * - B3
      - The deck runner's close blocked on an ngspice started with ``-o``, so parallel decks
        ran one after another (12 minutes lost in the loop bench).
@@ -308,8 +314,11 @@ Built loop
      - high
      - The loop bench's sweeps widen on the short side until the fine word runs from 0 to 16,
        at most three times, then stop with a message.
-     - ``loop`` bench at fast: the wide sweep widened once and calibrated. ``make loop-seeds``
-       (seeds 5, 17, 29) is written and not yet run.
+     - ``loop`` bench at fast: the wide sweep widened once and calibrated. At tt, revision
+       490b96c, seeds 17 and 29 calibrated (slope codes 1 and 0, spans 1.31 and 1.89 Tc)
+       and their runs were stopped in the settling run to free the machine; open: at seed 5
+       the calibration finished (slope code 1, span 1.31 Tc) but no count of the look-up
+       qualified for the settling run's stop window, and the bench stopped in its presets.
 
 Revised plan
 ------------
@@ -329,8 +338,10 @@ Revised plan
      - high
      - Raw TC, TF and CNT registered on REF's fall; decode and filter in a full cycle; codes
        on the next fall: latency 1.5 cycles (PM 58.3 to 61.9 deg over alpha 0.105 to 0.195).
-     - open: the logic's timing and latency, with the model's latency parameter and the flow
-       script's slack.
+     - ``make -C rtl timing`` (Yosys and OpenSTA at ss_100C_1v60, 5 % derate): loop +1.66 ns,
+       TDC inputs to SEL +0.40 ns, hold +0.37 ns; ``tests/test_rtl_core.py`` (codes on the
+       second fall, response against zloop at latency 1.5); ``model`` bench PM 61.0 to
+       61.1 deg at the three corners. The flow script's slack is open.
    * - P2
      - A divider restart through a synchroniser puts the first DIV rise 12 to 14 DCO cycles
        late, 90 to 130 Tc from lock; relock at fast takes up to 5.3 us.
@@ -349,7 +360,9 @@ Revised plan
      - high
      - Lock on the mean of abs(e) over 16 cycles at most 0.25 Tc; loss on its mean above
        0.75 Tc or 4 saturated cycles.
-     - open: lock detector and its logic bench case.
+     - ``tests/test_rtl_lock.py`` (a step's undershoot is not lock) and
+       ``tests/test_rtl_core.py`` (lock comes after the undershoot); ``logic`` bench, case
+       phase_step_2tc, whose 2 Tc step peaks on the 0.75 Tc loss limit (failure notes).
    * - P4
      - A SPEED foot beside the EN foot conducts in standby, so the ring never stops at slow
        where 1.0 GHz needs SPEED.
@@ -363,7 +376,9 @@ Revised plan
      - medium
      - The calibration balances hits with 0 < TF < 16 in bin s - 1 against bin s + 1,
        interpolated between the trims that bracket the balance.
-     - ``tests/test_fine.py`` (known answer, both orders, garbled input); ``fine_tdc`` bench.
+     - ``tests/test_fine.py`` (known answer, both orders, garbled input); ``fine_tdc`` bench;
+       the logic's ``tdc_cal`` binary search on the same balance: the ``logic`` bench's cold
+       starts centre the span within +0.039 to +0.057 Tc at tt, slow and fast.
    * - P6
      - The simulation budget summed to 258 CPU-min, not the 252 stated, with the dco bench
        below its measured cost.

@@ -106,11 +106,11 @@ def test_lock_window_trusts_counts_held_inside():
     early = shares.copy()
     early[7], early[6] = -0.32 * TC, -0.36 * TC
     assert loopbench.lock_window(words, early, TC) == 5
-    # no count inside: the middle count's share alone is 0.6 Tc wide
+    # no count inside: the middle count's share alone is 0.6 Tc wide, so no reading can show
+    # the window and the run is left to its limit
     lone = shares.copy()
     lone[8], lone[9] = -0.3 * TC, 0.3 * TC
-    with pytest.raises(MeasureError):
-        loopbench.lock_window(words, lone, TC)
+    assert loopbench.lock_window(words, lone, TC) == -1
     with pytest.raises(MeasureError):
         loopbench.lock_window(words[:16], shares, TC)
 

@@ -524,7 +524,8 @@ def lock_window(words, shares, tc, window=lockcheck.WINDOW_TC):
     bound each count's share of the code-density sweep (count c from shares[c] to shares[c + 1]).
     A count whose share reaches outside the window can't be trusted; the window is one 64th
     less than the smallest such count's reading, so that a reading within it comes from a count
-    held inside.
+    held inside. Where no count is held inside (wide steps about the middle), it is -1: the
+    readings can't show the window, and the settling run stops only at its limit.
     """
     words = np.asarray(words, int)
     shares = np.asarray(shares, float)
@@ -535,7 +536,7 @@ def lock_window(words, shares, tc, window=lockcheck.WINDOW_TC):
         raise MeasureError("every count's share lies within the lock window: the sweep is too narrow")
     trusted = int(np.min(np.abs(words[outside]))) - 1
     if trusted < 0 or not np.any(np.abs(words[~outside]) <= trusted):
-        raise MeasureError(f"no count of the fine look-up lies within +/- {window} Tc: {words.tolist()}")
+        return -1
     return trusted
 
 

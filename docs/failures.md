@@ -197,13 +197,75 @@ went in. Entries are grouped by block, in the order they were met.
 
 ## Logic
 
-- **The one-cycle loop path misses the slow corner.** In a trial synthesis and placement at
-  ss, 100 C, 1.60 V with a 5 % derate, the path from the phase-error register through the
-  16 x 12 multiplies and wide adders to the fine-code registers had -17 ns of slack in its 10 ns
-  half cycle. Not fixed; the flow rows are pending until the filter is restructured (tables of
-  kp times bin middle and look-up entry, prefix adders).
+- **The one-cycle loop path missed the slow corner by 17 ns.** The path is now 1.5 cycles: raw
+  words at REF's fall, decode and filter through gain tables over a full cycle, codes at the next
+  fall. `make -C rtl timing` closes at ss_100C_1v60 with a 5 % derate (loop +1.66 ns, TDC inputs
+  to SEL +0.40 ns, hold +0.37 ns).
+- **ABC's default script turned Yosys's Brent-Kung adders into ripple carries.** A 35-bit add
+  took 13.1 ns against 4.1 ns. The script now runs strash, dch, map, buffer and sizing without
+  dc2 or scorr.
+- **Unbuffered nets of fanout 196 to 301 took 23 to 27 ns** (first estimate: -41 ns). ABC now
+  buffers to a fanout of 8.
+- **The CNT difference sat on the half-cycle input path** (-0.37 ns). The raw CNT is registered
+  and the difference taken a cycle later.
+- **The TC to SEL path was mapped at minimum sizes** (-0.08 ns). `tap_select` keeps its own level
+  and is mapped for its 2.7 ns.
+- **ABC and dfflibmap picked lpflow isolation cells.** They are now left out.
+- **Holding the dithered fine LSB during a table refill drifted DIV by 5.5 ps a cycle** (2.2 Tc
+  over the 32-cycle fill at N = 20). The sigma-delta now runs on the held code.
+- **lock_detect relocked one sample after a saturation loss.** A loss now empties the window.
+- **A load with the wide gear lost its integrator** to the bumpless shift. A load-set gear now
+  skips the shift.
+- **The table registers took every fall.** Vectorless flop power was 5.3 mW at tt; they now sit
+  on a gated clock.
+- **The loop bench's logic needs 33 falls after reset to fill its tables.** A 40-pulse bench
+  clock (PRE) fills them before REF's first edge.
+- **A tracking-state load was taken as lock at once.** The sequencer read the loop path's LOCK
+  from before the load, which reaches the loop path a cycle later; with the DCO loaded at twice
+  N fref, LOCK and CLK_EN stood for 17 cycles. The sequencer now takes LOCK only after the shift
+  to normal gear, well after the load (below).
+- **Trims random-walked.** Two-sweep passes with a 1/64 dead band never settled, and a stage
+  ended 5.3 % off: the first-order sigma-delta keeps DIV within N fine steps (about 0.09 Tc) of
+  its ramp, so a pass scatters by about 5 %. The 16-sweep weight pass now re-trims past 1/32;
+  the worst stage is 0.4 to 3.1 % off.
+- **The logic bench expected the slow stage at trim 0;** the balanced-mean counters meet it
+  halfway. The case now checks that it is trimmed fastest.
+- **The register case counted earlier cases' unlocked cycles.** It now counts its own.
+- **The plant took 266 us a step** through `np.interp` for each stage; cached, 66 us.
+- **Lock dropped for 85 cycles after the shift to normal gear** (cold starts, slow stage, N
+  change), once the logic bench ran the loop path itself in place of the stand-in it was
+  written against: a gear shift refills the loop path's tables and clears its LOCK a few cycles
+  later, and the sequencer took the LOCK from before the shift, then fell into relock. It now
+  takes lock only 8 cycles after the shift. The wake after a 20 C drift then took 209 cycles
+  against 200; the wide gear now lasts 48 cycles (190 cycles).
+- **A wake with a band hop doesn't lock (open).** After a 40 C fall at fast the frequency loop
+  hops a band, and the loop path's own band hop on fine saturation, which restarts at mid code,
+  then takes the band from 14 to 16 with no lock in 600 cycles (logic bench,
+  standby_band_hop_40c, a listed miss).
+- **A 2 Tc step sits on the loss limit (open).** The loop equation at 1.5 cycles of latency
+  gives the 16-cycle mean of |e| a peak of 0.747 Tc at alpha 0.15 (0.682 at 0.195, 0.924 at
+  0.105) against the 0.75 Tc loss limit, so whether the logic bench's phase_step_2tc flags loss
+  turns on the plant's noise draw. A loss limit near 0.6 Tc keeps room above the budgeted
+  jitter's mean |e| (0.13 Tc at fast) and would flag it.
 - **`$isunknown` on a concatenation reads true in Icarus 13** although `$display` shows 0. The
   reset test compares `(^{...}) === 1'bx` instead.
+
+## Model bench
+
+- **The fine sweep missed arbiters.** Before the centring trim the thresholds' mean sits 0.41 to
+  0.45 Tc early of bin 5's middle, so a +/-1.1 Tc sweep at slope code 3 missed arbiters. The
+  bench now sweeps at slope code 1 from -1.5 to +0.5 Tc, with a widening run where one falls
+  outside.
+- **Two ISF kicks came 1.25 periods apart,** as the phase restarts low on each new node. One
+  more cycle now lies between nodes, and a pytest case holds it.
+- **The reference buffer's stages sat off their trip points** when held at the transient's
+  input level (1.44 V for stage 1, behind the 50 ohm source). A DC sweep now finds each stage's
+  trip point before .noise.
+- **The first working run took 5.86 CPU-minutes at tt** (36 fine conversions, ISF at reltol
+  1e-4). Slope code 1 with 20 conversions and one ramp, 3 band points and reltol 1e-3 (the same
+  ISF within 2 % of its peak) bring it to 3.5 to 4.6 CPU-minutes a corner.
+- **`make phase-noise-plot` stopped before plotting,** as `signoff sim` exits 1 on the unbuilt
+  relock row; the plot now reads the bench's model.json whatever the exit.
 
 ## Loop bench
 
