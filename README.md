@@ -32,13 +32,15 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-Each figure is the worst over the runs named. The dco, fine_tdc, coarse_tdc and loop figures
-come from one `signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone
-of revision a072d9a with an empty HOME; later revisions change only this file, the pending list
-and the notes); figures marked make loop come from the whole loop bench at tt outside CI
-(`make loop` on the same revision). Schematic means the hand-written netlists with junction areas
-and estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Rows
-marked pending are listed in signoff/pending with their reason.
+Each figure is the worst over the runs named. The figures of the sign-off run come from one
+`signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone of revision
+52f5d8d with an empty HOME; later revisions change the docs, the pending list and the loop
+bench's stop rule for a look-up with no count inside the lock window, which seed 11 does not
+meet). Figures marked make loop come from the whole loop bench outside CI, at the revision
+named (table below). Schematic means the hand-written netlists with junction areas and
+estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Model
+means the phase-domain model fed by schematic runs made in the same bench. Rows marked pending
+are listed in signoff/pending with their reason.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -48,29 +50,51 @@ marked pending are listed in signoff/pending with their reason.
 | fine_step | at most 15 ps | 12.02 ps (slow, sample 7) | schematic | `fine_tdc` bench, 8 samples at each corner |
 | fine_span | at least 1.2 Tc | pending: 1.098 Tc (slow, sample 2); the other 23 draws 1.29 Tc or more | schematic | `fine_tdc` bench, 8 samples at each corner |
 | coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
-| coarse_dnl_raw | reported | 0.097 Tc | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
-| bandwidth | 1 to 4 MHz | pending: model bench not built (z-domain model: 1.93 MHz at alpha 0.15, one cycle of latency) | model | - |
-| phase_margin | at least 50 deg | pending: model bench not built (z-domain model: 65.5 deg at alpha 0.15, one cycle of latency) | model | - |
-| jitter | at most 15 ps rms | pending: model bench not built | model | - |
-| relock | at most 4 us | pending: standby and relock not built | model | - |
-| lock_tt | locked | pending: the sign-off run gives the settling run 26 cycles (step 3.00 Tc, every count 20, not yet in the lock window) and leaves the ten-cycle run to make loop. make loop at tt: settled in 37 cycles and held 20 (57 run, final error 19.2 ps, counts 20); the ten-cycle run counted 20 each cycle and corrected with the right sign in the logic and the waveform, but started 0.995 Tc early of lock (0.5 Tc allowed): its placing ran at trtol 7 | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
-| lock | locked at every corner | pending: held to tt in the sign-off run for its run cost; slow and fast not run with this revision | as lock_tt | `make loop-corners` |
-| agreement | at most 20 % | pending (slow and fast not run): 9.5 % at tt over the 26 settling cycles, and over make loop's 57 | model against the settling run | `loop` bench, tt |
-| tdc_error (project) | at most 0.1 Tc rms | pending: 0.155 Tc at tt over the sign-off run's last 20 settling cycles, still in the step's tail; 0.013 Tc over make loop's locked cycles | schematic TDC in the settling run | `loop` bench, tt |
-| power | at most 20 mW | pending: 8.88 mW from the transistors of make loop's ten-cycle run at 0.9996 GHz into 1 pF (`power_analog_mw`); the logic's share from the flow is not built | schematic | make loop, tt |
-| logic_bench, logic_cases, logic_reset | 0 failures, 8 cases, 0 unknowns | pending: not built | - | - |
-| route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built | - | - |
+| coarse_dnl_raw | reported | 0.027 to 0.097 Tc | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| bandwidth | 1 to 4 MHz | 2.16 MHz (tt) to 2.19 MHz (fast), alpha 0.149 to 0.150 | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
+| phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
+| jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
+| relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wake after a 20 C drift at tt locks in 190 cycles (3.8 us) around the plant | model | `logic` bench |
+| lock_tt | locked | pending, out of reach within the run's budget (three recorded attempts): the sign-off run gives the settling run 26 cycles (step 2.96 Tc, every count 20, not yet in the lock window). make loop at tt: settled and held at every revision run; the ten-cycle run counted 20 each cycle but its start or its waveform's sign missed (table below) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
+| lock | locked at every corner | pending: held to tt in the sign-off run; make loop-corners settled and held at slow and fast, the ten-cycle runs missed their sign checks (table below) | as lock_tt | make loop-corners |
+| agreement | at most 20 % | pending (slow and fast held out): 8.7 % at tt over the sign-off run's settling cycles; make loop 5.1 to 10.1 % at every corner | model against the settling run | `loop` bench, tt; make loop |
+| tdc_error (project) | at most 0.1 Tc rms | pending: 0.125 Tc at tt over the sign-off run's settling cycles, still in the step's tail; make loop over locked cycles 0.031 (tt), 0.076 (slow), 0.047 Tc (fast) | schematic TDC in the settling run | `loop` bench, tt; make loop |
+| power | at most 20 mW | pending: 8.88 mW from the transistors of make loop's ten-cycle run at 1.0 GHz into 1 pF (`power_analog_mw`, tt); the logic's share from the flow is not built | schematic | make loop, tt |
+| logic_bench | 0 failures | pending: 1 of 14 cases missed (standby_band_hop_40c) | RTL in Icarus around the phase-domain plant | `logic` bench |
+| logic_cases | at least 8 | 14 | RTL in Icarus around the plant | `logic` bench |
+| logic_reset | 0 unknowns | 0 | RTL in Icarus | `logic` bench |
+| route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built; the loop path's Yosys and OpenSTA estimate closes at ss_100C_1v60 with a 5 % derate (setup +0.40 ns, hold +0.37 ns) | - | `make -C rtl timing` |
 | fine_cover_low (project) | at most -0.5 Tc | -0.524 Tc (slow, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
 | fine_cover_high (project) | at least 0.5 Tc | 0.574 Tc (slow, sample 2) | schematic | `fine_tdc` bench, 8 samples at each corner |
 
+The three faults are caught in the sign-off run: div_ratio (a divider decode), balanced_mean (the
+calibration's balanced-mean counters with their signs swapped, caught by the logic bench's cold
+start and slow-stage cases) and fine_lsb_varactor (the fine LSB's varactor drawn at a
+thermometer unit's size: the model's random jitter rose to 22.3 ps at tt in a run of that fault
+alone).
+
+The loop bench outside CI (`make loop`, `make loop-corners`; seed 11; settling run to 110 cycles
+and the ten-cycle run). Settled means 20 cycles in a row within 0.25 Tc and every count 20; the
+ten-cycle run must count 20 each cycle, start within 0.5 Tc of lock and correct with the right
+sign in the logic and in the waveform. The one-cycle logic was the loop path then.
+
+| corner | revision | settled at, cycles run | tdc_error (Tc) | agreement | ten-cycle run: start, signs (logic, waveform) | locked | power | wall |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7a61808 | 45, 65 | 0.032 | 7.2 % | -0.889 Tc, right, right | 0 (start) | 8.88 mW | 49.5 min |
+| tt | 7be3885 | 40, 60 | 0.031 | 10.1 % | +0.010 Tc (0.2 aimed), right, wrong (0.010 to 0.077 Tc) | 0 (sign) | 8.88 mW | 45.7 min |
+| slow | 0e1e76e | 56, 109 | 0.076 | 8.4 % | -0.361 Tc, wrong, wrong (period 0.65 ps long) | 0 (sign) | 7.44 mW | 61.4 min |
+| fast | 7a61808 | 45, 76 | 0.047 | 5.1 % | -0.063 Tc, reads 0 for nine cycles | 0 (sign) | 10.72 mW | 58.5 min |
+
+Since then the placing run runs again at the code its period asks for and is a deck with the
+logic, as the ten-cycle run's, and the loop path has 1.5 cycles of latency (failure notes).
+
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
-of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). In the sign-off
-run's loop bench the divider's first DIV rise, N DCO periods after the rise that took REF, came
-0.34 of a period inside its span once REF moved 337 ps onto lock (tt). The div bench
+of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The div bench
 (`make bench-div`, outside CI) gives a first count of N + 1 from the rise that took REF at
-every release phase at tt, slow and fast. The crossings run so far are in signoff/pending
-(crossings): the dco bench passes at slow and -40 C (overlap 42.3 %) and at fast, 125 C and
-1.71 V; the divider miscounts at slow and -40 C at the bench's 1.918 GHz.
+every release phase at tt, slow and fast. `make crossings` (revision 0e1e76e): the dco bench
+passes at slow and -40 C (overlap 42.7 %) and at fast, 125 C and 1.71 V (52.4 %); the div and
+count benches pass at fast, 125 C and 1.71 V, and at slow and -40 C both counters miscount at
+the bench's 1.918 GHz, 1.1 times the DCO's top there (signoff/pending, crossings).
 
 ## How the loop works
 
@@ -179,32 +203,35 @@ Yosys's `read_slang` (`make -C rtl lint`).
 
 ## Run cost
 
-Measured in a CI run of revision a072d9a (`bash .ci/run` on a clean clone with an empty HOME, 8
-cores, `signoff run -j 8`): 43.8 minutes in all, of which pytest 0.8, the specification's rows
-40.2 and the div_ratio fault 2.6, and 154 CPU-minutes (user and system time of the whole run).
-A `make loop` run of the loop bench (one ngspice process, then two) shared the machine for the
-last 30 minutes of it. Wall minutes of a run are from its first file to its log's end.
+Measured in the CI run of revision 52f5d8d (`bash .ci/run` on a clean clone with an empty HOME,
+8 cores, `signoff run -j 8`, nothing else on the machine): 43.8 minutes in all, of which the
+installs and pytest (341 cases) 1.8, the specification's rows 39.8 and the three faults 2.3, and
+182.8 CPU-minutes (user and system time of the whole run). Wall minutes of a run are from its
+first file to its log's end.
 
 | bench | runs | wall minutes a run | sum of wall minutes |
 |---|---|---|---|
-| fine_tdc | 24 (8 samples at 3 corners), one ngspice session a sample for its stage runs | 1.7 to 2.9 | 55 |
-| coarse_tdc | 24 (8 samples at 3 corners), one ngspice run a sample | 1.4 to 2.4 | 45 |
-| dco | 3 corners | 1.3 to 2.3 | 5 |
-| loop at tt | 1, up to 3 ngspice processes: calibration in two sessions (12.9 minutes), fit and placing run in a third, 26 settling cycles | 28.3 | 28 |
+| fine_tdc | 24 (8 samples at 3 corners), one ngspice session a sample for its stage runs | 2.0 to 4.1 | 68 |
+| coarse_tdc | 24 (8 samples at 3 corners), one ngspice run a sample | 1.5 to 2.2 | 41 |
+| dco | 3 corners | 2.5 to 4.1 | 9 |
+| model | 3 corners, 2 ngspice processes at once (4.6 to 5.0 minutes of ngspice time a corner) | 3.1 to 3.4 | 10 |
+| loop at tt | 1, up to 3 ngspice processes: calibration in two sessions (11.5 minutes), the fit in a third, 26 settling cycles | 25.1 | 25 |
 | loop at slow and fast | stops at once: held to tt | 0 | 0 |
-| div_ratio fault (`make div-ratio`, clean and with the fault) | 2 at tt | about 1.3 | 2.6 |
+| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 1.9 | 2 |
+| faults: div_ratio, balanced_mean, fine_lsb_varactor | clean and patched runs side by side | up to 2.3 | 2.3 |
 
 signoff runs the rows in the order of the locked limits, so the loop bench starts only once the
-fine and coarse samples have been dealt out (13 minutes into the rows here). A whole loop bench
-does not fit the 45-minute run: calibration takes about 13 minutes, a settling cycle of the TDC
-on transistors about 24 s, the model's response to a 3 Tc step holds the lock window for 20
-cycles only after about 60 (57 in make loop), and the ten-cycle run takes about 20 minutes
-beside it; make loop at tt took 45.9 minutes on a machine shared with this CI run. The sign-off run therefore
-gives the settling run 26 cycles and leaves the ten-cycle run to make loop, and lock_tt, lock
-and power stay pending. The fine bench is at 1.7 to 2.9 CPU-minutes a sample against 2 asked,
-the coarse bench at 1.4 to 2.4 against 1.5 (the CPU time of the same deck grows by half with
-the machine's load); each deck's fixed cost is the kit's FET expansion (about 20 s for 800
-devices, 100 s for the TDC's 1900).
+dco, fine, coarse and model runs have been dealt out (14.7 minutes into the rows here) and ends
+the rows. A whole loop bench does not fit the 45-minute run: calibration takes 11 to 13
+minutes, a settling cycle of the TDC on transistors 24 to 35 s (device evaluation is three
+quarters of it, at 4 Newton iterations a time point), the model's response to a 3 Tc step holds
+the lock window for 20 cycles only after about 60, and the ten-cycle run takes 20 to 35 minutes
+beside it (45.7 to 61.4 minutes a corner in make loop). The sign-off run therefore gives the
+settling run 26 cycles and leaves the placing and ten-cycle runs to make loop, and lock_tt,
+lock and power stay pending. The fine bench is at 2.0 to 4.1 minutes a sample against 2 asked,
+the coarse bench at 1.5 to 2.2 against 1.5, and the model bench at 4.6 to 5.0 against 5 (the CPU
+time of the same deck grows by half with the machine's load); each deck's fixed cost is the
+kit's FET expansion (about 20 s for 800 devices, 100 s for the TDC's 1900).
 
 ## References
 
