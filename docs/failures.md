@@ -241,7 +241,13 @@ went in. Entries are grouped by block, in the order they were met.
 - **A wake with a band hop doesn't lock (open).** After a 40 C fall at fast the frequency loop
   hops a band, and the loop path's own band hop on fine saturation, which restarts at mid code,
   then takes the band from 14 to 16 with no lock in 600 cycles (logic bench,
-  standby_band_hop_40c, a listed miss).
+  standby_band_hop_40c, a listed miss). A trace of the wake (after cold_start_n16_fast and
+  jitter_budget_r1, as in the bench's order): the DCO wakes 4.0 % fast at band 14 with 10 fine
+  units; the frequency loop reaches band 15 at 13 units within 0.02 % of N fref by cycle 181,
+  then the band falls back to 14 at mid code (5.5 % fast), the frequency check restarts the
+  band search (band 8 at cycle 271), and the wake ends at band 16 with 4 units, 1.7 % slow, and
+  no lock. The loop path's band hop at the top of the fine range, and its mid-code restart, are
+  to be checked against the frequency loop's own hop.
 - **A 2 Tc step sits on the loss limit (open).** The loop equation at 1.5 cycles of latency
   gives the 16-cycle mean of |e| a peak of 0.747 Tc at alpha 0.15 (0.682 at 0.195, 0.924 at
   0.105) against the 0.75 Tc loss limit, so whether the logic bench's phase_step_2tc flags loss
