@@ -392,6 +392,9 @@ went in. Entries are grouped by block, in the order they were met.
 - **The loop bench waited for ever with two parallel decks.** Run with ADPLL_JOBS=2, the two
   calibration sessions held both places and the band search waited behind them. The bench now
   stops at once below 3.
+- **Four loop benches side by side ran out of memory.** Twelve ngspice processes (a core deck
+  takes 2.6 GB, a TDC deck about 2 GB) filled the machine's 23 GB, and the kernel killed the
+  oscillator session of the seed-5 run. Two loop benches at once fit.
 - **A power-up flick read as a REF edge** (slow). The calibration runs start from power-up
   (uic), and TAP7 rose and fell between 0.18 and 0.22 ns, before REF's first edge, so the stage
   delays found one edge more on one tap and the bench stopped. Rises before REF's first edge are
