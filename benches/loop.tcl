@@ -405,8 +405,11 @@ set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
 set settling_edge [expr {$first_edge + 42e-9}]
 set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
-# a look-up with no count held inside the lock window can't show it: the run goes to its limit
-set stop_hold [expr {$preset(lock_window) < 0 ? 0 : $hold}]
+# a look-up with no count held inside the lock window can't show it: the run goes to its limit.
+# The run takes two readings more than the hold, as a reading at the window's edge can come from
+# an error just past 0.25 Tc (make loop at tt, revision 10a5abf: 20 readings held, 19 cycles of
+# the waveform).
+set stop_hold [expr {$preset(lock_window) < 0 ? 0 : $hold + 2}]
 set vvp [logic_build settling $words $stop_hold $preset(lock_window)]
 set stop [expr {$settling_edge + ($settling_limit + 0.6) / $fref}]
 set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
@@ -463,7 +466,8 @@ if {!$ten_cycles} {
     } else {
         set core_words [presets --fine-code $core_code]
         set edge [expr {$core_edge + $shift}]
-        set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles) / $fref + 1e-9}]
+        # one cycle more than the readings, as the logic's log lags a measurement by two rises
+        set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles + 1) / $fref + 1e-9}]
         set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
         start $core_deck
         spice::finish $core_deck

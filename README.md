@@ -55,7 +55,7 @@ are listed in signoff/pending with their reason.
 | phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
 | relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wake after a 20 C drift at tt locks in 190 cycles (3.8 us) around the plant | model | `logic` bench |
-| lock_tt | locked | pending, out of reach within the run's budget (three recorded attempts): the sign-off run gives the settling run 26 cycles (step 2.96 Tc, every count 20, not yet in the lock window). make loop at tt: settled and held at every revision run; the ten-cycle run counted 20 each cycle but its start or its waveform's sign missed (table below) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
+| lock_tt | locked | pending, out of reach within the run's budget (three recorded attempts): the sign-off run gives the settling run 26 cycles (step 2.96 Tc, every count 20, not yet in the lock window). make loop at tt: the ten-cycle run counted 20 each cycle at every revision run; at 10a5abf it started 0.285 Tc late and corrected with the right sign over 9 measurements, with both runs one measurement short of the judgement (table below) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
 | lock | locked at every corner | pending: held to tt in the sign-off run; make loop-corners settled and held at slow and fast, the ten-cycle runs missed their sign checks (table below) | as lock_tt | make loop-corners |
 | agreement | at most 20 % | pending (slow and fast held out): 8.7 % at tt over the sign-off run's settling cycles; make loop 5.1 to 10.1 % at every corner | model against the settling run | `loop` bench, tt; make loop |
 | tdc_error (project) | at most 0.1 Tc rms | pending: 0.125 Tc at tt over the sign-off run's settling cycles, still in the step's tail; make loop over locked cycles 0.031 (tt), 0.076 (slow), 0.047 Tc (fast) | schematic TDC in the settling run | `loop` bench, tt; make loop |
@@ -84,9 +84,16 @@ sign in the logic and in the waveform. The one-cycle logic was the loop path the
 | tt | 7be3885 | 40, 60 | 0.031 | 10.1 % | +0.010 Tc (0.2 aimed), right, wrong (0.010 to 0.077 Tc) | 0 (sign) | 8.88 mW | 45.7 min |
 | slow | 0e1e76e | 56, 109 | 0.076 | 8.4 % | -0.361 Tc, wrong, wrong (period 0.65 ps long) | 0 (sign) | 7.44 mW | 61.4 min |
 | fast | 7a61808 | 45, 76 | 0.047 | 5.1 % | -0.063 Tc, reads 0 for nine cycles | 0 (sign) | 10.72 mW | 58.5 min |
+| tt | 10a5abf | 37, 56: 19 held at the stop | 0.033 | 8.7 % | +0.285 Tc, right, right over 9 measurements (10 needed) | 0 (lengths) | 8.88 mW | 54.9 min |
 
-Since then the placing run runs again at the code its period asks for and is a deck with the
-logic, as the ten-cycle run's, and the loop path has 1.5 cycles of latency (failure notes).
+The last row has the 1.5-cycle logic and the placing run as a deck with the logic, as the
+ten-cycle run's; its figures over 9 measurements come from the bench's own measurement run by
+hand with `--cycles 9`. Both runs now go on two readings and one cycle longer, and make loop has
+not been run with that. A run at seed 5 (revision 490b96c) stopped in its presets (no count of
+the look-up held inside the lock window; the settling run now goes to its limit there), and at
+revision 10a5abf the seed-5 run lost its oscillator session to the machine's memory, the seed-29
+run was stopped to free it, and the seed-17 run calibrated (slope code 1, span 1.31 Tc) and was
+then stopped by signoff's time-out in its settling run: `make loop-seeds` has no complete run.
 
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
 of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The div bench

@@ -392,6 +392,14 @@ went in. Entries are grouped by block, in the order they were met.
 - **The loop bench waited for ever with two parallel decks.** Run with ADPLL_JOBS=2, the two
   calibration sessions held both places and the band search waited behind them. The bench now
   stops at once below 3.
+- **With the 1.5-cycle logic, both closed runs stopped one measurement short** (make loop at
+  tt, revision 10a5abf). The settling run's stop rule held 20 readings within its window, but
+  the waveform held 19 cycles (the first of the readings came from an error just past 0.25 Tc),
+  so the run was judged not settled; and the ten-cycle run's deck ended before its tenth
+  measurement reached the log, which lags a measurement by two rises. The settling run now
+  takes two readings more, and the ten-cycle deck one cycle more. Over its 9 measurements the
+  ten-cycle run counted 20 each cycle, started 0.285 Tc late and corrected with the right sign
+  in the logic and the waveform.
 - **Four loop benches side by side ran out of memory.** Twelve ngspice processes (a core deck
   takes 2.6 GB, a TDC deck about 2 GB) filled the machine's 23 GB, and the kernel killed the
   oscillator session of the seed-5 run. Two loop benches at once fit.
