@@ -3,7 +3,7 @@ TOP := loop_core
 BUILD := ../build/rtl
 
 # The logic around the loop path, with the loop path itself
-LOGIC_SOURCES := divider.sv regs.sv band_search.sv freq_loop.sv tdc_cal.sv standby.sv seq.sv adpll_logic.sv
+LOGIC_SOURCES := divider.sv regs.sv band_search.sv freq_loop.sv tdc_cal.sv standby.sv frequency_watch.sv seq.sv adpll_logic.sv
 LOGIC_ALL := $(LOGIC_SOURCES) $(SOURCES)
 
 .PHONY: all lint lint-logic test timing clean

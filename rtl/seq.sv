@@ -94,39 +94,19 @@ module seq (
   logic        gear_wide;
 
   // FREQUENCY WATCH
-  // A 16-cycle count more than 1/16 away from 16 N is a wrong band or a harmonic lock: the
-  // phase loop can hold DIV at 2 fref, but the count can't read 16 N there.
-  logic [3:0]  watch_cycle;
-  logic [10:0] watch_sum;
-  logic [10:0] watch_target;
-  logic [10:0] watch_error;
-  logic        frequency_lost;
-  logic        watching;
+  logic frequency_lost;
+  logic watching;
 
-  assign watch_target = 11'(divide_active) << 4;
-  assign watch_error = (watch_sum >= watch_target) ? watch_sum - watch_target : watch_target - watch_sum;
   assign watching = (phase == TRACK && !prelock && timer > 10'd32) || phase == LOCKED || phase == RELOCK;
 
-  always_ff @(posedge clock or negedge resetb) begin
-    if (!resetb) begin
-      watch_cycle <= '0;
-      watch_sum <= '0;
-      frequency_lost <= 1'b0;
-    end else if (!watching) begin
-      watch_cycle <= '0;
-      watch_sum <= '0;
-      frequency_lost <= 1'b0;
-    end else begin
-      watch_cycle <= watch_cycle + 4'd1;
-      if (watch_cycle == 4'd15) begin
-        watch_sum <= 11'(count_step);
-        frequency_lost <= watch_error > (watch_target >> 4);
-      end else begin
-        watch_sum <= watch_sum + 11'(count_step);
-        frequency_lost <= 1'b0;
-      end
-    end
-  end
+  frequency_watch watch (
+      .clock(clock),
+      .resetb(resetb),
+      .watching(watching),
+      .divide(divide_active),
+      .count_step(count_step),
+      .lost(frequency_lost)
+  );
 
   // SEQUENCE
   always_ff @(posedge clock or negedge resetb) begin

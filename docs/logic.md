@@ -5,7 +5,8 @@ every analog control (BAND, SPEED, FT, FB, DCO_EN, DIV_N, DIV_RSTB, SEL, CTRIM, 
 CLK_EN) on the falling edge too, so nothing moves near the REF rise that the TDC measures. The
 loop path (`loop_core`: decode, filter, lock detector) changes its codes on the fall after the
 cycle that decoded them, 1.5 reference cycles after the measured edge. The blocks around it are
-`seq`, `band_search`, `freq_loop`, `tdc_cal`, `standby` and `regs`, under the top `adpll_logic`.
+`seq` (with its `frequency_watch`), `band_search`, `freq_loop`, `tdc_cal`, `standby` and `regs`, under
+the top `adpll_logic`.
 
 ## Start-up
 
@@ -25,9 +26,10 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 A cold start took 25 000 to 36 000 reference cycles (0.50 to 0.71 ms) in the logic bench.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
-is never taken for it. While tracking, the sequencer also sums the count over 16-cycle blocks:
-a block more than 1/16 away from 16 N (a wrong band, or DIV held at twice fref by the phase
-loop) drops CLK_EN and starts the band search again with the calibration kept.
+is never taken for it. While tracking, the sequencer's frequency watch also sums the count over 16-cycle blocks,
+the first from the cycle the watch starts: a block more than 1/16 away from 16 N (a wrong band,
+or DIV held at twice fref by the phase loop) drops CLK_EN and starts the band search again with
+the calibration kept.
 
 ## Calibration
 
@@ -73,7 +75,7 @@ counts 32 cycles and corrects the fine code (hopping a band if it runs out), the
 restarts from the retimed REF, the loop runs 64 cycles in the wide gear and then the normal
 one, and CLK_EN rises at LOCK. In the logic bench this took 155 cycles (3.1 us) after a 20 C
 drift of the plant's DCO at tt. When a fall of 40 C at fast put N fref out of the fine code's
-reach, the wake hopped one band and reached LOCK and CLK_EN in 285 cycles.
+reach, the wake hopped one band and reached LOCK and CLK_EN in 277 cycles.
 
 ## Registers
 
