@@ -73,6 +73,8 @@ module seq (
 
   localparam logic [2:0] NO_BAND = 3'd5;      // no band reaches N fref, or the DCO does not tune
   localparam int START_CYCLES = 8;
+  // The wide gear lasts until the loop path locks in it, or WIDE_CYCLES at most (always in the
+  // tracking before calibration, which only averages the code).
   localparam int WIDE_CYCLES = 48;
   // A gear shift makes the loop path refill its tables (32 falls, codes held), which empties its
   // lock window and clears LOCK within a few cycles; a LOCK read sooner is the one from before
@@ -92,6 +94,7 @@ module seq (
   logic        loaded;         // tracking state taken from the register command
   logic [17:0] code_sum;
   logic        gear_wide;
+  logic [9:0]  shift_time;     // timer at the shift to normal gear
 
   // FREQUENCY WATCH
   logic frequency_lost;
@@ -117,6 +120,7 @@ module seq (
       loaded <= 1'b0;
       code_sum <= '0;
       gear_wide <= 1'b1;
+      shift_time <= 10'(WIDE_CYCLES);
       calibrated <= 1'b0;
       held_word <= 6'd32;
       held_fine <= 12'd2048;
@@ -211,11 +215,16 @@ module seq (
             phase <= TRACK;
             timer <= '0;
             gear_wide <= 1'b1;
+            shift_time <= 10'(WIDE_CYCLES);
             code_sum <= '0;
           end
 
           TRACK: begin
-            if (timer == 10'(WIDE_CYCLES)) gear_wide <= 1'b0;
+            if (gear_wide && (timer == 10'(WIDE_CYCLES)
+                              || (!prelock && loop_lock && timer > 10'(SHIFT_CYCLES)))) begin
+              gear_wide <= 1'b0;
+              shift_time <= timer;
+            end
             if (prelock) begin
               if (timer >= 10'(PRELOCK_CYCLES)) code_sum <= code_sum + 18'(loop_code);
               if (timer == 10'(PRELOCK_CYCLES + AVERAGE_CYCLES - 1)) begin
@@ -223,7 +232,7 @@ module seq (
                 phase <= CALIBRATE;
                 calibration_start <= 1'b1;
               end
-            end else if (loop_lock && !gear_wide && timer > 10'(WIDE_CYCLES + SHIFT_CYCLES)) begin
+            end else if (loop_lock && !gear_wide && timer > shift_time + 10'(SHIFT_CYCLES)) begin
               // not the LOCK from before the shift to normal gear
               phase <= LOCKED;
               clock_enable <= 1'b1;
@@ -251,6 +260,9 @@ module seq (
               held_word <= {held_word[5], loop_band};
               held_fine <= loop_code;
               clock_enable <= 1'b0;
+              // the wake starts in the wide gear: its tables refill now, with the loop frozen,
+              // and not after the wake's load, where the 32-cycle refill held the codes
+              gear_wide <= 1'b1;
             end else if (frequency_lost || divide != divide_active || recalibrate) begin
               if (recalibrate) calibrated <= 1'b0;
               phase <= START;
@@ -302,6 +314,7 @@ module seq (
           held_fine <= load_fine;
           timer <= '0;
           gear_wide <= load_gear != 2'd0;
+          shift_time <= 10'(WIDE_CYCLES);
           clock_enable <= load_clock_enable;
         end
       end

@@ -70,12 +70,13 @@ divider held, CLK_EN and LOCK low, CAL_DONE low. It leaves it on ENABLE low or r
 STBY_REQ is synchronised by two flops and taken only in lock. CLK_EN falls first (the output
 buffer's gate in the DCO domain ends the pulse under way), the loop freezes a cycle later, then
 the DCO stops and the divider is held, and STBY_ACK rises. Codes, trims, slope, look-up and
-gains are kept. On wake STBY_ACK falls, the DCO starts from its kept codes, the frequency loop
-counts 32 cycles and corrects the fine code (hopping a band if it runs out), the divider
-restarts from the retimed REF, the loop runs 64 cycles in the wide gear and then the normal
-one, and CLK_EN rises at LOCK. In the logic bench this took 155 cycles (3.1 us) after a 20 C
+gains are kept, and the loop path's tables refill for the wide gear while it sleeps. On wake
+STBY_ACK falls, the DCO starts from its kept codes, the frequency loop counts 32 cycles and
+corrects the fine code (hopping a band and counting again if it runs out), the divider restarts
+from the retimed REF, the loop runs in the wide gear until the loop path locks in it (48 cycles
+at most) and then in the normal one, and CLK_EN rises at LOCK. In the logic bench this took 161 cycles (3.2 us) after a 20 C
 drift of the plant's DCO at tt. When a fall of 40 C at fast put N fref out of the fine code's
-reach, the wake hopped one band and reached LOCK and CLK_EN in 277 cycles.
+reach, the wake hopped one band and reached LOCK and CLK_EN in 246 cycles.
 
 ## Registers
 
