@@ -25,14 +25,17 @@ module freq_loop (
   //   kp = alpha * (Tc / 64) / (N * dT) = alpha * (Tc / Tref) * 512 * N / dC,
   // and with alpha in 1/256 and Tc / Tref in 2^-20, KP = kp * 2^16 = alpha * tc_ratio * N / (8 dC).
   // Over 32 cycles one fine code moves the count by dC / 1024, so a count error E needs
-  // E * 1024 / dC codes, 16384 E / dC in 1/16 codes.
+  // E * 1024 / dC codes, 16384 E / dC in 1/16 codes. A correction of 8192 or more (2 E >= dC)
+  // is past the fine range from any code, so only 13 quotient bits are ever needed: the
+  // division starts with 2 E as its remainder and takes 13 steps (the 32-bit divider, which the
+  // gain still uses, took 32), and a wake that hops a band divides twice.
   localparam int SETTLE = 3;
   localparam logic [11:0] FINE_LOW = 12'd1024;
   localparam logic [11:0] FINE_HIGH = 12'd3072;
   localparam logic [11:0] FINE_MIDDLE = 12'd2048;
 
-  typedef enum logic [3:0] {IDLE, STEP_LOW, STEP_HIGH, LOCK_COUNT, LOCK_DIVIDE, LOCK_APPLY,
-                            GAIN_DIVIDE, GAIN_APPLY} phase_t;
+  typedef enum logic [3:0] {IDLE, STEP_LOW, STEP_HIGH, LOCK_COUNT, LOCK_DIVIDE, LOCK_DIVIDING,
+                            LOCK_APPLY, GAIN_DIVIDE, GAIN_APPLY} phase_t;
   phase_t phase;
 
   logic [8:0]  cycle_count;
@@ -53,6 +56,14 @@ module freq_loop (
   logic [13:0] count_error;
   logic signed [13:0] fine_next;
 
+  // CORRECTION: 16384 E / dC, 13 bits, by restoring division from the remainder 2 E
+  logic [15:0] remainder;
+  logic [16:0] remainder_shifted;
+  logic [12:0] correction;
+  logic [3:0]  correction_steps;
+  logic [15:0] doubled_error;    // 2 E
+  logic        beyond_range;     // 2 E >= dC: a correction of 8192 or more
+
   divider #(.WIDTH(32), .DENOMINATOR_WIDTH(16)) division (
       .clock(clock),
       .resetb(resetb),
@@ -68,7 +79,9 @@ module freq_loop (
   assign counted = (settle_count == 2'(SETTLE)) && (cycle_count == window);
   assign target = 14'(divide) << 5;
   assign count_error = fast ? sum - target : target - sum;
-  assign fine_next = fast ? 14'(fine) + 14'(quotient[12:0]) : 14'(fine) - 14'(quotient[12:0]);
+  assign fine_next = fast ? 14'(fine) + 14'(correction) : 14'(fine) - 14'(correction);
+  assign remainder_shifted = {remainder, 1'b0};
+  assign doubled_error = {1'b0, count_error, 1'b0};
 
   always_ff @(posedge clock or negedge resetb) begin
     if (!resetb) begin
@@ -87,6 +100,10 @@ module freq_loop (
       divide_start <= 1'b0;
       numerator <= '0;
       denominator <= 16'd1;
+      remainder <= '0;
+      correction <= '0;
+      correction_steps <= '0;
+      beyond_range <= 1'b0;
     end else begin
       divide_start <= 1'b0;
 
@@ -146,16 +163,29 @@ module freq_loop (
           phase <= LOCK_DIVIDE;
         end
         LOCK_DIVIDE: begin
-          numerator <= 32'(count_error) << 14;
-          denominator <= period_step;
-          divide_start <= 1'b1;
-          phase <= LOCK_APPLY;
+          remainder <= doubled_error;
+          correction <= '0;
+          correction_steps <= 4'd13;
+          beyond_range <= doubled_error >= period_step;
+          if (doubled_error >= period_step) phase <= LOCK_APPLY;
+          else phase <= LOCK_DIVIDING;
         end
-        LOCK_APPLY: if (!divide_start && !divide_busy) begin
+        LOCK_DIVIDING: begin
+          if (remainder_shifted >= {1'b0, period_step}) begin
+            remainder <= 16'(remainder_shifted - {1'b0, period_step});
+            correction <= {correction[11:0], 1'b1};
+          end else begin
+            remainder <= remainder_shifted[15:0];
+            correction <= {correction[11:0], 1'b0};
+          end
+          correction_steps <= correction_steps - 4'd1;
+          if (correction_steps == 4'd1) phase <= LOCK_APPLY;
+        end
+        LOCK_APPLY: begin
           settle_count <= '0;
           cycle_count <= '0;
           sum <= '0;
-          if (quotient[31:13] != '0 || fine_next > 14'sd4095 || fine_next < 14'sd0) begin
+          if (beyond_range || fine_next > 14'sd4095 || fine_next < 14'sd0) begin
             // Out of the fine range: hop one band toward the target and measure again.
             if (hops == 2'd3 || (fast && word[4:0] == 5'd31) || (!fast && word[4:0] == 5'd0)) begin
               fine <= fast ? 12'd4095 : 12'd0;

@@ -17,7 +17,7 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | DCO on | seq | DCO_EN high, divider held | 8 |
 | band search | band_search | SPEED high unless its slowest band counts above 16 N; then a binary search on BAND for the slowest band counting at least 16 N over 16 cycles, and the closer of it and its neighbour | about 160 |
 | period step | freq_loop | counts over 256 cycles at fine codes 64 and 192: dC | 520 |
-| frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes; a band hop and a new count when the code runs out | 70 |
+| frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes (13 division steps); a band hop and a new count when the code runs out | 50 |
 | gain | freq_loop | KP = alpha (Tc / Tref) 512 N / dC, KI = KP / 2 | 35 |
 | lock, nominal presets | seq, loop_core | divider restart, the loop in the wide gear, then 64 cycles' mean fine code as the code of N fref | 260 |
 | calibration | tdc_cal | see below | about 23 000 to 35 000 |
@@ -74,9 +74,9 @@ gains are kept, and the loop path's tables refill for the wide gear while it sle
 STBY_ACK falls, the DCO starts from its kept codes, the frequency loop counts 32 cycles and
 corrects the fine code (hopping a band and counting again if it runs out), the divider restarts
 from the retimed REF, the loop runs in the wide gear until the loop path locks in it (48 cycles
-at most) and then in the normal one, and CLK_EN rises at LOCK. In the logic bench this took 161 cycles (3.2 us) after a 20 C
+at most) and then in the normal one, and CLK_EN rises at LOCK. In the logic bench this took 170 cycles (3.4 us) after a 20 C
 drift of the plant's DCO at tt. When a fall of 40 C at fast put N fref out of the fine code's
-reach, the wake hopped one band and reached LOCK and CLK_EN in 246 cycles.
+reach, the wake hopped one band and reached LOCK and CLK_EN in 230 cycles.
 
 ## Registers
 
