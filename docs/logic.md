@@ -17,7 +17,7 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | DCO on | seq | DCO_EN high, divider held | 8 |
 | band search | band_search | SPEED high unless its slowest band counts above 16 N; then a binary search on BAND for the slowest band counting at least 16 N over 16 cycles, and the closer of it and its neighbour | about 160 |
 | period step | freq_loop | counts over 256 cycles at fine codes 64 and 192: dC | 520 |
-| frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes (13 division steps); a band hop and a new count when the code runs out | 50 |
+| frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes (13 division steps); a band hop and a new count when the code runs out | 52 |
 | gain | freq_loop | KP = alpha (Tc / Tref) 512 N / dC, KI = KP / 2 | 35 |
 | lock, nominal presets | seq, loop_core | divider restart, the loop in the wide gear, then 64 cycles' mean fine code as the code of N fref | 260 |
 | calibration | tdc_cal | see below | about 23 000 to 35 000 |
