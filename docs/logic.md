@@ -23,7 +23,7 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | calibration | tdc_cal | see below | about 23 000 to 35 000 |
 | gain, lock | seq, loop_core | KP from the calibrated Tc; divider restart, wide then normal gear, CLK_EN at LOCK | 100 to 150 |
 
-A cold start took 25 000 to 36 000 reference cycles (0.50 to 0.71 ms) in the logic bench.
+A cold start took 22 000 to 29 000 reference cycles (0.44 to 0.58 ms) in the logic bench.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
 is never taken for it. While tracking, the sequencer's frequency watch also sums the count over 16-cycle blocks,
