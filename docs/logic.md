@@ -5,7 +5,8 @@ every analog control (BAND, SPEED, FT, FB, DCO_EN, DIV_N, DIV_RSTB, SEL, CTRIM, 
 CLK_EN) on the falling edge too, so nothing moves near the REF rise that the TDC measures. The
 loop path (`loop_core`: decode, filter, lock detector) changes its codes on the fall after the
 cycle that decoded them, 1.5 reference cycles after the measured edge. The blocks around it are
-`seq`, `band_search`, `freq_loop`, `tdc_cal`, `standby` and `regs`, under the top `adpll_logic`.
+`seq` (with its `frequency_watch`), `band_search`, `freq_loop`, `tdc_cal`, `standby` and `regs`, under
+the top `adpll_logic`.
 
 ## Start-up
 
@@ -16,18 +17,19 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | DCO on | seq | DCO_EN high, divider held | 8 |
 | band search | band_search | SPEED high unless its slowest band counts above 16 N; then a binary search on BAND for the slowest band counting at least 16 N over 16 cycles, and the closer of it and its neighbour | about 160 |
 | period step | freq_loop | counts over 256 cycles at fine codes 64 and 192: dC | 520 |
-| frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes; a band hop and a new count when the code runs out | 70 |
+| frequency | freq_loop | 32 cycles of count, one fine-code correction of (C - 32 N) 1024 / dC codes (13 division steps); a band hop and a new count when the code runs out | 52 |
 | gain | freq_loop | KP = alpha (Tc / Tref) 512 N / dC, KI = KP / 2 | 35 |
 | lock, nominal presets | seq, loop_core | divider restart, the loop in the wide gear, then 64 cycles' mean fine code as the code of N fref | 260 |
 | calibration | tdc_cal | see below | about 23 000 to 35 000 |
 | gain, lock | seq, loop_core | KP from the calibrated Tc; divider restart, wide then normal gear, CLK_EN at LOCK | 100 to 150 |
 
-A cold start took 25 000 to 36 000 reference cycles (0.50 to 0.71 ms) in the logic bench.
+A cold start took 22 000 to 29 000 reference cycles (0.44 to 0.58 ms) in the logic bench.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
-is never taken for it. While tracking, the sequencer also sums the count over 16-cycle blocks:
-a block more than 1/16 away from 16 N (a wrong band, or DIV held at twice fref by the phase
-loop) drops CLK_EN and starts the band search again with the calibration kept.
+is never taken for it. While tracking, the sequencer's frequency watch also sums the count over 16-cycle blocks,
+the first from the cycle the watch starts: a block more than 1/16 away from 16 N (a wrong band,
+or DIV held at twice fref by the phase loop) drops CLK_EN and starts the band search again with
+the calibration kept.
 
 ## Calibration
 
@@ -68,12 +70,13 @@ divider held, CLK_EN and LOCK low, CAL_DONE low. It leaves it on ENABLE low or r
 STBY_REQ is synchronised by two flops and taken only in lock. CLK_EN falls first (the output
 buffer's gate in the DCO domain ends the pulse under way), the loop freezes a cycle later, then
 the DCO stops and the divider is held, and STBY_ACK rises. Codes, trims, slope, look-up and
-gains are kept. On wake STBY_ACK falls, the DCO starts from its kept codes, the frequency loop
-counts 32 cycles and corrects the fine code (hopping a band if it runs out), the divider
-restarts from the retimed REF, the loop runs 64 cycles in the wide gear and then the normal
-one, and CLK_EN rises at LOCK. In the logic bench this took 155 cycles (3.1 us) after a 20 C
+gains are kept, and the loop path's tables refill for the wide gear while it sleeps. On wake
+STBY_ACK falls, the DCO starts from its kept codes, the frequency loop counts 32 cycles and
+corrects the fine code (hopping a band and counting again if it runs out), the divider restarts
+from the retimed REF, the loop runs in the wide gear until the loop path locks in it (48 cycles
+at most) and then in the normal one, and CLK_EN rises at LOCK. In the logic bench this took 170 cycles (3.4 us) after a 20 C
 drift of the plant's DCO at tt. When a fall of 40 C at fast put N fref out of the fine code's
-reach, the wake hopped one band and reached LOCK and CLK_EN in 285 cycles.
+reach, the wake hopped one band and reached LOCK and CLK_EN in 230 cycles.
 
 ## Registers
 
