@@ -54,13 +54,13 @@ are listed in signoff/pending with their reason.
 | bandwidth | 1 to 4 MHz | 2.16 MHz (tt) to 2.19 MHz (fast), alpha 0.149 to 0.150 | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
-| relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wake after a 20 C drift at tt locks in 190 cycles (3.8 us) around the plant | model | `logic` bench |
+| relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wakes lock in 170 cycles (3.4 us) after a 20 C drift at tt and 230 cycles (4.6 us) after a 40 C fall that hops a band at fast | model | `logic` bench |
 | lock_tt | locked | pending, out of reach within the run's budget (three recorded attempts): the sign-off run gives the settling run 26 cycles (step 2.96 Tc, every count 20, not yet in the lock window). make loop at tt: the ten-cycle run counted 20 each cycle at every revision run; at 10a5abf it started 0.285 Tc late and corrected with the right sign over 9 measurements, with both runs one measurement short of the judgement (table below) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
 | lock | locked at every corner | pending: held to tt in the sign-off run; make loop-corners settled and held at slow and fast, the ten-cycle runs missed their sign checks (table below) | as lock_tt | make loop-corners |
 | agreement | at most 20 % | pending (slow and fast held out): 8.7 % at tt over the sign-off run's settling cycles; make loop 5.1 to 10.1 % at every corner | model against the settling run | `loop` bench, tt; make loop |
 | tdc_error (project) | at most 0.1 Tc rms | pending: 0.125 Tc at tt over the sign-off run's settling cycles, still in the step's tail; make loop over locked cycles 0.031 (tt), 0.076 (slow), 0.047 Tc (fast) | schematic TDC in the settling run | `loop` bench, tt; make loop |
 | power | at most 20 mW | pending: 8.88 mW from the transistors of make loop's ten-cycle run at 1.0 GHz into 1 pF (`power_analog_mw`, tt); the logic's share from the flow is not built | schematic | make loop, tt |
-| logic_bench | 0 failures | pending: 1 of 14 cases missed (standby_band_hop_40c) | RTL in Icarus around the phase-domain plant | `logic` bench |
+| logic_bench | 0 failures | 0 of 14 cases (phase_step_2tc's loss of lock rests on the plant's noise draw: flagged at its seed 1, missed at seeds 2 to 4) | RTL in Icarus around the phase-domain plant | `logic` bench |
 | logic_cases | at least 8 | 14 | RTL in Icarus around the plant | `logic` bench |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | `logic` bench |
 | route, setup/hold slow and fast | 0 violations, slack at least 0 | pending: flow script not built; the loop path's Yosys and OpenSTA estimate closes at ss_100C_1v60 with a 5 % derate (setup +0.40 ns, hold +0.37 ns) | - | `make -C rtl timing` |

@@ -238,23 +238,30 @@ went in. Entries are grouped by block, in the order they were met.
   later, and the sequencer took the LOCK from before the shift, then fell into relock. It now
   takes lock only 8 cycles after the shift. The wake after a 20 C drift then took 209 cycles
   against 200; the wide gear now lasts 48 cycles (190 cycles).
-- **A wake with a band hop doesn't lock (open).** After a 40 C fall at fast the frequency loop
-  hops a band, and the loop path's own band hop on fine saturation, which restarts at mid code,
-  then takes the band from 14 to 16 with no lock in 600 cycles (logic bench,
-  standby_band_hop_40c, a listed miss). A trace of the wake (after cold_start_n16_fast and
-  jitter_budget_r1, as in the bench's order): the DCO wakes 4.0 % fast at band 14 with 10 fine
-  units; the frequency loop reaches band 15 at 13 units within 0.02 % of N fref by cycle 181,
-  then the band falls back to 14 at mid code (5.5 % fast), the frequency check restarts the
-  band search (band 8 at cycle 271), and the wake ends at band 16 with 4 units, 1.7 % slow, and
-  no lock. The loop path's band hop at the top of the fine range, and its mid-code restart, are
-  to be checked against the frequency loop's own hop.
+- **A wake with a band hop didn't lock: the frequency watch's first block summed 15 counts.**
+  A DCO on N fref read 15 N there, exactly on the 1/16 limit. The wake after a 40 C fall at
+  fast, pulling in from a -16 Tc restart phase with the DCO 0.4 % slow, read one count short,
+  the band search restarted and the wake ended at band 16, 1.7 % slow, with no lock in 600
+  cycles; the loop path's band hop never fired. Every block now sums 16 counts
+  (`frequency_watch`, with its unit bench): the wake locks in 277 cycles.
+- **A wake spent 32 cycles on a table refill twice.** The load's shift to the wide gear and the
+  shift back each held the codes, and in the second hold an unsettled loop's phase walked up to
+  7 Tc. The wide gear's tables now refill while asleep, and the shift to normal gear comes with
+  the wide gear's lock (48 cycles at most): 246 cycles.
+- **A frequency correction took a 32-step division.** It is now 13 steps from the remainder,
+  with an immediate hop where the correction exceeds a band: 52 cycles a correction, 230 cycles
+  for the wake with a band hop.
+- **A wake with a band hop misses the 200-cycle budget (open, 230 cycles)** after the three
+  attempts above. What remains is the 32-cycle hold at the shift to normal gear: rescaling the
+  tables at once (a trial branch) reached 193 cycles, but there the 2 Tc step stayed under the
+  loss limit at the bench's seed (0.737 Tc).
 - **A 2 Tc step sits on the loss limit (open).** The loop equation at 1.5 cycles of latency
   gives the 16-cycle mean of |e| a peak of 0.747 Tc at alpha 0.15 (0.682 at 0.195, 0.924 at
   0.105) against the 0.75 Tc loss limit, so whether the logic bench's phase_step_2tc flags loss
-  turns on the plant's noise draw. A loss limit near 0.6 Tc keeps room above the budgeted
-  jitter's mean |e| (0.13 Tc at fast) and would flag it.
-- **`$isunknown` on a concatenation reads true in Icarus 13** although `$display` shows 0. The
-  reset test compares `(^{...}) === 1'bx` instead.
+  turns on the plant's noise draw: flagged at seeds 1, 5 and 6 (peaks 0.745 to 0.775 Tc), missed
+  at 2, 3 and 4. A loss limit of 0.5 Tc flagged it at seeds 1 to 4 in a trial, and keeps 0.26 Tc
+  above the worst 16-cycle mean under the budgeted jitter at fast (0.236 Tc); it changes the
+  architecture's figure and is not made.
 
 ## Model bench
 
