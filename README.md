@@ -210,8 +210,12 @@ Yosys's `read_slang` (`make -C rtl lint`).
 
 ## Run cost
 
-Measured in the CI run of revision 52f5d8d (`bash .ci/run` on a clean clone with an empty HOME,
-8 cores, `signoff run -j 8`, nothing else on the machine): 43.8 minutes in all, of which the
+The CI run of revision c74194c (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+`signoff run -j 8`, nothing else on the machine) took 45.5 minutes, half a minute over the
+45-minute budget, and 181.1 CPU-minutes: pytest's 361 cases 1.5 minutes, the loop bench 26.9
+minutes at tt and the three faults 3.0 minutes; it ended exit 0, SIGNOFF OPEN, with the logic
+bench's 14 cases passing. The table below is from the CI run of revision 52f5d8d (before the
+frequency watch's fix and the loop bench's length fixes): 43.8 minutes in all, of which the
 installs and pytest (341 cases) 1.8, the specification's rows 39.8 and the three faults 2.3, and
 182.8 CPU-minutes (user and system time of the whole run). Wall minutes of a run are from its
 first file to its log's end.
