@@ -375,9 +375,9 @@ proc loop::load_pulse {first_edge edges} {
         "xbuf_LOAD s_LOAD VSS VSS VDDL VDDL LOAD sky130_fd_sc_hd__buf_2"] \n]
 }
 
-# PWL points of code pins over a schedule {t0 {node level ...} t1 {...} ...}: a dict node ->
-# {time volts ...}, each change taking EDGE seconds.
-proc loop::schedule_points {schedule {edge 100e-12}} {
+# Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
+# outputs: times and levels {t0 {node level ...} t1 {...} ...}, 100 ps edges.
+proc loop::scheduled {schedule} {
     set vdd [spice::vdd]
     set points [dict create]
     set previous [dict create]
@@ -387,19 +387,13 @@ proc loop::schedule_points {schedule {edge 100e-12}} {
             if {![dict exists $points $node]} {
                 dict set points $node [list 0 $value]
             } elseif {[dict get $previous $node] != $value} {
-                dict lappend points $node $at [dict get $previous $node] [expr {$at + $edge}] $value
+                dict lappend points $node $at [dict get $previous $node] [expr {$at + 100e-12}] $value
             }
             dict set previous $node $value
         }
     }
-    return $points
-}
-
-# Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
-# outputs, 100 ps edges.
-proc loop::scheduled {schedule} {
     set lines [list "* SCHEDULED CODES"]
-    dict for {node list} [loop::schedule_points $schedule] {
+    dict for {node list} $points {
         lappend lines "v_$node s_$node VSS pwl($list)"
         lappend lines "xbuf_$node s_$node VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
     }
