@@ -9,29 +9,20 @@ CORNER   ?= tt
 export PYTHONPATH := $(CURDIR)/model
 
 SEEDS    ?= 5 17 29
-# reference cycles of the loop bench's settling run outside the sign-off run (its own is 26,
-# and it leaves out the ten-cycle run)
-SETTLING ?= 110
 NOTES     = build/loop-$(CORNER).notes
 
-.PHONY: all loop loop-corners loop-seeds crossings test pytest signoff rtl bench-% div-ratio logic-calibration plots dco-plot lock-plot phase-noise-plot clean
+.PHONY: all loop loop-seeds crossings test pytest signoff rtl bench-% div-ratio logic-calibration plots dco-plot lock-plot phase-noise-plot clean
 
-# MAIN JOB: the locked loop at the typical corner
+# MAIN JOB: the locked loop at the typical corner, as the sign-off run runs it
 all: rtl loop
 
 # signoff keeps a command bench's output until the bench ends, so the loop bench also appends
 # its notes to $(NOTES), which is followed here while it runs.
 loop:
 	@mkdir -p build && : > $(NOTES)
-	@ADPLL_NOTES=$(CURDIR)/$(NOTES) ADPLL_SETTLING_CYCLES=$(SETTLING) ADPLL_TEN_CYCLES=1 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) & run=$$!; \
+	@ADPLL_NOTES=$(CURDIR)/$(NOTES) $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) & run=$$!; \
 	  tail -n +1 -f --pid=$$run $(NOTES) >&2 & \
 	  wait $$run; status=$$?; wait; exit $$status
-
-# RECORDED SWEEPS: the loop bench at slow and fast, which the sign-off run holds to tt for its
-# run cost
-loop-corners:
-	ADPLL_LOOP_CORNERS=1 $(MAKE) --no-print-directory loop CORNER=slow
-	ADPLL_LOOP_CORNERS=1 $(MAKE) --no-print-directory loop CORNER=fast
 
 # RECORDED SWEEPS: the loop bench at tt at further mismatch seeds (signoff's own runs keep 11)
 loop-seeds:
@@ -39,7 +30,7 @@ loop-seeds:
 	@for seed in $(SEEDS); do \
 	  echo "loop bench at tt, seed $$seed"; \
 	  ADPLL_SEED=$$seed $(MAKE) --no-print-directory loop CORNER=tt > build/loop-seeds/seed$$seed.txt 2>&1; \
-	  echo "exit $$?"; grep -E "^ *(locked|settled|settle_cycles|tdc_error_tc|model_error_pct|count_ok|sign_ok|start_error_tc|wall_minutes) " \
+	  echo "exit $$?"; grep -E "^ *(locked|locked_settling|lock_cycle|phase_cycle|final_deviation_tc|tdc_gain|tdc_error_tc|model_error_pct|count_ok|sign_ok|start_ok|start_error_tc|wall_minutes) " \
 	    build/loop-seeds/seed$$seed.txt || true; \
 	done
 
@@ -95,10 +86,13 @@ dco-plot:
 	  build/signoff/adpll.sim.dco/spec/dco/slow/tuning.csv \
 	  build/signoff/adpll.sim.dco/spec/dco/fast/tuning.csv
 
+# LOCK_RUN names a loop bench run folder at tt to draw from (the sign-off run's, for example)
+# instead of running the bench again
+LOCK_RUN ?=
 lock-plot:
-	ADPLL_SETTLING_CYCLES=$(SETTLING) ADPLL_TEN_CYCLES=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m adpll.loopbench plot docs/plots/lock_tt.png --run build/signoff/adpll.sim.loop/spec/loop/tt \
-	  --title "Settling run at tt, seed 11: schematic TDC and logic, fitted DCO and divider (make lock-plot)"
+	@if [ -z "$(LOCK_RUN)" ]; then $(SIGNOFF) sim $(CONFIG) loop --corner tt; fi
+	$(PYTHON) -m adpll.loopbench plot docs/plots/lock_tt.png --run $(or $(LOCK_RUN),build/signoff/adpll.sim.loop/spec/loop/tt) \
+	  --title "Settling run at tt, seed 11: schematic TDC and logic, fitted DCO and divider (make lock-plot, revision $(shell git rev-parse --short HEAD))"
 
 # phase noise by source at 1.0 GHz from the model bench at tt (the model, fed by that run's block
 # measurements on the schematic with the kit's mismatch at seed 11)

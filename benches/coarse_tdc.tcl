@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib coarse_measure.tcl]
 
+# ngspice places (places.tcl): every deck here is the coarse line, with the selector
+places::bench line
+
 set seed ""
 if {[info exists ::env(SIGNOFF_SEED)]} { set seed $::env(SIGNOFF_SEED) }
 if {$seed eq ""} {

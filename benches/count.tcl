@@ -1,5 +1,8 @@
 source [file join [file dirname [info script]] lib clock.tcl]
 
+# ngspice places (places.tcl): the counter decks (0.38 and 0.51 GB at tt) and the DCO range deck (clock.tcl)
+places::bench block
+
 # The counter at 1.1 times the DCO's top frequency and at its bottom, both measured first at
 # this corner (band search reaches the bottom). REF's period is the whole number of clock
 # periods and a quarter next above the product's 20 ns, so its rise steps a quarter clock

@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib dco_measure.tcl]
 
+# ngspice places (places.tcl): one DCO a deck
+places::bench small
+
 # The tuning table: band word (32 SPEED + BAND), fine code and frequency.
 proc write_table {path table} {
     set lines [list band,code,frequency_ghz]

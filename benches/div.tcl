@@ -1,5 +1,8 @@
 source [file join [file dirname [info script]] lib clock.tcl]
 
+# ngspice places (places.tcl): the divider deck (0.70 GB at tt) and the DCO range deck (clock.tcl)
+places::bench block
+
 # The divider at 1.1 times the DCO's top frequency, measured first at this corner. One deck of
 # nine runs, N = 12 to 20: each run holds the divider (DIV_RSTB low) while N is set, releases
 # DIV_RSTB at a REF fall and lets the next REF rise restart it, with REF's rise (and that fall)

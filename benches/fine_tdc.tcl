@@ -1,6 +1,9 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib fine_measure.tcl]
 
+# ngspice places (places.tcl): the coarse step deck and the stage session are both a line
+places::bench line
+
 set seed [spice::need SIGNOFF_SEED]
 if {$seed eq ""} {
     set seed 1

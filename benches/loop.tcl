@@ -3,6 +3,8 @@ source [file join $here lib spice.tcl]
 source [file join $here lib loop_decks.tcl]
 source [file join $here lib dco_measure.tcl]
 source [file join $here lib fine_measure.tcl]
+# the loop bench is the run's longest path: its decks take their run-wide places first
+places::bench core 1
 
 # The fine stage works only through mismatch, so every deck here draws the kit's mismatch at
 # this seed, and every preset comes from a deck with the same devices in the same order.
@@ -12,22 +14,11 @@ if {[info exists ::env(ADPLL_SEED)]} { set seed $::env(ADPLL_SEED) }
 if {![string is integer -strict $seed] || $seed < 1} { error "ADPLL_SEED must be a positive whole number, not $seed" }
 set divide 20
 set alpha 0.15
-set step_tc 3.0
-set hold 20
-# The settling run's length in reference cycles, and whether the ten-cycle run runs: the
-# sign-off run's are set by its run budget (RUN COST below); make loop and make loop-corners
-# give ADPLL_SETTLING_CYCLES=110 and ADPLL_TEN_CYCLES=1.
-set settling_limit 26
-if {[info exists ::env(ADPLL_SETTLING_CYCLES)]} { set settling_limit $::env(ADPLL_SETTLING_CYCLES) }
-if {![string is integer -strict $settling_limit] || $settling_limit < 24} {
-    error "ADPLL_SETTLING_CYCLES must be a whole number of 24 or more (the load, a step and 20 held cycles), not $settling_limit"
-}
-set ten_cycles 0
-if {[info exists ::env(ADPLL_TEN_CYCLES)]} { set ten_cycles $::env(ADPLL_TEN_CYCLES) }
-if {$ten_cycles ni {0 1}} { error "ADPLL_TEN_CYCLES is 0 or 1, not $ten_cycles" }
+set step_tc 2.0
+set pre_step 8
 set transistor_cycles 10
 set load_edges 2
-set start_offset_tc 0.2
+set start_offset_tc 0.33
 set sweep_cycles 24
 set wide_cycles 16
 set widenings 3
@@ -37,50 +28,63 @@ set vdd [spice::vdd]
 set dir [spice::dir]
 set started [clock milliseconds]
 
-# RUN COST
-# The whole sign-off run must end within 45 minutes on 8 cores, and it starts this bench only
-# after the fine and coarse samples, about 15 minutes in. Calibration takes 11 to 13 minutes
-# here, a settling cycle of the TDC on transistors about 24 s, and the ten-cycle run about 20
-# minutes, while the model's response to a 3 Tc step first holds the lock window for 20 cycles
-# after about 65. The sign-off run therefore runs the calibration, the fit and 26 settling
-# cycles, which can't show lock; make loop runs the settling run to 110 cycles, the placing run
-# and the ten-cycle run, and its result is recorded. The closed-loop runs are held to the typical
-# corner; ADPLL_LOOP_CORNERS=1 (make loop-corners) runs slow and fast.
-if {[spice::corner] ne "tt" && ![info exists ::env(ADPLL_LOOP_CORNERS)]} {
-    puts stderr "the closed-loop runs are held to the typical corner in the sign-off run by its run budget; make loop-corners runs [spice::corner]"
-    exit 1
-}
+# Every deck of this bench loads in ngspice's default mode. The hs mode loads a TDC deck in 7 s
+# instead of 90 s and holds a fifth less, but its settling transient ran 21 % longer (404
+# against 333 s for ten cycles, side by side), and the settling run is the bench's longest
+# path; the mode also deals the mismatch draws in another order, so every deck takes the same.
+spice::spit [file join $dir .spiceinit] "set num_threads=1\n"
 
 proc python {args} {
     if {[catch {exec python3 -m adpll.loopbench {*}$args 2>@1} text]} { error "loopbench $args: $text" }
     return $text
 }
 
-# At most ADPLL_JOBS ngspice processes of this bench at once (3 when it is unset): start
+# At most 3 ngspice processes of this bench at once, each also in a run-wide place: start
 # queues a deck until one ends, alone runs a library call that starts one process itself, and
-# a session holds its place from session_open to session_close.
-# The two calibration sessions hold their places while the band search and the ramps run
-# beside them, so fewer than 3 would wait for ever.
-if {![info exists ::env(ADPLL_JOBS)]} { set spice::jobs 3 }
-if {$spice::jobs < 3} { error "the loop bench needs ADPLL_JOBS of 3 or more (the two calibration sessions and one deck beside them), not $spice::jobs" }
+# a session holds its place from session_open to session_close. The two calibration sessions
+# hold theirs while the band search and the ramps run beside them.
+set spice::jobs 3
 set running 0
 proc take_place {} {
     while {$::running >= $spice::jobs} { vwait ::running }
     incr ::running
 }
-proc start {deck} {
+proc start {deck weight} {
+    places::weigh $deck $weight 1
     take_place
     set spice::background($deck) 1
     spice::launch $deck [list apply {{deck} { set spice::background($deck) 0; incr ::running -1 }} $deck]
 }
-proc alone {script} {
+proc alone {weight script} {
     take_place
+    places::bench $weight 1
     set jobs $spice::jobs
     set spice::jobs 1
     set failed [catch {uplevel 1 $script} result options]
     set spice::jobs $jobs
+    places::bench core 1
     incr ::running -1
     return -options $options $result
+}
+
+# A command in the background, so that the decks' pipes are still read while it runs; its
+# output, or an error where it fails.
+proc background {args} {
+    set pipe [open |[concat $args [list 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    set ::background_text($pipe) ""
+    set ::background_done($pipe) 0
+    fileevent $pipe readable [list apply {{pipe} {
+        append ::background_text($pipe) [read $pipe]
+        if {[eof $pipe]} { set ::background_done($pipe) 1 }
+    }} $pipe]
+    while {!$::background_done($pipe)} { vwait ::background_done($pipe) }
+    fconfigure $pipe -blocking 1
+    set failed [catch {close $pipe} message]
+    set text $::background_text($pipe)
+    unset ::background_text($pipe) ::background_done($pipe)
+    if {$failed} { error "[lindex $args 0] [lindex $args 2]: $text" }
+    return $text
 }
 
 proc elapsed {} {
@@ -113,15 +117,6 @@ proc sweep_pwl {dts} {
     return [join $points " "]
 }
 
-# The logic for one run, its log named after the run.
-proc logic_build {name words {hold 0} {window 16}} {
-    set wrapper [file join [spice::dir] $name.sv]
-    set vvp [file join [spice::dir] $name.vvp]
-    loop::wrapper $wrapper [file join [spice::dir] $name.logic] $words $hold $window
-    loop::compile $wrapper $vvp
-    return $vvp
-}
-
 # Offsets are counted from lock's first guess, DIV 4.5 stages of 80 ps after the reference.
 set base [expr {100e-12 + 4.5 * 80e-12}]
 set phi0 [expr {fmod($fref * ($first_edge + $base), 1.0)}]
@@ -135,10 +130,10 @@ set tdc_xtrtol 1
 # TDC's 1900 devices costs about 100 s) and run the calibration one sweep after another, SEL
 # held on bin 5 and DIV stepped by dts (one offset a REF edge). Both draw the same devices as
 # every other deck here, tdc_core being the first subcircuit of each.
-proc session_open {name body} {
+proc session_open {name body weight} {
     global seed
     take_place
-    return [spice::session [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]]
+    return [spice::session [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}] -weight $weight]
 }
 proc session_close {session} {
     spice::close_session $session
@@ -172,13 +167,13 @@ proc offsets {low high count tc} {
 # the band search: the band whose mid code is nearest N * fref, in the oscillator bench's deck,
 # then the slope buffers' ramps at every code, in the fine bench's deck.
 set target [expr {1.0 / ($divide * $fref)}]
-set session_a [session_open calibration_a [loop::calibration_body $first_edge $divide $phi0]]
-set session_b [session_open calibration_b [loop::calibration_body $first_edge $divide $phi0]]
+set session_a [session_open calibration_a [loop::calibration_body $first_edge $divide $phi0] tdc]
+set session_b [session_open calibration_b [loop::calibration_body $first_edge $divide $phi0] tdc]
 calibration $session_a trim_low [lrepeat 8 0] 3 {0 0}
 calibration $session_b trim_high [lrepeat 8 15] 3 {0 0}
 set points {}
 for {set band 0} {$band < 32} {incr band} { lappend points [list [expr {32 + $band}] 128] }
-set periods [alone {dco::periods $points -seed $seed -name loop_bands}]
+set periods [alone small {dco::periods $points -seed $seed -name loop_bands}]
 set band 0
 set best 1
 for {set b 0} {$b < 32} {incr b} {
@@ -186,7 +181,7 @@ for {set b 0} {$b < 32} {incr b} {
     if {$miss < $best} { set best $miss; set band $b }
 }
 note "band $band is nearest N * fref at mid code in the oscillator bench's deck ([format %.1f [expr {[lindex $periods $band] * 1e12}]] ps)"
-set ramps [alone {fine::ramps $seed}]
+set ramps [alone line {fine::ramps $seed}]
 
 # OSCILLATOR FIT ON CLOCK_CORE
 # The fine codes are stepped by the bench through the logic's output cells in the loop's own
@@ -210,12 +205,8 @@ foreach code $fit_codes index {0 1 2 3} {
     lappend stops [expr {$at + $fit_hold}]
 }
 set fit_stop [lindex $stops end]
-# The fit and then the placing run share one session on this deck: its code pins, DCO enable,
-# divider reset and REF source are sources that the placing run alters.
 set body [loop::core_body [list scheduled $schedule] [lrepeat 8 8] 3 $divide $fit_ref $fit_en $fit_release $fit_stop]
 set fit_wave [file join $dir oscillator.dat]
-set core_session [session_open oscillator $body]
-spice::send $core_session "run\nwrdata $fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
 
 spice::reply $session_a
 spice::reply $session_b
@@ -308,9 +299,15 @@ set low [expr {min($centre - $half, $middle_wide - 0.8 * $tc)}]
 set high [expr {max($centre + $half, $middle_wide + 0.8 * $tc)}]
 note "wide sweep: Tc [format %.1f [expr {$tc * 1e12}]] ps, span [format %.2f [spice::value $wide_text span_tc]] Tc at slope code 3; slope code $slope"
 
-# NARROW SWEEP, beside the oscillator's fit and then the placing run
+# NARROW SWEEP, beside the oscillator's fit and then the ten-cycle run's start
 set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
 set narrow_sent [sweep_send fine_slope$slope $slope $dts $tdc_xtrtol]
+
+# The fit's session opens only now: a core deck holds about 3 GB, and three corners' two
+# calibration sessions and fits do not fit the run's places at once, so a fit that waits for
+# its place must not hold back its corner's calibration.
+set core_session [session_open oscillator $body core]
+spice::send $core_session "run\nwrdata $fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
 
 # THE OSCILLATOR'S FIT
 spice::reply $core_session
@@ -324,54 +321,19 @@ if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format 
 note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f $fit_code], [format %.4f [expr {$kt * 1e12}]] ps per code there\
     (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
 
-# The fit's session ends here: the placing run needs the logic, and so a deck of its own.
+# The fit's session ends here: the ten-cycle run's start needs the logic, and so a deck of its
+# own, once the presets are known.
 spice::reply $core_session
 session_close $core_session
-
-# PLACING RUN
-# A deck with the logic, as the ten-cycle run's: the whole fine code that the ten-cycle run's
-# load applies, the same DCO start and divider reset, and the REF source at the ten-cycle run's
-# first guess. The two decks differ only in the REF source and LOAD, which is timed from it,
-# so the DCO sees the same codes from the operating point on: a band or fine load while the
-# ring is stopped kicks its held node, which takes many nanoseconds to recover, and it moved
-# the DCO's first edge by 75 ps when the placing run held its codes from the start (failure
-# notes). The divider's reset rises midway between REF edges 0 and 1, the logic loads its
-# codes at REF's first fall, the DCO starts 5 ns later, and REF edge 1 releases the divider
-# (retimed by the DCO) in both runs, so DIV's first rise comes near REF edge 2, which must find
-# it 0.2 Tc late of lock. The ten-cycle run moves the REF source and LOAD by what this run
-# shows; DIV stays where it was as long as the releasing REF edge keeps to the same DCO period,
-# which the tooth margin checks. REF's first edge leaves room for the logic's reset and table
-# fill before it (loop::preroll) and for the placing run's shift either way.
-set core_edge 55e-9
-set core_en [expr {$core_edge + 15e-9}]
-set whole_code [expr {int(floor($fit_code))}]
-proc core_deck {name words edge edges en rstb stop} {
-    global trims slope divide dir seed
-    set vvp [logic_build $name $words]
-    set body [loop::core_body [list logic $vvp $edges] $trims $slope $divide $edge $en $rstb $stop]
-    set wave [file join $dir $name.dat]
-    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
-    return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-}
-# lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
-set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
-set wanted [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock}]
-set core_rstb [expr {$core_edge + 0.5 / $fref}]
-set place_stop [expr {$wanted + 1.5e-9}]
-# the placing run at a whole code, started once the presets are known (it runs the logic)
-proc placing_run {code} {
-    global core_edge load_edges core_en core_rstb place_stop
-    set deck [core_deck core_place [presets --fine-code $code] $core_edge $load_edges $core_en $core_rstb $place_stop]
-    start $deck
-    return $deck
-}
 
 lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
 session_close $session_a
 session_close $session_b
 # the narrow sweep's taps, at trtol 1, give the Tc that the look-up and the figures use
 set tc [expr {[spice::value $cal_text tc_ps] * 1e-12}]
-note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f [spice::value $cal_text span_tc]] Tc"
+set span_tc [spice::value $cal_text span_tc]
+set fine_step_tc [expr {$span_tc / 15.0}]
+note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f $span_tc] Tc"
 
 # PRESETS
 set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
@@ -381,106 +343,153 @@ proc presets {args} {
     set words {}
     foreach line [split [python presets --calibration $cal_json --t0 $t0 --kt $kt --divide $divide --alpha $alpha --band $band {*}$args] \n] {
         if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
-        if {[regexp {^(fine_code|kp|lock_window) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
+        if {[regexp {^(fine_code|kp|zero_offset) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
     }
     if {[dict size $words] != 10} { error "presets gave [dict size $words] words, expected 10" }
     return $words
 }
 set words [presets]
-if {$preset(lock_window) < 0} {
-    set stop_rule "no count of the look-up is held inside the lock window, so the settling run runs to its limit"
-} else {
-    set stop_rule "the settling run stops after $hold readings in a row within [expr {int($preset(lock_window))}] 64ths of Tc"
+note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha;\
+    the look-up reads 0 at [format %.3f [expr {$preset(zero_offset) / $tc}]] Tc from bin 5's middle"
+
+# The logic for one run, its log named after the run.
+proc logic_build {name words} {
+    set wrapper [file join [spice::dir] $name.sv]
+    set vvp [file join [spice::dir] $name.vvp]
+    loop::wrapper $wrapper [file join [spice::dir] $name.logic] $words
+    loop::compile $wrapper $vvp
+    return $vvp
 }
-note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha; $stop_rule"
 
 # SETTLING RUN
-# The tracking state at N = 20 with DIV about 3 Tc late: phi0 puts DIV's first edge there. The
-# divider's delay is added to the fitted oscillator's edge, less the two buffers that drive
-# the TDC. The run stops at the wrapper's DONE: 20 readings in a row that only counts held
-# within 0.25 Tc of lock give.
-# REF's first edge comes 42 ns later than in the calibration decks, after the logic's reset and
-# the fill of its gain tables (loop::preroll); the TDC idles until then.
+# The tracking state at N = 20 with DIV on lock: phi0 puts DIV's first edge where the fine
+# look-up reads 0, from the calibrated middle of bin 5, so the loop's integrator holds it there. The divider's delay is added to the fitted oscillator's edge, less the two
+# buffers that drive the TDC. The state holds pre_step cycles in lock, which give the locked
+# phase, and REF then steps step_tc earlier, onto the middle of bin 7 (a step onto a tap would
+# make its first coarse-only reading half a Tc off). The run lasts as long as the z-domain
+# model at alpha takes to settle within the lock check's tolerance, and the hold after it.
+# REF's first edge comes 42 ns later than in the calibration decks, after the logic's reset
+# and the fill of its gain tables (loop::preroll); the TDC idles until then.
 set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
 set settling_edge [expr {$first_edge + 42e-9}]
-set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $step_tc * $tc - $lag), 1.0)}]
-# a look-up with no count held inside the lock window can't show it: the run goes to its limit.
-# The run takes two readings more than the hold, as a reading at the window's edge can come from
-# an error just past 0.25 Tc (make loop at tt, revision 10a5abf: 20 readings held, 19 cycles of
-# the waveform).
-set stop_hold [expr {$preset(lock_window) < 0 ? 0 : $hold + 2}]
-set vvp [logic_build settling $words $stop_hold $preset(lock_window)]
-set stop [expr {$settling_edge + ($settling_limit + 0.6) / $fref}]
+set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $preset(zero_offset) - $lag), 1.0)}]
+set after_step [spice::value [python length --alpha $alpha --step-tc $step_tc] cycles]
+# the load at REF edge 0, the locked cycles from edge 1, the step at edge 1 + pre_step
+set step_edge [expr {1 + $pre_step}]
+set step [expr {$step_tc * $tc}]
+set settling_cycles [expr {$pre_step + int($after_step)}]
+set stop [expr {$settling_edge + ($settling_cycles + 2.6) / $fref}]
+set vvp [logic_build settling $words]
 set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
-    $tdc_tmax $tdc_xtrtol]
+    $tdc_tmax $tdc_xtrtol $step_edge $step]
 set wave_settling [file join $dir settling.dat]
-append body "\n.control\nstop when v(done) > [expr {$vdd / 2}]\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
+append body "\n.control\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
 set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-start $settling_deck
-spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g}} \
-    $tc $divide $alpha $vdd $settling_edge $lock_offset]\n
-# the sign-off run leaves out the ten-cycle run (RUN COST), and with it the placing run
-if {$ten_cycles} { set place_deck [placing_run $whole_code] }
+start $settling_deck tdc
+spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g, "step_edge": %d, "step": %.9g}} \
+    $tc $divide $alpha $vdd $settling_edge $lock_offset $step_edge $step]\n
+note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc earlier and $after_step cycles (the model at alpha $alpha), $settling_cycles in all"
 
 # TEN CYCLES ON TRANSISTORS
-# Moved by the placing run's shift: the REF source and LOAD; the codes, the DCO's
-# start and the divider's release stay. The fine code carries the fraction that puts the mean
-# period at N * Tref on the placing run's measured period; the load applies its whole part.
-if {!$ten_cycles} {
-    set core_failed 1
-    set core "the ten-cycle run and its placing run are left to make loop by the sign-off run's budget (ADPLL_TEN_CYCLES unset)"
+# The start run is the ten-cycle run's deck with the whole fine code loaded, cut short after
+# DIV's first rise: the codes reach the pins through the logic, as in the ten-cycle run, from
+# the logic's reset code (band 0, fine 128, CLK_EN low) to the loaded band and whole code at
+# REF's first fall. The ring is stopped while they change, and a change there kicks its held
+# node, which takes many nanoseconds to recover (failure notes). The DCO starts 5 ns after the
+# load and REF edge 1, retimed by the DCO, releases the divider, so DIV's first rise comes near
+# REF edge 2, which must find it start_offset_tc late of lock. The load holds the whole code up
+# to the fall after that edge, where the sigma-delta starts, so this run's DIV is the
+# ten-cycle run's. The ten-cycle run moves the REF source and LOAD by what this run shows; DIV
+# stays where it was as long as the releasing REF edge keeps to the same DCO period, which the
+# tooth margin checks. REF's first edge leaves room for the logic's reset and table fill before
+# it (loop::preroll) and for the shift either way. A start run of scheduled codes without the
+# logic found the same operating point, with the reference buffer and coarse line at mid-rail,
+# and stopped at 17 ns at slow with a time step too small; in its session after the fit it did
+# the same (failure notes).
+proc core_deck {name words edge edges en rstb stop} {
+    global trims slope divide dir seed
+    set vvp [logic_build $name $words]
+    set body [loop::core_body [list logic $vvp $edges] $trims $slope $divide $edge $en $rstb $stop]
+    set wave [file join $dir $name.dat]
+    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
+    return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+}
+set core_edge 55e-9
+set core_en [expr {$core_edge + 15e-9}]
+set core_rstb [expr {$core_edge + 0.5 / $fref}]
+set whole_code [expr {int(floor($fit_code))}]
+# lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
+set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
+set place_stop [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock + 1.5e-9}]
+proc start_run {code} {
+    global core_edge load_edges core_en core_rstb place_stop
+    set deck [core_deck core_place [presets --fine-code $code] $core_edge $load_edges $core_en $core_rstb $place_stop]
+    start $deck core
+    return $deck
+}
+set place_deck [start_run $whole_code]
+# The load applies the whole code and the fraction only adds to it, so the start run's period
+# at the whole code must not be longer than N * Tref, nor a code shorter. Where it shows
+# otherwise (the fit is a quadratic over the whole bank), the start runs again at the whole
+# code that it asks for, at most twice.
+set core_lock [expr {$lock_offset + $preset(zero_offset) + $div_delay}]
+for {set placing 1} {1} {incr placing} {
+    spice::finish $place_deck
+    set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
+        --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
+        --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
+    set asked [expr {int(floor([spice::value $place wanted_code]))}]
+    if {$asked == $whole_code || $placing > 2} { break }
+    note "start run $placing: period [format %.2f [expr {[spice::value $place period] * 1e12}]] ps at code $whole_code asks for code $asked; run again"
+    set whole_code $asked
+    set place_deck [start_run $whole_code]
+}
+set shift [spice::value $place shift]
+set place_period [spice::value $place period]
+set core_code [spice::value $place fine_code]
+set tooth [spice::value $place tooth_margin]
+note "start run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
+    at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code];\
+    the releasing REF edge [format %.2f $tooth] of a period from either end of its DCO rise's span"
+# the preset's mean period: N * Tref less what the fraction leaves
+set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
+set core_failed 1
+if {$tooth < 0.15} {
+    # within 0.15 of a period the retiming flops could take the next or the last DCO rise
+    set core "the start run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
+        edge within [format %.2f $tooth] of a DCO period of the end of its taking rise's span, where DIV would move by a whole period"
 } else {
-    # The load takes the whole code, and the fraction only adds to it, so the period at the
-    # whole code must not be longer than N * Tref, nor a code shorter. Where the placing run
-    # shows otherwise (the fit is a quadratic over the whole bank), it runs again at the whole
-    # code that it asks for, at most twice.
-    set core_lock [expr {$lock_offset + $div_delay}]
-    for {set placing 1} {1} {incr placing} {
-        spice::finish $place_deck
-        set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
-            --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
-            --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
-        set asked [expr {int(floor([spice::value $place wanted_code]))}]
-        if {$asked == $whole_code || $placing > 2} { break }
-        note "placing run $placing: period [format %.2f [expr {[spice::value $place period] * 1e12}]] ps at code $whole_code asks for code $asked; run again"
-        set whole_code $asked
-        set place_deck [placing_run $whole_code]
-    }
-    set shift [spice::value $place shift]
-    set place_period [spice::value $place period]
-    set core_code [spice::value $place fine_code]
-    note "placing run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
-        at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code]"
-    # the preset's mean period, from the placing run: N * Tref less what the fraction leaves
-    set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
-    note "ten-cycle preset: mean period [format %.3f [expr {$preset_period * 1e12}]] ps against [format %.3f [expr {$target * 1e12}]] ps"
-    set tooth [spice::value $place tooth_margin]
-    note "the DCO rise that took the releasing REF edge came [format %.0f [expr {[spice::value $place capture_phase] * 1e12}]] ps after it;\
-        with REF moved, [format %.2f $tooth] of a period from either end of that rise's span"
-    if {$tooth < 0.15} {
-        # within 0.15 of a period the retiming flops could take the next or the last DCO rise
-        set core_failed 1
-        set core "the placing run puts DIV [format %.0f [expr {$shift * 1e12}]] ps from its aim: moving REF that far brings its releasing\
-            edge within [format %.2f $tooth] of a DCO period of the end of its taking rise's span, where DIV would move by a whole period"
-    } else {
-        set core_words [presets --fine-code $core_code]
-        set edge [expr {$core_edge + $shift}]
-        # one cycle more than the readings, as the logic's log lags a measurement by two rises
-        set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles + 1) / $fref + 1e-9}]
-        set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
-        start $core_deck
-        spice::finish $core_deck
-        set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
-            --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
-            --preset-period $preset_period} core]
-    }
-    note "ten-cycle run done"
+    set edge [expr {$core_edge + $shift}]
+    # one cycle more than the readings, as the logic's log lags a measurement by two rises
+    set core_stop [expr {$edge + 100e-12 + ($load_edges + $transistor_cycles + 1) / $fref + 1e-9}]
+    set core_words [presets --fine-code $core_code]
+    set core_deck [core_deck core $core_words $edge $load_edges $core_en $core_rstb $core_stop]
+    start $core_deck core
+    spice::finish $core_deck
+    set core_failed [catch {python transistors --log [file join $dir core.logic] --wave [file join $dir core.dat] --vdd $vdd \
+        --tc $tc --divide $divide --cycles $transistor_cycles --first-edge $edge --lock-offset $core_lock \
+        --preset-period $preset_period --alpha $alpha --fine-step-tc $fine_step_tc} core]
+}
+note "ten-cycle run done"
+
+# THE LOGIC'S POWER
+# At tt, the specification's corner for power: loop_core's netlist from the timing estimate's
+# synthesis, replayed on the ten-cycle run's logic log, and OpenSTA's report_power with that
+# activity over the same ten cycles as the transistors' share. It runs beside the settling run.
+set logic_failed 1
+set logic "the logic's power is taken at tt alone"
+if {!$core_failed && [spice::corner] eq "tt"} {
+    set words_json [file join $dir core.words.json]
+    spice::spit $words_json "{[join [lmap {key value} $core_words {format {"%s": "%s"} $key $value}] {, }]}\n"
+    set logic_failed [catch {background python3 -m adpll.logicpower --log [file join $dir core.logic] --words $words_json \
+        --first-edge $edge --cycles $transistor_cycles --build [file join $dir logic_power]} logic]
+    note "the logic's power from the ten-cycle run's activity done"
 }
 
 spice::finish $settling_deck
 set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
-    --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset} settled]
+    --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset --step-edge $step_edge --step $step} settled]
 note "settling run done"
 
 # FIGURES
@@ -493,7 +502,7 @@ if {$settle_failed} {
     set values {}
 } else {
     set values [spice::values $settled]
-    if {[lindex [dict get $values settled] 0] != 1} { set locked 0 }
+    if {[lindex [dict get $values locked_settling] 0] != 1} { set locked 0 }
 }
 if {$core_failed} {
     note "the ten-cycle run can't be judged: $core"
@@ -501,22 +510,25 @@ if {$core_failed} {
     set core_values {}
 } else {
     set core_values [spice::values $core]
-    foreach name {count_ok sign_ok} { if {[lindex [dict get $core_values $name] 0] != 1} { set locked 0 } }
-    if {abs([lindex [dict get $core_values start_error_tc] 0]) > 0.5} { set locked 0 }
+    foreach name {count_ok sign_ok start_ok} { if {[lindex [dict get $core_values $name] 0] != 1} { set locked 0 } }
 }
-note "seed $seed; locked needs the settling run to settle and hold, and the ten-cycle run to count N each cycle,\
-    start within 0.5 Tc of lock and correct with the right sign in the logic and the waveform"
-note "settling run figures: settled settle_cycles settling_cycles_run step_tc final_error_ps count_min count_max\
-    tdc_error_tc tdc_error_worst_tc model_error_pct"
-note "ten-cycle run figures: count_ok sign_ok sign_logic_ok sign_wave_ok start_error_tc end_error_tc first_error_tc\
-    last_error_tc period_shift_ps power_analog_mw clk_out_ghz"
+note "seed $seed; locked needs the settling run's LOCK held over its last 16 cycles with DIV - REF within 0.1 Tc of the\
+    locked phase there, and the ten-cycle run to count N each cycle, start 0.3 to 0.5 Tc and two fine steps or more from\
+    lock, and correct with the right sign in the logic and the waveform"
 spice::figure locked $locked
 spice::figure seed $seed
-spice::figure settling_limit $settling_limit
-spice::figure ten_cycle_run $ten_cycles
-spice::figure fine_span_tc [spice::value $cal_text span_tc]
+spice::figure fine_span_tc $span_tc
 spice::figure slope_code $slope
 spice::figure tc_ps [expr {$tc * 1e12}]
 dict for {name list} $values { spice::figure $name [lindex $list 0] }
 dict for {name list} $core_values { spice::figure $name [lindex $list 0] }
+if {!$core_failed && [spice::corner] eq "tt"} {
+    if {$logic_failed} {
+        note "the logic's power can't be taken: $logic"
+    } else {
+        set logic_mw [spice::value $logic power_logic_mw]
+        spice::figure power_logic_mw $logic_mw
+        spice::figure power_mw [expr {[lindex [dict get $core_values power_analog_mw] 0] + $logic_mw}]
+    }
+}
 spice::figure wall_minutes [elapsed]

@@ -4,6 +4,10 @@ source [file join $here lib dco_measure.tcl]
 source [file join $here lib fine_measure.tcl]
 source [file join $here lib model_measure.tcl]
 
+# ngspice places (places.tcl): the DCO, ring and reference buffer decks are small; the coarse
+# line and the fine stage session are lines (model_coarse 0.93 GB, model_fine 0.89 GB at tt)
+places::bench small
+
 # THE MODEL BENCH
 # Each block in its own small deck at this corner, with the kit's mismatch at the loop bench's
 # seed, then the phase-domain model: bandwidth and phase margin with the loop's latency, and
@@ -38,6 +42,7 @@ proc note {text} { puts "note: \[[elapsed] min\] $text"; flush stdout }
 
 # COARSE LINE, in the background
 set coarse_deck [model::coarse_deck model_coarse $seed]
+places::weigh $coarse_deck line
 spice::start $coarse_deck
 
 # OSCILLATOR: the band word nearest N * fref at mid code, SPEED high first, then low
@@ -104,7 +109,7 @@ set plan [list [list ramp 7 0 0.0]]
 for {set k 0} {$k < $sweep_count} {incr k} {
     lappend plan [list sweep $first_code 0 [expr {($sweep_low + $sweep_step * $k) * $tc}]]
 }
-set stage [spice::session [fine::stage_deck model_fine $seed $tc $plan]]
+set stage [spice::session [fine::stage_deck model_fine $seed $tc $plan] -weight line]
 proc stage_send {name plan} {
     global stage tc dir
     set state [fine::stage_plan $tc $plan]

@@ -1,5 +1,8 @@
 source [file join [file dirname [info script]] lib clock.tcl]
 
+# ngspice places (places.tcl): the output gate alone
+places::bench small
+
 # The gate at 1.0 GHz, the product's highest output clock, timed in clock periods.
 set vdd [spice::vdd]
 set period 1e-9

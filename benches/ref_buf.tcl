@@ -1,5 +1,8 @@
 source [file join [file dirname [info script]] lib spice.tcl]
 
+# ngspice places (places.tcl): the buffer alone
+places::bench small
+
 set vdd [spice::vdd]
 set reference 20e-9
 

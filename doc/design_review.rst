@@ -5,9 +5,10 @@ The plan was reviewed before circuit work, and the design again after the first 
 built. The reviewers saw only the requirements and the plan (or, for the built loop, its
 netlists, benches, logic and waveforms), and reported faults that they could show with a
 failing case. This is the one table of their findings: DR1 to DR12 from the first review of the
-plan, R1 to R4 from the second, B1 to B18 from the review of the built loop, and P1 to P6 from
-the review of the revised plan. Each row names the test or run that shows its fix, or says
-"open" with the part of the work that will show it.
+plan, R1 to R4 from the second, B1 to B18 from the review of the built loop, P1 to P6 from the
+review of the revised plan, C1 to C17 from the review of the landed logic, model and repairs,
+and Q1 to Q5 from the review of the plan revised after it. Each row names the test or run that
+shows its fix, or says "open" with the part of the work that will show it.
 
 Severity is high where the fault stops lock or a row, medium where it costs margin or run
 time, and low where it only misleads a reader.
@@ -385,3 +386,97 @@ Revised plan
      - low
      - Restated at 252 CPU-min with the dco bench at its measured cost plus SPEED.
      - The run-cost table of the README, from the CI run.
+
+Landed logic, model and repairs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The sign-off run gave the loop bench 26 settling cycles and no ten-cycle run at tt and
+       stopped it at once at slow and fast, so ``locked`` was 0 there by construction; the loop's
+       rows came last.
+     - high
+     - The loop bench runs in full at every corner by one code path (no switch of what it
+       measures); the closed-loop rows come first in the locked file; its decks take run-wide
+       ngspice places by memory and count (benches/lib/places.tcl), the loop's first. The
+       45-minute, 90 CPU-minute corner budget is not met: the 2 Tc step's tail needs 86 settling
+       cycles at 31 to 38 CPU-s each (failure notes, loop bench).
+     - The sign-off run's ``loop`` figures at tt, slow and fast (README, results and run cost);
+       ``tests/test_places.py``.
+   * - C2
+     - tdc_error removed the mean over locked cycles, where the error barely moves: a TDC reading
+       twice the true error scored about 0.05 Tc, a one-cycle misalignment 0.127 Tc.
+     - high
+     - Judged over the whole settling run, step included: gain and offset fitted over the fine
+       readings with the gain held within 10 % of 1, coarse-only readings counted beyond their
+       bin.
+     - ``tests/test_loopbench.py``: a 2x scale and a shift of one cycle either way fail the
+       row's 0.1 Tc; a gain of 1.05 passes, 1.5 and 0.5 fail; coarse readings within and outside
+       their bin. The 0.125 Tc of the earlier sign-off run came from cycles still in the step's
+       tail over which the mean was removed (README, loop bench).
+   * - C3 to C16
+     - Band hop at mid code, gear change opening the loop, typed-in tempco, the standby
+       handshake, coherent flicker, the half stage, logic-driven ring lines, floating TSPC nodes,
+       the slope code at its rail, weak logic cases, unapplied trims in the cover rows, the
+       fine-LSB fault, the wide gear's margin and out_buf's fanout.
+     - high to low
+     - Open: the review repairs.
+     - Open.
+   * - C17
+     - A ten-cycle run started within one fine step of lock (fast, 0.211 Tc) read 0 and moved the
+       period by 0.006 ps, so its waveform sign check failed.
+     - high
+     - The run starts 0.3 to 0.5 Tc and at least two fine steps from lock, inside the lock
+       window (aimed at 0.33 Tc), placed from a start run of the fit's own deck; its correction
+       is printed beside the model's for the same start.
+     - ``tests/test_loopbench.py`` (starts of 0.2 and 0.6 Tc either way fail, 0.35 and -0.45 Tc
+       pass, two fine steps of 0.25 Tc refuse a 0.4 Tc start); the sign-off run's
+       ``start_error_tc``, ``start_ok``, ``correction_tc`` and ``model_correction_tc``.
+
+Plan revised after the landed logic
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - Q1 to Q3
+     - A band step counted too coarsely for a continuing hop, a divider restart alone leaving
+       the wake up to 12 Tc out, and a wide gear of a plain shift.
+     - high
+     - Open: the review repairs.
+     - Open.
+   * - Q4
+     - LOCK rises mid-undershoot of a 2 Tc step (cycle 22 to 24), and a waveform check against
+       its own mean passes a standing offset.
+     - high
+     - Eight locked cycles before the step give the locked phase; locked needs LOCK over the
+       run's last 16 cycles, DIV - REF within 0.1 Tc of the locked phase at each of them and
+       their counts at N; the run's length comes from the model at alpha. The settling run's
+       behavioural counter gives CNT from the fitted DCO's phase, so the logic's own count check
+       works there.
+     - ``tests/test_lockcheck.py`` and ``tests/test_loopbench.py``: never locked, LOCK lost two
+       cycles before the end, a standing offset of 0.15 Tc either way with LOCK held, a run cut
+       36 cycles after the step, a lone count of 19 or 21 (a 19 then 21 passes); the sign-off
+       run's ``lock_cycle``, ``phase_cycle`` and ``final_deviation_tc``.
+   * - Q5
+     - A 1.5 Tc step puts the first coarse-only reading on the bin 6/7 tap, 0.5 Tc off: 0.081 Tc
+       of the 0.1 limit over 38 cycles.
+     - medium
+     - A 2 Tc step, onto bin 7's middle; readings decoded from the coarse bin alone are judged
+       by their bin.
+     - ``tests/test_loopbench.py`` (coarse readings 0.4 Tc off pass, 0.7 Tc off count by their
+       excess); the sign-off run's ``step_tc`` and ``tdc_bin_misses``.

@@ -9,7 +9,6 @@ here=$(cd "$(dirname "$0")" && pwd)
 build=${BUILD:-$here/../build/timing}
 pdk=${PDK_ROOT:-/opt/pdk}
 liberty=$pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-sources="clock_gate.sv tap_select.sv tdc_decode.sv loop_tables.sv loop_filter.sv lock_detect.sv loop_core.sv"
 
 for tool in yosys sta; do
     command -v $tool > /dev/null || { echo "timing: $tool is not installed" >&2; exit 1; }
@@ -18,45 +17,10 @@ done
 mkdir -p "$build"
 rm -f "$build/loop_core.v" "$build/report.txt"
 
-# SYNTHESIS: Booth multipliers for the table fill, flops and gates from the slow library. ABC
-# maps for a delay target of ABC_DELAY ps, limits fanout to 8 by buffering and sizes the gates.
-delay=${ABC_DELAY:-12000}
-# ABC's default rewriting (dc2, scorr) turns Yosys's Brent-Kung adders back into ripple
-# carries (a 35-bit adder: 13.1 ns against 4.1 ns at this library), so the script keeps the
-# structure: choices, delay-oriented mapping, fanout buffering and sizing.
-cat > "$build/abc.script" << EOF
-strash
-dch
-map -D $delay
-buffer -N 8
-upsize -D $delay
-dnsize -D $delay
-stime -p
-EOF
-# The low-power isolation cells (lpflow) are left out: they belong to power-gated domains.
-# tap_select keeps its own level and is mapped for its own budget, the 2.7 ns between TC
-# settling and REF's fall: ABC sees no input arrival times, so a common target leaves the
-# select path's gates at their smallest sizes.
-cat > "$build/abc_select.script" << EOF
-strash
-dch
-map -D 600
-buffer -N 4
-upsize -D 600
-dnsize -D 600
-stime -p
-EOF
-(cd "$here" && yosys -q -l "$build/yosys.log" -p "
-    read_slang --best-effort-hierarchy $sources
-    setattr -mod -set keep_hierarchy 1 tap_select*
-    synth -top loop_core -flatten -booth -noabc
-    dfflibmap -dont_use *lpflow* -liberty $liberty
-    abc -dont_use *lpflow* -liberty $liberty -D 600 -script $build/abc_select.script tap_select*
-    abc -dont_use *lpflow* -liberty $liberty -D $delay -script $build/abc.script loop_core
-    hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
-    opt_clean -purge
-    stat -liberty $liberty
-    write_verilog -noattr $build/loop_core.v")
+# SYNTHESIS (synth.sh, shared with the power estimate): Booth multipliers for the table fill,
+# flops and gates from the slow library, ABC mapping for a delay target of ABC_DELAY ps with
+# fanout buffering and sizing; tap_select mapped for its own 600 ps budget.
+"$here/synth.sh" "$liberty" "$build" || { echo "timing: synthesis failed" >&2; exit 1; }
 [ -s "$build/loop_core.v" ] || { echo "timing: synthesis wrote no netlist" >&2; exit 1; }
 
 # STATIC TIMING

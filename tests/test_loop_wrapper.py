@@ -21,7 +21,7 @@ def wrapper(tmp_path):
              "CLK_EN": "1'b1", "DIVIDE": "5'd20"}
     script = f"""source {ROOT / 'benches/lib/spice.tcl'}
 source {ROOT / 'benches/lib/loop_decks.tcl'}
-loop::wrapper {tmp_path / 'wrapper.sv'} {tmp_path / 'bench.logic'} {{{' '.join(f'{k} {v}' for k, v in words.items())}}} 0 16
+loop::wrapper {tmp_path / 'wrapper.sv'} {tmp_path / 'bench.logic'} {{{' '.join(f'{k} {v}' for k, v in words.items())}}}
 puts "$loop::reset_end $loop::preroll_start $loop::preroll_pulses $loop::preroll_end"
 puts [loop::ports_in]
 """
@@ -32,9 +32,7 @@ puts [loop::ports_in]
     return [float(v) for v in timing.split()], ports.split()
 
 
-@pytest.fixture(scope="module")
-def run(tmp_path_factory):
-    tmp_path = tmp_path_factory.mktemp("wrapper")
+def simulate(tmp_path):
     (reset_end, preroll_start, pulses, preroll_end), ports = wrapper(tmp_path)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -49,6 +47,11 @@ def run(tmp_path_factory):
                             check=True, capture_output=True, text=True, cwd=tmp_path)
     assert "done" in result.stdout, result.stdout + result.stderr
     return tmp_path / "bench.logic", ports
+
+
+@pytest.fixture(scope="module")
+def run(tmp_path_factory):
+    return simulate(tmp_path_factory.mktemp("wrapper"))
 
 
 def test_ports_in_the_wrappers_order(run):

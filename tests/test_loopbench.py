@@ -91,30 +91,6 @@ def test_presets_sign_and_fine_code():
         loopbench.loop_presets(calibration, 0.999e-9, 0.5e-12, 20, 0.15, 6)
 
 
-def test_lock_window_trusts_counts_held_inside():
-    # counts 0.1 Tc apart with the middle on count 8: shares bound each count halfway between
-    values = (np.arange(17) - 8) * 0.1
-    shares = np.concatenate(([values[0] - 0.05], 0.5 * (values[:-1] + values[1:]), [values[-1] + 0.05])) * TC
-    words = [int(round(64 * value)) for value in values]
-    # counts 6..10 (words -13..13) lie within 0.25 Tc; count 11 (0.3, word 19) reaches past it
-    assert loopbench.lock_window(words, shares, TC) == 18
-    # one wide step: count 9's share runs to 0.32 Tc, so only words below its 6 are trusted
-    wide = shares.copy()
-    wide[10], wide[11] = 0.32 * TC, 0.36 * TC
-    assert loopbench.lock_window(words, wide, TC) == 5
-    # the same on the early side: count 7's share from -0.32 Tc
-    early = shares.copy()
-    early[7], early[6] = -0.32 * TC, -0.36 * TC
-    assert loopbench.lock_window(words, early, TC) == 5
-    # no count inside: the middle count's share alone is 0.6 Tc wide, so no reading can show
-    # the window and the run is left to its limit
-    lone = shares.copy()
-    lone[8], lone[9] = -0.3 * TC, 0.3 * TC
-    assert loopbench.lock_window(words, lone, TC) == -1
-    with pytest.raises(MeasureError):
-        loopbench.lock_window(words[:16], shares, TC)
-
-
 def test_flip_of_a_falling_bit():
     dts = np.arange(10) * 10e-12
     levels = [1, 1, 1, 1, 0, 0, 0, 0, 0, 0]
@@ -229,10 +205,17 @@ def pulses(t, rises, width, vdd=1.8, edge=20e-12):
     return v * vdd
 
 
-def settling_files(tmp_path, errors, extra_cycle=None):
+STEP_EDGE = 9
+
+
+def settling_files(tmp_path, errors, readings=None, lock=None, coarse=(), extra_cycle=None, step=2 * TC):
+    """A settling run: errors (s) of each cycle after the load (entry k at REF edge k + 1), REF
+    stepped earlier by step from edge STEP_EDGE, readings (64ths of Tc) of the same cycles
+    (the errors' by default), the logic's LOCK at each and the cycles in coarse read with no
+    arbiter set."""
     first_edge, lock_offset, cycles = 2e-9, 0.8e-9, errors.size + 2
     t = np.arange(0, first_edge + (cycles + 0.6) * 20e-9, 10e-12)
-    sources = first_edge + 100e-12 + np.arange(cycles) * 20e-9
+    sources = loopbench.reference_edges(first_edge, cycles, STEP_EDGE, step)
     ref = pulses(t, sources + 150e-12, 10e-9)
     offsets = np.concatenate(([errors[0]], errors, [errors[-1]]))
     ideal = pulses(t, sources + lock_offset + offsets, 10e-9)
@@ -241,41 +224,107 @@ def settling_files(tmp_path, errors, extra_cycle=None):
         phase = np.where(t > sources[extra_cycle] + 1e-9, 1.3, 0.3)
     wave = tmp_path / "settling.dat"
     np.savetxt(wave, np.column_stack([t, ref, t, phase, t, ideal]))
-    # the load at line 0, the reading of rise 1 at line 3
-    lines = [log_line(0, load=1), log_line(1), log_line(2)]
-    lines += [log_line(k, error=int(round(64 * e / TC))) for k, e in enumerate(errors, 3)]
+    if readings is None:
+        readings = [int(round(64 * e / TC)) for e in errors]
+    if lock is None:
+        lock = np.ones(errors.size, int)
+    # the load at line 0; the reading of rise 1 at line 3, its words at line 2
+    tf = ["0000000011111111"] * (cycles + 1)
+    for k in coarse:
+        tf[2 + k] = "0" * 16
+    lines = [log_line(0, load=1, tf=tf[0]), log_line(1, tf=tf[1]), log_line(2, tf=tf[2])]
+    lines += [log_line(3 + k, error=reading, lock=int(lock[k]), tf=tf[3 + k]) for k, reading in enumerate(readings)]
     lines = lines[:cycles]
     log = write_log(tmp_path / "settling.log", lines)
     return log, str(wave), first_edge, lock_offset
 
 
+def model_run(alpha=0.15, offset_tc=0.0, phase_tc=0.02):
+    from adpll import lockcheck, zloop
+    response = zloop.step_response(alpha, 2.0, 400, latency=1.5)
+    after = lockcheck.run_cycles(zloop.step_response(0.15, 2.0, 400, latency=1.5))
+    return (np.concatenate((np.zeros(8), response[:after] + offset_tc)) + phase_tc) * TC
+
+
+def settle(tmp_path, errors, **options):
+    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors, **options)
+    return loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset, STEP_EDGE, 2 * TC)
+
+
 def test_settling_of_a_model_loop_is_locked(tmp_path):
-    from adpll import zloop
-    errors = zloop.step_response(0.15, 3.0, 66, latency=1.5) * TC
-    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
-    figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
-    assert figures["settled"] == 1
-    assert figures["step_tc"] == pytest.approx(3.0, abs=0.02)
+    errors = model_run()
+    figures = settle(tmp_path, errors)
+    assert figures["locked_settling"] == 1
+    assert figures["pre_step_cycles"] == 8
+    assert figures["locked_phase_tc"] == pytest.approx(0.02, abs=0.002)
+    assert figures["step_tc"] == pytest.approx(2.0, abs=0.02)
     assert figures["count_min"] == figures["count_max"] == 20
     assert figures["model_error_pct"] < 1
-    assert 35 <= figures["settle_cycles"] <= 45
+    assert figures["tdc_error_tc"] < 0.01 and figures["tdc_gain"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_settling_never_locked_or_lost_in_the_hold(tmp_path):
+    errors = model_run()
+    assert settle(tmp_path, errors, lock=np.zeros(errors.size, int))["locked_settling"] == 0
+    lock = np.ones(errors.size, int)
+    lock[-2] = 0
+    figures = settle(tmp_path, errors, lock=lock)
+    assert figures["locked_settling"] == 0 and figures["lock_held"] == 0 and figures["phase_held"] == 1
+
+
+def test_settling_with_a_standing_offset_is_not_locked(tmp_path):
+    figures = settle(tmp_path, model_run(offset_tc=0.15))
+    assert figures["locked_settling"] == 0 and figures["phase_held"] == 0 and figures["lock_held"] == 1
 
 
 def test_settling_with_a_slipped_cycle_is_not_locked(tmp_path):
-    from adpll import zloop
-    errors = zloop.step_response(0.15, 3.0, 66, latency=1.5) * TC
-    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors, extra_cycle=60)
-    figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
-    assert figures["settled"] == 0
+    errors = model_run()
+    figures = settle(tmp_path, errors, extra_cycle=errors.size - 4)
+    assert figures["locked_settling"] == 0 and figures["count_held"] == 0
     assert figures["count_max"] == 21
 
 
 def test_settling_of_a_loop_with_twice_the_gain_misses_the_model(tmp_path):
-    from adpll import zloop
-    errors = zloop.step_response(0.30, 3.0, 66, latency=1.5) * TC
-    log, wave, first_edge, lock_offset = settling_files(tmp_path, errors)
-    figures = loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset)
+    figures = settle(tmp_path, model_run(alpha=0.30))
     assert figures["model_error_pct"] > 20
+
+
+def test_settling_step_outside_the_run_fails(tmp_path):
+    errors = model_run()[:5]
+    log, wave, first_edge, lock_offset = settling_files(tmp_path, model_run())
+    with pytest.raises(MeasureError):
+        loopbench.settling(log, wave, TC, 20, 0.15, 1.8, first_edge, lock_offset, 400, 2 * TC)
+    assert errors.size == 5
+
+
+def test_settling_tdc_scaled_twice_or_a_cycle_late_fails_its_row(tmp_path):
+    errors = model_run()
+    exact = np.array([int(round(64 * e / TC)) for e in errors])
+    assert settle(tmp_path, errors, readings=list(exact))["tdc_error_tc"] < 0.01
+    doubled = settle(tmp_path, errors, readings=list(2 * exact))
+    assert doubled["tdc_gain"] == pytest.approx(2.0, abs=0.05) and doubled["tdc_error_tc"] > 0.1
+    late = np.concatenate(([exact[0]], exact[:-1]))
+    assert settle(tmp_path, errors, readings=list(late))["tdc_error_tc"] > 0.1
+    early = np.concatenate((exact[1:], [exact[-1]]))
+    assert settle(tmp_path, errors, readings=list(early))["tdc_error_tc"] > 0.1
+
+
+def test_settling_coarse_readings_are_judged_by_their_bin(tmp_path):
+    errors = model_run()
+    exact = [int(round(64 * e / TC)) for e in errors]
+    # the step's first two readings from the coarse bin alone: 2 Tc reads as bin 7's middle,
+    # then 0.4 Tc off still lies in its bin
+    readings = list(exact)
+    readings[8], readings[9] = 128, 128 + 26
+    figures = settle(tmp_path, errors, readings=readings, coarse=(8, 9))
+    assert figures["tdc_bin_misses"] == 0 and figures["tdc_error_tc"] < 0.01
+    # 0.7 Tc off is outside the bin and counts by its excess; as a fine reading it counts whole
+    readings[9] = 128 + 45
+    figures = settle(tmp_path, errors, readings=readings, coarse=(8, 9))
+    assert figures["tdc_bin_misses"] == 1
+    fine = settle(tmp_path, errors, readings=readings, coarse=(8,))
+    assert figures["tdc_error_worst_tc"] == pytest.approx(0.68 - 0.5, abs=0.02)
+    assert fine["tdc_error_worst_tc"] > 0.45
 
 
 # MERGED SWEEPS AND WIDENING
@@ -330,29 +379,36 @@ def test_sweep_with_too_few_words_fails(tmp_path):
 
 # TDC READING ERROR
 
-def test_tdc_error_removes_the_mean_and_sees_scatter():
-    errors = np.linspace(-0.2, 0.2, 21) * TC
+def test_tdc_error_fits_an_offset_and_sees_scatter():
+    errors = np.linspace(-0.5, 2.0, 26) * TC
     exact = np.round(64 * errors / TC)
-    rms, worst = loopbench.tdc_error(exact + 10, errors, TC)
-    assert rms < 0.01 and worst < 0.01
-    scatter = exact + np.where(np.arange(21) % 2, 6.4, -6.4)
-    rms, worst = loopbench.tdc_error(scatter, errors, TC)
-    assert rms == pytest.approx(0.1, abs=0.01)
-    # readings twice the waveform's errors: a wrong scale shows as error
-    assert loopbench.tdc_error(2 * exact, errors, TC)[0] > 0.08
+    fine = np.ones(26, bool)
+    figures = loopbench.tdc_error(exact + 10, errors, fine, TC)
+    assert figures["rms"] < 0.01 and figures["gain"] == pytest.approx(1.0, abs=0.01)
+    scatter = exact + np.where(np.arange(26) % 2, 6.4, -6.4)
+    assert loopbench.tdc_error(scatter, errors, fine, TC)["rms"] == pytest.approx(0.1, abs=0.01)
+    # a gain of 1.05 is the TDC's own and passes; 1.5 is held to 1.1 and leaves error
+    assert loopbench.tdc_error(np.round(1.05 * exact), errors, fine, TC)["rms"] < 0.01
+    half = loopbench.tdc_error(np.round(1.5 * exact), errors, fine, TC)
+    assert half["gain"] == pytest.approx(1.5, abs=0.01) and half["rms"] > 0.1
+    assert loopbench.tdc_error(np.round(0.5 * exact), errors, fine, TC)["rms"] > 0.1
     with pytest.raises(MeasureError):
-        loopbench.tdc_error(exact[:-1], errors, TC)
+        loopbench.tdc_error(exact[:-1], errors, fine, TC)
+    with pytest.raises(MeasureError):
+        loopbench.tdc_error(exact, errors, np.zeros(26, bool), TC)
 
 
 def test_tdc_error_worst_in_both_orders():
-    errors = np.zeros(10)
-    readings = np.zeros(10)
-    readings[2], readings[7] = 32, -16
-    forward = loopbench.tdc_error(readings, errors, TC)
-    backward = loopbench.tdc_error(readings[::-1], errors, TC)
-    assert forward == pytest.approx(backward)
-    # mean 0.025 Tc removed: the worst is 0.5 - 0.025
-    assert forward[1] == pytest.approx(0.475)
+    errors = np.linspace(0, 1, 10) * TC
+    readings = np.round(64 * errors / TC)
+    readings[2] += 32
+    readings[7] -= 16
+    fine = np.ones(10, bool)
+    forward = loopbench.tdc_error(readings, errors, fine, TC)
+    backward = loopbench.tdc_error(readings[::-1], errors[::-1], fine, TC)
+    assert forward["worst"] == pytest.approx(backward["worst"])
+    assert forward["rms"] == pytest.approx(backward["rms"])
+    assert 0.35 < forward["worst"] < 0.5
 
 
 # OSCILLATOR FIT RUN
@@ -501,9 +557,9 @@ def ten_cycle_files(tmp_path, gaps, periods, codes, readings, words=None, drop_c
     return write_log(tmp_path / "core.logic", lines), str(wave)
 
 
-def run_ten(tmp_path, gaps, periods, codes, readings, preset=1.0e-9, **options):
+def run_ten(tmp_path, gaps, periods, codes, readings, preset=1.0e-9, fine_step=0.1, **options):
     log, wave = ten_cycle_files(tmp_path, gaps, periods, codes, readings, **options)
-    return loopbench.transistors(log, wave, 1.8, TC, 20, len(gaps), FIRST, LOCK, preset)
+    return loopbench.transistors(log, wave, 1.8, TC, 20, len(gaps), FIRST, LOCK, preset, 0.15, fine_step)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -570,10 +626,10 @@ def test_ten_cycles_short_or_unpaired_run_fails(tmp_path):
     readings = [int(round(64 * g / TC)) for g in gaps]
     log, wave = ten_cycle_files(tmp_path, gaps, [1e-9] * 10, codes, readings)
     with pytest.raises(MeasureError):
-        loopbench.transistors(log, wave, 1.8, TC, 20, 11, FIRST, LOCK, 1e-9)
+        loopbench.transistors(log, wave, 1.8, TC, 20, 11, FIRST, LOCK, 1e-9, 0.15, 0.1)
     # DIV measured against the wrong REF edges: 12 ns off, no DIV within half a period of some
     with pytest.raises(MeasureError):
-        loopbench.transistors(log, wave, 1.8, TC, 20, 10, FIRST + 12e-9, LOCK, 1e-9)
+        loopbench.transistors(log, wave, 1.8, TC, 20, 10, FIRST + 12e-9, LOCK, 1e-9, 0.15, 0.1)
 
 
 # TAPS AND STAGE DELAYS
@@ -654,3 +710,59 @@ def test_ten_cycles_readings_held_by_a_wide_step_still_pass(tmp_path):
     # the same run with the first correction the wrong way
     codes[1] = 3204
     assert run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings)["sign_logic_ok"] == 0
+
+
+def test_ten_cycles_start_window_and_correction_beside_the_model(tmp_path):
+    from adpll import zloop
+    # a start 0.4 Tc late corrected as the model corrects it
+    model = zloop.step_response(0.15, 0.4, 10, latency=1.5)
+    gaps = model * TC
+    codes = [3200 - 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings)
+    assert figures["start_ok"] == 1 and figures["sign_ok"] == 1
+    assert figures["correction_tc"] == pytest.approx(figures["model_correction_tc"], abs=0.002)
+    assert figures["model_correction_tc"] == pytest.approx(0.4 - model[-1], abs=1e-6)
+    # the same start with a fine step of 0.25 Tc is within two steps of lock
+    assert run_ten(tmp_path, gaps, [1e-9] + [0.9999e-9] * 9, codes, readings, fine_step=0.25)["start_ok"] == 0
+
+
+@pytest.mark.parametrize("start", [0.2, 0.6, -0.2, -0.6])
+def test_ten_cycles_start_outside_the_window_fails(tmp_path, start):
+    gaps = start * TC * 0.95 ** np.arange(10)
+    sign = np.sign(start)
+    codes = [3200 - int(sign) * 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [1e-9 - sign * 0.1e-12] * 9, codes, readings)
+    assert figures["sign_ok"] == 1 and figures["start_ok"] == 0
+
+
+@pytest.mark.parametrize("start", [0.35, -0.45])
+def test_ten_cycles_start_inside_the_window_either_way(tmp_path, start):
+    gaps = start * TC * 0.95 ** np.arange(10)
+    sign = np.sign(start)
+    codes = [3200 - int(sign) * 5 * k for k in range(10)]
+    readings = [int(round(64 * g / TC)) for g in gaps]
+    figures = run_ten(tmp_path, gaps, [1e-9] + [1e-9 - sign * 0.1e-12] * 9, codes, readings)
+    assert figures["start_ok"] == 1 and figures["start_error_tc"] == pytest.approx(start, abs=0.002)
+
+
+def test_zero_offset_from_the_look_up():
+    # counts 0.1 Tc apart with the middle on count 8
+    values = (np.arange(17) - 8) * 0.1
+    shares = np.concatenate(([values[0] - 0.05], 0.5 * (values[:-1] + values[1:]), [values[-1] + 0.05])) * TC
+    words = [int(round(64 * value)) for value in values]
+    assert loopbench.zero_offset(words, shares) == pytest.approx(0.0)
+    # the zero word on count 6: the loop holds DIV in its share, 0.2 Tc early
+    early = [word - words[6] for word in words]
+    assert loopbench.zero_offset(early, shares) == pytest.approx(-0.2 * TC)
+    late = [word - words[10] for word in words]
+    assert loopbench.zero_offset(late, shares) == pytest.approx(0.2 * TC)
+    # no zero word: the bound where the readings change sign
+    odd = [word + 3 for word in words]
+    assert odd[7] < 0 < odd[8]
+    assert loopbench.zero_offset(odd, shares) == pytest.approx(shares[8])
+    with pytest.raises(MeasureError):
+        loopbench.zero_offset([5] * 17, shares)
+    with pytest.raises(MeasureError):
+        loopbench.zero_offset(words[::-1], shares)

@@ -208,7 +208,8 @@ proc clock::dco_range {} {
         set data [file join [spice::dir] dco_range.dat]
         lappend lines ".control" "set num_threads=1" [format "tran 2p %.6g 0 8p" $stop] "wrdata $data [join $saved]" ".endc"
         set deck [spice::deck dco_range [join $lines \n]]
-        spice::run [list $deck]
+        # four DCOs in one transient: 0.58 GB at tt (count and div benches)
+        spice::run [list $deck] -weight block
         set text [exec python3 -m adpll.edges periods --vdd $vdd --skip $skip $data 2>@1]
         set fewest [spice::value $text fewest_periods]
         set longest [expr {[spice::value $text longest_ns] * 1e-9}]

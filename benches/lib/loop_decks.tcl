@@ -29,16 +29,15 @@ proc loop::port_nodes {ports} {
 # The logic as d_cosim. Analog inputs pass adc bridges at VDD/2, and each net a bridge reads
 # carries one sc_hd inv_1 input, as the logic's own input cell would load it. Outputs leave
 # through dac bridges at the corner's VDD with 20 ps edges and then sc_hd buf_2 cells (supply
-# VDDL), so each analog input sees a real driver. DONE is the bench's own stop flag and drives
-# the node done alone.
-proc loop::logic {vvp inputs outputs} {
+# VDDL), so each analog input sees a real driver.
+proc loop::logic {vvp inputs outputs {unloaded {}}} {
     set vdd [spice::vdd]
     set half [expr {$vdd / 2.0}]
     set in [loop::port_nodes $inputs]
     set out [loop::port_nodes $outputs]
     set digital_in [lmap node $in {string cat d_$node}]
-    set digital_out [concat [lmap node $out {string cat q_$node}] q_DONE]
-    set bridged [concat [lmap node $out {string cat b_$node}] done]
+    set digital_out [lmap node $out {string cat q_$node}]
+    set bridged [lmap node $out {string cat b_$node}]
     set lines {}
     lappend lines "* LOGIC"
     lappend lines "aadc \[$in\] \[$digital_in\] logic_in"
@@ -47,10 +46,11 @@ proc loop::logic {vvp inputs outputs} {
     lappend lines ".model logic_core d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=1p"
     lappend lines "adac \[$digital_out\] \[$bridged\] logic_out"
     lappend lines ".model logic_out dac_bridge out_low=0 out_high=$vdd out_undef=0 t_rise=20p t_fall=20p"
-    foreach node $out bridge [lrange $bridged 0 end-1] {
+    foreach node $out bridge $bridged {
         lappend lines "xbuf_$node $bridge VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
     }
     foreach node $in {
+        if {$node in $unloaded} { continue }
         lappend lines "xinput_$node $node VSS VSS VDDL VDDL input_$node sky130_fd_sc_hd__inv_1"
     }
     return [join $lines \n]
@@ -86,6 +86,23 @@ proc loop::reference {start} {
     set high [expr {$period / 2 - 200e-12}]
     return [join [list "* REFERENCE SOURCE" \
         "vref ref_source VSS pulse(0 $vdd $start 200p 200p $high $period)" \
+        "rref ref_source REF_IN 50"] \n]
+}
+
+# The reference as above with its edges from STEP_EDGE on moved STEP seconds earlier, as a
+# PWL to STOP: a reference phase step of +STEP (DIV that much late).
+proc loop::reference_stepped {start step_edge step stop} {
+    variable fref
+    set vdd [spice::vdd]
+    set period [expr {1.0 / $fref}]
+    set points [list 0 0]
+    for {set k 0} {$start + $k * $period < $stop} {incr k} {
+        set rise [expr {$start + $k * $period - ($k >= $step_edge ? $step : 0)}]
+        set fall [expr {$rise + 200e-12 + $period / 2 - 200e-12}]
+        lappend points $rise 0 [expr {$rise + 200e-12}] $vdd $fall $vdd [expr {$fall + 200e-12}] 0
+    }
+    return [join [list "* REFERENCE SOURCE, stepped by $step s at edge $step_edge" \
+        "vref ref_source VSS pwl([join $points { }])" \
         "rref ref_source REF_IN 50"] \n]
 }
 
@@ -135,11 +152,26 @@ proc loop::divider_edges {n phi0 {lag 0}} {
     return [join $lines \n]
 }
 
-# The wrapper module that d_cosim runs: loop_core with the presets as constants, a log line
-# each REF rise, and DONE, the bench's stop flag, high from the REF fall after HOLD readings in
-# a row of size WINDOW or less (HOLD 0 never raises it). WINDOW is the largest reading that only
-# counts held within the lock window give (loopbench lock_window), so the run stops once the
-# errors have stayed in the lock window for HOLD cycles.
+# The settling run's counter of DCO cycles: the fitted oscillator's whole cycles since time 0
+# (N * fref * time + phd) as six bits on CNT0..5, each crossing VDD/2 where its bit of the
+# count changes, with edges of about 20 ps whatever its weight. The logic takes them at REF's
+# fall as it takes the transistor counter's latched word. These nets drive the logic's bridge
+# alone: an input cell on each would switch every nanosecond and double the deck's time
+# points, and a bit that only a bridge reads adds none.
+proc loop::counter_bits {n} {
+    variable fref
+    set vdd [spice::vdd]
+    set lines [list "* DCO CYCLE COUNT (SETTLING RUN ONLY)"]
+    lappend lines "bcycles cycles VSS v = [expr {$n * $fref}]*time + v(phd)"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set weight [expr {1 << $bit}]
+        lappend lines "bcnt$bit CNT$bit VSS v = $vdd*(0.5-0.5*tanh([expr {16 * $weight}]*sin(pi*v(cycles)/$weight)))"
+    }
+    return [join $lines \n]
+}
+
+# The wrapper module that d_cosim runs: loop_core with the presets as constants and a log line
+# each REF rise.
 # loop_core takes a measurement's words at REF's fall and sets the codes at the next fall, so
 # the line of rise c holds the error measured at rise c - 2 and the code it set; the first two
 # lines after the load hold no measurement of the loaded state (the load clears the error, and
@@ -148,7 +180,7 @@ proc loop::divider_edges {n phi0 {lag 0}} {
 # presets in 33 falls after reset, with the loop held, as the start-up sequence does during
 # calibration; PRE gives those falls in 40 ns instead of 33 reference cycles of the TDC on
 # transistors. It stays low from then on, and the log counts REF's rises alone.
-proc loop::wrapper {path log presets {hold 0} {window 16}} {
+proc loop::wrapper {path log presets} {
     set body {`timescale 1ps/1ps
 module loop_bench (
     input  logic        REF_CLK,
@@ -162,15 +194,14 @@ module loop_bench (
     output logic [14:0] FT,
     output logic [3:0]  FB,
     output logic [7:0]  SEL,
-    output logic        CLK_EN,
-    output logic        DONE
+    output logic        CLK_EN
 );
   logic signed [11:0] phase_error;
   logic [5:0] count_difference;
   logic [11:0] code;
   logic lock, lock_lost, tables_ready;
   logic clock;
-  integer log, cycle, after_load, held, size;
+  integer log, cycle;
 
   assign clock = REF_CLK | PRE;
 
@@ -187,9 +218,6 @@ module loop_bench (
   initial begin
     log = $fopen("@LOG@", "w");
     cycle = 0;
-    after_load = 0;
-    held = 0;
-    DONE = 1'b0;
   end
 
   always @(posedge REF_CLK) begin
@@ -197,28 +225,13 @@ module loop_bench (
               cycle, LOAD, phase_error, code, SEL, TC, TF, count_difference, CNT, lock, lock_lost, tables_ready);
     $fflush(log);
     cycle = cycle + 1;
-    if (LOAD) begin
-      after_load = 0;
-      held = 0;
-    end else begin
-      after_load = after_load + 1;
-      if (after_load >= 3) begin
-        size = phase_error;
-        if (size < 0) size = -size;
-        if (size <= @WINDOW@) held = held + 1;
-        else held = 0;
-      end
-    end
   end
-
-  always @(negedge REF_CLK)
-    if (@HOLD@ > 0 && held >= @HOLD@) DONE <= 1'b1;
 endmodule
 }
     foreach key {WEIGHTS LOOKUP KP KI BAND FINE INTEGRATOR BIN CLK_EN DIVIDE} {
         set body [string map [list @$key@ [dict get $presets $key]] $body]
     }
-    set body [string map [list @LOG@ $log @HOLD@ $hold @WINDOW@ $window] $body]
+    set body [string map [list @LOG@ $log] $body]
     spice::spit $path $body
 }
 
@@ -295,12 +308,13 @@ proc loop::supplies {} {
 }
 
 # The settling run's deck: ref_buf, tdc_coarse, tap_sel and tdc_fine as transistors, the logic
-# in Icarus, and a DIV made from the fitted oscillator's phase (phase is {fitted T0 KT LAG}).
-# tdc_core is the first subcircuit of every deck of a corner, so one mismatch seed draws the
-# same devices in each of them. LOAD loads the tracking state at the first REF rise.
-proc loop::tdc_body {vvp trims slope phase first_edge divide phi0 stop tmax xtrtol} {
+# in Icarus, and DIV and CNT made from the fitted oscillator's phase (phase is {fitted T0 KT
+# LAG}). tdc_core is the first subcircuit of every deck of a corner, so one mismatch seed draws
+# the same devices in each of them. LOAD loads the tracking state at the first REF rise, and
+# REF steps by STEP seconds from edge STEP_EDGE on.
+proc loop::tdc_body {vvp trims slope phase first_edge divide phi0 stop tmax xtrtol step_edge step} {
     if {$first_edge < $loop::preroll_end} { error "REF's first edge at $first_edge s comes before the logic's tables fill (by $loop::preroll_end s)" }
-    set lines [list [loop::supplies] [loop::reference $first_edge]]
+    set lines [list [loop::supplies] [loop::reference_stepped $first_edge $step_edge $step $stop]]
     lappend lines [loop::tdc_core]
     lappend lines "Cw_div DIV VSS 4f"
     if {[lindex $phase 0] ne "fitted"} { error "the settling run's phase is {fitted T0 KT LAG}, not $phase" }
@@ -308,11 +322,12 @@ proc loop::tdc_body {vvp trims slope phase first_edge divide phi0 stop tmax xtrt
     lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 0.5 / $loop::fref + 1e-9}]]
     set lag [lindex $phase 3]
     lappend lines [loop::divider_edges $divide $phi0 $lag]
-    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0] [loop::word CNT 6 0]]]
+    lappend lines [loop::counter_bits $divide]
+    lappend lines [loop::ties [dict merge [loop::trim_ties $trims] [loop::word SLOPE 3 $slope] [loop::word CTRIM 5 0]]]
     lappend lines [loop::reset $loop::reset_end]
     lappend lines [loop::preroll]
     lappend lines [loop::load_pulse $first_edge 1]
-    lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out]]
+    lappend lines [loop::logic $vvp [loop::ports_in] [loop::ports_out] [loop::bits CNT 6]]
     # The operating point of the TDC decks fails gmin stepping (4500 iterations, a minute) and
     # then converges by source stepping; gminsteps=0 goes there at once (1800 iterations). The
     # core decks' source stepping fails, so they keep ngspice's own order.
@@ -377,7 +392,7 @@ proc loop::load_pulse {first_edge edges} {
 
 # Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
 # outputs: times and levels {t0 {node level ...} t1 {...} ...}, 100 ps edges.
-proc loop::scheduled {schedule} {
+proc loop::schedule_points {schedule} {
     set vdd [spice::vdd]
     set points [dict create]
     set previous [dict create]
@@ -392,8 +407,12 @@ proc loop::scheduled {schedule} {
             dict set previous $node $value
         }
     }
+    return $points
+}
+
+proc loop::scheduled {schedule} {
     set lines [list "* SCHEDULED CODES"]
-    dict for {node list} $points {
+    dict for {node list} [loop::schedule_points $schedule] {
         lappend lines "v_$node s_$node VSS pwl($list)"
         lappend lines "xbuf_$node s_$node VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
     }

@@ -4,6 +4,21 @@ namespace eval spice {
     if {[info exists ::env(ADPLL_JOBS)]} { set jobs $::env(ADPLL_JOBS) }
     # measurement code: python3 -m adpll.NAME
     set ::env(PYTHONPATH) [file join $root model]
+    # every ngspice started here first takes a place of the run-wide pool (places.tcl): a deck
+    # or session's weight and priority are the options -weight and -priority of spice::run,
+    # spice::launch and spice::session, else places::weigh's for that deck, else places::bench's
+    variable place
+    array set place {}
+    # every ngspice runs under GNU time, whose last line in the deck's log gives its wall and
+    # CPU seconds and peak memory for the run-cost table (python3 -m adpll.runcost)
+    variable timer [list /usr/bin/time -f "rusage: wall %e s, user %U s, system %S s, peak %M kB"]
+    uplevel #0 [list source [file join [file dirname [info script]] places.tcl]]
+}
+
+# The command line for open: ngspice under the timer, stderr with stdout.
+proc spice::pipeline {args} {
+    variable timer
+    return [concat [list |[lindex $timer 0]] [lrange $timer 1 end] $args [list 2>@1]]
 }
 
 proc spice::need {name} {
@@ -68,9 +83,10 @@ proc spice::deck {name body args} {
     return $path
 }
 
-# Run every deck, at most $jobs at once. Returns a dict deck -> log text. Any ngspice error,
-# non-zero exit or missing log stops the bench.
-proc spice::run {decks} {
+# Run every deck, at most $jobs at once (and each in a run-wide place: OPTIONS -weight and
+# -priority, as spice::launch). Returns a dict deck -> log text. Any ngspice error, non-zero
+# exit or missing log stops the bench.
+proc spice::run {decks args} {
     variable jobs
     variable pending
     variable running 0
@@ -80,7 +96,7 @@ proc spice::run {decks} {
         while {$running < $jobs && [llength $pending] > 0} {
             set deck [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            spice::launch $deck {incr spice::running -1}
+            spice::launch $deck {incr spice::running -1} {*}$args
             incr running
         }
         vwait spice::running
@@ -93,27 +109,57 @@ proc spice::run {decks} {
 # written to the log at exit: with -o the pipe reads EOF at once and the close then blocks the
 # event loop until ngspice ends, which ran parallel decks one after another.
 # ngspice starts in the deck's folder, where a .spiceinit holds it to one thread.
-proc spice::launch {deck done} {
+# It starts once it holds a run-wide place (OPTIONS -weight GB-or-kind, -priority N): at once
+# when one is free, else from the event loop when places.tcl gives it (-placed, with "" or the
+# reason there is none). A deck that then can't have a place or can't start fails as a deck
+# that ngspice failed on: its log says why, DONE runs, and spice::log stops the bench.
+proc spice::launch {deck done args} {
     variable output
-    set output($deck) ""
-    set folder [file dirname $deck]
-    if {![file exists [file join $folder .spiceinit]]} { spice::spit [file join $folder .spiceinit] "set num_threads=1\n" }
-    set here [pwd]
-    cd $folder
-    set failed [catch {open [list |ngspice -b $deck 2>@1] r} pipe]
-    cd $here
-    if {$failed} { error "ngspice did not start on $deck: $pipe" }
-    fconfigure $pipe -blocking 0 -translation binary
-    fileevent $pipe readable [list spice::exited $pipe $deck $done]
+    variable failed
+    variable place
+    if {[lindex $args 0] eq "-placed"} {
+        set later 1
+        set message [lindex $args 1]
+    } else {
+        set later 0
+        set message ""
+        set place($deck) [places::take $deck $args [list spice::launch $deck $done -placed]]
+        if {![places::held $place($deck)]} { return }
+    }
+    if {$message eq ""} {
+        set output($deck) ""
+        set folder [file dirname $deck]
+        if {![file exists [file join $folder .spiceinit]]} { spice::spit [file join $folder .spiceinit] "set num_threads=1\n" }
+        set here [pwd]
+        cd $folder
+        set refused [catch {open [spice::pipeline ngspice -b $deck] r} pipe]
+        cd $here
+        if {!$refused} {
+            places::started $place($deck) [pid $pipe]
+            fconfigure $pipe -blocking 0 -translation binary
+            fileevent $pipe readable [list spice::exited $pipe $deck $done]
+            return
+        }
+        places::release $place($deck)
+        unset place($deck) output($deck)
+        set message "ngspice did not start on $deck: $pipe"
+    }
+    if {!$later} { error $message }
+    set failed($deck) $message
+    spice::spit [file rootname $deck].log $message\n
+    uplevel #0 $done
 }
 
 proc spice::exited {pipe deck done} {
     variable failed
     variable output
+    variable place
     append output($deck) [read $pipe]
     if {![eof $pipe]} { return }
     fconfigure $pipe -blocking 1
     if {[catch {close $pipe} message]} { set failed($deck) $message }
+    places::release $place($deck)
+    unset place($deck)
     spice::spit [file rootname $deck].log $output($deck)
     unset output($deck)
     uplevel #0 $done
@@ -191,17 +237,27 @@ proc spice::finish {deck} {
 # the TDC's 1900, growing faster than the device count), and the kit's mismatch is drawn once,
 # so every analysis of a session sees the same devices. Between analyses the bench alters
 # sources (alter @vname[pwl] = [ ... ]). Everything the process prints goes to NAME.log.
-proc spice::session {deck} {
+# A session holds a run-wide place (OPTIONS -weight, -priority, as spice::launch) from here to
+# spice::close_session; the wait for it runs the event loop, so decks and sessions already
+# started go on meanwhile. If the process dies, its place is dropped by the pool (places.tcl).
+proc spice::session {deck args} {
     variable session
     if {[info exists session($deck,pipe)]} { error "a session on $deck is open already" }
+    set place [places::take $deck $args {} 1]
+    places::wait $place
     set folder [file dirname $deck]
     if {![file exists [file join $folder .spiceinit]]} { spice::spit [file join $folder .spiceinit] "set num_threads=1\n" }
     set here [pwd]
     cd $folder
-    set failed [catch {open [list |ngspice -i $deck 2>@1] r+} pipe]
+    set failed [catch {open [spice::pipeline ngspice -i $deck] r+} pipe]
     cd $here
-    if {$failed} { error "ngspice did not start on $deck: $pipe" }
+    if {$failed} {
+        places::release $place
+        error "ngspice did not start on $deck: $pipe"
+    }
+    places::started $place [pid $pipe]
     fconfigure $pipe -blocking 0 -translation binary -buffering line
+    set session($deck,place) $place
     set session($deck,pipe) $pipe
     set session($deck,text) ""
     set session($deck,log) [open [file rootname $deck].log w]
@@ -280,6 +336,7 @@ proc spice::close_session {deck} {
     fconfigure $pipe -blocking 1
     set failed [catch {close $pipe} message]
     close $session($deck,log)
+    places::release $session($deck,place)
     array unset session $deck,*
     if {$failed} { error "ngspice failed on $deck: $message (see [file rootname $deck].log)" }
 }

@@ -2,7 +2,13 @@ import numpy as np
 
 from .waves import MeasureError
 
-HOLD_CYCLES = 20
+# The settling run holds its tracking state in lock for PRE_STEP_CYCLES, which gives the locked
+# phase, and then steps REF. It is locked when the logic's own LOCK is high over the last
+# HOLD_CYCLES and DIV - REF lies within PHASE_TOLERANCE_TC of that locked phase over them.
+PRE_STEP_CYCLES = 8
+HOLD_CYCLES = 16
+PHASE_TOLERANCE_TC = 0.1
+# the lock detector's window, for the plot
 WINDOW_TC = 0.25
 
 
@@ -37,27 +43,67 @@ def counts_modulo(words, bits=6):
     return np.mod(np.diff(words), 2**bits)
 
 
-def settle_cycle(errors, tc, window=WINDOW_TC):
-    """First cycle from which every error stays within +/- window * tc; None if the last one is outside."""
-    inside = np.abs(np.asarray(errors, float)) <= window * tc
-    if inside.size == 0 or not inside[-1]:
+def held_from(flags):
+    """First index from which every flag to the end is true; None where the last is false."""
+    flags = np.asarray(flags, bool)
+    if flags.size == 0 or not flags[-1]:
         return None
-    outside = np.flatnonzero(~inside)
-    return int(outside[-1] + 1) if outside.size else 0
+    off = np.flatnonzero(~flags)
+    return int(off[-1] + 1) if off.size else 0
 
 
-def judge(errors, counts, n, tc, hold=HOLD_CYCLES, window=WINDOW_TC):
-    """Locked when the last `hold` errors lie within +/- window * tc and each of their counts is n."""
+def judge(errors, lock, counts, n, tc, pre=PRE_STEP_CYCLES, hold=HOLD_CYCLES, tolerance=PHASE_TOLERANCE_TC):
+    """Lock of a settling run: errors (s) are DIV - REF less the calibrated lock offset, one a
+    cycle, the first pre of them before the step; lock is the logic's LOCK and counts the DCO
+    cycles of each cycle.
+
+    Locked when LOCK is high at each of the last hold cycles, every one of their errors lies
+    within tolerance * tc of the locked phase (the mean over the pre-step cycles), and their
+    counts are n: a DCO edge that crosses a REF edge and back (n - 1 then n + 1, or the other
+    way) leaves the running count within one of k * n and is allowed, a lone n +/- 1 is not.
+    """
     errors = np.asarray(errors, float)
+    lock = np.asarray(lock, int)
     counts = np.asarray(counts, int)
+    if counts.shape != errors.shape:
+        raise MeasureError(f"{counts.size} counts against {errors.size} errors")
     if tc <= 0 or not np.all(np.isfinite(errors)):
         raise MeasureError("Tc must be positive and every error finite")
-    if errors.size < hold or counts.size < hold:
-        raise MeasureError(f"{errors.size} errors and {counts.size} counts; lock needs {hold} of each")
-    last = errors[-hold:]
-    locked = bool(np.all(np.abs(last) <= window * tc) and np.all(counts[-hold:] == n))
+    if errors.shape != lock.shape:
+        raise MeasureError(f"{errors.size} errors against {lock.size} LOCK flags")
+    if pre < 1 or errors.size < pre + hold:
+        raise MeasureError(f"{errors.size} cycles; {pre} before the step and {hold} held are needed")
+    if np.any((lock != 0) & (lock != 1)):
+        raise MeasureError("LOCK flags must be 0 or 1")
+    phase = float(errors[:pre].mean())
+    deviation = errors - phase
+    within = np.abs(deviation) <= tolerance * tc
+    lock_held = bool(np.all(lock[-hold:] == 1))
+    phase_held = bool(np.all(within[-hold:]))
+    running = np.cumsum(counts[-hold:] - n)
+    count_held = bool(np.all(np.abs(running) <= 1) and running[-1] == 0)
+    after = lock[pre:]
+    lock_from = held_from(after == 1)
+    phase_from = held_from(within[pre:])
     return {
-        "locked": int(locked),
-        "settle_cycles": settle_cycle(errors, tc, window),
-        "final_error_ps": float(np.max(np.abs(last)) * 1e12),
+        "locked": int(lock_held and phase_held and count_held),
+        "lock_held": int(lock_held),
+        "phase_held": int(phase_held),
+        "count_held": int(count_held),
+        "locked_phase": phase,
+        "pre_spread": float(np.ptp(errors[:pre])),
+        "final_deviation": float(np.max(np.abs(deviation[-hold:]))),
+        "lock_cycle": -1 if lock_from is None else lock_from,
+        "phase_cycle": -1 if phase_from is None else phase_from,
     }
+
+
+def run_cycles(step_response, hold=HOLD_CYCLES, tolerance=PHASE_TOLERANCE_TC, margin=0.75):
+    """Cycles after a step that a settling run needs: until the modelled response (in Tc) stays
+    within margin * tolerance of lock, then hold cycles more. The margin leaves room for the
+    TDC's fine step, which a linear model does not show."""
+    response = np.abs(np.asarray(step_response, float))
+    inside = held_from(response <= margin * tolerance)
+    if inside is None:
+        raise MeasureError("the modelled response does not settle within its length")
+    return inside + hold

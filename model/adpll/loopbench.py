@@ -81,88 +81,157 @@ def agreement_pct(errors, alpha, beta=zloop.BETA, latency=LATENCY):
     return float(np.max(np.abs(errors - model)) / abs(errors[0]) * 100)
 
 
-def settling_series(log, wave, divide, vdd, first_edge, lock_offset):
-    """Per-cycle phase errors (s), DCO counts and TDC readings (64ths of Tc) after the load.
+def fine_used(records, start, length):
+    """Whether each reading from line start on used the fine word: the words of the conversion
+    that line start + j reports are those logged one line before (TC and TF hold until the next
+    conversion's flops switch, after the REF rise that logs them), and the bin that SEL held
+    during it is the one logged two lines before. The fine residue is used where the coarse
+    pattern is a code, 1 to 15 arbiters are set and the coarse bin lies within one of SEL's, as
+    rtl/tdc_decode.sv decodes it."""
+    if start < 2:
+        raise MeasureError("the readings must start two lines or more into the log")
+    used = []
+    for index in range(start, start + length):
+        words, during = records[index - 1], records[index - 2]
+        k, valid, _ = tdc.coarse([int(bit) for bit in reversed(words["tc"])])
+        sel = [int(bit) for bit in reversed(during["sel"])]
+        if sum(sel) != 1:
+            raise MeasureError(f"SEL {during['sel']} at cycle {during['cycle']} is not one-hot")
+        count = words["tf"].count("1")
+        used.append(bool(valid and 0 < count < fine.ARBITERS and abs(k - (sel.index(1) + 1)) <= 1))
+    return np.array(used)
+
+
+def reference_edges(first_edge, cycles, step_edge=None, step=0.0):
+    """The REF source's 50 % points: first_edge + 100 ps + k / fref, moved earlier by step from
+    edge step_edge on (a REF step of +step makes DIV that much late)."""
+    sources = first_edge + 100e-12 + np.arange(cycles) / FREF
+    if step_edge is not None:
+        sources[step_edge:] -= step
+    return sources
+
+
+def settling_series(log, wave, divide, vdd, first_edge, lock_offset, step_edge=None, step=0.0):
+    """Per-cycle phase errors (s), DCO counts, TDC readings (64ths of Tc), the logic's LOCK and
+    whether each reading used the fine word, from the first cycle after the load.
 
     The phase error of each cycle is DIV's ideal edge against the REF source's 50 % point
-    (first_edge + 100 ps + k / fref), less lock_offset, the calibrated middle of bin 5. The
-    count of each cycle comes from the oscillator's phase at REF_CLK's edges. wave holds
-    v(REF_CLK), v(phd) and DIV's ideal edge. The three series are cut to one length: entry k
-    is the REF edge k after the load's, the reading made there and the count up to the next.
+    (reference_edges), less lock_offset, the calibrated middle of bin 5. The count of each
+    cycle comes from the oscillator's phase at REF_CLK's edges. wave holds v(REF_CLK), v(phd)
+    and DIV's ideal edge. The series are cut to one length: entry k is the REF edge k after
+    the load's, the reading made there and the count up to the next. pre is the number of
+    entries before the step edge.
     """
     records = read_log(log)
     loaded = max(index for index, record in enumerate(records) if record["load"])
     readings, codes = tracked(records)
+    start = tracked_start(records)
     t, (ref, phase, ideal) = waves.load(wave, columns=3)
     level = vdd / 2
     refs = waves.crossings(t, ref, level, "rise")
     refs = refs[refs < t[-1] - 1 / FREF / 2]
     cycles = np.interp(refs, t, phase) + refs * divide * FREF
     counts = lockcheck.counts_from_phase(cycles)
-    sources = first_edge + 100e-12 + np.arange(refs.size) / FREF
+    sources = reference_edges(first_edge, refs.size, step_edge, step)
     errors = lockcheck.pair_edges(sources, waves.crossings(t, ideal, level, "rise"), 1 / FREF) - lock_offset
-    start = loaded + 1
-    length = min(errors.size - start, counts.size - start, readings.size)
+    first = loaded + 1
+    length = min(errors.size - first, counts.size - first, readings.size)
+    pre = length if step_edge is None else step_edge - first
+    if step_edge is not None and not 1 <= pre < length:
+        raise MeasureError(f"the step at REF edge {step_edge} is not inside the run's {length} cycles after the load")
     if length < lockcheck.HOLD_CYCLES + 2:
         raise MeasureError(f"{length} cycles after the load; lock needs {lockcheck.HOLD_CYCLES + 2}")
-    return errors[start:start + length], counts[start:start + length], readings[:length]
+    lock = np.array([record["lock"] for record in records[start:start + length]])
+    return {"errors": errors[first:first + length], "counts": counts[first:first + length],
+            "readings": readings[:length], "lock": lock, "fine": fine_used(records, start, length), "pre": pre}
 
 
-def tdc_error(readings, errors, tc):
-    """TDC readings (64ths of Tc) less the waveform's errors (s) over the same cycles, in Tc:
-    the rms and the worst after the mean is removed."""
-    readings = np.asarray(readings, float)
-    errors = np.asarray(errors, float)
-    if tc <= 0 or readings.shape != errors.shape or readings.size < 2:
-        raise MeasureError("readings and errors must be equal series of two or more, and Tc positive")
-    gap = readings / tdc.NOMINAL_WEIGHT - errors / tc
-    gap = gap - gap.mean()
-    return float(np.sqrt(np.mean(gap ** 2))), float(np.max(np.abs(gap)))
+GAIN_TOLERANCE = 0.1
 
 
-def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset):
-    """Figures of the settling run: lock judged on the phase errors and counts, the TDC's
-    reading error over the locked cycles, and the gap to the z-domain model's step response.
+def tdc_error(readings, errors, fine_cycles, tc, tolerance=GAIN_TOLERANCE):
+    """The TDC's readings (64ths of Tc) against the waveform's errors (s) over a run, in Tc.
 
-    The locked cycles run from the settling cycle to the end, or are the last hold cycles
-    when the run does not settle.
+    The readings' gain and offset are fitted over the cycles that used the fine word, the gain
+    held within tolerance of 1, and each of those cycles leaves its residual. A cycle read by
+    its coarse bin alone leaves only what lies outside that bin (half a Tc either side of the
+    reading). Returns the fitted gain (before holding it), the rms and the worst residual over
+    every cycle, and the number of coarse cycles outside their bin.
     """
-    errors, counts, readings = settling_series(log, wave, divide, vdd, first_edge, lock_offset)
-    verdict = lockcheck.judge(errors, counts, divide, tc)
-    settle = verdict["settle_cycles"]
-    start = settle if settle is not None and errors.size - settle >= 2 else errors.size - lockcheck.HOLD_CYCLES
-    rms, worst = tdc_error(readings[start:], errors[start:], tc)
+    readings = np.asarray(readings, float) / tdc.NOMINAL_WEIGHT
+    errors = np.asarray(errors, float) / tc if tc > 0 else None
+    fine_cycles = np.asarray(fine_cycles, bool)
+    if errors is None or readings.shape != errors.shape or fine_cycles.shape != errors.shape:
+        raise MeasureError("readings, errors and fine flags must be equal series, and Tc positive")
+    if np.count_nonzero(fine_cycles) < 3 or np.ptp(errors[fine_cycles]) <= 0:
+        raise MeasureError("the gain needs three or more fine readings over more than one error")
+    gain, offset = np.polyfit(errors[fine_cycles], readings[fine_cycles], 1)
+    held = float(np.clip(gain, 1 - tolerance, 1 + tolerance))
+    offset = float(np.mean(readings[fine_cycles] - held * errors[fine_cycles]))
+    residual = readings - held * errors - offset
+    coarse_gap = readings - offset - errors
+    outside = np.sign(coarse_gap) * np.maximum(np.abs(coarse_gap) - 0.5, 0)
+    residual = np.where(fine_cycles, residual, outside)
+    return {"gain": float(gain), "offset": offset, "rms": float(np.sqrt(np.mean(residual ** 2))),
+            "worst": float(np.max(np.abs(residual))),
+            "bin_misses": int(np.count_nonzero(~fine_cycles & (outside != 0))),
+            "fine_cycles": int(np.count_nonzero(fine_cycles))}
+
+
+def settling(log, wave, tc, divide, alpha, vdd, first_edge, lock_offset, step_edge, step):
+    """Figures of the settling run: lock as lockcheck.judge, the TDC's readings against the
+    waveform over the whole run, and the gap to the z-domain model's response to the step,
+    taken from the locked phase."""
+    series = settling_series(log, wave, divide, vdd, first_edge, lock_offset, step_edge, step)
+    errors, pre = series["errors"], series["pre"]
+    verdict = lockcheck.judge(errors, series["lock"], series["counts"], divide, tc, pre=pre)
+    reading = tdc_error(series["readings"], errors, series["fine"], tc)
+    response = (errors[pre:] - verdict["locked_phase"]) / tc
+    hold = lockcheck.HOLD_CYCLES
     return {
-        "settled": verdict["locked"],
-        "settle_cycles": settle if settle is not None else -1,
+        "locked_settling": verdict["locked"],
+        "lock_held": verdict["lock_held"],
+        "phase_held": verdict["phase_held"],
+        "count_held": verdict["count_held"],
+        "lock_cycle": verdict["lock_cycle"],
+        "phase_cycle": verdict["phase_cycle"],
         "settling_cycles_run": errors.size,
-        "final_error_ps": verdict["final_error_ps"],
-        "step_tc": float(errors[0] / tc),
-        "count_min": int(counts[-lockcheck.HOLD_CYCLES:].min()),
-        "count_max": int(counts[-lockcheck.HOLD_CYCLES:].max()),
-        "tdc_error_tc": rms,
-        "tdc_error_worst_tc": worst,
-        "model_error_pct": agreement_pct(errors / tc, alpha),
+        "pre_step_cycles": pre,
+        "locked_phase_tc": verdict["locked_phase"] / tc,
+        "pre_spread_tc": verdict["pre_spread"] / tc,
+        "final_deviation_tc": verdict["final_deviation"] / tc,
+        "step_tc": float(response[0]),
+        "count_min": int(series["counts"][-hold:].min()),
+        "count_max": int(series["counts"][-hold:].max()),
+        "tdc_gain": reading["gain"],
+        "tdc_offset_tc": reading["offset"],
+        "tdc_error_tc": reading["rms"],
+        "tdc_error_worst_tc": reading["worst"],
+        "tdc_bin_misses": reading["bin_misses"],
+        "tdc_fine_cycles": reading["fine_cycles"],
+        "model_error_pct": agreement_pct(response, alpha),
     }
 
 
-def plot(out, log, wave, tc, divide, alpha, vdd, first_edge, lock_offset, title):
-    """The settling run's phase error per cycle beside the model's step response, as a PNG."""
+def plot(out, log, wave, tc, divide, alpha, vdd, first_edge, lock_offset, step_edge, step, title):
+    """The settling run's phase error per cycle beside the model's response to its step, as a PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    errors, counts, readings = settling_series(log, wave, divide, vdd, first_edge, lock_offset)
-    cycles = np.arange(errors.size)
-    model = zloop.step_response(alpha, errors[0] / tc, errors.size, latency=LATENCY)
+    series = settling_series(log, wave, divide, vdd, first_edge, lock_offset, step_edge, step)
+    errors, pre = series["errors"] / tc, series["pre"]
+    phase = errors[:pre].mean()
+    cycles = np.arange(errors.size) - pre
+    model = zloop.step_response(alpha, errors[pre] - phase, errors.size - pre, latency=LATENCY)
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=90)
-    axes.plot(cycles, errors / tc, "o-", markersize=3, label="DIV edge (schematic, fitted DCO)")
-    axes.plot(cycles[:readings.size], readings[:errors.size] / tdc.NOMINAL_WEIGHT, ".", color="grey",
-              label="TDC reading")
-    axes.plot(cycles, model, "--", label=f"z-domain model, alpha {alpha}, latency {LATENCY} cycles")
-    axes.axhspan(-lockcheck.WINDOW_TC, lockcheck.WINDOW_TC, color="0.9")
-    axes.set_xlabel("reference cycle after the load")
-    axes.set_ylabel("phase error (Tc)")
+    axes.plot(cycles, errors - phase, "o-", markersize=3, label="DIV edge (schematic TDC and logic, fitted DCO)")
+    axes.plot(cycles, series["readings"] / tdc.NOMINAL_WEIGHT - phase, ".", color="grey", label="TDC reading")
+    axes.plot(cycles[pre:], model, "--", label=f"z-domain model, alpha {alpha}, latency {LATENCY} cycles")
+    axes.axhspan(-lockcheck.PHASE_TOLERANCE_TC, lockcheck.PHASE_TOLERANCE_TC, color="0.9")
+    axes.axvspan(cycles[-lockcheck.HOLD_CYCLES], cycles[-1], color="0.95")
+    axes.set_xlabel("reference cycle after the step")
+    axes.set_ylabel("phase error from the locked phase (Tc)")
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7)
@@ -353,6 +422,9 @@ def oscillator(wave, vdd, segments, release, skip=2, least=4):
             "latency": float(divs[0] - release)}
 
 
+# The ten-cycle run starts this far from lock (Tc), inside the lock window.
+START_WINDOW_TC = (0.3, 0.5)
+
 # The divider's first retiming flop samples REF after its clock pin's DCO rise by 0.09 to 0.24 of
 # a period over the corners (div bench, restart runs): a REF rise up to that lag after a DCO
 # rise is still taken by it.
@@ -428,7 +500,7 @@ def preset_code(period, code, target, kt):
     return float(min(max(wanted_code(period, code, target, kt), code), code + 15 / 16))
 
 
-def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, preset_period):
+def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, preset_period, alpha, fine_step_tc):
     """Figures of the ten-cycle run on transistors: counts, the sign of the correction in the
     logic and in the waveform, where DIV started, power and the output clock.
 
@@ -440,7 +512,10 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     first error.
     In the logic, the first correction must move the code against the first reading, and the
     last reading must be no larger than the first. Counts come from CNT and from CLK_OUT's
-    rises between REF_CLK's rises.
+    rises between REF_CLK's rises. The run must start inside the lock window but at least two
+    fine steps (fine_step_tc) and START_WINDOW_TC[0] from lock, so that the logic reads an
+    error whose correction shows in ten cycles; the correction is also printed beside the
+    z-domain model's for the same start at alpha.
     """
     records = read_log(log)
     loaded = max(index for index, record in enumerate(records) if record["load"])
@@ -487,7 +562,13 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
         and abs(readings[-1]) <= abs(readings[0])
     toward = gaps[0] != 0 and abs(gaps[-1]) < abs(gaps[0])
     against = gaps[0] != 0 and np.sign(period - preset_period) == -np.sign(gaps[0])
+    start_size = abs(gaps[0] / tc)
+    start_ok = START_WINDOW_TC[0] <= start_size <= START_WINDOW_TC[1] and start_size >= 2 * fine_step_tc
+    model = zloop.step_response(alpha, gaps[0] / tc, cycles, latency=LATENCY)
     return {
+        "start_ok": int(start_ok),
+        "correction_tc": float((gaps[0] - gaps[-1]) / tc),
+        "model_correction_tc": float(model[0] - model[-1]),
         "count_ok": int(np.all(counts == divide) and np.all(wave_counts == divide)),
         "sign_ok": int(bool(logic_ok and toward and against)),
         "sign_logic_ok": int(bool(logic_ok)),
@@ -516,28 +597,26 @@ def trims_for(low, high):
     return [int(trim) for trim in trims]
 
 
-def lock_window(words, shares, tc, window=lockcheck.WINDOW_TC):
-    """The largest reading (64ths of Tc) from which the settling run may take the error to lie
-    within +/- window * Tc.
+def zero_offset(words, shares):
+    """Where the loop's integrator holds DIV, from the middle of bin 5 (s): the middle of the
+    share of a count that reads 0, or else the bound between the last count that reads
+    negative and the first that reads positive.
 
-    words is the fine look-up in 64ths of Tc, shares the offsets from the middle of bin 5 that
-    bound each count's share of the code-density sweep (count c from shares[c] to shares[c + 1]).
-    A count whose share reaches outside the window can't be trusted; the window is one 64th
-    less than the smallest such count's reading, so that a reading within it comes from a count
-    held inside. Where no count is held inside (wide steps about the middle), it is -1: the
-    readings can't show the window, and the settling run stops only at its limit.
+    words is the fine look-up in 64ths of Tc, shares the offsets that bound each count's share
+    of the code-density sweep (count c from shares[c] to shares[c + 1]).
     """
     words = np.asarray(words, int)
     shares = np.asarray(shares, float)
-    if tc <= 0 or words.shape != (fine.ARBITERS + 1,) or shares.shape != (fine.ARBITERS + 2,):
-        raise MeasureError("need 17 look-up words, 18 share bounds and a positive Tc")
-    outside = (shares[:-1] < -window * tc) | (shares[1:] > window * tc)
-    if not np.any(outside):
-        raise MeasureError("every count's share lies within the lock window: the sweep is too narrow")
-    trusted = int(np.min(np.abs(words[outside]))) - 1
-    if trusted < 0 or not np.any(np.abs(words[~outside]) <= trusted):
-        return -1
-    return trusted
+    if words.shape != (fine.ARBITERS + 1,) or shares.shape != (fine.ARBITERS + 2,) or np.any(np.diff(words) < 0):
+        raise MeasureError("need 17 look-up words that never fall and 18 share bounds")
+    zeros = np.flatnonzero(words == 0)
+    if zeros.size:
+        middles = 0.5 * (shares[zeros] + shares[zeros + 1])
+        return float(middles[np.argmin(np.abs(middles))])
+    rising = np.flatnonzero((words[:-1] < 0) & (words[1:] > 0))
+    if rising.size != 1:
+        raise MeasureError(f"the look-up {words.tolist()} does not cross zero")
+    return float(shares[rising[0] + 1])
 
 
 def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
@@ -559,8 +638,8 @@ def loop_presets(calibration, t0, kt, divide, alpha, band, fine_code=None):
     tdc.check_presets(words["weights"], words["lookup"])
     if any(later < earlier for earlier, later in zip(words["lookup"], words["lookup"][1:])):
         raise MeasureError(f"the fine look-up falls with the count: {words['lookup']}")
-    window = lock_window(words["lookup"], calibration["shares"], tc)
-    return {"verilog": presets.verilog(words), "fine_code": fine_code, "kp": kp, "lock_window": window, **words}
+    zero = zero_offset(words["lookup"], calibration["shares"])
+    return {"verilog": presets.verilog(words), "fine_code": fine_code, "kp": kp, "zero_offset": zero, **words}
 
 
 def floats(text):
@@ -583,6 +662,8 @@ def main(argv=None):
     settle.add_argument("--vdd", type=float, required=True)
     settle.add_argument("--first-edge", type=float, required=True)
     settle.add_argument("--lock-offset", type=float, required=True)
+    settle.add_argument("--step-edge", type=int, required=True, help="REF edge from which the source is stepped")
+    settle.add_argument("--step", type=float, required=True, help="seconds by which REF moves earlier")
     drawing = commands.add_parser("plot", help="the lock transient of a loop bench run")
     drawing.add_argument("out")
     drawing.add_argument("--run", required=True, help="the loop bench's run folder")
@@ -608,6 +689,9 @@ def main(argv=None):
     pre.add_argument("--alpha", type=float, required=True)
     pre.add_argument("--band", type=int, required=True)
     pre.add_argument("--fine-code", type=float)
+    length = commands.add_parser("length", help="cycles of the settling run after its step, from the model")
+    length.add_argument("--alpha", type=float, required=True)
+    length.add_argument("--step-tc", type=float, required=True)
     trim = commands.add_parser("trims")
     trim.add_argument("--low", required=True)
     trim.add_argument("--high", required=True)
@@ -641,16 +725,19 @@ def main(argv=None):
     core.add_argument("--first-edge", type=float, required=True)
     core.add_argument("--lock-offset", type=float, required=True)
     core.add_argument("--preset-period", type=float, required=True)
+    core.add_argument("--alpha", type=float, required=True)
+    core.add_argument("--fine-step-tc", type=float, required=True)
     args = parser.parse_args(argv)
     try:
         if args.command == "settling":
             figures = settling(args.log, args.wave, args.tc, args.divide, args.alpha, args.vdd,
-                               args.first_edge, args.lock_offset)
+                               args.first_edge, args.lock_offset, args.step_edge, args.step)
         elif args.command == "plot":
             run = pathlib.Path(args.run)
             settings = json.loads((run / "settling.json").read_text())
             plot(args.out, run / "settling.logic", run / "settling.dat", settings["tc"], settings["divide"],
-                 settings["alpha"], settings["vdd"], settings["first_edge"], settings["lock_offset"], args.title)
+                 settings["alpha"], settings["vdd"], settings["first_edge"], settings["lock_offset"],
+                 settings["step_edge"], settings["step"], args.title)
             figures = {}
         elif args.command == "taps":
             result = taps(args.wave, args.vdd, args.first_edge)
@@ -678,7 +765,10 @@ def main(argv=None):
             result = loop_presets(calibration, args.t0, args.kt, args.divide, args.alpha, args.band, args.fine_code)
             for name, value in result["verilog"].items():
                 print(f"word {name} {value}")
-            figures = {"fine_code": result["fine_code"], "kp": result["kp"], "lock_window": result["lock_window"]}
+            figures = {"fine_code": result["fine_code"], "kp": result["kp"], "zero_offset": result["zero_offset"]}
+        elif args.command == "length":
+            response = zloop.step_response(args.alpha, args.step_tc, 400, latency=LATENCY)
+            figures = {"cycles": lockcheck.run_cycles(response)}
         elif args.command == "trims":
             with open(args.low) as one, open(args.high) as other:
                 trims = trims_for(json.load(one)["delays"], json.load(other)["delays"])
@@ -700,7 +790,7 @@ def main(argv=None):
                        "wanted_code": wanted_code(result["period"], args.code, 1 / (args.divide * FREF), args.kt)}
         elif args.command == "transistors":
             figures = transistors(args.log, args.wave, args.vdd, args.tc, args.divide, args.cycles,
-                                  args.first_edge, args.lock_offset, args.preset_period)
+                                  args.first_edge, args.lock_offset, args.preset_period, args.alpha, args.fine_step_tc)
     except (MeasureError, tdc.DecodeError, zloop.LoopError, OSError, ValueError, KeyError) as error:
         print(f"loopbench: {error}", file=sys.stderr)
         return 1

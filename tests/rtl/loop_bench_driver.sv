@@ -16,7 +16,6 @@ module loop_bench_driver;
   logic [3:0]  FB;
   logic [7:0]  SEL;
   logic        CLK_EN;
-  logic        DONE;
 
   loop_bench bench (.*);
 

@@ -141,10 +141,20 @@ as the loop: DIV steps through the window with SEL held on bin 5, the stage dela
 and bin weights, and the histogram of fine counts gives the look-up. The oscillator is fitted
 on clock_core's own deck, so its draw and load are the loop's. The calibration runs in two
 ngspice sessions side by side (each loads the TDC's deck once and runs sweep after sweep), and
-the fit shares a third. The settling run stops after 20 readings in a row within a window set
-from the calibration, so that each reading comes from a fine count held within 0.25 Tc of lock.
-The placing run and the ten-cycle run are decks with the logic that differ only in the REF
-source and LOAD.
+the fit in a third.
+
+The settling run loads the tracking state at N = 20 with DIV where the look-up reads 0, holds it
+for 8 cycles, which give the locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle.
+It runs as long as the z-domain model at alpha takes to come back within 0.075 Tc, and 16 cycles
+more: 78 cycles after the step at alpha 0.15. Its oscillator, divider and counter are
+behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in the product.
+Locked needs the logic's LOCK over the last 16 cycles, DIV - REF within 0.1 Tc of the locked
+phase at each of them and their counts at N. The ten-cycle run is the whole PLL on transistors,
+started 0.3 to 0.5 Tc from lock (aimed at 0.33 Tc) by a start run of the fit's own deck with the
+ten-cycle run's timing; it must count N each cycle and correct with the right sign in the logic
+and in the waveform, and it gives the analog power. The logic's power comes from OpenSTA's
+report_power on the timing estimate's netlist, replayed on that run's logic log
+(model/adpll/logicpower.py).
 
 ## Plots
 
@@ -171,23 +181,28 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 
 | command | what it does |
 |---|---|
-| `make` | compiles and lints the logic, then runs the main job: the whole loop bench at the typical corner (`signoff sim signoff/adpll.toml loop --corner tt` with a settling run of 110 cycles and the ten-cycle run), showing its notes with elapsed minutes while it runs and its figures at the end |
+| `make` | compiles and lints the logic, then runs the main job: the loop bench at the typical corner as the sign-off run runs it (`signoff sim signoff/adpll.toml loop --corner tt`), showing its notes with elapsed minutes while it runs and its figures at the end |
 | `make test` | the test command: pytest over every measurement, model and logic bench, then `signoff run signoff/adpll.toml` whole |
 
 `.ci/run` installs the Python packages of `requirements.txt` and the Debian packages it uses,
-then runs `make test`. `make bench-NAME CORNER=slow` runs one block bench at one corner.
-Longer runs, outside CI, with their results recorded here:
+runs `make test` with the run's peak memory sampled beside it, and prints each bench's
+CPU-minutes, wall time and peak memory from the ngspice logs (`python3 -m adpll.runcost
+build/signoff/adpll`). `make bench-NAME CORNER=slow` runs one block bench at one corner. Longer
+runs, outside CI, with their results recorded here:
 
 | command | what it runs |
 |---|---|
-| `make loop` | the main job alone: the whole loop bench at tt (the sign-off run gives it 26 settling cycles and no ten-cycle run) |
-| `make loop-corners` | the whole loop bench at slow and fast, which the sign-off run holds to tt |
+| `make loop CORNER=slow` | the loop bench at one corner alone |
 | `make loop-seeds` | the loop bench at tt at mismatch seeds 5, 17 and 29 |
 | `make crossings` | the dco, div and count benches at slow and -40 C and at fast, 125 C and 1.71 V |
 | `make div-ratio` | the div bench at tt over N = 20 and 15 (the div_ratio fault's command) |
 | `make logic-calibration` | the logic bench's cold start at tt and its slow-stage case, failing on a miss (the balanced_mean fault's command) |
 | `make -C rtl timing` | the loop path through Yosys to sky130_fd_sc_hd and OpenSTA at ss_100C_1v60 with a 5 % derate (about 3 CPU-minutes) |
-| `make dco-plot`, `make lock-plot`, `make phase-noise-plot` | the tuning, lock and phase-noise plots |
+| `make dco-plot`, `make lock-plot`, `make phase-noise-plot` | the tuning, lock and phase-noise plots (`make lock-plot LOCK_RUN=build/signoff/adpll/spec/loop/tt` draws from the sign-off run's settling run) |
+
+Every ngspice process of a bench takes a place from one pool shared by the machine's benches
+(benches/lib/places.tcl): 19 GB of estimated deck memory and one process a core, the loop
+bench's decks first. It holds no results.
 
 The logic bench (`logic`, in the sign-off run) is cocotb 2.1.0 from PyPI on Icarus Verilog 13.0
 through `cocotb_tools.runner`, under Python 3.11; it closes the logic's loops around the

@@ -415,6 +415,40 @@ went in. Entries are grouped by block, in the order they were met.
   delays found one edge more on one tap and the bench stopped. Rises before REF's first edge are
   now left out.
 
+- **The settling run could not show lock by construction.** The logic's LOCK needs CNT to sum
+  to 16 N +/- 1, and the settling run tied CNT to 0, so LOCK stayed low whatever the phase
+  (tt, cycle 60, readings at -8/64 Tc for 10 cycles). A behavioural counter now gives CNT from
+  the fitted oscillator's whole cycles.
+- **The counter's bits doubled the settling run's cost.** Each bit followed the count and drove
+  the logic's input cell, which switched every nanosecond: about 45 s a reference cycle at tt
+  against 24 to 37 s before. A sample-and-hold of the count at REF's rise stopped at its first
+  window with a time step too small (44 cycles into 1 pF through 1 S). The bits now drive the
+  logic's bridge alone: 432 against 389 CPU-s for ten cycles beside the same deck with CNT
+  tied, side by side.
+- **ngspice's hs mode slowed the settling run.** Side by side on the same ten cycles, its TDC
+  deck loaded in 7 s against 90 s but its transient took 404 against 333 s (5038 and 5063
+  accepted time points), so the bench's decks stay in the default mode. Its memory is 2.19 GB
+  a TDC deck and 2.64 to 2.95 GB a core deck there, against 1.77 and 2.4 GB in hs mode.
+- **The ten-cycle run's start in the fit's session failed at slow.** A second analysis in the
+  session found its operating point by gmin stepping from the fit's last state and stopped at
+  17 ns with a time step too small on vss; at tt it ran. The start runs as a deck of its own.
+- **The ten-cycle run walked with a clamped fraction** (tt, revision under test). The start run
+  at whole code 79 gave 999.17 ps, which asks for code 81.6, but the preset's fraction is held
+  within the loaded code's LSB, so the period stayed 0.53 ps short: DIV walked from +0.48 to
+  -0.75 Tc over the ten cycles and both sign checks failed. The start runs again at the code
+  that its period asks for, at most twice, as the placing run did. The run started 0.48 Tc
+  late by the waveform (the logic read 0.39 Tc) against 0.4 aimed; the start runs have come
+  0.01 to 0.09 Tc late of their aim at every revision, so the aim is now 0.33 Tc.
+- **An uncentred fine stage reads a dead zone.** With the centring trim at zero (the loop bench
+  ties it) seed 11's fine stage covers -0.40 to +1.08 Tc about bin 5's middle at tt, so a DIV
+  between -0.5 and -0.40 Tc reads TF = 0 in bin 5 and decodes as 0. The ten-cycle run above
+  read 0 twice while its phase passed through there. Open: the loop bench's calibration does
+  not set CTRIM yet (pending list).
+- **The 2 Tc step's tail is longer than planned.** The z-domain model at alpha 0.15 and 1.5
+  cycles of latency undershoots to -0.30 Tc and comes back within 0.075 Tc only 62 cycles
+  after the step, so with the 16 held cycles and the 8 locked ones before it the settling run
+  is 86 cycles, not about 50. At 31 to 38 CPU-s a cycle it costs 44 to 54 minutes at tt alone.
+
 ## Fine TDC bench
 
 - **A run without the full conversion was another die.** It drove TAP8 from an ideal source, so
