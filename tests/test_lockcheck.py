@@ -96,8 +96,8 @@ def test_run_length_follows_alpha():
     nominal = lockcheck.run_cycles(zloop.step_response(0.15, 2.0, 400, latency=1.5))
     fast = lockcheck.run_cycles(zloop.step_response(0.19, 2.0, 400, latency=1.5))
     assert slow > nominal > fast
-    # within 0.075 Tc from 62 cycles after the step at alpha 0.15, then 16 held
-    assert nominal == 78
+    # within 0.06 Tc from 67 cycles after the step at alpha 0.15, then 16 held
+    assert nominal == 83
     with pytest.raises(MeasureError):
         lockcheck.run_cycles(zloop.step_response(0.15, 2.0, 30, latency=1.5))
 

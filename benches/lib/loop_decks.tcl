@@ -123,8 +123,8 @@ proc loop::step {node at} {
 
 # The settling run's oscillator: the fine code read from the logic's buffered FT and FB, the
 # period fitted to the oscillator bench (T = t0 + kt * F), and the phase against N * fref
-# integrated as DCO cycles on phd from START on, once the tracking state is loaded (at REF's
-# first fall), so that the logic's reset code does not move the phase before the step.
+# integrated as DCO cycles on phd from START on, once the loaded tracking state runs, so that
+# neither the logic's reset code nor the load moves the phase before the step.
 proc loop::fitted_phase {t0 kt n start} {
     variable fref
     set vdd [spice::vdd]
@@ -318,8 +318,11 @@ proc loop::tdc_body {vvp trims slope phase first_edge divide phi0 stop tmax xtrt
     lappend lines [loop::tdc_core]
     lappend lines "Cw_div DIV VSS 4f"
     if {[lindex $phase 0] ne "fitted"} { error "the settling run's phase is {fitted T0 KT LAG}, not $phase" }
-    # the load takes effect at REF's first fall; the oscillator's phase counts from just after it
-    lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 0.5 / $loop::fref + 1e-9}]]
+    # The load takes effect at REF's first fall with the whole fine code, and the sigma-delta
+    # dithers its fraction from the next fall on; the oscillator's phase counts from just after
+    # that, as in a loop already tracking. Counted from the load, a fraction of 0.92 moved DIV
+    # 0.08 Tc early in the first cycle and the loop pulled it back through the locked cycles.
+    lappend lines [loop::fitted_phase [lindex $phase 1] [lindex $phase 2] $divide [expr {$first_edge + 1.5 / $loop::fref + 1e-9}]]
     set lag [lindex $phase 3]
     lappend lines [loop::divider_edges $divide $phi0 $lag]
     lappend lines [loop::counter_bits $divide]

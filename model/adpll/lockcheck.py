@@ -98,10 +98,12 @@ def judge(errors, lock, counts, n, tc, pre=PRE_STEP_CYCLES, hold=HOLD_CYCLES, to
     }
 
 
-def run_cycles(step_response, hold=HOLD_CYCLES, tolerance=PHASE_TOLERANCE_TC, margin=0.75):
+def run_cycles(step_response, hold=HOLD_CYCLES, tolerance=PHASE_TOLERANCE_TC, margin=0.6):
     """Cycles after a step that a settling run needs: until the modelled response (in Tc) stays
     within margin * tolerance of lock, then hold cycles more. The margin leaves room for the
-    TDC's fine step, which a linear model does not show."""
+    TDC's fine step, which a linear model does not show, and for a loop slower than the model
+    (tt, seed 11: the readings' gain came out 0.83, and the tail reached 0.085 Tc 58 cycles
+    after the step)."""
     response = np.abs(np.asarray(step_response, float))
     inside = held_from(response <= margin * tolerance)
     if inside is None:

@@ -145,8 +145,8 @@ the fit in a third.
 
 The settling run loads the tracking state at N = 20 with DIV where the look-up reads 0, holds it
 for 8 cycles, which give the locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle.
-It runs as long as the z-domain model at alpha takes to come back within 0.075 Tc, and 16 cycles
-more: 78 cycles after the step at alpha 0.15. Its oscillator, divider and counter are
+It runs as long as the z-domain model at alpha takes to come back within 0.06 Tc, and 16 cycles
+more: 83 cycles after the step at alpha 0.15. Its oscillator, divider and counter are
 behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in the product.
 Locked needs the logic's LOCK over the last 16 cycles, DIV - REF within 0.1 Tc of the locked
 phase at each of them and their counts at N. The ten-cycle run is the whole PLL on transistors,

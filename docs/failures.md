@@ -444,10 +444,21 @@ went in. Entries are grouped by block, in the order they were met.
   between -0.5 and -0.40 Tc reads TF = 0 in bin 5 and decodes as 0. The ten-cycle run above
   read 0 twice while its phase passed through there. Open: the loop bench's calibration does
   not set CTRIM yet (pending list).
+- **The load moved the locked phase** (tt, seed 11). The load applies the whole fine code, and
+  the sigma-delta dithers the fraction (0.92 there) only from the next fall, so in the first
+  cycle DIV came 0.08 Tc early and the loop pulled it back through the 8 locked cycles: the
+  locked phase spread over 0.126 Tc, and the last 16 cycles lay up to 0.151 Tc from its mean
+  though the loop had come back to the threshold it holds. The settling run's oscillator now
+  counts its phase from the fall where the sigma-delta starts, and DIV is loaded where the
+  look-up reads 0 (the middle of a zero count's share, or the bound where the readings change
+  sign). The same run read the TDC's gain as 0.83 (readings in bins 6 and 7 up to 0.56 Tc
+  low), and its tail lagged the model's: the run length now takes the model to 0.06 Tc, not
+  0.075 (83 cycles after the step, not 78).
 - **The 2 Tc step's tail is longer than planned.** The z-domain model at alpha 0.15 and 1.5
   cycles of latency undershoots to -0.30 Tc and comes back within 0.075 Tc only 62 cycles
   after the step, so with the 16 held cycles and the 8 locked ones before it the settling run
-  is 86 cycles, not about 50. At 31 to 38 CPU-s a cycle it costs 44 to 54 minutes at tt alone.
+  is 86 cycles (91 with the margin above), not about 50. At 25 to 38 CPU-s a cycle it costs 38
+  to 58 minutes at tt alone.
 
 ## Fine TDC bench
 
