@@ -350,7 +350,7 @@ proc presets {args} {
 }
 set words [presets]
 note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha;\
-    the look-up reads 0 at [format %.3f [expr {$preset(zero_offset) / $tc}]] Tc from bin 5's middle"
+    the loop holds DIV [format %.3f [expr {$preset(zero_offset) / $tc}]] Tc from bin 5's middle"
 
 # The logic for one run, its log named after the run.
 proc logic_build {name words} {
@@ -362,8 +362,8 @@ proc logic_build {name words} {
 }
 
 # SETTLING RUN
-# The tracking state at N = 20 with DIV on lock: phi0 puts DIV's first edge where the fine
-# look-up reads 0, from the calibrated middle of bin 5, so the loop's integrator holds it there. The divider's delay is added to the fitted oscillator's edge, less the two
+# The tracking state at N = 20 with DIV on lock: phi0 puts DIV's first edge where the loop
+# holds it after the step (loopbench zero_offset), from the calibrated middle of bin 5. The divider's delay is added to the fitted oscillator's edge, less the two
 # buffers that drive the TDC. The state holds pre_step cycles in lock, which give the locked
 # phase, and REF then steps step_tc earlier, onto the middle of bin 7 (a step onto a tap would
 # make its first coarse-only reading half a Tc off). The run lasts as long as the z-domain

@@ -748,16 +748,17 @@ def test_ten_cycles_start_inside_the_window_either_way(tmp_path, start):
 
 
 def test_zero_offset_from_the_look_up():
-    # counts 0.1 Tc apart with the middle on count 8
+    # counts 0.1 Tc apart with the middle on count 8, which reads 0: the loop comes back from
+    # early DIV and stops at the bound below count 8's share
     values = (np.arange(17) - 8) * 0.1
     shares = np.concatenate(([values[0] - 0.05], 0.5 * (values[:-1] + values[1:]), [values[-1] + 0.05])) * TC
     words = [int(round(64 * value)) for value in values]
-    assert loopbench.zero_offset(words, shares) == pytest.approx(0.0)
-    # the zero word on count 6: the loop holds DIV in its share, 0.2 Tc early
+    assert loopbench.zero_offset(words, shares) == pytest.approx(-0.05 * TC)
+    # the zero word on count 6: the bound below its share, 0.25 Tc early
     early = [word - words[6] for word in words]
-    assert loopbench.zero_offset(early, shares) == pytest.approx(-0.2 * TC)
+    assert loopbench.zero_offset(early, shares) == pytest.approx(-0.25 * TC)
     late = [word - words[10] for word in words]
-    assert loopbench.zero_offset(late, shares) == pytest.approx(0.2 * TC)
+    assert loopbench.zero_offset(late, shares) == pytest.approx(0.15 * TC)
     # no zero word: the bound where the readings change sign
     odd = [word + 3 for word in words]
     assert odd[7] < 0 < odd[8]

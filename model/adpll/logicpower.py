@@ -13,8 +13,7 @@ words as constants, RUN 1, GEAR and LOAD_GEAR 0, the logic's reset (RESETB low f
 cycle k). Line k's load column is LOAD at rise k (set 2 ns before rise 0 and 5 ns before every
 later rise, after the fall before it, as the deck's pulse). The words TC, TF and CNT that line
 k + 1 shows are those of the conversion at rise k, which the logic registers at the fall after
-it: the replay applies them 5 ns after rise k; before rise 0 it holds line 0's. (The cnt column
-is the word that loop_core took, CNT or the wrapper's latched count.) The netlist's
+it: the replay applies them 5 ns after rise k; before rise 0 it holds line 0's. The netlist's
 PHASE_ERROR, CODE, SEL, COUNT_DIFFERENCE, LOCK, LOCK_LOST and TABLES_READY at each rise must
 equal the log's error, code, sel, count, lock, lost and ready columns on every line.
 

@@ -598,10 +598,12 @@ def trims_for(low, high):
 
 
 def zero_offset(words, shares):
-    """Where the loop's integrator holds DIV, from the middle of bin 5 (s): the middle of the
-    share of a count that reads 0, or else the bound between the last count that reads
-    negative and the first that reads positive.
+    """Where the loop holds DIV after the settling run's step, from the middle of bin 5 (s): the
+    bound between the last count that reads negative and the next, which reads 0 or positive.
 
+    A step that makes DIV late undershoots and comes back from early DIV, so the loop stops at
+    that bound: a count that reads 0 leaves no correction over its share, and the readings
+    toggle between it and the count below (fast, seed 11: -9 and 0 for the last 30 cycles).
     words is the fine look-up in 64ths of Tc, shares the offsets that bound each count's share
     of the code-density sweep (count c from shares[c] to shares[c + 1]).
     """
@@ -609,11 +611,7 @@ def zero_offset(words, shares):
     shares = np.asarray(shares, float)
     if words.shape != (fine.ARBITERS + 1,) or shares.shape != (fine.ARBITERS + 2,) or np.any(np.diff(words) < 0):
         raise MeasureError("need 17 look-up words that never fall and 18 share bounds")
-    zeros = np.flatnonzero(words == 0)
-    if zeros.size:
-        middles = 0.5 * (shares[zeros] + shares[zeros + 1])
-        return float(middles[np.argmin(np.abs(middles))])
-    rising = np.flatnonzero((words[:-1] < 0) & (words[1:] > 0))
+    rising = np.flatnonzero((words[:-1] < 0) & (words[1:] >= 0))
     if rising.size != 1:
         raise MeasureError(f"the look-up {words.tolist()} does not cross zero")
     return float(shares[rising[0] + 1])

@@ -143,8 +143,9 @@ on clock_core's own deck, so its draw and load are the loop's. The calibration r
 ngspice sessions side by side (each loads the TDC's deck once and runs sweep after sweep), and
 the fit in a third.
 
-The settling run loads the tracking state at N = 20 with DIV where the look-up reads 0, holds it
-for 8 cycles, which give the locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle.
+The settling run loads the tracking state at N = 20 with DIV where the loop holds it (the bound
+below the first look-up count that reads 0 or more), holds it for 8 cycles, which give the
+locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle.
 It runs as long as the z-domain model at alpha takes to come back within 0.06 Tc, and 16 cycles
 more: 83 cycles after the step at alpha 0.15. Its oscillator, divider and counter are
 behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in the product.

@@ -449,9 +449,10 @@ went in. Entries are grouped by block, in the order they were met.
   cycle DIV came 0.08 Tc early and the loop pulled it back through the 8 locked cycles: the
   locked phase spread over 0.126 Tc, and the last 16 cycles lay up to 0.151 Tc from its mean
   though the loop had come back to the threshold it holds. The settling run's oscillator now
-  counts its phase from the fall where the sigma-delta starts, and DIV is loaded where the
-  look-up reads 0 (the middle of a zero count's share, or the bound where the readings change
-  sign). The same run read the TDC's gain as 0.83 (readings in bins 6 and 7 up to 0.56 Tc
+  counts its phase from the fall where the sigma-delta starts, and DIV is loaded where the loop
+  holds it after the step: at fast the look-up's count 5 reads 0 over 0.27 Tc, and after the
+  undershoot the readings toggled between -9 and 0 at that share's lower bound for the last 30
+  cycles, so DIV is loaded at the bound below the first count that reads 0 or more. The same run read the TDC's gain as 0.83 (readings in bins 6 and 7 up to 0.56 Tc
   low), and its tail lagged the model's: the run length now takes the model to 0.06 Tc, not
   0.075 (83 cycles after the step, not 78).
 - **The 2 Tc step's tail is longer than planned.** The z-domain model at alpha 0.15 and 1.5
