@@ -34,6 +34,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import loopbench
+from .waves import MeasureError
+
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 SOURCES = ["clock_gate.sv", "tap_select.sv", "tdc_decode.sv", "loop_tables.sv", "loop_filter.sv",
@@ -52,13 +55,6 @@ PREROLL_END = PREROLL_START + PREROLL_PULSES * 1e-9 + 1e-9
 SOURCE_DELAY = 100e-12   # REF source start to its 50 % point
 WORDS_AFTER = 5e-9       # TC, TF, CNT after REF's rise, before its fall at 10 ns
 LOAD_BEFORE = 5e-9       # LOAD before the rise whose line shows it
-LINE = re.compile(
-    r"cycle (\d+) load ([01]) error (-?\d+) code (\d+) sel ([01]{8}) tc ([01]{9}) tf ([01]{16}) count (\d+) cnt (\d+)"
-    r" lock ([01]) lost ([01]) ready ([01])$")
-# the log's columns that the replay checks, and the netlist's output that each one shows
-CHECKED = (("error", "PHASE_ERROR"), ("code", "CODE"), ("sel", "SEL"), ("count", "COUNT_DIFFERENCE"),
-           ("lock", "LOCK"), ("lost", "LOCK_LOST"), ("ready", "TABLES_READY"))
-UNIT_DELAY = "#0.1"      # the cell models' time unit is 1 ns: the flops' and latches' 100 ps
 
 
 class PowerError(Exception):
@@ -100,24 +96,11 @@ def children_cpu():
 # LOG AND WORDS
 
 def read_log(path):
-    """Records of the logic's log, one a REF rise; any other line, or none, fails."""
+    """Records of the logic's log (loopbench.read_log), each value within its port."""
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise PowerError(f"can't read the logic's log: {error}") from None
-    records = []
-    for number, line in enumerate(lines, 1):
-        match = LINE.match(line.strip())
-        if not match:
-            raise PowerError(f"{path}:{number}: not a log line: {line[:80]!r}")
-        cycle, load, error, code, sel, tc, tf, count, cnt, lock, lost, ready = match.groups()
-        records.append({"cycle": int(cycle), "load": int(load), "error": int(error), "code": int(code),
-                        "sel": sel, "tc": tc, "tf": tf, "count": int(count), "cnt": int(cnt),
-                        "lock": int(lock), "lost": int(lost), "ready": int(ready)})
-    if not records:
-        raise PowerError(f"{path} is empty")
-    if [record["cycle"] for record in records] != list(range(len(records))):
-        raise PowerError(f"{path}: cycles are not numbered 0, 1, 2, ...")
+        records = loopbench.read_log(path)
+    except MeasureError as error:
+        raise PowerError(str(error)) from None
     for record in records:
         if not -2048 <= record["error"] < 2048 or not 0 <= record["code"] < 4096 \
                 or not 0 <= record["count"] < 64 or not 0 <= record["cnt"] < 64:
