@@ -55,6 +55,10 @@ PREROLL_END = PREROLL_START + PREROLL_PULSES * 1e-9 + 1e-9
 SOURCE_DELAY = 100e-12   # REF source start to its 50 % point
 WORDS_AFTER = 5e-9       # TC, TF, CNT after REF's rise, before its fall at 10 ns
 LOAD_BEFORE = 5e-9       # LOAD before the rise whose line shows it
+# the log's columns that the replay checks, and the netlist's output that each one shows
+CHECKED = (("error", "PHASE_ERROR"), ("code", "CODE"), ("sel", "SEL"), ("count", "COUNT_DIFFERENCE"),
+           ("lock", "LOCK"), ("lost", "LOCK_LOST"), ("ready", "TABLES_READY"))
+UNIT_DELAY = "#0.1"      # the cell models' time unit is 1 ns: the flops' and latches' 100 ps
 
 
 class PowerError(Exception):
