@@ -374,7 +374,12 @@ set lag [expr {$divider_delay - $div_delay}]
 set lock_offset [expr {$base - 100e-12 + $middle}]
 set settling_edge [expr {$first_edge + 42e-9}]
 set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $preset(zero_offset) - $lag), 1.0)}]
-set after_step [spice::value [python length --alpha $alpha --step-tc $step_tc] cycles]
+# The readings' gain came out 0.81 to 0.88 in the first sign-off run with every corner (the
+# fine stage reads low in bins 6 and 7), which slows the loop to about 0.8 of alpha: at slow
+# the tail came within 0.1 Tc 72 cycles after the step, 5 cycles after the 16 held ones began.
+# The run's length therefore comes from the model at 0.8 of alpha.
+set length_alpha [expr {0.8 * $alpha}]
+set after_step [spice::value [python length --alpha $length_alpha --step-tc $step_tc] cycles]
 # the load at REF edge 0, the locked cycles from edge 1, the step at edge 1 + pre_step
 set step_edge [expr {1 + $pre_step}]
 set step [expr {$step_tc * $tc}]
@@ -384,12 +389,12 @@ set vvp [logic_build settling $words]
 set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
     $tdc_tmax $tdc_xtrtol $step_edge $step]
 set wave_settling [file join $dir settling.dat]
-append body "\n.control\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
+append body "\n.save v(REF_CLK) v(phd) v(div_ideal)\n.control\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
 set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
 start $settling_deck tdc
 spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g, "step_edge": %d, "step": %.9g}} \
     $tc $divide $alpha $vdd $settling_edge $lock_offset $step_edge $step]\n
-note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc earlier and $after_step cycles (the model at alpha $alpha), $settling_cycles in all"
+note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc earlier and $after_step cycles (the model at alpha $length_alpha), $settling_cycles in all"
 
 # TEN CYCLES ON TRANSISTORS
 # The start run is the ten-cycle run's deck with the whole fine code loaded, cut short after
@@ -407,12 +412,21 @@ note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc
 # logic found the same operating point, with the reference buffer and coarse line at mid-rail,
 # and stopped at 17 ns at slow with a time step too small; in its session after the fit it did
 # the same (failure notes).
-proc core_deck {name words edge edges en rstb stop} {
+# ngspice keeps every node of a deck through its transient unless told which to save: the
+# ten-cycle run's core deck grew from 2.9 to 4.4 GB and the settling run's TDC deck from 2.0
+# to 3.5 GB, and three corners side by side ran the machine out of memory, so the long runs
+# save only what they write. A node inside a subcircuit can't be named in .save, so the
+# ten-cycle run writes no DCO node; the short start run keeps every node for it.
+proc core_deck {name words edge edges en rstb stop {saved 1}} {
     global trims slope divide dir seed
     set vvp [logic_build $name $words]
     set body [loop::core_body [list logic $vvp $edges] $trims $slope $divide $edge $en $rstb $stop]
     set wave [file join $dir $name.dat]
-    append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
+    if {$saved} {
+        append body "\n.save v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd)\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd)\n.endc"
+    } else {
+        append body "\n.control\nrun\nwrdata $wave v(REF_CLK) v(DIV) v(CLK_OUT) i(vdd) v(xclock.DCO)\n.endc"
+    }
     return [spice::deck $name ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
 }
 set core_edge 55e-9
@@ -424,7 +438,7 @@ set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::va
 set place_stop [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock + 1.5e-9}]
 proc start_run {code} {
     global core_edge load_edges core_en core_rstb place_stop
-    set deck [core_deck core_place [presets --fine-code $code] $core_edge $load_edges $core_en $core_rstb $place_stop]
+    set deck [core_deck core_place [presets --fine-code $code] $core_edge $load_edges $core_en $core_rstb $place_stop 0]
     start $deck core
     return $deck
 }

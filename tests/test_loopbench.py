@@ -447,12 +447,15 @@ def test_oscillator_periods_and_divider_delay(tmp_path):
 
 # PLACING
 
-def core_wave(path, t, ref_rises, div_rises, clock_rises, current=-5e-3, dco_rises=None):
+def core_wave(path, t, ref_rises, div_rises, clock_rises, current=-5e-3, dco_rises=None, dco=True):
+    """A core deck's wave: REF_CLK, DIV, CLK_OUT, i(vdd) and, for the start run, the DCO node."""
     ref = pulses(t, ref_rises, 10e-9)
     div = pulses(t, div_rises, 8e-9)
     clock = pulses(t, clock_rises, 0.45e-9)
-    dco = pulses(t, clock_rises if dco_rises is None else dco_rises, 0.45e-9)
-    np.savetxt(path, np.column_stack([t, ref, t, div, t, clock, t, np.full_like(t, current), t, dco]), fmt="%.6e")
+    columns = [t, ref, t, div, t, clock, t, np.full_like(t, current)]
+    if dco:
+        columns += [t, pulses(t, clock_rises if dco_rises is None else dco_rises, 0.45e-9)]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
     return path
 
 
@@ -545,7 +548,7 @@ def ten_cycle_files(tmp_path, gaps, periods, codes, readings, words=None, drop_c
     clock = clock_edges(ref_clk[0] + 0.37e-9, stop, period_at)
     if drop_clock is not None:
         clock = np.delete(clock, np.argmin(np.abs(clock - drop_clock)))
-    wave = core_wave(tmp_path / "core.dat", t, ref_clk, divs, clock)
+    wave = core_wave(tmp_path / "core.dat", t, ref_clk, divs, clock, dco=False)
     if words is None:
         words = [(7 + 20 * k) % 64 for k in range(cycles + 4)]
     lines = [log_line(0, load=1, cnt=words[0]), log_line(1, load=1, cnt=words[1]),

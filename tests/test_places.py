@@ -501,7 +501,7 @@ def test_weights_by_bench_deck_and_option(pool):
     found = values(out)
     assert found["unweighed"] == "3.0 0"
     assert found["bench"] == "0.4 0"
-    assert found["deck"] == "2.3 1"
+    assert found["deck"] == "2.0 1"
     assert found["option"] == "1.25 2"
 
 

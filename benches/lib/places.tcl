@@ -57,15 +57,16 @@ namespace eval places {
     # out_buf benches, rounded up for the longer transients of slow and fast and of other samples.
     variable kinds {
         core  3.0
-        tdc   2.3
+        tdc   2.0
         line  1.2
         block 1.0
         small 0.4
     }
-    # core:  clock_core and tdc_core, the loop bench's oscillator session: 2.64 to 2.95 GB in
-    #        ngspice's default mode (2.4 GB in hs mode)
-    # tdc:   tdc_core in the loop bench's calibration sessions and settling run: 2.19 GB in the
-    #        default mode (1.75 to 1.77 GB in hs mode)
+    # core:  clock_core and tdc_core, the loop bench's oscillator session and start run: 2.70 to
+    #        2.95 GB in ngspice's default mode (2.4 GB in hs mode)
+    # tdc:   tdc_core in the loop bench's calibration sessions: 1.81 GB in the default mode (1.75
+    #        in hs mode); the settling run, which saves only what it writes, 1.89 GB over five
+    #        cycles
     # line:  the coarse line (tdc_coarse) or the fine stage through the selector (tdc_fine and the
     #        tap buffers): model_coarse and fine_tc 0.93 GB, the model_fine session 0.89 GB,
     #        fine_stage sessions 0.84 to 0.85 GB in their first 1.5 minutes

@@ -504,7 +504,7 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
     """Figures of the ten-cycle run on transistors: counts, the sign of the correction in the
     logic and in the waveform, where DIV started, power and the output clock.
 
-    wave holds v(REF_CLK), v(DIV), v(CLK_OUT), i(vdd) and the DCO node. Measurements start at the first REF
+    wave holds v(REF_CLK), v(DIV), v(CLK_OUT) and i(vdd). Measurements start at the first REF
     edge after the load (the source's 50 % points are first_edge + 100 ps + k / fref). From
     the waveform, DIV - REF less lock_offset must shrink, and the mean CLK_OUT period after the
     first correction (from REF_CLK's fall after the second edge, where the logic applies it)
@@ -529,7 +529,7 @@ def transistors(log, wave, vdd, tc, divide, cycles, first_edge, lock_offset, pre
         raise MeasureError(f"{len(words)} counter words after the load, {cycles + 1} needed")
     counts = lockcheck.counts_modulo(words)
 
-    t, (ref, div, clock, current, dco) = waves.load(wave, columns=5)
+    t, (ref, div, clock, current) = waves.load(wave, columns=4)
     level = vdd / 2
     first = loaded + 1
     sources = first_edge + 100e-12 + np.arange(first, first + cycles) / FREF

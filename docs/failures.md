@@ -455,6 +455,14 @@ went in. Entries are grouped by block, in the order they were met.
   cycles, so DIV is loaded at the bound below the first count that reads 0 or more. The same run read the TDC's gain as 0.83 (readings in bins 6 and 7 up to 0.56 Tc
   low), and its tail lagged the model's: the run length now takes the model to 0.06 Tc, not
   0.075 (83 cycles after the step, not 78).
+- **The sign-off run ran out of memory.** ngspice keeps every node of a deck through its
+  transient unless told which to save. In the CI run of revision 0e14b3f the ten-cycle core
+  decks grew from 2.9 to 4.4 GB and the settling decks from 2.0 to 3.5 GB over their long
+  transients, past the weights of the run-wide places, and the kernel killed the tt corner's
+  ten-cycle run (signal 9, 4.4 GB) after 30 minutes, which stopped that corner's loop bench.
+  The settling and ten-cycle decks now save only the vectors they write; a node inside a
+  subcircuit can't be named in .save, so the ten-cycle run writes no DCO node (its figures never
+  used it) and the short start run keeps every node.
 - **The 2 Tc step's tail is longer than planned.** The z-domain model at alpha 0.15 and 1.5
   cycles of latency undershoots to -0.30 Tc and comes back within 0.075 Tc only 62 cycles
   after the step, so with the 16 held cycles and the 8 locked ones before it the settling run
