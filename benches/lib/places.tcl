@@ -6,7 +6,7 @@
 # a number, two process ids, a start time, a weight in GB, a priority and the deck's file name.
 #
 #   ADPLL_PLACES        the pool's folder (default /tmp/adpll_places.USER)
-#   ADPLL_PLACES_GB     memory of all places together, GB (default 19: the machine's 23 GB less
+#   ADPLL_PLACES_GB     memory of all places together, GB (default 18: the machine's 23 GB less
 #                       the benches' own Tcl, Python and Icarus processes)
 #   ADPLL_PLACES_COUNT  places (default nproc, with OMP_NUM_THREADS unset: at most one ngspice
 #                       process a core of the machine)
@@ -34,7 +34,7 @@
 namespace eval places {
     variable folder [file join /tmp adpll_places.$::tcl_platform(user)]
     if {[info exists ::env(ADPLL_PLACES)]} { set folder $::env(ADPLL_PLACES) }
-    variable memory 19
+    variable memory 18
     if {[info exists ::env(ADPLL_PLACES_GB)]} { set memory $::env(ADPLL_PLACES_GB) }
     if {![string is double -strict $memory] || !($memory > 0)} { error "ADPLL_PLACES_GB must be a number of GB above 0, not '$memory'" }
     # nproc follows OMP_NUM_THREADS, which signoff sets to a bench's own share of the cores
@@ -48,8 +48,10 @@ namespace eval places {
     variable poll 200
     if {[info exists ::env(ADPLL_PLACES_POLL)]} { set poll $::env(ADPLL_PLACES_POLL) }
     if {![string is integer -strict $poll] || $poll < 1} { error "ADPLL_PLACES_POLL must be a whole number of milliseconds, not '$poll'" }
-    # a lock held longer by a live process is a fault: the pool is held for a read and a write
-    variable lock_limit 30000
+    # a lock held longer by a live process is a fault: the pool is held for a read and a write.
+    # A machine short of memory stalled a holder past 30 s in a sign-off run, so the limit is
+    # ten minutes.
+    variable lock_limit 600000
     variable stale 10000
 
     # GB a deck holds, by kind: the peak resident size (VmHWM) of ngspice with one thread on this

@@ -34,11 +34,10 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 Each figure is the worst over the runs named. The figures of the sign-off run come from one
 `signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone of revision
-52f5d8d with an empty HOME; later revisions change the docs, the pending list and the loop
-bench's stop rule for a look-up with no count inside the lock window, which seed 11 does not
-meet). Figures marked make loop come from the whole loop bench outside CI, at the revision
-named (table below). Schematic means the hand-written netlists with junction areas and
-estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Model
+0e14b3f with an empty HOME, 8 cores); the loop bench's figures after it come from its own runs at
+the revisions named (table below), since the tt corner's ten-cycle run of that sign-off run was
+killed by the machine's memory. Schematic means the hand-written netlists with junction areas
+and estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Model
 means the phase-domain model fed by schematic runs made in the same bench. Rows marked pending
 are listed in signoff/pending with their reason.
 
@@ -49,17 +48,17 @@ are listed in signoff/pending with their reason.
 | band_overlap | at least 30 % | 49.9 % (tt) | schematic | `dco` bench, tt, slow, fast |
 | fine_step | at most 15 ps | 12.02 ps (slow, sample 7) | schematic | `fine_tdc` bench, 8 samples at each corner |
 | fine_span | at least 1.2 Tc | pending: 1.098 Tc (slow, sample 2); the other 23 draws 1.29 Tc or more | schematic | `fine_tdc` bench, 8 samples at each corner |
-| coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) in the CI run of c74194c; in that of 0e14b3f the fast sample 2 stopped on the places' lock (mended), so the row had no figure | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
 | coarse_dnl_raw | reported | 0.027 to 0.097 Tc | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
 | bandwidth | 1 to 4 MHz | 2.16 MHz (tt) to 2.19 MHz (fast), alpha 0.149 to 0.150 | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
 | relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wakes lock in 170 cycles (3.4 us) after a 20 C drift at tt and 230 cycles (4.6 us) after a 40 C fall that hops a band at fast | model | `logic` bench |
-| lock_tt | locked | pending, out of reach within the run's budget (three recorded attempts): the sign-off run gives the settling run 26 cycles (step 2.96 Tc, every count 20, not yet in the lock window). make loop at tt: the ten-cycle run counted 20 each cycle at every revision run; at 10a5abf it started 0.285 Tc late and corrected with the right sign over 9 measurements, with both runs one measurement short of the judgement (table below) | settling run: schematic TDC, reference buffer and logic, fitted DCO and divider; ten-cycle run: all schematic | `loop` bench, tt, seed 11; make loop |
-| lock | locked at every corner | pending: held to tt in the sign-off run; make loop-corners settled and held at slow and fast, the ten-cycle runs missed their sign checks (table below) | as lock_tt | make loop-corners |
-| agreement | at most 20 % | pending (slow and fast held out): 8.7 % at tt over the sign-off run's settling cycles; make loop 5.1 to 10.1 % at every corner | model against the settling run | `loop` bench, tt; make loop |
-| tdc_error (project) | at most 0.1 Tc rms | pending: 0.125 Tc at tt over the sign-off run's settling cycles, still in the step's tail; make loop over locked cycles 0.031 (tt), 0.076 (slow), 0.047 Tc (fast) | schematic TDC in the settling run | `loop` bench, tt; make loop |
-| power | at most 20 mW | pending: 8.88 mW from the transistors of make loop's ten-cycle run at 1.0 GHz into 1 pF (`power_analog_mw`, tt); the logic's share from the flow is not built | schematic | make loop, tt |
+| lock_tt | locked | pending: the CI run's tt ten-cycle run was killed by the machine's memory (mended); the loop bench alone before the load's fix: LOCK held, last 16 cycles up to 0.151 Tc from the locked phase, ten-cycle start 0.255 Tc, signs right, counts 20 (loop table, run (a)) | settling run: schematic TDC, reference buffer and logic, fitted DCO, divider and counter; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
+| lock | locked at every corner | pending: slow's settling tail 5 cycles short of the hold (0.143 Tc), fast's settling locked but its ten-cycle waveform sign failed (period +0.0008 ps against the preset) (loop table, run (b)) | as lock_tt | `loop` bench, tt, slow, fast, seed 11 |
+| agreement | at most 20 % | pending: 12.7 % (slow), 16.5 % (fast); tt gave no figure in the CI run, 19.7 % in run (a) | model against the settling run | `loop` bench, tt, slow, fast |
+| tdc_error (project) | at most 0.1 Tc rms, readings' gain fitted over the whole settling run | pending: 0.1009 Tc (slow, gain 0.81), 0.077 Tc (fast, gain 0.89); tt 0.088 Tc in run (a) | schematic TDC in the settling run | `loop` bench, tt, slow, fast |
+| power | at most 20 mW (stretch 14) | pending: tt gave no figure in the CI run; run (a): 8.88 mW of transistors at 1.0 GHz into 1 pF plus 1.63 mW of logic, 10.51 mW | schematic transistors; logic from OpenSTA's report_power on the timing estimate's netlist with the ten-cycle run's activity | `loop` bench, tt |
 | logic_bench | 0 failures | 0 of 14 cases (phase_step_2tc's loss of lock rests on the plant's noise draw: flagged at its seed 1, missed at seeds 2 to 4) | RTL in Icarus around the phase-domain plant | `logic` bench |
 | logic_cases | at least 8 | 14 | RTL in Icarus around the plant | `logic` bench |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | `logic` bench |
@@ -73,27 +72,26 @@ start and slow-stage cases) and fine_lsb_varactor (the fine LSB's varactor drawn
 thermometer unit's size: the model's random jitter rose to 22.3 ps at tt in a run of that fault
 alone).
 
-The loop bench outside CI (`make loop`, `make loop-corners`; seed 11; settling run to 110 cycles
-and the ten-cycle run). Settled means 20 cycles in a row within 0.25 Tc and every count 20; the
-ten-cycle run must count 20 each cycle, start within 0.5 Tc of lock and correct with the right
-sign in the logic and in the waveform. The one-cycle logic was the loop path then.
+The loop bench (seed 11) at each run below. Its settling run is locked when the logic's LOCK
+holds over the last 16 cycles, DIV - REF lies within 0.1 Tc of the locked phase (the mean over
+the 8 cycles before the step) at each of them, and their counts are 20; the ten-cycle run must
+count 20 each cycle, start 0.3 to 0.5 Tc and two fine steps or more from lock, and correct with
+the right sign in the logic and the waveform. LOCK and phase give the first cycle after the step
+from which each holds to the end of the run.
 
-| corner | revision | settled at, cycles run | tdc_error (Tc) | agreement | ten-cycle run: start, signs (logic, waveform) | locked | power | wall |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7a61808 | 45, 65 | 0.032 | 7.2 % | -0.889 Tc, right, right | 0 (start) | 8.88 mW | 49.5 min |
-| tt | 7be3885 | 40, 60 | 0.031 | 10.1 % | +0.010 Tc (0.2 aimed), right, wrong (0.010 to 0.077 Tc) | 0 (sign) | 8.88 mW | 45.7 min |
-| slow | 0e1e76e | 56, 109 | 0.076 | 8.4 % | -0.361 Tc, wrong, wrong (period 0.65 ps long) | 0 (sign) | 7.44 mW | 61.4 min |
-| fast | 7a61808 | 45, 76 | 0.047 | 5.1 % | -0.063 Tc, reads 0 for nine cycles | 0 (sign) | 10.72 mW | 58.5 min |
-| tt | 10a5abf | 37, 56: 19 held at the stop | 0.033 | 8.7 % | +0.285 Tc, right, right over 9 measurements (10 needed) | 0 (lengths) | 8.88 mW | 54.9 min |
+| run | corner | cycles after the step | LOCK, phase from | last 16 cycles from the locked phase | TDC gain, error | agreement | ten-cycle start, signs, count | correction (waveform, model) | power (transistors + logic) | locked | wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| (a) | tt | 78 | 21, 76 | 0.151 Tc | 0.83, 0.088 Tc | 19.7 % | +0.255 Tc (under 0.3), right, right, 20 | 0.129, 0.232 Tc | 8.88 + 1.63 = 10.51 mW | 0 (phase, start) | 56.8 min |
+| (a) | fast | 78 | 22, 77 | 0.161 Tc | 0.88, 0.061 Tc | 8.9 % | +0.177 Tc (under 0.3, read 0), wrong, wrong, 20 | -0.011, 0.161 Tc | 10.73 mW + not taken | 0 (phase, start, sign) | 73.8 min |
+| (b) | slow | 83 | 21, 72 | 0.143 Tc | 0.81, 0.1009 Tc | 12.7 % | +0.375 Tc, right, right, 20 | 0.272, 0.341 Tc | 7.45 mW + not taken | 0 (phase) | 69.1 min |
+| (b) | fast | 83 | 22, 31 | 0.086 Tc | 0.89, 0.077 Tc | 16.5 % | +0.369 Tc, right, wrong (period +0.0008 ps), 20 | 0.123, 0.335 Tc | 10.73 mW + not taken | 0 (waveform sign) | 88.1 min |
+| TTROW |
 
-The last row has the 1.5-cycle logic and the placing run as a deck with the logic, as the
-ten-cycle run's; its figures over 9 measurements come from the bench's own measurement run by
-hand with `--cycles 9`. Both runs now go on two readings and one cycle longer, and make loop has
-not been run with that. A run at seed 5 (revision 490b96c) stopped in its presets (no count of
-the look-up held inside the lock window; the settling run now goes to its limit there), and at
-revision 10a5abf the seed-5 run lost its oscillator session to the machine's memory, the seed-29
-run was stopped to free it, and the seed-17 run calibrated (slope code 1, span 1.31 Tc) and was
-then stopped by signoff's time-out in its settling run: `make loop-seeds` has no complete run.
+Runs: (a) `signoff sim ... loop` before revision 92d2b7d (the start run without the logic, the
+load counted from REF's first fall, DIV loaded on bin 5's middle); (b) the sign-off run of
+revision 0e14b3f; (c) `signoff sim ... loop` at revision RFINAL. The tt corner of (b) stopped
+when the kernel killed its ten-cycle run at 4.4 GB (failure notes, loop bench), three cycles
+before its settling run's end. `make loop-seeds` was not run at these revisions.
 
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
 of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The div bench
@@ -145,17 +143,17 @@ the fit in a third.
 
 The settling run loads the tracking state at N = 20 with DIV where the loop holds it (the bound
 below the first look-up count that reads 0 or more), holds it for 8 cycles, which give the
-locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle.
-It runs as long as the z-domain model at alpha takes to come back within 0.06 Tc, and 16 cycles
-more: 83 cycles after the step at alpha 0.15. Its oscillator, divider and counter are
-behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in the product.
-Locked needs the logic's LOCK over the last 16 cycles, DIV - REF within 0.1 Tc of the locked
-phase at each of them and their counts at N. The ten-cycle run is the whole PLL on transistors,
-started 0.3 to 0.5 Tc from lock (aimed at 0.33 Tc) by a start run of the fit's own deck with the
-ten-cycle run's timing; it must count N each cycle and correct with the right sign in the logic
-and in the waveform, and it gives the analog power. The logic's power comes from OpenSTA's
-report_power on the timing estimate's netlist, replayed on that run's logic log
-(model/adpll/logicpower.py).
+locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle. It runs as long as the
+z-domain model at 0.8 of alpha (the readings' gain came out 0.81 to 0.89) takes to come back
+within 0.06 Tc, and 16 cycles more: 91 cycles after the step. Its oscillator, divider and
+counter are behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in
+the product. Locked needs the logic's LOCK over the last 16 cycles, DIV - REF within 0.1 Tc of
+the locked phase at each of them and their counts at N. The ten-cycle run is the whole PLL on
+transistors, started 0.3 to 0.5 Tc from lock (aimed at 0.33 Tc) as a start run, the same deck
+with the whole fine code loaded and cut short after DIV's first rise, shows; it must count N each
+cycle and correct with the right sign in the logic and in the waveform, and it gives the analog
+power. The logic's power comes from OpenSTA's report_power on the timing estimate's netlist,
+replayed on that run's logic log (model/adpll/logicpower.py).
 
 ## Plots
 
@@ -167,8 +165,9 @@ Each is generated by the make target named, and committed with its generator.
 - [docs/plots/lock_tt.png](docs/plots/lock_tt.png): the settling run's phase error per
   reference cycle after a step of about 3 Tc, beside the TDC's own readings and the z-domain
   model's step response (`make lock-plot`, the `loop` bench at tt, seed 11). It was drawn from
-  the first loop's settling run and not redrawn since. The TDC, the reference buffer and the
-  logic are the schematic; the DCO and divider were fitted to the DCO bench.
+  the first loop's settling run and has not been redrawn from the present settling run (8
+  locked cycles and a 2 Tc step), whose plot `make lock-plot` now draws. The TDC, the reference
+  buffer and the logic are the schematic; the DCO and divider were fitted to the DCO bench.
 - [docs/plots/phase_noise_tt.png](docs/plots/phase_noise_tt.png): the locked loop's phase noise
   at 1.0 GHz by source (ring device noise through its ISF, sigma-delta, TDC quantisation,
   reference buffer) from the model, fed by the `model` bench's schematic runs at tt, seed 11
@@ -202,7 +201,7 @@ runs, outside CI, with their results recorded here:
 | `make dco-plot`, `make lock-plot`, `make phase-noise-plot` | the tuning, lock and phase-noise plots (`make lock-plot LOCK_RUN=build/signoff/adpll/spec/loop/tt` draws from the sign-off run's settling run) |
 
 Every ngspice process of a bench takes a place from one pool shared by the machine's benches
-(benches/lib/places.tcl): 19 GB of estimated deck memory and one process a core, the loop
+(benches/lib/places.tcl): 18 GB of estimated deck memory and one process a core, the loop
 bench's decks first. It holds no results.
 
 The logic bench (`logic`, in the sign-off run) is cocotb 2.1.0 from PyPI on Icarus Verilog 13.0
@@ -226,39 +225,47 @@ Yosys's `read_slang` (`make -C rtl lint`).
 
 ## Run cost
 
-The CI run of revision c74194c (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
-`signoff run -j 8`, nothing else on the machine) took 45.5 minutes, half a minute over the
-45-minute budget, and 181.1 CPU-minutes: pytest's 361 cases 1.5 minutes, the loop bench 26.9
-minutes at tt and the three faults 3.0 minutes; it ended exit 0, SIGNOFF OPEN, with the logic
-bench's 14 cases passing. The table below is from the CI run of revision 52f5d8d (before the
-frequency watch's fix and the loop bench's length fixes): 43.8 minutes in all, of which the
-installs and pytest (341 cases) 1.8, the specification's rows 39.8 and the three faults 2.3, and
-182.8 CPU-minutes (user and system time of the whole run). Wall minutes of a run are from its
-first file to its log's end.
+The CI run of revision 0e14b3f (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+`signoff run -j 8`) took 97.0 minutes and 449.8 CPU-minutes (user and system time of the whole
+run): pytest's 430 cases 6.7 minutes, the specification's rows 88.1 minutes and
+the three faults 2.1. It ended SIGNOFF FAIL, exit 1, because the machine ran out of memory
+(23.5 GB used at the peak, 23.2 GB of it ngspice): the kernel killed the tt corner's ten-cycle
+run, and the coarse bench's fast sample 2 stopped on the places' lock (failure notes, loop
+bench). Both are mended at the present revision, which has not had a whole CI run; the table
+below is that run's, from `python3 -m adpll.runcost build/signoff/adpll`, which reads the GNU
+time line of every ngspice log. Wall minutes of a run count from its first file to its log's
+end, waits for a place included.
 
-| bench | runs | wall minutes a run | sum of wall minutes |
+| bench | runs | ngspice processes | CPU minutes | wall minutes a run | peak GB of one process |
+|---|---|---|---|---|---|
+| loop | 3 corners | 23 | 297.0 | 60.8 (tt, stopped) to 88.1 (fast) | 4.63 |
+| fine_tdc | 24 (8 samples at 3 corners) | 48 | 54.0 | 3.4 to 24.3 | 0.91 |
+| coarse_tdc | 24 | 22 | 29.8 | 1.4 to 5.6 | 1.04 |
+| model | 3 corners | 36 | 9.8 | 3.2 to 4.0 | 0.91 |
+| dco | 3 corners | 15 | 9.0 | 22.6 to 23.3 | 0.30 |
+| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 1.0 | - |
+
+A loop bench's CPU-minutes at slow and fast in that run (the first start run's log is
+overwritten by the second, about 10 CPU-minutes more at each):
+
+| deck | slow | fast | peak GB |
 |---|---|---|---|
-| fine_tdc | 24 (8 samples at 3 corners), one ngspice session a sample for its stage runs | 2.0 to 4.1 | 68 |
-| coarse_tdc | 24 (8 samples at 3 corners), one ngspice run a sample | 1.5 to 2.2 | 41 |
-| dco | 3 corners | 2.5 to 4.1 | 9 |
-| model | 3 corners, 2 ngspice processes at once (4.6 to 5.0 minutes of ngspice time a corner) | 3.1 to 3.4 | 10 |
-| loop at tt | 1, up to 3 ngspice processes: calibration in two sessions (11.5 minutes), the fit in a third, 26 settling cycles | 25.1 | 25 |
-| loop at slow and fast | stops at once: held to tt | 0 | 0 |
-| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 1.9 | 2 |
-| faults: div_ratio, balanced_mean, fine_lsb_varactor | clean and patched runs side by side | up to 2.3 | 2.3 |
+| two calibration sessions | 15.2 | 21.8 | 1.82 |
+| band search and ramps | 1.6 | 2.2 | 0.68 |
+| oscillator fit on clock_core | 6.0 | 7.3 | 2.74 |
+| start run (the ten-cycle run's deck cut short) | 9.6 | 11.6 | 3.13 |
+| settling run (91 cycles) | 43.9 | 46.6 | 3.49 |
+| ten-cycle run | 26.9 | 37.8 | 4.63 |
+| sum | 103.2 | 127.3 | |
 
-signoff runs the rows in the order of the locked limits, so the loop bench starts only once the
-dco, fine, coarse and model runs have been dealt out (14.7 minutes into the rows here) and ends
-the rows. A whole loop bench does not fit the 45-minute run: calibration takes 11 to 13
-minutes, a settling cycle of the TDC on transistors 24 to 35 s (device evaluation is three
-quarters of it, at 4 Newton iterations a time point), the model's response to a 3 Tc step holds
-the lock window for 20 cycles only after about 60, and the ten-cycle run takes 20 to 35 minutes
-beside it (45.7 to 61.4 minutes a corner in make loop). The sign-off run therefore gives the
-settling run 26 cycles and leaves the placing and ten-cycle runs to make loop, and lock_tt,
-lock and power stay pending. The fine bench is at 2.0 to 4.1 minutes a sample against 2 asked,
-the coarse bench at 1.5 to 2.2 against 1.5, and the model bench at 4.6 to 5.0 against 5 (the CPU
-time of the same deck grows by half with the machine's load); each deck's fixed cost is the
-kit's FET expansion (about 20 s for 800 devices, 100 s for the TDC's 1900).
+The specification's aim of 30 minutes for the whole run is missed: a corner's settling run
+alone takes 40 to 50 minutes on transistors. The architecture's budget of 45 minutes wall, 90
+CPU-minutes and 6.5 GB a corner is missed too (69 and 88 minutes, 103 and 127 CPU-minutes at
+slow and fast): the 2 Tc step's tail needs 83 to 91 cycles after the step, not about 50, at
+25 to 38 CPU-s a cycle (failure notes, loop bench), and the three corners' calibration sessions
+and fits do not fit the run's memory at once, so the last corner's settling run started 24
+minutes in. The whole run's 70 minutes is missed by the same path; CI's bound of 120 minutes
+holds. The places keep the decks under 18 GB of estimated memory at once whatever `-j`.
 
 ## References
 

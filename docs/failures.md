@@ -463,6 +463,16 @@ went in. Entries are grouped by block, in the order they were met.
   The settling and ten-cycle decks now save only the vectors they write; a node inside a
   subcircuit can't be named in .save, so the ten-cycle run writes no DCO node (its figures never
   used it) and the short start run keeps every node.
+- **A coarse sample failed on the places' lock.** In the same run a bench held the run-wide
+  places' lock for over 30 s, the limit then, while the machine was out of memory (23.5 GB
+  used at the peak), and the coarse bench's fast sample 2 stopped with no place. The limit is
+  now ten minutes and the places hold 18 GB, not 19.
+- **The ten-cycle run's waveform sign rests on a predicted period** (fast, sign-off run of
+  0e14b3f). It started 0.369 Tc late and DIV - REF fell to 0.246 Tc with the logic's code moving
+  the right way, but the CLK_OUT period after the first correction came out 0.0008 ps longer
+  than the preset period that the start run and the fit's tangent predict, so the check of the
+  period against the error failed. The model corrects 0.335 Tc over the same ten cycles, the run
+  0.123 Tc. Open.
 - **The 2 Tc step's tail is longer than planned.** The z-domain model at alpha 0.15 and 1.5
   cycles of latency undershoots to -0.30 Tc and comes back within 0.075 Tc only 62 cycles
   after the step, so with the 16 held cycles and the 8 locked ones before it the settling run
