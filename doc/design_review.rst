@@ -407,8 +407,8 @@ Landed logic, model and repairs
      - The loop bench runs in full at every corner by one code path (no switch of what it
        measures); the closed-loop rows come first in the locked file; its decks take run-wide
        ngspice places by memory and count (benches/lib/places.tcl), the loop's first. The
-       45-minute, 90 CPU-minute corner budget is not met: the 2 Tc step's tail needs 86 settling
-       cycles at 31 to 38 CPU-s each (failure notes, loop bench).
+       45-minute, 90 CPU-minute corner budget is not met: the 2 Tc step's tail needs 99 settling
+       cycles at 25 to 38 CPU-s each (failure notes, loop bench).
      - The sign-off run's ``loop`` figures at tt, slow and fast (README, results and run cost);
        ``tests/test_places.py``.
    * - C2
