@@ -395,7 +395,7 @@ proc loop::load_pulse {first_edge edges} {
 
 # Code pins driven from a bench schedule through the same sc_hd buf_2 cells as the logic's
 # outputs: times and levels {t0 {node level ...} t1 {...} ...}, 100 ps edges.
-proc loop::schedule_points {schedule} {
+proc loop::scheduled {schedule} {
     set vdd [spice::vdd]
     set points [dict create]
     set previous [dict create]
@@ -410,12 +410,8 @@ proc loop::schedule_points {schedule} {
             dict set previous $node $value
         }
     }
-    return $points
-}
-
-proc loop::scheduled {schedule} {
     set lines [list "* SCHEDULED CODES"]
-    dict for {node list} [loop::schedule_points $schedule] {
+    dict for {node list} $points {
         lappend lines "v_$node s_$node VSS pwl($list)"
         lappend lines "xbuf_$node s_$node VSS VSS VDDL VDDL $node sky130_fd_sc_hd__buf_2"
     }
