@@ -18,7 +18,13 @@ set step_tc 2.0
 set pre_step 8
 set transistor_cycles 10
 set load_edges 2
-set start_offset_tc 0.33
+# The ten-cycle run starts with DIV early of lock. The look-up's count that reads 0 can own a
+# share of up to 0.27 Tc (fast, seed 11: the narrow sweep's 8.4 ps grid against fine steps of
+# about 9 ps), and the loop holds DIV at that share's lower bound (zero_offset) only when it
+# comes from early DIV, as after the settling run's undershoot; from late DIV it stops at the
+# upper bound. Started 0.37 Tc late there, the run read 0.2 Tc and then 0, and DIV stopped
+# 0.25 Tc late. Starts aimed at 0.33 Tc came out 0.04 to 0.1 Tc later.
+set start_offset_tc -0.42
 set sweep_cycles 24
 set wide_cycles 16
 set widenings 3
@@ -403,7 +409,7 @@ note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc
 # REF's first fall. The ring is stopped while they change, and a change there kicks its held
 # node, which takes many nanoseconds to recover (failure notes). The DCO starts 5 ns after the
 # load and REF edge 1, retimed by the DCO, releases the divider, so DIV's first rise comes near
-# REF edge 2, which must find it start_offset_tc late of lock. The load holds the whole code up
+# REF edge 2, which must find it start_offset_tc from lock. The load holds the whole code up
 # to the fall after that edge, where the sigma-delta starts, so this run's DIV is the
 # ten-cycle run's. The ten-cycle run moves the REF source and LOAD by what this run shows; DIV
 # stays where it was as long as the releasing REF edge keeps to the same DCO period, which the
@@ -451,7 +457,7 @@ set core_lock [expr {$lock_offset + $preset(zero_offset) + $div_delay}]
 for {set placing 1} {1} {incr placing} {
     spice::finish $place_deck
     set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
-        --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset [expr {$start_offset_tc * $tc}] \
+        --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset=[expr {$start_offset_tc * $tc}] \
         --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
     set asked [expr {int(floor([spice::value $place wanted_code]))}]
     if {$asked == $whole_code || $placing > 2} { break }
