@@ -435,8 +435,11 @@ Landed logic, model and repairs
        period by 0.006 ps, so its waveform sign check failed.
      - high
      - The run starts 0.3 to 0.5 Tc and at least two fine steps from lock, inside the lock
-       window (aimed at 0.33 Tc), placed from a start run of the fit's own deck; its correction
-       is printed beside the model's for the same start.
+       window, placed from a start run of the same deck cut short; its correction is printed
+       beside the model's for the same start. It starts with DIV early (aimed at -0.42 Tc):
+       the look-up's count that reads 0 can own 0.27 Tc (fast), and from late DIV the loop
+       stops at that share's upper bound, so a start 0.37 Tc late read 0.2 Tc and then 0
+       (failure notes, loop bench).
      - ``tests/test_loopbench.py`` (starts of 0.2 and 0.6 Tc either way fail, 0.35 and -0.45 Tc
        pass, two fine steps of 0.25 Tc refuse a 0.4 Tc start); the sign-off run's
        ``start_error_tc``, ``start_ok``, ``correction_tc`` and ``model_correction_tc``.

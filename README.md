@@ -149,9 +149,11 @@ within 0.06 Tc, and 16 cycles more: 91 cycles after the step. Its oscillator, di
 counter are behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in
 the product. Locked needs the logic's LOCK over the last 16 cycles, DIV - REF within 0.1 Tc of
 the locked phase at each of them and their counts at N. The ten-cycle run is the whole PLL on
-transistors, started 0.3 to 0.5 Tc from lock (aimed at 0.33 Tc) as a start run, the same deck
-with the whole fine code loaded and cut short after DIV's first rise, shows; it must count N each
-cycle and correct with the right sign in the logic and in the waveform, and it gives the analog
+transistors, started 0.3 to 0.5 Tc early of lock (aimed at -0.42 Tc) as a start run, the same
+deck with the whole fine code loaded and cut short after DIV's first rise, shows. It starts early
+because the loop holds DIV at the zero bound of the look-up only when it comes from early DIV:
+the count that reads 0 can own 0.27 Tc of the sweep (fast), and a late start stops at its upper
+bound (failure notes, loop bench). It must count N each cycle and correct with the right sign in the logic and in the waveform, and it gives the analog
 power. The logic's power comes from OpenSTA's report_power on the timing estimate's netlist,
 replayed on that run's logic log (model/adpll/logicpower.py).
 

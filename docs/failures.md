@@ -467,12 +467,37 @@ went in. Entries are grouped by block, in the order they were met.
   places' lock for over 30 s, the limit then, while the machine was out of memory (23.5 GB
   used at the peak), and the coarse bench's fast sample 2 stopped with no place. The limit is
   now ten minutes and the places hold 18 GB, not 19.
-- **The ten-cycle run's waveform sign rests on a predicted period** (fast, sign-off run of
-  0e14b3f). It started 0.369 Tc late and DIV - REF fell to 0.246 Tc with the logic's code moving
-  the right way, but the CLK_OUT period after the first correction came out 0.0008 ps longer
-  than the preset period that the start run and the fit's tangent predict, so the check of the
-  period against the error failed. The model corrects 0.335 Tc over the same ten cycles, the run
-  0.123 Tc. Open.
+- **The ten-cycle run's correction stalled in the look-up's dead zone** (fast, seed 11). Started
+  0.369 Tc late (sign-off run of 0e14b3f), DIV - REF fell only to 0.246 Tc and the CLK_OUT
+  period came out 0.0008 ps from the preset period, so the waveform sign check failed; the model
+  corrects 0.335 Tc over the same ten cycles, the run 0.123 Tc. In `make loop CORNER=fast` at
+  d30a0a0 the logic read 13/64 Tc, then 0, 0, 9 and 0. The narrow sweep's grid is 8.4 ps
+  against fine steps of about 9 ps there, so the look-up gives count 5 (which reads 0) a share
+  of 16.9 ps, 0.27 Tc, and count 4 none: the loop holds DIV at that share's lower bound
+  (zero_offset) only when it comes from early DIV, as after the settling run's undershoot, and
+  from late DIV it stops at the upper bound. The first guess, that the core deck's divider puts
+  the TDC's zero elsewhere than the calibration deck's ideal DIV, was measured and dropped: a
+  copy of the start run's deck, run on to the REF fall after DIV with REF moved by -326 ps to put
+  DIV in the fine stage, read count 7 in bin 5 and put the zero 0.05 Tc from the calibration's,
+  within that count's half share of 0.07 Tc.
+  The ten-cycle run now starts early of lock (aimed at -0.42 Tc, as starts aimed at 0.33 Tc
+  came out 0.04 to 0.1 Tc later): `make loop` at 976ad22 started -0.376, -0.386 and -0.349 Tc
+  from lock at tt, slow and fast and passed at each. At fast the first reading was -0.81 Tc for
+  -0.35 Tc (the look-up's count 1 owns 51 ps), so the run corrected 0.64 Tc against the model's
+  0.32 Tc and ended 0.29 Tc late, on count 5's upper bound. A finer calibration sweep would
+  narrow these shares; open (it adds sweep cycles to the bench's longest path).
+- **The settling run's cost a cycle is the TDC's time points.** ngspice's own accounting of
+  a copy of the settling deck at fast (seed 11, beside one loop bench): about 370 accepted time
+  points a reference cycle (a fifth more are rejected), half at REF's rise and half at its
+  fall, at 55 ms a point (4.3 iterations, three quarters of it device loads), about 25 s a
+  cycle; the logic's table fill before REF's first edge takes 1740 accepted points, about 2
+  minutes. Without the counter bits the run took 11 % less time at the same time points. trtol
+  7 takes 37 % fewer points but moves the arbiters' thresholds (B5), and bypass=1 fails the
+  operating point, so neither is used.
+- **The core decks' 20 ps step limit is not what makes them slow.** A copy of the start run's
+  deck at fast took 654 CPU-s with tmax 20 ps and 605 CPU-s with tmax 1 ns (7 % less), though
+  the DCO stays stopped for its first 70 ns: the ring, divider and counter set the steps once
+  it runs. The limit is kept.
 - **The 2 Tc step's tail is longer than planned.** The z-domain model at alpha 0.15 and 1.5
   cycles of latency undershoots to -0.30 Tc and comes back within 0.075 Tc only 62 cycles
   after the step, so with the 16 held cycles and the 8 locked ones before it the settling run
