@@ -92,7 +92,7 @@ LOCK_RUN ?=
 lock-plot:
 	@if [ -z "$(LOCK_RUN)" ]; then $(SIGNOFF) sim $(CONFIG) loop --corner tt; fi
 	$(PYTHON) -m adpll.loopbench plot docs/plots/lock_tt.png --run $(or $(LOCK_RUN),build/signoff/adpll.sim.loop/spec/loop/tt) \
-	  --title "Settling run at tt, seed 11: schematic TDC and logic, fitted DCO and divider (make lock-plot, revision $(shell git rev-parse --short HEAD))"
+	  --title "Settling run at tt, seed 11, revision $(shell git rev-parse --short HEAD) (make lock-plot)"
 
 # phase noise by source at 1.0 GHz from the model bench at tt (the model, fed by that run's block
 # measurements on the schematic with the kit's mismatch at seed 11)

@@ -32,11 +32,9 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 ## Results
 
-Each figure is the worst over the runs named. The figures of the sign-off run come from one
+Each figure is the worst over the runs named. The figures come from one
 `signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone of revision
-0e14b3f with an empty HOME, 8 cores); the loop bench's figures after it come from its own runs at
-the revisions named (table below), since the tt corner's ten-cycle run of that sign-off run was
-killed by the machine's memory. Schematic means the hand-written netlists with junction areas
+aee086c with an empty HOME, 8 cores), unless a row names another run. Schematic means the hand-written netlists with junction areas
 and estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Model
 means the phase-domain model fed by schematic runs made in the same bench. Rows marked pending
 are listed in signoff/pending with their reason.
@@ -48,17 +46,17 @@ are listed in signoff/pending with their reason.
 | band_overlap | at least 30 % | 49.9 % (tt) | schematic | `dco` bench, tt, slow, fast |
 | fine_step | at most 15 ps | 12.02 ps (slow, sample 7) | schematic | `fine_tdc` bench, 8 samples at each corner |
 | fine_span | at least 1.2 Tc | pending: 1.098 Tc (slow, sample 2); the other 23 draws 1.29 Tc or more | schematic | `fine_tdc` bench, 8 samples at each corner |
-| coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) in the CI run of c74194c; in that of 0e14b3f the fast sample 2 stopped on the places' lock (mended), so the row had no figure | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
+| coarse_dnl | at most 0.2 Tc | 0.021 Tc (slow, sample 7) | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
 | coarse_dnl_raw | reported | 0.027 to 0.097 Tc | model on schematic stage delays | `coarse_tdc` bench, 8 samples at each corner |
 | bandwidth | 1 to 4 MHz | 2.16 MHz (tt) to 2.19 MHz (fast), alpha 0.149 to 0.150 | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
 | relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wakes lock in 170 cycles (3.4 us) after a 20 C drift at tt and 230 cycles (4.6 us) after a 40 C fall that hops a band at fast | model | `logic` bench |
-| lock_tt | locked | 1 in run (c): LOCK from 22 cycles after the step, the last 16 cycles within 0.095 Tc of the locked phase, ten-cycle start +0.425 Tc, both signs right, counts 20 (loop table); the CI run of 0e14b3f lost tt's ten-cycle run to the machine's memory (mended) | settling run: schematic TDC, reference buffer and logic, fitted DCO, divider and counter; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
-| lock | locked at every corner | pending: tt locked in run (c); slow's settling tail 5 cycles short of the hold (0.143 Tc), fast's settling locked but its ten-cycle waveform sign failed (period +0.0008 ps against the preset) (loop table, run (b)) | as lock_tt | `loop` bench, tt, slow, fast, seed 11 |
-| agreement | at most 20 % | 13.5 % (tt, run (c)), 12.7 % (slow), 16.5 % (fast, CI run of 0e14b3f) | model against the settling run | `loop` bench, tt, slow, fast |
-| tdc_error (project) | at most 0.1 Tc rms, readings' gain fitted over the whole settling run | 0.089 Tc (tt, gain 0.84, run (c)); CI run of 0e14b3f: 0.1009 Tc (slow, gain 0.81, 91 settling cycles; its residual over 8 more cycles of the present length would be 0.099 Tc), 0.077 Tc (fast) | schematic TDC in the settling run | `loop` bench, tt, slow, fast |
-| power | at most 20 mW (stretch 14) | 10.57 mW (tt, run (c)): 8.88 mW of transistors at 1.0 GHz into 1 pF plus 1.68 mW of logic | schematic transistors; logic from OpenSTA's report_power on the timing estimate's netlist with the ten-cycle run's activity | `loop` bench, tt |
+| lock_tt | locked | 1: LOCK from 22 cycles after the step, the last 16 cycles within 0.095 Tc of the locked phase; ten-cycle start -0.376 Tc, both signs right, counts 20 (loop table, run (d)) | settling run: schematic TDC, reference buffer and logic, fitted DCO, divider and counter; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
+| lock | locked at every corner | 1 at tt, slow and fast (loop table, run (d)) | as lock_tt | `loop` bench, tt, slow, fast, seed 11 |
+| agreement | at most 20 % | 16.45 % (fast); 13.48 % (tt), 12.72 % (slow) | model against the settling run | `loop` bench, tt, slow, fast |
+| tdc_error (project) | at most 0.1 Tc rms, readings' gain fitted over the whole settling run | 0.0988 Tc (slow, gain 0.81); 0.0885 Tc (tt, gain 0.84), 0.0767 Tc (fast, gain 0.89) | schematic TDC in the settling run | `loop` bench, tt, slow, fast |
+| power | at most 20 mW (stretch 14) | 10.38 mW (tt): 8.88 mW of transistors at 1.0 GHz into 1 pF plus 1.50 mW of logic | schematic transistors; logic from OpenSTA's report_power on the timing estimate's netlist with the ten-cycle run's activity | `loop` bench, tt |
 | logic_bench | 0 failures | 0 of 14 cases (phase_step_2tc's loss of lock rests on the plant's noise draw: flagged at its seed 1, missed at seeds 2 to 4) | RTL in Icarus around the phase-domain plant | `logic` bench |
 | logic_cases | at least 8 | 14 | RTL in Icarus around the plant | `logic` bench |
 | logic_reset | 0 unknowns | 0 | RTL in Icarus | `logic` bench |
@@ -86,12 +84,20 @@ from which each holds to the end of the run.
 | (b) | slow | 83 | 21, 72 | 0.143 Tc | 0.81, 0.1009 Tc | 12.7 % | +0.375 Tc, right, right, 20 | 0.272, 0.341 Tc | 7.45 mW + not taken | 0 (phase) | 69.1 min |
 | (b) | fast | 83 | 22, 31 | 0.086 Tc | 0.89, 0.077 Tc | 16.5 % | +0.369 Tc, right, wrong (period +0.0008 ps), 20 | 0.123, 0.335 Tc | 10.73 mW + not taken | 0 (waveform sign) | 88.1 min |
 | (c) | tt | 91 | 22, 60 | 0.095 Tc | 0.84, 0.089 Tc | 13.5 % | +0.425 Tc, right, right, 20 | 0.353, 0.387 Tc | 8.88 + 1.68 = 10.57 mW | 1 | 53.1 min |
+| (d) | tt | 91 | 22, 60 | 0.095 Tc | 0.84, 0.0885 Tc | 13.5 % | -0.376 Tc, right, right, 20 | -0.361, -0.342 Tc | 8.88 + 1.50 = 10.38 mW | 1 | 60.4 min |
+| (d) | slow | 91 | 21, 72 | 0.038 Tc | 0.81, 0.0988 Tc | 12.7 % | -0.386 Tc, right, right, 20 | -0.399, -0.351 Tc | 7.44 mW + not taken | 1 | 58.5 min |
+| (d) | fast | 91 | 22, 31 | 0.088 Tc | 0.89, 0.0767 Tc | 16.5 % | -0.349 Tc, right, right, 20 | -0.640, -0.317 Tc | 10.73 mW + not taken | 1 | 81.2 min |
 
 Runs: (a) `signoff sim ... loop` before revision 92d2b7d (the start run without the logic, the
 load counted from REF's first fall, DIV loaded on bin 5's middle); (b) the sign-off run of
-revision 0e14b3f; (c) `signoff sim ... loop` at revision 2f46f17, alone on the machine. The tt corner of (b) stopped
-when the kernel killed its ten-cycle run at 4.4 GB (failure notes, loop bench), three cycles
-before its settling run's end. `make loop-seeds` was not run at these revisions.
+revision 0e14b3f; (c) `signoff sim ... loop` at revision 2f46f17, alone on the machine; (d) the
+sign-off run of revision aee086c, the ten-cycle run started early of lock (`make loop` at
+976ad22, the same code, gave the same figures at each corner). The tt corner of (b) stopped when
+the kernel killed its ten-cycle run at 4.4 GB (failure notes, loop bench), three cycles before
+its settling run's end. In (d) at fast the first reading was -0.81 Tc for a start of -0.35 Tc
+(the look-up's count 1 owns 51 ps of the sweep), so the run corrected twice the model's 0.32 Tc
+and ended 0.29 Tc late (failure notes, loop bench). `make loop-seeds` was not run at these
+revisions.
 
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
 of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The div bench
@@ -165,11 +171,11 @@ Each is generated by the make target named, and committed with its generator.
   band word (both SPEED ranges) and the fine code at tt, slow and fast, from the schematic
   (`make dco-plot`, the `dco` bench).
 - [docs/plots/lock_tt.png](docs/plots/lock_tt.png): the settling run's phase error per
-  reference cycle after a step of about 3 Tc, beside the TDC's own readings and the z-domain
-  model's step response (`make lock-plot`, the `loop` bench at tt, seed 11). It was drawn from
-  the first loop's settling run and has not been redrawn from the present settling run (8
-  locked cycles and a 2 Tc step), whose plot `make lock-plot` now draws. The TDC, the reference
-  buffer and the logic are the schematic; the DCO and divider were fitted to the DCO bench.
+  reference cycle after a 2 Tc step, beside the TDC's own readings and the z-domain
+  model's step response (`make lock-plot LOCK_RUN=build/signoff/adpll/spec/loop/tt`, drawn
+  from the settling run of the CI run of revision aee086c at tt, seed 11: 8 locked cycles, then
+  a 2 Tc step). The TDC, the reference buffer and the logic are the schematic; the DCO, divider
+  and counter are behavioural, fitted on clock_core in the same bench.
 - [docs/plots/phase_noise_tt.png](docs/plots/phase_noise_tt.png): the locked loop's phase noise
   at 1.0 GHz by source (ring device noise through its ISF, sigma-delta, TDC quantisation,
   reference buffer) from the model, fed by the `model` bench's schematic runs at tt, seed 11
@@ -227,47 +233,46 @@ Yosys's `read_slang` (`make -C rtl lint`).
 
 ## Run cost
 
-The CI run of revision 0e14b3f (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
-`signoff run -j 8`) took 97.0 minutes and 449.8 CPU-minutes (user and system time of the whole
-run): pytest's 430 cases 6.7 minutes, the specification's rows 88.1 minutes and
-the three faults 2.1. It ended SIGNOFF FAIL, exit 1, because the machine ran out of memory
-(23.5 GB used at the peak, 23.2 GB of it ngspice): the kernel killed the tt corner's ten-cycle
-run, and the coarse bench's fast sample 2 stopped on the places' lock (failure notes, loop
-bench). Both are mended at the present revision, which has not had a whole CI run; the table
-below is that run's, from `python3 -m adpll.runcost build/signoff/adpll`, which reads the GNU
-time line of every ngspice log. Wall minutes of a run count from its first file to its log's
-end, waits for a place included.
+The CI run of revision aee086c (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+`signoff run -j 8`, nothing else on the machine) took 89.4 minutes and exited 0 with SIGNOFF
+OPEN: pytest's 430 cases 6.3 minutes, the specification's rows 81.2 minutes and the three
+faults 1.6. The machine's memory in use peaked at 16.4 GB (15.9 GB of it ngspice), sampled by
+.ci/peak_memory.sh. The table is that run's, from `python3 -m adpll.runcost build/signoff/adpll`,
+which reads the GNU time line of every ngspice log: 442 ngspice CPU-minutes in all. Wall
+minutes of a run count from its first file to its log's end, waits for a place included.
 
 | bench | runs | ngspice processes | CPU minutes | wall minutes a run | peak GB of one process |
 |---|---|---|---|---|---|
-| loop | 3 corners | 23 | 297.0 | 60.8 (tt, stopped) to 88.1 (fast) | 4.63 |
-| fine_tdc | 24 (8 samples at 3 corners) | 48 | 54.0 | 3.4 to 24.3 | 0.91 |
-| coarse_tdc | 24 | 22 | 29.8 | 1.4 to 5.6 | 1.04 |
-| model | 3 corners | 36 | 9.8 | 3.2 to 4.0 | 0.91 |
-| dco | 3 corners | 15 | 9.0 | 22.6 to 23.3 | 0.30 |
-| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 1.0 | - |
+| loop | 3 corners | 24 | 342.2 | 58.5 (slow), 60.4 (tt), 81.2 (fast) | 3.13 |
+| fine_tdc | 24 (8 samples at 3 corners) | 48 | 52.9 | 2.8 to 20.5 | 0.91 |
+| coarse_tdc | 24 | 24 | 28.0 | 2.0 to 4.0 | 1.04 |
+| model | 3 corners | 36 | 10.3 | 2.7 to 4.2 | 0.91 |
+| dco | 3 corners | 15 | 8.6 | 19.1 to 19.8 | 0.30 |
+| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 1.3 | - |
 
-A loop bench's CPU-minutes at slow and fast in that run (the first start run's log is
-overwritten by the second, about 10 CPU-minutes more at each):
+A loop bench's CPU-minutes by deck in that run. At slow and fast the start run ran twice (the
+first asked for another code) and the second's log overwrote the first's, about 10 CPU-minutes
+more at each, not counted here or above:
 
-| deck | slow | fast | peak GB |
-|---|---|---|---|
-| two calibration sessions | 15.2 | 21.8 | 1.82 |
-| band search and ramps | 1.6 | 2.2 | 0.68 |
-| oscillator fit on clock_core | 6.0 | 7.3 | 2.74 |
-| start run (the ten-cycle run's deck cut short) | 9.6 | 11.6 | 3.13 |
-| settling run (91 cycles) | 43.9 | 46.6 | 3.49 |
-| ten-cycle run | 26.9 | 37.8 | 4.63 |
-| sum | 103.2 | 127.3 | |
+| deck | tt | slow | fast | peak GB |
+|---|---|---|---|---|
+| two calibration sessions | 19.5 | 15.9 | 23.4 | 1.82 |
+| band search and ramps | 1.8 | 1.6 | 2.7 | 0.68 |
+| oscillator fit on clock_core | 6.9 | 6.3 | 6.8 | 2.74 |
+| start run (the ten-cycle run's deck cut short) | 10.0 | 9.5 | 11.4 | 3.13 |
+| settling run (99 cycles) | 44.7 | 44.5 | 47.8 | 1.81 |
+| ten-cycle run | 30.4 | 24.7 | 34.2 | 2.63 |
+| sum | 113.4 | 102.5 | 126.3 | |
 
-The specification's aim of 30 minutes for the whole run is missed: a corner's settling run
-alone takes 40 to 50 minutes on transistors. The architecture's budget of 45 minutes wall, 90
-CPU-minutes and 6.5 GB a corner is missed too (69 and 88 minutes, 103 and 127 CPU-minutes at
-slow and fast): the 2 Tc step's tail needs 83 to 91 cycles after the step, not about 50, at
-25 to 38 CPU-s a cycle (failure notes, loop bench), and the three corners' calibration sessions
-and fits do not fit the run's memory at once, so the last corner's settling run started 24
-minutes in. The whole run's 70 minutes is missed by the same path; CI's bound of 120 minutes
-holds. The places keep the decks under 18 GB of estimated memory at once whatever `-j`.
+Against the budgets: the specification's aim of 30 minutes for the whole run is missed (89.4
+minutes), because one corner's settling run alone takes 40 to 50 minutes on transistors: 99
+reference cycles at about 370 accepted time points a cycle and 55 ms a point (failure notes, loop
+bench). The architecture's budget of 45 minutes wall and 90 CPU-minutes a corner is missed too
+(58.5 to 81.2 minutes, 112 to 138 CPU-minutes with the overwritten start runs): after the
+calibration's 10 to 18 minutes, the settling run and the ten-cycle path (one or two start runs
+of about 10 minutes, then the ten-cycle run) each take 40 to 50 minutes. The whole run's 70 minutes is missed by the same path; CI's
+bound of 120 minutes holds, and the places keep the decks under 18 GB of estimated memory at
+once whatever `-j`.
 
 ## References
 
