@@ -96,8 +96,19 @@ sign-off run of revision aee086c, the ten-cycle run started early of lock (`make
 the kernel killed its ten-cycle run at 4.4 GB (failure notes, loop bench), three cycles before
 its settling run's end. In (d) at fast the first reading was -0.81 Tc for a start of -0.35 Tc
 (the look-up's count 1 owns 51 ps of the sweep), so the run corrected twice the model's 0.32 Tc
-and ended 0.29 Tc late (failure notes, loop bench). `make loop-seeds` was not run at these
-revisions.
+and ended 0.29 Tc late (failure notes, loop bench).
+
+`make loop-seeds` at revision edadeaf, run as `make loop-seeds SEEDS=5` and `SEEDS=17` side by
+side (seed 29 not run):
+- seed 5, tt: locked = 1. Slope code 1, fine span 1.31 Tc; LOCK from 23 cycles after the step,
+  phase from 46, the last 16 cycles within 0.095 Tc; TDC gain 1.02, tdc_error 0.067 Tc;
+  agreement 8.2 %; ten-cycle start -0.362 Tc, both signs right, counts 20, correction -0.466 Tc
+  against the model's -0.329 Tc; 8.87 + 1.72 = 10.59 mW; 47.5 minutes. With a span inside the
+  target the readings' gain is 1.02, against 0.81 to 0.89 at seed 11, whose slope code sits at
+  its rail with spans of 2.0 to 2.4 Tc.
+- seed 17, tt: not finished. Calibrated (fine code 170.01, the loop holding DIV -0.060 Tc from
+  bin 5's middle) and ran its settling run, but its start run logged no REF edge in 40 minutes
+  and was stopped with the session, so it has no verdict.
 
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37
 of the fine range. The CLKR to CLKRB skew is at most 14.7 ps (slow, sample 7). The div bench
