@@ -107,7 +107,7 @@ side (seed 29 not run):
   target the readings' gain is 1.02, against 0.81 to 0.89 at seed 11, whose slope code sits at
   its rail with spans of 2.0 to 2.4 Tc.
 - seed 17, tt: not finished. Calibrated (fine code 170.01, the loop holding DIV -0.060 Tc from
-  bin 5's middle) and ran its settling run, but its start run logged no REF edge in 40 minutes
+  bin 5's middle) and ran its settling run, but its start run logged no REF edge in 37 minutes
   and was stopped with the session, so it has no verdict.
 
 The DCO's two SPEED ranges overlap by 60.7 % at worst (slow), and the band step is 0.35 to 0.37

@@ -494,6 +494,10 @@ went in. Entries are grouped by block, in the order they were met.
   minutes. Without the counter bits the run took 11 % less time at the same time points. trtol
   7 takes 37 % fewer points but moves the arbiters' thresholds (B5), and bypass=1 fails the
   operating point, so neither is used.
+- **The start run at seed 17 logged no REF edge** (tt, `make loop-seeds SEEDS=17` at edadeaf,
+  beside seed 5). It calibrated and its settling run ran, but its start run's logic log stayed
+  empty for 37 minutes, where the other start runs take about 10, and it was stopped
+  unfinished; the cause was not looked for. Open.
 - **The core decks' 20 ps step limit is not what makes them slow.** A copy of the start run's
   deck at fast took 654 CPU-s with tmax 20 ps and 605 CPU-s with tmax 1 ns (7 % less), though
   the DCO stays stopped for its first 70 ns: the ring, divider and counter set the steps once
