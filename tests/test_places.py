@@ -17,8 +17,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PLACES = os.path.join(ROOT, "benches", "lib", "places.tcl")
 SPICE = os.path.join(ROOT, "benches", "lib", "spice.tcl")
 
-# ngspice -b DECK: sleeps FAKE_SLEEP s, prints a value; ngspice -i DECK: reads commands,
-# answers "echo X" with X, ends on quit, and dies (exit 3) on "die".
+# ngspice -b DECK: sleeps FAKE_SLEEP s, prints a value; ngspice -i DECK: reads commands (each
+# appended to FAKE_LOG where it is set), answers "echo X" with X, ends on quit, and dies (exit
+# 3) on "die".
 FAKE_NGSPICE = """#!/bin/sh
 if [ "$1" = "-b" ]; then
     sleep "${FAKE_SLEEP:-0.5}"
@@ -26,6 +27,7 @@ if [ "$1" = "-b" ]; then
     exit 0
 fi
 while read -r line; do
+    if [ -n "$FAKE_LOG" ]; then echo "$line" >> "$FAKE_LOG"; fi
     case "$line" in
         quit) exit 0 ;;
         die) exit 3 ;;
@@ -471,6 +473,113 @@ def test_session_place_held_until_close_and_dropped_when_it_dies(pool):
     assert found["closed"] == "0"
     assert found["ended"] == "1"
     assert found["after"] == "1"
+
+
+def test_session_later_opens_when_its_place_frees(pool):
+    """spice::session_later returns at once while another bench holds the only place, goes on
+    running the event loop, and opens the session with its script once the place frees; with a
+    free place it opens before it returns."""
+    flag = pool["dir"] / "holder_holds"
+    deck = pool["dir"] / "later.sp"
+    deck.write_text("* later\n.end\n")
+    free = pool["dir"] / "free.sp"
+    free.write_text("* free\n.end\n")
+    holder = background(pool, f"""
+        set id [places::take /run/holder.sp {{-weight 1}} {{}}]
+        if {{![places::held $id]}} {{ error "the holder did not get the free place" }}
+        close [open {{{flag}}} w]
+        after 1500
+        puts "released = [clock milliseconds]"
+        places::release $id
+    """, ADPLL_PLACES_COUNT=1)
+    wait_for(flag)
+    out = ok(tcl(pool, """
+        proc tick {} { incr ::ticks; after 10 tick }
+        set ::ticks 0
+        after 10 tick
+        set ::opened ""
+        spice::session_later $::env(DECK) {apply {{deck message} { set ::opened [list $deck $message] }}} -weight 1
+        puts "at_once = [expr {$::opened eq {}}]"
+        while {$::opened eq ""} { vwait ::opened }
+        puts "granted = [clock milliseconds]"
+        puts "ticks = $::ticks"
+        lassign $::opened deck message
+        puts "deck = [expr {$deck eq $::env(DECK)}]"
+        puts "message = [expr {$message eq {}}]"
+        puts "reply = [string trim [spice::ask $deck {echo hello}]]"
+        spice::close_session $deck
+        set ::opened ""
+        spice::session_later $::env(FREE) {apply {{deck message} { set ::opened [list $deck $message] }}} -weight 1
+        puts "free_at_once = [expr {[lindex $::opened 0] eq $::env(FREE)}]"
+        spice::close_session $::env(FREE)
+        puts "left = [string length [places::show]]"
+    """, library=SPICE, ADPLL_PLACES_COUNT=1, DECK=str(deck), FREE=str(free)))
+    held, err = holder.communicate(timeout=30)
+    assert holder.returncode == 0, err
+    found = values(out)
+    assert found["at_once"] == "1"
+    assert int(found["ticks"]) > 10
+    assert int(values(held)["released"]) <= int(found["granted"])
+    assert found["deck"] == "1" and found["message"] == "1"
+    assert found["reply"] == "hello"
+    assert found["free_at_once"] == "1"
+    assert found["left"] == "0"
+
+
+def test_session_later_that_can_never_fit_fails_at_once(pool):
+    deck = pool["dir"] / "huge.sp"
+    deck.write_text("* huge\n.end\n")
+    done = tcl(pool, """
+        spice::session_later $::env(DECK) {apply {{deck message} { set ::opened 1 }}} -weight 100
+    """, library=SPICE, DECK=str(deck))
+    assert done.returncode != 0
+    assert "could never start" in done.stderr
+
+
+SEGMENTS = """
+    set ::judged {}
+    set ::outcome waiting
+    proc judge {stop_at index} {
+        lappend ::judged $index
+        if {$index == 1 && $::env(FAIL) eq "1"} { error "the judge broke" }
+        return [expr {$index == $stop_at}]
+    }
+    spice::session $::env(DECK) -weight 1
+    spice::segments $::env(DECK) {1e-9 2e-9 3e-9} {wrdata w.dat v(a)} [list judge $::env(STOP_AT)] \\
+        {apply {{message} { set ::outcome [list done $message] }}}
+    puts "at_once = [expr {$::outcome eq {waiting}}]"
+    while {$::outcome eq "waiting"} { vwait ::outcome }
+    spice::close_session $::env(DECK)
+    puts "judged = [join $::judged ,]"
+    puts "message = [lindex $::outcome 1]"
+"""
+
+
+@pytest.mark.parametrize("stop_at, fail, judged, sent, message", [
+    # locked at the second stop: two judgements, no third stop asked for
+    (1, "0", "0,1", ["stop when time > 1e-9", "run", "wrdata w.dat v(a)", "delete all",
+                     "stop when time > 2e-9", "resume", "wrdata w.dat v(a)"], ""),
+    # never locked: every stop judged, then the run goes to its end with no stop left
+    (9, "0", "0,1,2", ["stop when time > 1e-9", "run", "wrdata w.dat v(a)", "delete all",
+                       "stop when time > 2e-9", "resume", "wrdata w.dat v(a)", "delete all",
+                       "stop when time > 3e-9", "resume", "wrdata w.dat v(a)", "delete all", "resume",
+                       "wrdata w.dat v(a)"], ""),
+    # a judge that breaks ends the run with its reason
+    (9, "1", "0,1", None, "the judge broke"),
+])
+def test_segments_stop_resume_and_judge(pool, stop_at, fail, judged, sent, message):
+    deck = pool["dir"] / "seg.sp"
+    deck.write_text("* seg\n.end\n")
+    log = pool["dir"] / "fake.log"
+    found = values(ok(tcl(pool, SEGMENTS, library=SPICE, DECK=str(deck), STOP_AT=stop_at, FAIL=fail,
+                          FAKE_LOG=str(log))))
+    assert found["at_once"] == "1"
+    assert found["judged"] == judged
+    assert found.get("message", "") == message
+    commands = [line for line in log.read_text().splitlines()
+                if not line.startswith(("echo", "set noaskquit", "quit"))]
+    if sent is not None:
+        assert commands == sent
 
 
 def test_session_beside_own_sessions_beyond_capacity_fails(pool):

@@ -245,6 +245,41 @@ proc spice::session {deck args} {
     if {[info exists session($deck,pipe)]} { error "a session on $deck is open already" }
     set place [places::take $deck $args {} 1]
     places::wait $place
+    return [spice::session_placed $deck $place]
+}
+
+# A session that opens once its place is held, without waiting for it here: SCRIPT runs at
+# global level when it has opened, with the session's deck appended, or with "" and the reason
+# appended where it can't (its place could never be had, or ngspice did not start). Returns at
+# once; meanwhile the bench goes on, and its decks and sessions already started with it.
+proc spice::session_later {deck script args} {
+    variable session
+    if {[info exists session($deck,pipe)]} { error "a session on $deck is open already" }
+    variable later
+    set place [places::take $deck $args [list spice::session_granted $deck $script] 1]
+    set later($deck) $place
+    if {[places::held $place]} { spice::session_granted $deck $script "" }
+}
+
+proc spice::session_granted {deck script message} {
+    variable later
+    set place $later($deck)
+    unset later($deck)
+    if {$message ne ""} {
+        places::forget $place
+        uplevel #0 [list {*}$script "" $message]
+        return
+    }
+    if {[catch {spice::session_placed $deck $place} opened]} {
+        uplevel #0 [list {*}$script "" $opened]
+        return
+    }
+    uplevel #0 [list {*}$script $opened ""]
+}
+
+# Open a session on DECK in the place PLACE, already held.
+proc spice::session_placed {deck place} {
+    variable session
     set folder [file dirname $deck]
     if {![file exists [file join $folder .spiceinit]]} { spice::spit [file join $folder .spiceinit] "set num_threads=1\n" }
     set here [pwd]
@@ -322,6 +357,57 @@ proc spice::reply {deck} {
 proc spice::ask {deck commands} {
     spice::send $deck $commands
     return [spice::reply $deck]
+}
+
+# A session's transient in segments: the analysis the deck holds (its .tran) stops as the
+# time passes each of TIMES in turn, AFTER (commands) runs at each stop, and JUDGE (a command
+# prefix, the stop's index appended) is called from the event loop: 1 ends the run there, 0
+# resumes it up to the next time; after the last time it runs to its end, AFTER runs once more
+# and JUDGE is not called. DONE then runs at global level with "" appended, or with the reason
+# where the session failed or JUDGE raised an error. Returns at once; the bench goes on
+# meanwhile, and the session stays open for the bench to close.
+proc spice::segments {deck times after judge done} {
+    variable segments
+    if {[llength $times] == 0} { error "spice::segments: no stop times for $deck" }
+    set segments($deck) [dict create times $times after $after judge $judge done $done index 0]
+    spice::send $deck "stop when time > [lindex $times 0]\nrun\n$after"
+    after 500 [list spice::segment_heard $deck]
+}
+
+proc spice::segment_heard {deck} {
+    variable session
+    variable segments
+    if {$session($deck,waiting) ne "" && !$session($deck,eof)} {
+        after 500 [list spice::segment_heard $deck]
+        return
+    }
+    set state $segments($deck)
+    set index [dict get $state index]
+    set times [dict get $state times]
+    if {[catch {
+        spice::reply $deck
+        if {$index >= [llength $times]} {
+            set finished 1
+        } else {
+            set finished [uplevel #0 [list {*}[dict get $state judge] $index]]
+            if {$finished ni {0 1}} { error "the judge of $deck's segments gave '$finished', not 0 or 1" }
+        }
+        if {!$finished} {
+            incr index
+            dict set segments($deck) index $index
+            set next [expr {$index < [llength $times] ? "\nstop when time > [lindex $times $index]" : ""}]
+            spice::send $deck "delete all$next\nresume\n[dict get $state after]"
+            after 500 [list spice::segment_heard $deck]
+        }
+    } message]} {
+        unset segments($deck)
+        uplevel #0 [list {*}[dict get $state done] $message]
+        return
+    }
+    if {$finished} {
+        unset segments($deck)
+        uplevel #0 [list {*}[dict get $state done] ""]
+    }
 }
 
 # End a session: quit, and the process must exit cleanly.
