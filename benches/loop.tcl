@@ -34,10 +34,11 @@ set vdd [spice::vdd]
 set dir [spice::dir]
 set started [clock milliseconds]
 
-# Every deck of this bench loads in ngspice's default mode. The hs mode loads a TDC deck in 7 s
-# instead of 90 s and holds a fifth less, but its settling transient ran 21 % longer (404
-# against 333 s for ten cycles, side by side), and the settling run is the bench's longest
-# path; the mode also deals the mismatch draws in another order, so every deck takes the same.
+# Every deck of this bench loads in ngspice's default mode. Side by side (tt, seed 11), the hs
+# mode ran the settling deck's first twelve cycles in 451 s against 457 s and the start run in
+# 522 s against 571 s, with 1.47 against 1.89 GB and 2.68 against 3.23 GB, but it deals the
+# mismatch draws to the instances in another order, so seed 11 would be another die; every deck
+# of a bench must take the same mode.
 spice::spit [file join $dir .spiceinit] "set num_threads=1\n"
 
 proc python {args} {
@@ -198,6 +199,10 @@ set ramps [alone line {fine::ramps $seed}]
 # its tangent.
 set fit_codes {40 100 160 220}
 set fit_hold [expr {8 * $target}]
+# The ring's first periods after its enable run long while it starts (at tt, seed 11, 962.6
+# falling to 957.0 ps over six periods at code 40), which bent the quadratic by up to 2 codes:
+# the first code holds as long again before its own periods are counted.
+set fit_warm $fit_hold
 set fit_en 3e-9
 set fit_release 4e-9
 set fit_ref 8e-9
@@ -205,7 +210,7 @@ set schedule [list 0 [dict merge [loop::dco_levels $band [lindex $fit_codes 0]] 
 set starts {}
 set stops {}
 foreach code $fit_codes index {0 1 2 3} {
-    set at [expr {$fit_en + $index * $fit_hold}]
+    set at [expr {$fit_en + $fit_warm + $index * $fit_hold}]
     if {$index > 0} { lappend schedule $at [loop::dco_levels $band $code] }
     lappend starts [expr {$at + 0.5e-9}]
     lappend stops [expr {$at + $fit_hold}]
@@ -290,6 +295,24 @@ proc sweep_finish {sent name code dts trtol} {
 }
 set dts [lmap dt [offsets -2.0 3.0 $wide_cycles $tc_rough] {expr {$dt + $rough}}]
 set wide_sent [sweep_send fine_wide 3 $dts 7]
+
+# The fit's session is asked for beside the wide sweep and opens when its run-wide place is
+# free: a core deck holds about 3 GB, and three corners' two calibration sessions and fits do
+# not fit the run's places at once. Waiting for the place here held back the fast corner's
+# calibration (its wide sweep, sent at 3.9 minutes, was read at 10.9), so the bench goes on
+# meanwhile.
+take_place
+set fit_state waiting
+set core_session [spice::deck oscillator ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+spice::session_later $core_session [list apply {{deck message} {
+    if {$message ne ""} {
+        set ::fit_error $message
+        set ::fit_state failed
+        return
+    }
+    spice::send $deck "run\nwrdata $::fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
+    set ::fit_state sent
+}}] -weight core
 lassign [sweep_finish $wide_sent fine_wide 3 $dts 7] wide_json wide_text
 set tc [expr {[spice::value $wide_text tc_ps] * 1e-12}]
 set span3 [expr {[spice::value $wide_text span_tc] * $tc * 1e12}]
@@ -309,13 +332,12 @@ note "wide sweep: Tc [format %.1f [expr {$tc * 1e12}]] ps, span [format %.2f [sp
 set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
 set narrow_sent [sweep_send fine_slope$slope $slope $dts $tdc_xtrtol]
 
-# The fit's session opens only now: a core deck holds about 3 GB, and three corners' two
-# calibration sessions and fits do not fit the run's places at once, so a fit that waits for
-# its place must not hold back its corner's calibration.
-set core_session [session_open oscillator $body core]
-spice::send $core_session "run\nwrdata $fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
-
 # THE OSCILLATOR'S FIT
+while {$fit_state eq "waiting"} { vwait fit_state }
+if {$fit_state eq "failed"} {
+    incr running -1
+    error "the oscillator fit's session: $fit_error"
+}
 spice::reply $core_session
 set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
     --codes [join $fit_codes ,] --release $fit_ref --target $target]
@@ -332,31 +354,17 @@ note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f
 spice::reply $core_session
 session_close $core_session
 
-lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
-session_close $session_a
-session_close $session_b
-# the narrow sweep's taps, at trtol 1, give the Tc that the look-up and the figures use
-set tc [expr {[spice::value $cal_text tc_ps] * 1e-12}]
-set span_tc [spice::value $cal_text span_tc]
-set fine_step_tc [expr {$span_tc / 15.0}]
-note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f $span_tc] Tc"
-
-# PRESETS
-set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
-set middle [expr {[spice::value $cal_text middle_ps] * 1e-12}]
+# PRESETS: the words of the logic, from a calibration's look-up, the fit and alpha
 proc presets {args} {
-    global cal_json t0 kt divide alpha band
+    global presets_json t0 kt divide alpha band
     set words {}
-    foreach line [split [python presets --calibration $cal_json --t0 $t0 --kt $kt --divide $divide --alpha $alpha --band $band {*}$args] \n] {
+    foreach line [split [python presets --calibration $presets_json --t0 $t0 --kt $kt --divide $divide --alpha $alpha --band $band {*}$args] \n] {
         if {[regexp {^word (\w+) (\S+)$} $line -> key value]} { dict set words $key $value }
         if {[regexp {^(fine_code|kp|zero_offset) = (\S+)$} $line -> key value]} { set ::preset($key) $value }
     }
     if {[dict size $words] != 10} { error "presets gave [dict size $words] words, expected 10" }
     return $words
 }
-set words [presets]
-note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha;\
-    the loop holds DIV [format %.3f [expr {$preset(zero_offset) / $tc}]] Tc from bin 5's middle"
 
 # The logic for one run, its log named after the run.
 proc logic_build {name words} {
@@ -367,40 +375,6 @@ proc logic_build {name words} {
     return $vvp
 }
 
-# SETTLING RUN
-# The tracking state at N = 20 with DIV on lock: phi0 puts DIV's first edge where the loop
-# holds it after the step (loopbench zero_offset), from the calibrated middle of bin 5. The divider's delay is added to the fitted oscillator's edge, less the two
-# buffers that drive the TDC. The state holds pre_step cycles in lock, which give the locked
-# phase, and REF then steps step_tc earlier, onto the middle of bin 7 (a step onto a tap would
-# make its first coarse-only reading half a Tc off). The run lasts as long as the z-domain
-# model at alpha takes to settle within the lock check's tolerance, and the hold after it.
-# REF's first edge comes 42 ns later than in the calibration decks, after the logic's reset
-# and the fill of its gain tables (loop::preroll); the TDC idles until then.
-set lag [expr {$divider_delay - $div_delay}]
-set lock_offset [expr {$base - 100e-12 + $middle}]
-set settling_edge [expr {$first_edge + 42e-9}]
-set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $preset(zero_offset) - $lag), 1.0)}]
-# The readings' gain came out 0.81 to 0.88 in the first sign-off run with every corner (the
-# fine stage reads low in bins 6 and 7), which slows the loop to about 0.8 of alpha: at slow
-# the tail came within 0.1 Tc 72 cycles after the step, 5 cycles after the 16 held ones began.
-# The run's length therefore comes from the model at 0.8 of alpha.
-set length_alpha [expr {0.8 * $alpha}]
-set after_step [spice::value [python length --alpha $length_alpha --step-tc $step_tc] cycles]
-# the load at REF edge 0, the locked cycles from edge 1, the step at edge 1 + pre_step
-set step_edge [expr {1 + $pre_step}]
-set step [expr {$step_tc * $tc}]
-set settling_cycles [expr {$pre_step + int($after_step)}]
-set stop [expr {$settling_edge + ($settling_cycles + 2.6) / $fref}]
-set vvp [logic_build settling $words]
-set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
-    $tdc_tmax $tdc_xtrtol $step_edge $step]
-set wave_settling [file join $dir settling.dat]
-append body "\n.save v(REF_CLK) v(phd) v(div_ideal)\n.control\nrun\nwrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)\n.endc"
-set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
-start $settling_deck tdc
-spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g, "step_edge": %d, "step": %.9g}} \
-    $tc $divide $alpha $vdd $settling_edge $lock_offset $step_edge $step]\n
-note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc earlier and $after_step cycles (the model at alpha $length_alpha), $settling_cycles in all"
 
 # TEN CYCLES ON TRANSISTORS
 # The start run is the ten-cycle run's deck with the whole fine code loaded, cut short after
@@ -448,19 +422,118 @@ proc start_run {code} {
     start $deck core
     return $deck
 }
+# The start run goes now, beside the narrow sweep: before the fall after REF edge 2 the logic
+# drives only the loaded band and whole code, so its DIV does not depend on the look-up, and
+# the wide sweep's stands in for the words until the narrow sweep's is known. The TDC's trims
+# and slope code are the calibrated ones already.
+set presets_json $wide_json
 set place_deck [start_run $whole_code]
-# The load applies the whole code and the fraction only adds to it, so the start run's period
-# at the whole code must not be longer than N * Tref, nor a code shorter. Where it shows
-# otherwise (the fit is a quadratic over the whole bank), the start runs again at the whole
-# code that it asks for, at most twice.
+
+lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
+session_close $session_a
+session_close $session_b
+# the narrow sweep's taps, at trtol 1, give the Tc that the look-up and the figures use
+set tc [expr {[spice::value $cal_text tc_ps] * 1e-12}]
+set span_tc [spice::value $cal_text span_tc]
+set fine_step_tc [expr {$span_tc / 15.0}]
+note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f $span_tc] Tc"
+
+# PRESETS
+set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
+set middle [expr {[spice::value $cal_text middle_ps] * 1e-12}]
+set presets_json $cal_json
+set words [presets]
+note "presets: band $band, fine code [format %.2f $preset(fine_code)], kp [format %.5f $preset(kp)] for alpha $alpha;\
+    the loop holds DIV [format %.3f [expr {$preset(zero_offset) / $tc}]] Tc from bin 5's middle"
+
+# SETTLING RUN
+# The tracking state at N = 20 with DIV on lock: phi0 puts DIV's first edge where the loop
+# holds it after the step (loopbench zero_offset), from the calibrated middle of bin 5. The divider's delay is added to the fitted oscillator's edge, less the two
+# buffers that drive the TDC. The state holds pre_step cycles in lock, which give the locked
+# phase, and REF then steps step_tc earlier, onto the middle of bin 7 (a step onto a tap would
+# make its first coarse-only reading half a Tc off). The run lasts at most as long as the
+# z-domain model takes to settle within the lock check's tolerance, and the hold after it, and
+# stops earlier once it is judged locked (below).
+# REF's first edge comes 42 ns later than in the calibration decks, after the logic's reset
+# and the fill of its gain tables (loop::preroll); the TDC idles until then.
+set lag [expr {$divider_delay - $div_delay}]
+set lock_offset [expr {$base - 100e-12 + $middle}]
+set settling_edge [expr {$first_edge + 42e-9}]
+set settling_phi0 [expr {fmod($fref * ($settling_edge + 100e-12 + $lock_offset + $preset(zero_offset) - $lag), 1.0)}]
+# The readings' gain came out 0.81 to 0.89 in the sign-off runs with every corner (the fine
+# stage reads low in bins 6 and 7), which slows the loop to about 0.8 of alpha: at slow, in
+# the sign-off run of aee086c, the last 16 cycles first passed at cycle 95 of the 99 that the
+# model at 0.8 of alpha gave. The run's longest length comes from the model at 0.7 of alpha
+# (104 cycles): the run stops once it is judged locked, so the margin costs nothing where the
+# loop settles sooner (at fast the same run passed from cycle 57).
+set length_alpha [expr {0.7 * $alpha}]
+set after_step [spice::value [python length --alpha $length_alpha --step-tc $step_tc] cycles]
+# the load at REF edge 0, the locked cycles from edge 1, the step at edge 1 + pre_step
+set step_edge [expr {1 + $pre_step}]
+set step [expr {$step_tc * $tc}]
+set settling_cycles [expr {$pre_step + int($after_step)}]
+set stop [expr {$settling_edge + ($settling_cycles + 2.6) / $fref}]
+set vvp [logic_build settling $words]
+set body [loop::tdc_body $vvp $trims $slope [list fitted $t0 $kt $lag] $settling_edge $divide $settling_phi0 $stop \
+    $tdc_tmax $tdc_xtrtol $step_edge $step]
+set wave_settling [file join $dir settling.dat]
+append body "\n.save v(REF_CLK) v(phd) v(div_ideal)"
+set settling_deck [spice::deck settling ".include $loop::cells\n$body" -seed $seed -include {analog/adpll_core.spice}]
+spice::spit [file join $dir settling.json] [format {{"tc": %.9g, "divide": %d, "alpha": %g, "vdd": %g, "first_edge": %.9g, "lock_offset": %.9g, "step_edge": %d, "step": %.9g}} \
+    $tc $divide $alpha $vdd $settling_edge $lock_offset $step_edge $step]\n
+
+# The settling run runs in a session that stops every check_every cycles from the step's
+# 20th on, writes its waves and judges them as the end of the run would (python settling).
+# It ends at the second check in a row that finds it locked, so the last 20 cycles or more
+# passed, or at the model's length above, where a run that has not passed prints locked = 0.
+# Stopped twice and resumed, a 200 ns copy of the deck (tt) put DIV's ideal edges within
+# 0.04 ps and the phase within 2e-6 cycles of the same deck run straight through.
+set check_every 4
+set settling_checks {}
+for {set cycle [expr {$step_edge + 20}]} {$cycle < $settling_cycles} {incr cycle $check_every} { lappend settling_checks $cycle }
+set settling_passes 0
+set settling_state running
+set settling_error ""
+proc settling_judge {index} {
+    global dir wave_settling tc divide alpha vdd settling_edge lock_offset step_edge step settling_passes settling_checks
+    if {[catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
+            --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset --step-edge $step_edge \
+            --step $step} text] || [lindex [dict get [spice::values $text] locked_settling] 0] != 1} {
+        set settling_passes 0
+        return 0
+    }
+    if {[incr settling_passes] < 2} { return 0 }
+    note "settling run: locked at cycle [lindex $settling_checks $index] and at the check before it; stopped there"
+    return 1
+}
+take_place
+set settling_session [spice::session $settling_deck -weight tdc]
+spice::segments $settling_session [lmap cycle $settling_checks {expr {$settling_edge + ($cycle + 2.6) / $fref}}] \
+    "wrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)" settling_judge \
+    {apply {{message} { set ::settling_error $message; set ::settling_state done }}}
+note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc earlier, judged every $check_every cycles from\
+    cycle [lindex $settling_checks 0], for at most $after_step cycles after the step (the model at alpha $length_alpha), $settling_cycles in all"
+
+# The load applies the whole code and the fraction only adds to it (up to 15/16), so the start
+# run's period at the whole code should not be longer than N * Tref, nor a code shorter. The
+# start runs again at the whole code that its period asks for, at most twice, where that lies
+# more than a quarter code outside the loaded code's reach: within it, the clamped fraction
+# leaves the preset period at most a quarter code (about 0.09 ps, 18 ps over the ten cycles'
+# 200 periods) from N * Tref, against a first correction of about 0.06 Tc a cycle, and the
+# correction's size is taken from that preset period. With the fit's warm-up, the start runs
+# at tt, slow and fast asked for codes 170.21, 157.79 and 168.66 against the fit's 170.42,
+# 157.19 and 168.77 (a trial of this bench, make loop at the three corners side by side), each
+# within its loaded code's reach, where the floor of the fit's code alone would have run
+# slow's again, 10 minutes more.
 set core_lock [expr {$lock_offset + $preset(zero_offset) + $div_delay}]
 for {set placing 1} {1} {incr placing} {
     spice::finish $place_deck
     set place [python place --wave [file join $dir core_place.dat] --vdd $vdd --after [expr {$core_en + 3e-9}] \
         --edge $load_edges --first-edge $core_edge --lock-offset $core_lock --offset=[expr {$start_offset_tc * $tc}] \
         --code $whole_code --kt $kt --divide $divide --released-after $core_rstb]
-    set asked [expr {int(floor([spice::value $place wanted_code]))}]
-    if {$asked == $whole_code || $placing > 2} { break }
+    set wanted [spice::value $place wanted_code]
+    set asked [expr {int(floor($wanted))}]
+    if {($wanted > $whole_code - 0.25 && $wanted < $whole_code + 15 / 16.0 + 0.25) || $placing > 2} { break }
     note "start run $placing: period [format %.2f [expr {[spice::value $place period] * 1e12}]] ps at code $whole_code asks for code $asked; run again"
     set whole_code $asked
     set place_deck [start_run $whole_code]
@@ -470,7 +543,7 @@ set place_period [spice::value $place period]
 set core_code [spice::value $place fine_code]
 set tooth [spice::value $place tooth_margin]
 note "start run: first DIV [format %.3f [expr {[spice::value $place first_div] * 1e9}]] ns, period [format %.2f [expr {$place_period * 1e12}]] ps\
-    at code $whole_code; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code];\
+    at code $whole_code, which asks for code [format %.2f $wanted]; REF moves [format %.0f [expr {$shift * 1e12}]] ps; fine code [format %.3f $core_code];\
     the releasing REF edge [format %.2f $tooth] of a period from either end of its DCO rise's span"
 # the preset's mean period: N * Tref less what the fraction leaves
 set preset_period [expr {$place_period + ($core_code - $whole_code) * $kt}]
@@ -507,7 +580,9 @@ if {!$core_failed && [spice::corner] eq "tt"} {
     note "the logic's power from the ten-cycle run's activity done"
 }
 
-spice::finish $settling_deck
+while {$settling_state ne "done"} { vwait settling_state }
+session_close $settling_session
+if {$settling_error ne ""} { error "the settling run's session: $settling_error" }
 set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
     --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset --step-edge $step_edge --step $step} settled]
 note "settling run done"

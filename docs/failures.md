@@ -507,9 +507,48 @@ went in. Entries are grouped by block, in the order they were met.
   after the step, so with the 16 held cycles and the 8 locked ones before it the settling run
   is 86 cycles (91 with the margin above), not about 50. At 25 to 38 CPU-s a cycle it costs 38
   to 58 minutes at tt alone.
+- **The oscillator fit's first code had not settled.** In the sign-off run of aee086c the ring's
+  periods at code 40, the first held after its enable, fell from 962.6 to 957.0 ps over six
+  periods at tt (972.8 to 959.8 ps at slow), so the quadratic through the four codes missed by
+  up to 0.77 ps and put N * Tref 1.3 codes off at slow; the start run there and at fast asked
+  for another whole code and ran again, 12 minutes each. The first code now holds eight more
+  periods before its own are counted, and the quadratic's worst residual fell to 0.02 ps; the
+  start runs then asked for codes 0.21 and 0.11 below the fit's at tt and fast and 0.60 above it
+  at slow (a trial of this bench, `make loop` at the three corners side by side). A start run is
+  repeated only where the code it asks for lies more than a quarter code outside the loaded
+  code's reach, so each corner ran one.
+- **ngspice's hs mode, measured again side by side.** The settling deck's first twelve
+  cycles and the start run's deck (tt, seed 11, from the sign-off run of aee086c), each mode
+  beside the other, four runs (a fifth for part of the time) on eight cores: settling 457 s in
+  the default mode against 451 s in hs mode, peak 1.89 against 1.47 GB; start run 571 against
+  522 s, peak 3.23 against 2.68 GB. The earlier 21 % slower transient came from a busy machine.
+  hs mode would save about 50 s a core deck and bring a corner's three decks from 6.85 to 6.2
+  GB, under the 6.5 GB of the simulation budget, but it deals the mismatch to the instances in
+  another order, so seed 11 becomes another die with every preset and figure of the loop bench
+  redrawn. The bench stays in the default mode; its 6.85 GB is over that budget.
+- **A fit that waited for its place held back its corner's calibration.** With the fit's session
+  opened beside the wide sweep (a trial of this bench, `make loop` at the three corners side by
+  side), the fast corner's fit waited for a run-wide place while the other corners' decks held
+  all eight, and the bench waited with it: the wide sweep, sent at 3.9 minutes, was read only at
+  10.9 (at tt and slow at 4.3 and 4.8). A session is now asked for with `spice::session_later`,
+  which opens it when its place is free while the bench goes on.
+- **The settling run ran on after it had locked.** At fast in the sign-off run of aee086c the
+  last 16 cycles passed the lock check from cycle 57 (recomputed on the run's waves cut short),
+  and the run went on to its 99th cycle, 16 more minutes. The run now goes in a session that
+  stops every 4 cycles, judges the waves as the run's end would, and ends at the second check
+  in a row that passes. Stopped twice and resumed, a 200 ns copy of the deck (tt) put DIV's
+  ideal edges within 0.04 ps and the phase within 2e-6 cycles of the same deck run straight
+  through, with 15 more time points.
 
 ## Fine TDC bench
 
+- **The settling run's stops ended it early** (a trial of this bench, `make loop` at the three
+  corners side by side). The first version polled the session inside a Tcl `catch`, where a
+  `return` counts as an exception, so the first poll that found the segment still running marked
+  the run done. Its stops went on, but the bench closed the session once the ten-cycle run had
+  ended, at cycle 73 of 104 at slow, and judged the cut run: locked 0 (final deviation 0.30 Tc).
+  The stops now run in the shared library's `spice::segments`, tested with a stand-in ngspice,
+  and on a 200 ns copy of the settling deck.
 - **A run without the full conversion was another die.** It drove TAP8 from an ideal source, so
   it had one instance fewer, and the kit draws mismatch in netlist order: every later device got
   another draw (the DIVF path 27 ps slower, other arbiters flipping first). Every run of a
