@@ -50,7 +50,17 @@ crossings:
 	done
 
 # TESTS: measurements and logic, then the whole sign-off run
-test: pytest signoff
+# The test command: pytest beside the whole sign-off run, both started at once (pytest's 6
+# minutes, mostly one synthesis and OpenSTA run, would otherwise come before the run's hour);
+# pytest's report is printed when both have ended, and the command fails if either fails.
+test:
+	@mkdir -p build
+	@$(PYTHON) -m pytest > build/pytest.log 2>&1 & tests=$$!; \
+	  $(SIGNOFF) run $(CONFIG) -j $(JOBS); run=$$?; \
+	  wait $$tests; passed=$$?; \
+	  echo "pytest (exit $$passed):"; cat build/pytest.log; \
+	  echo "pytest exit $$passed, signoff run exit $$run"; \
+	  test $$passed -eq 0 && test $$run -eq 0
 
 pytest:
 	$(PYTHON) -m pytest

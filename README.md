@@ -201,7 +201,7 @@ Two commands do all the set-up and work on a fresh machine with the tools of the
 | command | what it does |
 |---|---|
 | `make` | compiles and lints the logic, then runs the main job: the loop bench at the typical corner as the sign-off run runs it (`signoff sim signoff/adpll.toml loop --corner tt`), showing its notes with elapsed minutes while it runs and its figures at the end |
-| `make test` | the test command: pytest over every measurement, model and logic bench, then `signoff run signoff/adpll.toml` whole |
+| `make test` | the test command: pytest over every measurement, model and logic bench, beside `signoff run signoff/adpll.toml` whole (both start at once; pytest's report is printed when both have ended, and the command fails if either fails) |
 
 `.ci/run` installs the Python packages of `requirements.txt` and the Debian packages it uses,
 runs `make test` with the run's peak memory sampled beside it, and prints each bench's
