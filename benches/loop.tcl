@@ -3,8 +3,13 @@ source [file join $here lib spice.tcl]
 source [file join $here lib loop_decks.tcl]
 source [file join $here lib dco_measure.tcl]
 source [file join $here lib fine_measure.tcl]
-# the loop bench is the run's longest path: its decks take their run-wide places first
-places::bench core 1
+# The loop bench is the run's longest path: its decks take their run-wide places first. The
+# fast corner's transistor runs are the longest of the three (its ten-cycle run 34 to 40
+# CPU-minutes against 25 to 32), and in the sign-off run of f3d8077 its band search and fit
+# came last to the places, so its fit waited for the tt corner's to end, 12 minutes in, and
+# its loop bench ended at 75.7 minutes against 61.9 and 64.6: its decks ask before the others'.
+set priority [expr {[spice::corner] eq "fast" ? 2 : 1}]
+places::bench core $priority
 
 # The fine stage works only through mismatch, so every deck here draws the kit's mismatch at
 # this seed, and every preset comes from a deck with the same devices in the same order.
@@ -57,19 +62,19 @@ proc take_place {} {
     incr ::running
 }
 proc start {deck weight} {
-    places::weigh $deck $weight 1
+    places::weigh $deck $weight $::priority
     take_place
     set spice::background($deck) 1
     spice::launch $deck [list apply {{deck} { set spice::background($deck) 0; incr ::running -1 }} $deck]
 }
 proc alone {weight script} {
     take_place
-    places::bench $weight 1
+    places::bench $weight $::priority
     set jobs $spice::jobs
     set spice::jobs 1
     set failed [catch {uplevel 1 $script} result options]
     set spice::jobs $jobs
-    places::bench core 1
+    places::bench core $::priority
     incr ::running -1
     return -options $options $result
 }
@@ -308,6 +313,7 @@ spice::session_later $core_session [list apply {{deck message} {
     if {$message ne ""} {
         set ::fit_error $message
         set ::fit_state failed
+        incr ::running -1
         return
     }
     spice::send $deck "run\nwrdata $::fit_wave v(xclock.DCO) v(DIV)\ndestroy all"
@@ -331,28 +337,6 @@ note "wide sweep: Tc [format %.1f [expr {$tc * 1e12}]] ps, span [format %.2f [sp
 # NARROW SWEEP, beside the oscillator's fit and then the ten-cycle run's start
 set dts [lmap dt [offsets 0 1 $sweep_cycles 1] {expr {$low + ($high - $low) * $dt}}]
 set narrow_sent [sweep_send fine_slope$slope $slope $dts $tdc_xtrtol]
-
-# THE OSCILLATOR'S FIT
-while {$fit_state eq "waiting"} { vwait fit_state }
-if {$fit_state eq "failed"} {
-    incr running -1
-    error "the oscillator fit's session: $fit_error"
-}
-spice::reply $core_session
-set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
-    --codes [join $fit_codes ,] --release $fit_ref --target $target]
-set t0 [spice::value $fit t0]
-set kt [spice::value $fit kt]
-set fit_code [spice::value $fit code]
-set divider_delay [spice::value $fit divider_delay]
-if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format %.1f $fit_code] in band $band, too near the band's ends" }
-note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f $fit_code], [format %.4f [expr {$kt * 1e12}]] ps per code there\
-    (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
-
-# The fit's session ends here: the ten-cycle run's start needs the logic, and so a deck of its
-# own, once the presets are known.
-spice::reply $core_session
-session_close $core_session
 
 # PRESETS: the words of the logic, from a calibration's look-up, the fit and alpha
 proc presets {args} {
@@ -412,7 +396,6 @@ proc core_deck {name words edge edges en rstb stop {saved 1}} {
 set core_edge 55e-9
 set core_en [expr {$core_edge + 15e-9}]
 set core_rstb [expr {$core_edge + 0.5 / $fref}]
-set whole_code [expr {int(floor($fit_code))}]
 # lock's DIV after the REF source's 50 % point, first guess: the middle of TAP4 and TAP5
 set guess_lock [expr {0.5 * ([spice::value $low_text tap_middle_ps] + [spice::value $high_text tap_middle_ps]) * 1e-12}]
 set place_stop [expr {$core_edge + 100e-12 + $load_edges / $fref + $guess_lock + 1.5e-9}]
@@ -422,12 +405,57 @@ proc start_run {code} {
     start $deck core
     return $deck
 }
-# The start run goes now, beside the narrow sweep: before the fall after REF edge 2 the logic
-# drives only the loaded band and whole code, so its DIV does not depend on the look-up, and
-# the wide sweep's stands in for the words until the narrow sweep's is known. The TDC's trims
-# and slope code are the calibrated ones already.
-set presets_json $wide_json
-set place_deck [start_run $whole_code]
+# THE OSCILLATOR'S FIT, and the start run after it
+# Both go from the event loop while the bench reads the narrow sweep, so that neither waits for
+# the other: the sweep's widening had waited behind a late fit (fast, 20.9 minutes), and a
+# start run that waited for the calibration would have waited behind its widening. The start
+# run goes as soon as the fit is in: before the fall after REF edge 2 the logic drives only the
+# loaded band and whole code, so its DIV does not depend on the look-up, and the wide sweep's
+# stands in for the words until the narrow sweep's is known. The TDC's trims and slope code
+# are the calibrated ones already.
+proc fit_done {} {
+    global core_session fit_wave vdd starts stops fit_codes fit_ref target band t0 kt fit_code divider_delay \
+        whole_code presets_json wide_json place_deck fit_state fit_error
+    if {[catch {
+        set fit [python oscillator --wave $fit_wave --vdd $vdd --starts [join $starts ,] --stops [join $stops ,] \
+            --codes [join $fit_codes ,] --release $fit_ref --target $target]
+        set t0 [spice::value $fit t0]
+        set kt [spice::value $fit kt]
+        set fit_code [spice::value $fit code]
+        set divider_delay [spice::value $fit divider_delay]
+        if {$fit_code < 8 || $fit_code > 247} { error "N * Tref needs fine code [format %.1f $fit_code] in band $band, too near the band's ends" }
+        note "oscillator on clock_core at band $band: N * Tref at fine code [format %.2f $fit_code], [format %.4f [expr {$kt * 1e12}]] ps per code there\
+            (quadratic through 4 codes, worst residual [format %.2f [spice::value $fit fit_worst_ps]] ps); divider delay [format %.0f [expr {$divider_delay * 1e12}]] ps"
+        # the fit's session ends here: the start run needs the logic, and so a deck of its own
+        session_close $core_session
+        set whole_code [expr {int(floor($fit_code))}]
+        set presets_json $wide_json
+        set place_deck [start_run $whole_code]
+    } message]} {
+        set fit_error $message
+        set fit_state failed
+        return
+    }
+    set fit_state started
+}
+# Looks every half second until the fit's session has answered and the wide sweep has set the
+# slope code, then runs fit_done.
+proc fit_poll {} {
+    global core_session fit_state fit_error
+    if {$fit_state eq "failed"} { return }
+    if {$fit_state eq "waiting" || ![info exists ::slope] ||
+            ($spice::session($core_session,waiting) ne "" && !$spice::session($core_session,eof))} {
+        after 500 fit_poll
+        return
+    }
+    if {[catch {spice::reply $core_session} message]} {
+        set fit_error $message
+        set fit_state failed
+        return
+    }
+    fit_done
+}
+after 500 fit_poll
 
 lassign [sweep_finish $narrow_sent fine_slope$slope $slope $dts $tdc_xtrtol] cal_json cal_text
 session_close $session_a
@@ -437,6 +465,9 @@ set tc [expr {[spice::value $cal_text tc_ps] * 1e-12}]
 set span_tc [spice::value $cal_text span_tc]
 set fine_step_tc [expr {$span_tc / 15.0}]
 note "calibrated: Tc [format %.1f [expr {$tc * 1e12}]] ps, slope code $slope, fine span [format %.2f $span_tc] Tc"
+
+while {$fit_state ni {started failed}} { vwait fit_state }
+if {$fit_state eq "failed"} { error "the oscillator fit: $fit_error" }
 
 # PRESETS
 set div_delay [expr {[spice::value $cal_text div_delay_ps] * 1e-12}]
@@ -510,7 +541,12 @@ take_place
 set settling_session [spice::session $settling_deck -weight tdc]
 spice::segments $settling_session [lmap cycle $settling_checks {expr {$settling_edge + ($cycle + 2.6) / $fref}}] \
     "wrdata $wave_settling v(REF_CLK) v(phd) v(div_ideal)" settling_judge \
-    {apply {{message} { set ::settling_error $message; set ::settling_state done }}}
+    {apply {{message} {
+        # the session's place goes back at once: the run may end long before the ten-cycle run
+        if {[catch {session_close $::settling_session} closed] && $message eq ""} { set message $closed }
+        set ::settling_error $message
+        set ::settling_state done
+    }}}
 note "settling run: $pre_step cycles in lock, then REF [format %.1f $step_tc] Tc earlier, judged every $check_every cycles from\
     cycle [lindex $settling_checks 0], for at most $after_step cycles after the step (the model at alpha $length_alpha), $settling_cycles in all"
 
@@ -581,7 +617,6 @@ if {!$core_failed && [spice::corner] eq "tt"} {
 }
 
 while {$settling_state ne "done"} { vwait settling_state }
-session_close $settling_session
 if {$settling_error ne ""} { error "the settling run's session: $settling_error" }
 set settle_failed [catch {python settling --log [file join $dir settling.logic] --wave $wave_settling --tc $tc --divide $divide \
     --alpha $alpha --vdd $vdd --first-edge $settling_edge --lock-offset $lock_offset --step-edge $step_edge --step $step} settled]

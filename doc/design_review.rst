@@ -468,13 +468,17 @@ Plan revised after the landed logic
      - high
      - Eight locked cycles before the step give the locked phase; locked needs LOCK over the
        run's last 16 cycles, DIV - REF within 0.1 Tc of the locked phase at each of them and
-       their counts at N; the run's length comes from the model at alpha. The settling run's
+       their counts at N. The run is judged so every 4 cycles from the step's 20th and stops at
+       the second check in a row that passes; its longest length comes from the model at 0.7
+       alpha (104 cycles), below the readings' gain of 0.81 to 0.89. The settling run's
        behavioural counter gives CNT from the fitted DCO's phase, so the logic's own count check
        works there.
      - ``tests/test_lockcheck.py`` and ``tests/test_loopbench.py``: never locked, LOCK lost two
        cycles before the end, a standing offset of 0.15 Tc either way with LOCK held, a run cut
-       36 cycles after the step, a lone count of 19 or 21 (a 19 then 21 passes); the sign-off
-       run's ``lock_cycle``, ``phase_cycle`` and ``final_deviation_tc``.
+       36 cycles after the step, a lone count of 19 or 21 (a 19 then 21 passes);
+       ``tests/test_places.py``: the segments' stops, resumes and the judge's end; the sign-off
+       run's ``lock_cycle``, ``phase_cycle``, ``final_deviation_tc`` and
+       ``settling_cycles_run``.
    * - Q5
      - A 1.5 Tc step puts the first coarse-only reading on the bin 6/7 tap, 0.5 Tc off: 0.081 Tc
        of the 0.1 limit over 38 cycles.

@@ -542,6 +542,16 @@ went in. Entries are grouped by block, in the order they were met.
 
 ## Fine TDC bench
 
+- **The fast corner's loop bench was the run's last, 75.7 minutes in** (the CI run of f3d8077,
+  78.0 minutes in all, against 61.9 at tt and 64.6 at slow). Three things held it: its band
+  search and fit came last to the run-wide places, and its fit, which must wait for another
+  corner's to end (three corners' calibration sessions and fits hold more than the places'
+  18 GB), began only when the tt fit ended, 12 minutes in, and ended at 20.8; the narrow sweep's
+  widening waited behind that fit, since the bench read the fit first; and its settling run,
+  locked at cycle 65 at 57.9 minutes, held its session and place until the ten-cycle run ended at
+  75.7. The fast corner's decks now ask for places before the others', the fit and the start
+  run after it go from the event loop while the bench reads the narrow sweep, and the settling
+  session closes as soon as its segments end.
 - **The settling run's stops ended it early** (a trial of this bench, `make loop` at the three
   corners side by side). The first version polled the session inside a Tcl `catch`, where a
   `return` counts as an exception, so the first poll that found the segment still running marked
