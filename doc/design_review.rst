@@ -406,11 +406,17 @@ Landed logic, model and repairs
      - high
      - The loop bench runs in full at every corner by one code path (no switch of what it
        measures); the closed-loop rows come first in the locked file; its decks take run-wide
-       ngspice places by memory and count (benches/lib/places.tcl), the loop's first. The
-       45-minute, 90 CPU-minute corner budget is not met: the 2 Tc step's tail needs 99 settling
-       cycles at 25 to 38 CPU-s each (failure notes, loop bench).
+       ngspice places by memory and count (benches/lib/places.tcl), the loop's first and the
+       fast corner's before the others'. The settling run stops at the second check in a row
+       (every 4 cycles) that judges it locked; the fit and the start run go beside the narrow
+       sweep, and a start run is repeated only where the code it asks for lies outside the
+       loaded code's reach. The CI run of 59e865f took 68.4 minutes (rows 65.4) against 89.4
+       (rows 81.2) before. The 45-minute, 90 CPU-minute and 6.5 GB corner budget is not met:
+       62.9 to 65.4 minutes and 109 to 118 CPU-minutes a corner, 6.8 GB for three decks in
+       ngspice's default mode, since the 2 Tc step's tail needs 57 to 96 settling cycles at
+       28 to 30 CPU-s each (README, run cost; failure notes, loop bench).
      - The sign-off run's ``loop`` figures at tt, slow and fast (README, results and run cost);
-       ``tests/test_places.py``.
+       ``tests/test_places.py`` (places, ``spice::session_later`` and ``spice::segments``).
    * - C2
      - tdc_error removed the mean over locked cycles, where the error barely moves: a TDC reading
        twice the true error scored about 0.05 Tc, a one-cycle misalignment 0.127 Tc.

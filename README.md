@@ -34,7 +34,7 @@ run ends `SIGNOFF OPEN`: every row, cell and fault not yet met or built is liste
 
 Each figure is the worst over the runs named. The figures come from one
 `signoff run signoff/adpll.toml` (`make test`, by `bash .ci/run` on a clean clone of revision
-aee086c with an empty HOME, 8 cores), unless a row names another run. Schematic means the hand-written netlists with junction areas
+59e865f with an empty HOME, 8 cores), unless a row names another run. Schematic means the hand-written netlists with junction areas
 and estimated wire loads; no block is drawn yet, so nothing is from an extracted layout. Model
 means the phase-domain model fed by schematic runs made in the same bench. Rows marked pending
 are listed in signoff/pending with their reason.
@@ -52,10 +52,10 @@ are listed in signoff/pending with their reason.
 | phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
 | relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wakes lock in 170 cycles (3.4 us) after a 20 C drift at tt and 230 cycles (4.6 us) after a 40 C fall that hops a band at fast | model | `logic` bench |
-| lock_tt | locked | 1: LOCK from 22 cycles after the step, the last 16 cycles within 0.095 Tc of the locked phase; ten-cycle start -0.376 Tc, both signs right, counts 20 (loop table, run (d)) | settling run: schematic TDC, reference buffer and logic, fitted DCO, divider and counter; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
-| lock | locked at every corner | 1 at tt, slow and fast (loop table, run (d)) | as lock_tt | `loop` bench, tt, slow, fast, seed 11 |
-| agreement | at most 20 % | 16.45 % (fast); 13.48 % (tt), 12.72 % (slow) | model against the settling run | `loop` bench, tt, slow, fast |
-| tdc_error (project) | at most 0.1 Tc rms, readings' gain fitted over the whole settling run | 0.0988 Tc (slow, gain 0.81); 0.0885 Tc (tt, gain 0.84), 0.0767 Tc (fast, gain 0.89) | schematic TDC in the settling run | `loop` bench, tt, slow, fast |
+| lock_tt | locked | 1: LOCK from 22 cycles after the step, the run stopped at cycle 93 with the last 16 cycles within 0.074 Tc of the locked phase; ten-cycle start -0.376 Tc, both signs right, counts 20 (loop table, run (e)) | settling run: schematic TDC, reference buffer and logic, fitted DCO, divider and counter; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
+| lock | locked at every corner | 1 at tt, slow and fast (loop table, run (e)) | as lock_tt | `loop` bench, tt, slow, fast, seed 11 |
+| agreement | at most 20 % | 15.19 % (tt); 15.12 % (fast), 12.32 % (slow) | model against the settling run | `loop` bench, tt, slow, fast |
+| tdc_error (project) | at most 0.1 Tc rms, readings' gain fitted over the whole settling run | 0.0876 Tc (slow, gain 0.82); 0.0831 Tc (tt, gain 0.84), 0.0672 Tc (fast, gain 0.90) | schematic TDC in the settling run | `loop` bench, tt, slow, fast |
 | power | at most 20 mW (stretch 14) | 10.38 mW (tt): 8.88 mW of transistors at 1.0 GHz into 1 pF plus 1.50 mW of logic | schematic transistors; logic from OpenSTA's report_power on the timing estimate's netlist with the ten-cycle run's activity | `loop` bench, tt |
 | logic_bench | 0 failures | 0 of 14 cases (phase_step_2tc's loss of lock rests on the plant's noise draw: flagged at its seed 1, missed at seeds 2 to 4) | RTL in Icarus around the phase-domain plant | `logic` bench |
 | logic_cases | at least 8 | 14 | RTL in Icarus around the plant | `logic` bench |
@@ -87,16 +87,26 @@ from which each holds to the end of the run.
 | (d) | tt | 91 | 22, 60 | 0.095 Tc | 0.84, 0.0885 Tc | 13.5 % | -0.376 Tc, right, right, 20 | -0.361, -0.342 Tc | 8.88 + 1.50 = 10.38 mW | 1 | 60.4 min |
 | (d) | slow | 91 | 21, 72 | 0.038 Tc | 0.81, 0.0988 Tc | 12.7 % | -0.386 Tc, right, right, 20 | -0.399, -0.351 Tc | 7.44 mW + not taken | 1 | 58.5 min |
 | (d) | fast | 91 | 22, 31 | 0.088 Tc | 0.89, 0.0767 Tc | 16.5 % | -0.349 Tc, right, right, 20 | -0.640, -0.317 Tc | 10.73 mW + not taken | 1 | 81.2 min |
+| (e) | tt | 85 (stopped) | 22, 62 | 0.074 Tc | 0.84, 0.0831 Tc | 15.2 % | -0.376 Tc, right, right, 20 | -0.352, -0.342 Tc | 8.88 + 1.50 = 10.38 mW | 1 | 65.4 min |
+| (e) | slow | 96 (its longest) | 22, 74 | 0.067 Tc | 0.82, 0.0876 Tc | 12.3 % | -0.400 Tc, right, right, 20 | -0.366, -0.364 Tc | 7.44 mW + not taken | 1 | 62.9 min |
+| (e) | fast | 57 (stopped) | 21, 34 | 0.048 Tc | 0.90, 0.0672 Tc | 15.1 % | -0.440 Tc, right, right, 20 | -0.666, -0.400 Tc | 10.73 mW + not taken | 1 | 65.3 min |
 
 Runs: (a) `signoff sim ... loop` before revision 92d2b7d (the start run without the logic, the
 load counted from REF's first fall, DIV loaded on bin 5's middle); (b) the sign-off run of
 revision 0e14b3f; (c) `signoff sim ... loop` at revision 2f46f17, alone on the machine; (d) the
 sign-off run of revision aee086c, the ten-cycle run started early of lock (`make loop` at
-976ad22, the same code, gave the same figures at each corner). The tt corner of (b) stopped when
+976ad22, the same code, gave the same figures at each corner); (e) the sign-off run of revision
+59e865f, the settling run judged every 4 cycles and stopped at the second check in a row that
+found it locked, at most 96 cycles after the step (the model at 0.7 alpha). The tt corner of (b) stopped when
 the kernel killed its ten-cycle run at 4.4 GB (failure notes, loop bench), three cycles before
 its settling run's end. In (d) at fast the first reading was -0.81 Tc for a start of -0.35 Tc
 (the look-up's count 1 owns 51 ps of the sweep), so the run corrected twice the model's 0.32 Tc
-and ended 0.29 Tc late (failure notes, loop bench).
+and ended 0.29 Tc late (failure notes, loop bench); in (e) its start was -0.44 Tc, its first
+reading again -0.81 Tc, and it ended 0.23 Tc late. In (e) the oscillator fit changed (its
+first code now warmed up), so the settling runs' DCO and presets are not (d)'s: tt settled 2
+cycles later, and slow's last 16 cycles first came within 0.1 Tc of the locked phase at cycle
+97 (0.098 Tc, recomputed from its waves cut there), so it did not pass two checks in a row
+before its longest length, 104 cycles, where (d) ran 99.
 
 `make loop-seeds` at revision edadeaf, run as `make loop-seeds SEEDS=5` and `SEEDS=17` side by
 side (seed 29 not run):
@@ -160,9 +170,11 @@ the fit in a third.
 
 The settling run loads the tracking state at N = 20 with DIV where the loop holds it (the bound
 below the first look-up count that reads 0 or more), holds it for 8 cycles, which give the
-locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle. It runs as long as the
-z-domain model at 0.8 of alpha (the readings' gain came out 0.81 to 0.89) takes to come back
-within 0.06 Tc, and 16 cycles more: 91 cycles after the step. Its oscillator, divider and
+locked phase, and then steps REF 2 Tc earlier, onto bin 7's middle. It runs in an ngspice
+session that stops every 4 cycles from the step's 20th, judges the waves as the run's end
+would, and ends at the second check in a row that finds it locked; at most it runs as long as
+the z-domain model at 0.7 of alpha (the readings' gain came out 0.81 to 0.90) takes to come
+back within 0.06 Tc, and 16 cycles more: 96 cycles after the step. Its oscillator, divider and
 counter are behavioural, fitted on clock_core, so the logic's own lock detector sees CNT as in
 the product. Locked needs the logic's LOCK over the last 16 cycles, DIV - REF within 0.1 Tc of
 the locked phase at each of them and their counts at N. The ten-cycle run is the whole PLL on
@@ -184,8 +196,8 @@ Each is generated by the make target named, and committed with its generator.
 - [docs/plots/lock_tt.png](docs/plots/lock_tt.png): the settling run's phase error per
   reference cycle after a 2 Tc step, beside the TDC's own readings and the z-domain
   model's step response (`make lock-plot LOCK_RUN=build/signoff/adpll/spec/loop/tt`, drawn
-  from the settling run of the CI run of revision aee086c at tt, seed 11: 8 locked cycles, then
-  a 2 Tc step). The TDC, the reference buffer and the logic are the schematic; the DCO, divider
+  from the settling run of the CI run of revision 59e865f at tt, seed 11: 8 locked cycles, then
+  a 2 Tc step, stopped at cycle 93 once judged locked). The TDC, the reference buffer and the logic are the schematic; the DCO, divider
   and counter are behavioural, fitted on clock_core in the same bench.
 - [docs/plots/phase_noise_tt.png](docs/plots/phase_noise_tt.png): the locked loop's phase noise
   at 1.0 GHz by source (ring device noise through its ISF, sigma-delta, TDC quantisation,
@@ -221,7 +233,7 @@ runs, outside CI, with their results recorded here:
 
 Every ngspice process of a bench takes a place from one pool shared by the machine's benches
 (benches/lib/places.tcl): 18 GB of estimated deck memory and one process a core, the loop
-bench's decks first. It holds no results.
+bench's decks first, the fast corner's before the others'. It holds no results.
 
 The logic bench (`logic`, in the sign-off run) is cocotb 2.1.0 from PyPI on Icarus Verilog 13.0
 through `cocotb_tools.runner`, under Python 3.11; it closes the logic's loops around the
@@ -244,46 +256,54 @@ Yosys's `read_slang` (`make -C rtl lint`).
 
 ## Run cost
 
-The CI run of revision aee086c (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
-`signoff run -j 8`, nothing else on the machine) took 89.4 minutes and exited 0 with SIGNOFF
-OPEN: pytest's 430 cases 6.3 minutes, the specification's rows 81.2 minutes and the three
-faults 1.6. The machine's memory in use peaked at 16.4 GB (15.9 GB of it ngspice), sampled by
-.ci/peak_memory.sh. The table is that run's, from `python3 -m adpll.runcost build/signoff/adpll`,
-which reads the GNU time line of every ngspice log: 442 ngspice CPU-minutes in all. Wall
-minutes of a run count from its first file to its log's end, waits for a place included.
+The CI run of revision 59e865f (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+`signoff run -j 8`, nothing else on the machine) took 68.4 minutes and exited 0 with SIGNOFF
+OPEN: the specification's rows 65.4 minutes and the three faults 2.8, with pytest's 435 cases
+(7.8 minutes) beside the run's start. The machine's memory in use peaked at 16.5 GB (16.0 GB of
+it ngspice), sampled by .ci/peak_memory.sh. The table is that run's, from
+`python3 -m adpll.runcost build/signoff/adpll`, which reads the GNU time line of every ngspice
+log: 443 ngspice CPU-minutes in all. Wall minutes of a run count from its first file to its
+log's end, waits for a place included.
 
 | bench | runs | ngspice processes | CPU minutes | wall minutes a run | peak GB of one process |
 |---|---|---|---|---|---|
-| loop | 3 corners | 24 | 342.2 | 58.5 (slow), 60.4 (tt), 81.2 (fast) | 3.13 |
-| fine_tdc | 24 (8 samples at 3 corners) | 48 | 52.9 | 2.8 to 20.5 | 0.91 |
-| coarse_tdc | 24 | 24 | 28.0 | 2.0 to 4.0 | 1.04 |
-| model | 3 corners | 36 | 10.3 | 2.7 to 4.2 | 0.91 |
-| dco | 3 corners | 15 | 8.6 | 19.1 to 19.8 | 0.30 |
-| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 1.3 | - |
+| loop | 3 corners | 24 | 344.1 | 62.9 (slow), 65.3 (fast), 65.4 (tt) | 3.13 |
+| fine_tdc | 24 (8 samples at 3 corners) | 48 | 48.7 | 2.0 to 16.3 | 0.91 |
+| coarse_tdc | 24 | 24 | 30.9 | 1.4 to 4.0 | 1.04 |
+| model | 3 corners | 36 | 9.7 | 3.4 to 3.9 | 0.91 |
+| dco | 3 corners | 15 | 9.2 | 15.0 to 15.8 | 0.30 |
+| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 0.9 | - |
 
-A loop bench's CPU-minutes by deck in that run. At slow and fast the start run ran twice (the
-first asked for another code) and the second's log overwrote the first's, about 10 CPU-minutes
-more at each, not counted here or above:
+A loop bench's decks in that run, CPU-minutes (wall minutes of the process), from their logs:
 
 | deck | tt | slow | fast | peak GB |
 |---|---|---|---|---|
-| two calibration sessions | 19.5 | 15.9 | 23.4 | 1.82 |
-| band search and ramps | 1.8 | 1.6 | 2.7 | 0.68 |
-| oscillator fit on clock_core | 6.9 | 6.3 | 6.8 | 2.74 |
-| start run (the ten-cycle run's deck cut short) | 10.0 | 9.5 | 11.4 | 3.13 |
-| settling run (99 cycles) | 44.7 | 44.5 | 47.8 | 1.81 |
-| ten-cycle run | 30.4 | 24.7 | 34.2 | 2.63 |
-| sum | 113.4 | 102.5 | 126.3 | |
+| two calibration sessions | 20.8 (11.5) | 17.0 (10.6) | 24.0 (14.9) | 1.82 |
+| band search and ramps | 1.8 (1.1) | 1.9 (1.1) | 2.7 (1.8) | 0.67 |
+| oscillator fit on clock_core | 7.5 (7.6) | 7.4 (7.7) | 9.0 (9.5) | 2.79 |
+| start run (the ten-cycle run's deck cut short), once each | 9.7 (9.8) | 8.8 (8.9) | 10.5 (10.7) | 3.13 |
+| settling run (93, 104 and 65 cycles) | 43.2 (44.3) | 47.8 (49.1) | 32.8 (33.5) | 1.81 |
+| ten-cycle run | 34.1 (34.6) | 26.4 (26.7) | 38.6 (39.2) | 2.63 |
+| sum | 117.0 | 109.3 | 117.8 | |
 
-Against the budgets: the specification's aim of 30 minutes for the whole run is missed (89.4
-minutes), because one corner's settling run alone takes 40 to 50 minutes on transistors: 99
-reference cycles at about 370 accepted time points a cycle and 55 ms a point (failure notes, loop
-bench). The architecture's budget of 45 minutes wall and 90 CPU-minutes a corner is missed too
-(58.5 to 81.2 minutes, 112 to 138 CPU-minutes with the overwritten start runs): after the
-calibration's 10 to 18 minutes, the settling run and the ten-cycle path (one or two start runs
-of about 10 minutes, then the ten-cycle run) each take 40 to 50 minutes. The whole run's 70 minutes is missed by the same path; CI's
-bound of 120 minutes holds, and the places keep the decks under 18 GB of estimated memory at
-once whatever `-j`.
+The same decks cost more CPU in a full run than alone (the ten-cycle run at fast 38.6
+CPU-minutes here against 34.2 in the run of aee086c), as the eight processes share the
+machine's caches and memory.
+
+Against the budgets:
+- The specification's aim of 30 minutes for the whole run is missed (68.4 minutes): one
+  corner's settling run alone takes 33 to 49 minutes on transistors, 65 to 104 reference cycles
+  at about 370 accepted time points a cycle and 55 ms a point (failure notes, loop bench).
+- The architecture's 45 minutes wall and 90 CPU-minutes a corner are missed (62.9 to 65.4
+  minutes, 109 to 118 CPU-minutes): after the calibration's 11 to 15 minutes, the settling run
+  (33 to 49 minutes: the readings' gain of 0.82 to 0.90 makes the 2 Tc step's tail last 57 to 96
+  cycles) and the ten-cycle path (the fit, the start run and the ten-cycle run, 43 to 58
+  CPU-minutes) run side by side. Its 3 ngspice processes a corner hold; its 6.5 GB a corner is missed: two
+  calibration sessions and the start run beside them hold 6.8 GB in ngspice's default mode
+  (hs mode would hold about 6.2 but draws another die; failure notes).
+- The whole run's 70 minutes holds (65.4 minutes of rows, 68.4 in all); CI's bound of 120
+  minutes holds, and the places keep the decks under 18 GB of estimated memory at once
+  whatever `-j`.
 
 ## References
 
