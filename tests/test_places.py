@@ -118,16 +118,22 @@ proc wait_place {id} {
 """
 
 
-def test_second_process_waits_until_the_first_releases(pool):
-    flag = pool["dir"] / "first_holds"
-    first = background(pool, f"""
-        set id [places::take /run/first.sp {{-weight 1}} {{}}]
-        if {{![places::held $id]}} {{ error "the first request did not get the free place" }}
+def hold_the_only_place(pool, flag):
+    """Another bench, as a process, that takes the only place, makes FLAG, holds the place for
+    1.5 s, prints when it released it, and releases it."""
+    return background(pool, f"""
+        set id [places::take /run/holder.sp {{-weight 1}} {{}}]
+        if {{![places::held $id]}} {{ error "the holder did not get the free place" }}
         close [open {{{flag}}} w]
         after 1500
         puts "released = [clock milliseconds]"
         places::release $id
     """, ADPLL_PLACES_COUNT=1)
+
+
+def test_second_process_waits_until_the_first_releases(pool):
+    flag = pool["dir"] / "first_holds"
+    first = hold_the_only_place(pool, flag)
     wait_for(flag)
     second = ok(tcl(pool, WAIT + """
         set asked [clock milliseconds]
@@ -484,17 +490,9 @@ def test_session_later_opens_when_its_place_frees(pool):
     deck.write_text("* later\n.end\n")
     free = pool["dir"] / "free.sp"
     free.write_text("* free\n.end\n")
-    holder = background(pool, f"""
-        set id [places::take /run/holder.sp {{-weight 1}} {{}}]
-        if {{![places::held $id]}} {{ error "the holder did not get the free place" }}
-        close [open {{{flag}}} w]
-        after 1500
-        puts "released = [clock milliseconds]"
-        places::release $id
-    """, ADPLL_PLACES_COUNT=1)
+    holder = hold_the_only_place(pool, flag)
     wait_for(flag)
-    out = ok(tcl(pool, """
-        proc tick {} { incr ::ticks; after 10 tick }
+    out = ok(tcl(pool, WAIT + """
         set ::ticks 0
         after 10 tick
         set ::opened ""
