@@ -70,7 +70,9 @@ Plan, first review
      - high
      - dco_count (built); a frequency loop on CNT, the divider's restart from retimed REF
        (B1), wide gear.
-     - open: standby controller and the model's relock run.
+     - open: the model's relock run. The ``logic`` bench's wake after a 20 C rise at tt (the
+       plant's assumed tempco) locks in 170 cycles; a 20 C fall with the DCO's transistor tempco
+       hops a band and misses 4 us.
    * - DR8
      - No counter for band search and gain; harmonic false lock.
      - high

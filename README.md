@@ -6,7 +6,7 @@ to 125 °C, and drives a 1 pF clock spine. Its phase detector is a two-step TDC:
 coarse delay line gives a saturating window around lock, and a stochastic fine stage of 16
 arbiters resolves within one coarse step through latch mismatch. One code-density calibration
 sets both the coarse bin weights and the fine stage's scale. Between traffic bursts the IP
-sleeps with its codes kept and relocks within 4 us.
+sleeps with its codes kept; the specification's relock within 4 us of wake is not met yet.
 
 The analog blocks are hand-written SPICE on the SKY130 kit, the loop-path logic is
 SystemVerilog for sky130_fd_sc_hd, and the phase-domain model is Python (NumPy, SciPy).
@@ -51,7 +51,7 @@ are listed in signoff/pending with their reason.
 | bandwidth | 1 to 4 MHz | 2.16 MHz (tt) to 2.19 MHz (fast), alpha 0.149 to 0.150 | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | phase_margin | at least 50 deg | 61.0 deg (fast) | model, latency 1.5 cycles | `model` bench, tt, slow, fast, seed 11 |
 | jitter | at most 15 ps rms (stretch 11) | 3.73 ps (slow), 2.73 ps (tt); an estimate from simulated sensitivities and device noise, not a noisy transient | model: ring ISF from charge kicks, .noise at its bias points, sigma-delta, measured TDC thresholds, reference buffer | `model` bench, tt and slow, seed 11 |
-| relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wakes lock in 170 cycles (3.4 us) after a 20 C drift at tt and 230 cycles (4.6 us) after a 40 C fall that hops a band at fast | model | `logic` bench |
+| relock | at most 4 us | pending: the model's relock run is not built; the logic bench's wakes lock in 170 cycles (3.4 us) after a 20 C rise of the plant's DCO at tt, with the plant's assumed tempco, and 230 cycles (4.6 us) after a 40 C fall that hops a band at fast; a 20 C fall at tt, with the DCO's transistor tempco, puts N fref beyond the fine code's reach, so that wake hops a band and fails the 4 us | model | `logic` bench |
 | lock_tt | locked | 1: LOCK from 22 cycles after the step, the run stopped at cycle 93 with the last 16 cycles within 0.074 Tc of the locked phase; ten-cycle start -0.376 Tc, both signs right, counts 20 (loop table, run (e)) | settling run: schematic TDC, reference buffer and logic, fitted DCO, divider and counter; ten-cycle run: all schematic | `loop` bench, tt, seed 11 |
 | lock | locked at every corner | 1 at tt, slow and fast (loop table, run (e)) | as lock_tt | `loop` bench, tt, slow, fast, seed 11 |
 | agreement | at most 20 % | 15.19 % (tt); 15.12 % (fast), 12.32 % (slow) | model against the settling run | `loop` bench, tt, slow, fast |

@@ -23,7 +23,16 @@ After RESETB (released through two flops) and ENABLE, the sequencer runs:
 | calibration | tdc_cal | see below | about 23 000 to 35 000 |
 | gain, lock | seq, loop_core | KP from the calibrated Tc; divider restart, wide then normal gear, CLK_EN at LOCK | 100 to 150 |
 
-A cold start took 22 000 to 29 000 reference cycles (0.44 to 0.58 ms) in the logic bench.
+In the logic bench, whose plant has one set of stage delays a corner (`tests/cases/plant_*.toml`),
+the four cold starts (tt at N = 20 and with one stage 30 % slow, slow at N = 12, fast at N = 16)
+took 22 000 to 29 000 reference cycles (0.44 to 0.58 ms). The calibration's pass limits bound
+its length: at most 117 counted sweeps (1 trial, 8 trim passes of 2, 3 weight passes of 16, 8
+slope codes of 2, 5 centring trials of 4 and 16 for the look-up), besides the part-sweeps before
+the trial and before the slope passes and 24 divisions of 34 cycles. With the code of N fref
+exact and the window as the trial swept it, the step the trial sets (d = W0 / 16 rounded down,
+from W0 of 16 to 511 hits) puts 256 to 496 hits in a sweep, a cycle each and a few more at each
+turn, so a calibration ends within about 61 000 cycles (1.22 ms) and a cold start within about
+62 000 (1.24 ms). Whatever the step, the 2047-cycle time-out ends any sweep.
 
 The band search counts DCO cycles, so a DCO at twice or half the target reads 2 N or N / 2 and
 is never taken for it. While tracking, the sequencer's frequency watch also sums the count over 16-cycle blocks,
@@ -75,8 +84,10 @@ STBY_ACK falls, the DCO starts from its kept codes, the frequency loop counts 32
 corrects the fine code (hopping a band and counting again if it runs out), the divider restarts
 from the retimed REF, the loop runs in the wide gear until the loop path locks in it (48 cycles
 at most) and then in the normal one, and CLK_EN rises at LOCK. In the logic bench this took 170 cycles (3.4 us) after a 20 C
-drift of the plant's DCO at tt. When a fall of 40 C at fast put N fref out of the fine code's
-reach, the wake hopped one band and reached LOCK and CLK_EN in 230 cycles.
+rise of the plant's DCO at tt, with the plant's assumed tempco. When a fall of 40 C at fast put
+N fref out of the fine code's reach, the wake hopped one band and reached LOCK and CLK_EN in 230
+cycles. A 20 C fall at tt, with the DCO's transistor tempco, puts N fref beyond the fine code's
+reach, so that wake hops a band and fails the 4 us.
 
 ## Registers
 
@@ -87,7 +98,7 @@ A write is taken on REF_CLK's rise with REG_WE high; REG_RDATA follows REG_ADDR.
 | 0 | CONTROL | rw | [0] ENABLE, [1] RECAL (recalibrates from lock), [2] LOAD (loads the tracking state, only while tracking) |
 | 1 | DIVIDE | rw | [4:0] N, 12 to 20 (reset 20); a change while tracking relocks at the new N |
 | 2 | ALPHA | rw | [7:0] loop gain in 1/256, 27 to 50 (0.105 to 0.195), reset 38 |
-| 3 | GEAR | rw | [1:0] 0 automatic, 1 normal, 2 wide |
+| 3 | GEAR | rw | [1:0] 0 automatic, 1 normal, 2 wide; 2 holds the wide gear (both gains doubled), meant for acquisition; held in lock, the loop can leave the specification's bandwidth and phase-margin rows |
 | 4 | OVERRIDE | rw | [5:0] {SPEED, BAND}, [6] DCO on with these codes, only while ENABLE is low |
 | 5 | OVERRIDE_FINE | rw | [7:0] fine code, only while ENABLE is low |
 | 6 | LOAD_STATE | rw | [5:0] {SPEED, BAND}, [9:6] bin 1 to 8, [11:10] gear, [12] CLK_EN |
