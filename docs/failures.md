@@ -256,17 +256,17 @@ went in. Entries are grouped by block, in the order they were met.
   tables at once (a trial branch) reached 193 cycles, but there the 2 Tc step stayed under the
   loss limit at the bench's seed (0.737 Tc).
 - **The documents claimed the 4 us relock where a 20 C fall misses it.** The logic bench's
-  standby case moves the plant's DCO only upward at tt, by a tempco typed in as assumed (0.1 %/C),
-  so its wake never needed a band hop. In a run outside the committed benches (the logic in
-  Icarus around a plant whose DCO and coarse line were fitted to clock_core's transistor runs at
-  27 and 7 C, tt, N = 20), the DCO's period at 7 C was 3.5 to 3.7 % shorter (SPEED 1, bands
-  14 to 17), about 0.18 %/C; lock at band 13, fine code
-  176.7, left N fref beyond the fine code's reach after a 20 C fall, and the wake hopped to band
-  14 and reached LOCK and CLK_EN in 222 cycles (4.44 us). The README, the pending list, the logic
-  description and DR7 now say that the relock row is not met and that a 20 C fall at tt hops a
-  band; the 170 cycles are tied to the rise. In the same revision the GEAR register's row says
-  that a held wide gear can leave the bandwidth and phase-margin rows, and the cold start's
-  cycles are tied to the logic bench's plant with the bound the calibration's pass limits set.
+  standby case moves the plant's DCO only upward at tt, by a tempco typed in as assumed
+  (0.1 %/C), so its wake never needed a band hop. In a run outside the committed benches (the
+  logic in Icarus around a plant whose DCO and coarse line were fitted to clock_core's
+  transistor runs at 27 and 7 C, tt, N = 20), the DCO's period at 7 C was 3.5 to 3.7 % shorter
+  (SPEED 1, bands 14 to 17), about 0.18 %/C; lock at band 13, fine code 176.7, left N fref
+  beyond the fine code's reach after a 20 C fall, and the wake hopped to band 14 and reached
+  LOCK and CLK_EN in 222 cycles (4.44 us). The README, the pending list, the logic description
+  and DR7 now say that the relock row is not met and that a 20 C fall at tt hops a band; the 170
+  cycles are tied to the rise. In the same revision the GEAR register's row says that a held
+  wide gear can leave the bandwidth and phase-margin rows, and the cold start's cycles are tied
+  to the logic bench's plant with the bound the calibration's pass limits set.
 - **A 2 Tc step sits on the loss limit (open).** The loop equation at 1.5 cycles of latency
   gives the 16-cycle mean of |e| a peak of 0.747 Tc at alpha 0.15 (0.682 at 0.195, 0.924 at
   0.105) against the 0.75 Tc loss limit, so whether the logic bench's phase_step_2tc flags loss
