@@ -256,52 +256,53 @@ Yosys's `read_slang` (`make -C rtl lint`).
 
 ## Run cost
 
-The CI run of revision 59e865f (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
-`signoff run -j 8`, nothing else on the machine) took 68.4 minutes and exited 0 with SIGNOFF
-OPEN: the specification's rows 65.4 minutes and the three faults 2.8, with pytest's 435 cases
-(7.8 minutes) beside the run's start. The machine's memory in use peaked at 16.5 GB (16.0 GB of
+The CI run of revision cd7aba0 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores,
+`signoff run -j 8`, nothing else on the machine) took 65.0 minutes and exited 0 with SIGNOFF
+OPEN: the specification's rows 62.7 minutes and the three faults 2.1, with pytest's 435 cases
+(7.5 minutes) beside the run's start. The machine's memory in use peaked at 16.7 GB (16.2 GB of
 it ngspice), sampled by .ci/peak_memory.sh. The table is that run's, from
 `python3 -m adpll.runcost build/signoff/adpll`, which reads the GNU time line of every ngspice
-log: 443 ngspice CPU-minutes in all. Wall minutes of a run count from its first file to its
-log's end, waits for a place included.
+log: 421 ngspice CPU-minutes in all. Wall minutes of a run count from its first file to its
+log's end, waits for a place included. Each row's figure that run printed, read against the
+results table (from the run of 59e865f), is the same to the digits the table gives.
 
 | bench | runs | ngspice processes | CPU minutes | wall minutes a run | peak GB of one process |
 |---|---|---|---|---|---|
-| loop | 3 corners | 24 | 344.1 | 62.9 (slow), 65.3 (fast), 65.4 (tt) | 3.13 |
-| fine_tdc | 24 (8 samples at 3 corners) | 48 | 48.7 | 2.0 to 16.3 | 0.91 |
-| coarse_tdc | 24 | 24 | 30.9 | 1.4 to 4.0 | 1.04 |
-| model | 3 corners | 36 | 9.7 | 3.4 to 3.9 | 0.91 |
-| dco | 3 corners | 15 | 9.2 | 15.0 to 15.8 | 0.30 |
-| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 0.9 | - |
+| loop | 3 corners | 24 | 324.2 | 55.3 (tt), 61.6 (fast), 62.7 (slow) | 3.13 |
+| fine_tdc | 24 (8 samples at 3 corners) | 48 | 48.2 | 2.0 to 13.9 | 0.91 |
+| coarse_tdc | 24 | 24 | 30.9 | 1.8 to 4.4 | 1.04 |
+| model | 3 corners | 36 | 9.4 | 4.4 to 5.0 | 0.91 |
+| dco | 3 corners | 15 | 8.2 | 14.0 to 14.6 | 0.30 |
+| logic | 1 (cocotb on Icarus, 14 cases, and the reset test) | 0 | not counted (no ngspice) | 1.1 | - |
 
 A loop bench's decks in that run, CPU-minutes (wall minutes of the process), from their logs:
 
 | deck | tt | slow | fast | peak GB |
 |---|---|---|---|---|
-| two calibration sessions | 20.8 (11.5) | 17.0 (10.6) | 24.0 (14.9) | 1.82 |
-| band search and ramps | 1.8 (1.1) | 1.9 (1.1) | 2.7 (1.8) | 0.67 |
-| oscillator fit on clock_core | 7.5 (7.6) | 7.4 (7.7) | 9.0 (9.5) | 2.79 |
-| start run (the ten-cycle run's deck cut short), once each | 9.7 (9.8) | 8.8 (8.9) | 10.5 (10.7) | 3.13 |
-| settling run (93, 104 and 65 cycles) | 43.2 (44.3) | 47.8 (49.1) | 32.8 (33.5) | 1.81 |
-| ten-cycle run | 34.1 (34.6) | 26.4 (26.7) | 38.6 (39.2) | 2.63 |
-| sum | 117.0 | 109.3 | 117.8 | |
+| two calibration sessions | 18.5 (11.1) | 15.1 (9.5) | 22.3 (13.6) | 1.82 |
+| band search and ramps | 1.6 (1.8) | 1.5 (1.5) | 2.3 (2.5) | 0.68 |
+| oscillator fit on clock_core | 7.2 (7.6) | 6.6 (6.7) | 7.9 (8.3) | 2.79 |
+| start run (the ten-cycle run's deck cut short), once each | 9.8 (9.9) | 9.1 (9.2) | 10.8 (10.9) | 3.13 |
+| settling run (93, 104 and 65 cycles) | 41.6 (42.7) | 44.4 (45.5) | 32.5 (33.2) | 1.81 |
+| ten-cycle run | 30.7 (31.2) | 25.4 (25.9) | 37.0 (37.5) | 2.63 |
+| sum | 109.4 | 102.1 | 112.7 | |
 
-The same decks cost more CPU in a full run than alone (the ten-cycle run at fast 38.6
+The same decks cost more CPU in a full run than alone (the ten-cycle run at fast 37.0
 CPU-minutes here against 34.2 in the run of aee086c), as the eight processes share the
 machine's caches and memory.
 
 Against the budgets:
-- The specification's aim of 30 minutes for the whole run is missed (68.4 minutes): one
-  corner's settling run alone takes 33 to 49 minutes on transistors, 65 to 104 reference cycles
+- The specification's aim of 30 minutes for the whole run is missed (65.0 minutes): one
+  corner's settling run alone takes 33 to 46 minutes on transistors, 65 to 104 reference cycles
   at about 370 accepted time points a cycle and 55 ms a point (failure notes, loop bench).
-- The architecture's 45 minutes wall and 90 CPU-minutes a corner are missed (62.9 to 65.4
-  minutes, 109 to 118 CPU-minutes): after the calibration's 11 to 15 minutes, the settling run
-  (33 to 49 minutes: the readings' gain of 0.82 to 0.90 makes the 2 Tc step's tail last 57 to 96
-  cycles) and the ten-cycle path (the fit, the start run and the ten-cycle run, 43 to 58
+- The architecture's 45 minutes wall and 90 CPU-minutes a corner are missed (55.3 to 62.7
+  minutes, 102 to 113 CPU-minutes): after the calibration's 9 to 14 minutes, the settling run
+  (33 to 46 minutes: the readings' gain of 0.82 to 0.90 makes the 2 Tc step's tail last 57 to 96
+  cycles) and the ten-cycle path (the fit, the start run and the ten-cycle run, 41 to 56
   CPU-minutes) run side by side. Its 3 ngspice processes a corner hold; its 6.5 GB a corner is missed: two
   calibration sessions and the start run beside them hold 6.8 GB in ngspice's default mode
   (hs mode would hold about 6.2 but draws another die; failure notes).
-- The whole run's 70 minutes holds (65.4 minutes of rows, 68.4 in all); CI's bound of 120
+- The whole run's 70 minutes holds (62.7 minutes of rows, 65.0 in all); CI's bound of 120
   minutes holds, and the places keep the decks under 18 GB of estimated memory at once
   whatever `-j`.
 
